@@ -14,7 +14,10 @@ export OMP_NUM_THREADS = 1
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR = /tmp
 
-.PHONY: study test unit sample signoff synth paths qcrit replay report pending clean
+SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
+
+.PHONY: study test unit sample signoff synth paths qcrit replay matrix screen screen-cold \
+	report pending clean
 
 study: report
 
@@ -73,16 +76,37 @@ build/replay/$(CORNER).csv: build/qcrit/$(CORNER).csv
 qcrit: build/qcrit/$(CORNER).csv
 replay: build/replay/$(CORNER).csv
 
-report: build/replay/$(CORNER).csv
-	$(PYTHON) -m tripscreen.report --corner $(CORNER) --command "make study" \
+# design matrix and screens
+
+matrix: | $(PYTHON)
+	$(PYTHON) -m tripscreen matrix
+
+SCREEN_INPUTS = build/qcrit/$(CORNER).csv tripscreen/*.py templates/*.sp
+
+build/screen/$(CORNER)/%/summary.json: $(SCREEN_INPUTS)
+	$(PYTHON) -m tripscreen screen --path $* --corner $(CORNER) --jobs $(JOBS)
+
+build/screen-cold/$(CORNER)/%/summary.json: $(SCREEN_INPUTS)
+	$(PYTHON) -m tripscreen screen --path $* --corner $(CORNER) --jobs $(JOBS) --start cold
+
+screen: $(SCREENS:%=build/screen/$(CORNER)/%/summary.json)
+screen-cold: $(SCREENS:%=build/screen-cold/$(CORNER)/%/summary.json)
+
+# committed reports
+
+report: build/replay/$(CORNER).csv screen screen-cold
+	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "make study" \
 	  --out reports/qcrit_$(CORNER).md
+	$(PYTHON) -m tripscreen.report screen --corner $(CORNER) --command "make study" \
+	  $(SCREENS:%=--path %) --out reports/screen_$(CORNER).md
 
 # tests
 
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-sample: build/replay/typ.csv
+# fixed sample: nominal Qcrit of the built paths at typ, and the inv_chain screen
+sample: build/replay/typ.csv matrix build/screen/typ/inv_chain/summary.json
 
 signoff: sample
 	signoff run signoff/trip-screen.toml

@@ -26,12 +26,13 @@ that covers it, or the pending key under which that check is still to be built.
      - τ is set at base so that both shapes have the same full width at half
        maximum, and M scales τf and τ together. Solved numerically, τ is
        27.95 ps (the plan's 27.96 ps comes from the width rounded to 50.2 ps).
-       With τr held at 5 ps the two widths no longer agree under M (2.7% apart
-       at low M and 2.2% at high M), so column M needs its own rule before the
-       screen is built.
+       With τr held at 5 ps, scaling τ with τf leaves the two widths 2.7% apart
+       at low M and 2.2% at high M. Column M therefore scales τf and sets τ to
+       the equal-width value for the base τr and that τf (25.82 ps at low M,
+       30.06 ps at high M). Column L moves τr of the double exponential only.
      - ``tests/test_strike.py`` checks the pulse integrals, the equal widths at
-       base, and τ of 27.95 ps at base and 25.15 ps and 30.74 ps under M. The
-       width rule under M is pending as ``brief:factors``.
+       base, and τ of 27.95 ps at base. ``tests/test_factors.py`` checks equal
+       widths at both M levels and that L leaves τ alone.
    * - R2
      - An accuracy miss could be parked on the pending list.
      - A path 12% off report_dcalc at the slow corner, or an xor2_1 arc 8% off
@@ -105,9 +106,10 @@ that covers it, or the pending key under which that check is still to be built.
      - medium
      - Effects are reported as 15 two-factor chains of 7 pairs, and the fold
        contrast is reported as carrying three-factor terms only.
-     - Not built yet, pending key ``brief:effects``. The test must find 15
-       chains of 7 pairs and a fold column orthogonal to each main-effect and
-       two-factor column.
+     - ``tests/test_design_matrix.py`` finds 15 chains of 7 pairs, each of the
+       105 pairs once, and a fold contrast orthogonal to every main-effect and
+       two-factor column. ``tests/test_effects.py`` checks a known fold term
+       against a hand calculation.
    * - R9
      - The next run in a worker overwrote the log of a failed trial.
      - Worker 1 fails trial 5 and then runs trial 6 in the same folder, and the
@@ -131,10 +133,16 @@ that covers it, or the pending key under which that check is still to be built.
      - For each column at both levels, the applied value is read back from
        ngspice and compared with the intended one (for F, the magnitude of vth
        for both device types). Any ``alter`` error fails the run.
-     - A run whose log holds an ``alter`` error already fails
-       (``tests/test_alter.py``, an ngspice run on a missing device name). The
-       read-back is not built yet, pending key ``brief:factors``, whose row
-       carries this rule.
+     - Every strike run prints, for each path device, l, w, as, ad, ps, pd and
+       delvto, the width of each fanout device, every wire capacitor, every
+       supply source, the end load, the input level, the circuit temperature
+       and the strike's peak current, and the run fails when one differs from
+       the value its column set (``tests/test_checks.py``, scripted, and
+       ``tests/test_factor_runs.py``, where every column high and every column
+       low pass and column A set on a netlist it was never applied to fails).
+       PSP reports vth as a magnitude for both types, and a positive delvto
+       raises it by its own value for both (``tests/test_factor_runs.py``).
+       A run whose log holds an ``alter`` error fails (``tests/test_alter.py``).
    * - S2
      - Stage and path delays were judged at typ only, although three libraries
        ship.

@@ -11,7 +11,17 @@ cend out 0 ${end_load}
 * strike current, measured by the series sense source
 ${strike}
 
-.tran ${step} ${stop} 0 ${max_step}
-.meas tran out_extreme ${extreme} v(out) from=${start} to=${stop}
-.meas tran charge integ i(vsense) from=0 to=${stop}
+* circuit temperature, read back
+btemperature temperature 0 v=temper
+
+.control
+${alters}
+tran ${step} ${stop} 0 ${max_step}
+meas tran out_extreme ${extreme} v(out) from=${start} to=${stop}
+meas tran charge integ i(vsense) from=0 to=${stop}
+meas tran struck_start find v(struck) at=${start}
+meas tran strike_peak max i(vsense) from=${start} to=${stop}
+meas tran temperature find v(temperature) at=${start}
+${readbacks}
+.endc
 .end

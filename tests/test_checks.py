@@ -6,22 +6,35 @@ from tripscreen import kit, ngspice, qcrit, replay, study
 from tripscreen.strike import Pulse
 
 CORNER = kit.corner("typ")
+NETLIST = None
 
 
-def scripted(monkeypatch, values):
-    """ngspice.run returns the given measures instead of simulating."""
+@pytest.fixture(autouse=True)
+def netlist(screen_netlist):
+    """The scripted runs read their read-back list from the built inv_chain netlist."""
+    global NETLIST
+    NETLIST = screen_netlist
+
+
+def scripted(monkeypatch, values, output_high=True, pulse=None):
+    """ngspice.run returns the given measures, and read-backs that match, instead of simulating."""
     calls = []
+    pulse = pulse or Pulse("double", 10e-15)
+    _, checks, _ = study.strike_text(setup(output_high), pulse, "nmos")
+    printed = {check.name: check.expected for check in checks}
+    printed.update(struck_start=CORNER.vdd, temperature=CORNER.temp,
+                   strike_peak=float(pulse.current(pulse.peak_time)))
 
     def run(text, folder, name="deck"):
         calls.append(text)
-        return dict(values)
+        return {**printed, **values}
 
     monkeypatch.setattr(ngspice, "run", run)
     return calls
 
 
 def setup(output_high=True):
-    return study.Setup("inv_chain", CORNER, "screen_paths.sp", 0.0, output_high, 287.5e-12)
+    return study.Setup("inv_chain", CORNER, str(NETLIST), 0.0, output_high, 287.5e-12)
 
 
 # charge check, 1% limit
@@ -56,6 +69,60 @@ def test_missing_measure_fails(monkeypatch, tmp_path, missing):
         study.strike(setup(), Pulse("double", 10e-15), "nmos", tmp_path)
 
 
+# read-back of the levels
+
+def test_readback_mismatch_fails(monkeypatch, tmp_path):
+    scripted(monkeypatch, {"out_extreme": 1.2, "charge": 10e-15, "rb1": 1.43e-7})
+    with pytest.raises(ngspice.SimulationError, match=r"read-back differs: .* l \(A\)"):
+        study.strike(setup(), Pulse("double", 10e-15), "nmos", tmp_path)
+
+
+def test_missing_readback_fails(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, {"out_extreme": 1.2, "charge": 10e-15})
+    run = ngspice.run
+
+    def without(text, folder, name="deck"):
+        values = run(text, folder, name)
+        del values["rb3"]
+        return values
+
+    monkeypatch.setattr(ngspice, "run", without)
+    with pytest.raises(ngspice.SimulationError, match="not printed"):
+        study.strike(setup(), Pulse("double", 10e-15), "nmos", tmp_path)
+    assert calls
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.009, True), (1.011, False),
+                                           (0.991, True), (0.989, False)])
+def test_strike_peak_just_inside_and_past_the_limit(monkeypatch, tmp_path, ratio, passes):
+    pulse = Pulse("double", 10e-15)
+    peak = float(pulse.current(pulse.peak_time)) * ratio
+    scripted(monkeypatch, {"out_extreme": 1.2, "charge": 10e-15, "strike_peak": peak})
+    if passes:
+        study.strike(setup(), pulse, "nmos", tmp_path)
+    else:
+        with pytest.raises(ngspice.SimulationError, match="strike peak"):
+            study.strike(setup(), pulse, "nmos", tmp_path)
+
+
+@pytest.mark.parametrize("temperature, passes", [(25.0009, True), (25.0011, False),
+                                                 (24.9989, False)])
+def test_temperature_readback_limit(monkeypatch, tmp_path, temperature, passes):
+    scripted(monkeypatch, {"out_extreme": 1.2, "charge": 10e-15, "temperature": temperature})
+    if passes:
+        study.strike(setup(), Pulse("double", 10e-15), "nmos", tmp_path)
+    else:
+        with pytest.raises(ngspice.SimulationError, match="temperature"):
+            study.strike(setup(), Pulse("double", 10e-15), "nmos", tmp_path)
+
+
+@pytest.mark.parametrize("transistor, node", [("nmos", 0.0), ("pmos", 1.2)])
+def test_struck_node_on_the_wrong_side_fails(monkeypatch, tmp_path, transistor, node):
+    scripted(monkeypatch, {"out_extreme": 1.2, "charge": 10e-15, "struck_start": node})
+    with pytest.raises((ngspice.SimulationError, study.StrikeError)):
+        study.strike(setup(), Pulse("double", 10e-15), transistor, tmp_path)
+
+
 # flip decision at half the supply
 
 @pytest.mark.parametrize("output_high, extreme, flipped", [
@@ -64,11 +131,11 @@ def test_missing_measure_fails(monkeypatch, tmp_path, missing):
 ])
 def test_flip_just_either_side_of_half_supply(monkeypatch, tmp_path, output_high, extreme,
                                               flipped):
-    calls = scripted(monkeypatch, {"out_extreme": extreme, "charge": 10e-15})
+    calls = scripted(monkeypatch, {"out_extreme": extreme, "charge": 10e-15}, output_high)
     result, _ = study.strike(setup(output_high), Pulse("double", 10e-15), "nmos", tmp_path)
     assert result is flipped
     measure = "min" if output_high else "max"
-    assert f".meas tran out_extreme {measure} v(out)" in calls[0]
+    assert f"\nmeas tran out_extreme {measure} v(out)" in calls[0]
 
 
 # input level for each strike type

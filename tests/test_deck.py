@@ -69,7 +69,7 @@ def test_output_carries_wire_and_end_load(exported):
                             Pulse("double", 10e-15), "nmos", 0.0, False, delay)
     lines = text.splitlines()
     assert "xpath in out struck inv_chain" in lines
-    assert "cend out 0 1e-14" in lines
+    assert "cend out 0 1.000000e-14" in lines
     end_load = float(next(line for line in lines if line.startswith("cend ")).split()[3])
     assert end_load == deck.END_LOAD == 10e-15
     assert (wire + end_load) * 1e15 == pytest.approx(10.6878, abs=1e-4)
@@ -208,11 +208,15 @@ def test_write_screen_paths(tmp_path):
     assert deck.write_screen_paths(tmp_path / "typ", out) == ["inv_chain"]
     lines = out.read_text().splitlines()
     assert lines.count(".subckt sg13g2_inv_1 Y A VDD VSS") == 1
+    assert lines.count(".subckt sg13g2_inv_1_fanout Y A VDD VSS") == 1
+    loads = [line for line in lines if line.startswith("xinv_n")]
+    assert len(loads) == 9 and all(line.endswith(" sg13g2_inv_1_fanout") for line in loads)
+    assert sum(line.endswith(" sg13g2_inv_1") for line in lines) == 4
     assert ".subckt inv_chain inv_in inv_out inv_stage1_Y" in lines
     assert ".subckt screen_paths inv_chain_in inv_chain_out inv_chain_struck" in lines
     assert "xinv_chain inv_chain_in inv_chain_out inv_chain_struck inv_chain" in lines
     opened = sum(line.startswith(".subckt ") for line in lines)
-    assert opened == sum(line == ".ends" for line in lines) == 1 + 5 + 1 + 1
+    assert opened == sum(line == ".ends" for line in lines) == 2 + 5 + 1 + 1
 
 
 # strike source and header
@@ -240,8 +244,8 @@ def test_strike_deck_window(exported):
     stop = deck.STRIKE_START + 10 * pulse.tau_fall + 4 * delay
     assert text.splitlines()[0] == ("* trip-screen strike: inv_chain at typ, double pulse, "
                                     "pmos strike of 10.0000 fC")
-    assert f".meas tran out_extreme min v(out) from=1.0000e-10 to={stop:.4e}" in text
-    assert f".meas tran charge integ i(vsense) from=0 to={stop:.4e}" in text
+    assert f"\nmeas tran out_extreme min v(out) from=1.0000e-10 to={stop:.4e}\n" in text
+    assert f"\nmeas tran charge integ i(vsense) from=0 to={stop:.4e}\n" in text
     assert pulse.expression(deck.STRIKE_START) in text
 
 

@@ -26,7 +26,7 @@ def setups(screen_netlist):
 
 
 def simulation_stop(deck_text):
-    return float(re.search(r"^\.tran \S+ (\S+)", deck_text, re.M).group(1))
+    return float(re.search(r"^tran \S+ (\S+)", deck_text, re.M).group(1))
 
 
 def title_charge(deck_file):
@@ -49,11 +49,12 @@ def test_strike_moves_node(tmp_path, setups, transistor):
     text = deck.strike_deck(setup.path, TYP, setup.netlist, Pulse("double", 30e-15), transistor,
                             setup.input_level, setup.output_high, setup.path_delay)
     stop = simulation_stop(text)
-    probes = (f".meas tran node_rest find v(struck) at=90p\n"
-              f".meas tran node_min min v(struck) from=100p to={stop:.4e}\n"
-              f".meas tran node_max max v(struck) from=100p to={stop:.4e}\n")
-    assert text.endswith("\n.end\n")
-    values = ngspice.run(text[:-len(".end\n")] + probes + ".end\n", tmp_path, "strike")
+    probes = (f"meas tran node_rest find v(struck) at=90p\n"
+              f"meas tran node_min min v(struck) from=100p to={stop:.4e}\n"
+              f"meas tran node_max max v(struck) from=100p to={stop:.4e}\n")
+    assert text.endswith("\n.endc\n.end\n")
+    values = ngspice.run(text[:-len(".endc\n.end\n")] + probes + ".endc\n.end\n", tmp_path,
+                         "strike")
 
     # Each strike must move its node by more than a third of the supply at 30 fC.
     if transistor == "nmos":
@@ -116,7 +117,8 @@ def test_failed_trial_with_missing_netlist(tmp_path, setups):
     worker = tmp_path / "worker1"
     failed = tmp_path / "failed" / "5"
     missing = tmp_path / "none" / "screen_paths.sp"
-    broken = dataclasses.replace(setups["nmos"], netlist=str(missing))
+    broken = dataclasses.replace(setups["nmos"], netlist=str(missing),
+                                 source=setups["nmos"].netlist)
     with pytest.raises(ngspice.SimulationError, match="exited with 1") as error:
         study.find_qcrit(broken, "double", "nmos", worker, failed, start=3.0)
     assert error.value.folder == failed

@@ -3,7 +3,7 @@ import csv
 import pytest
 
 from tripscreen import report, study
-from tripscreen.__main__ import CSV_FIELDS, read_qcrit
+from tripscreen.replay import QCRIT_FIELDS as CSV_FIELDS, read_qcrit
 from tripscreen.replay import FIELDS as REPLAY_FIELDS
 
 ROW = {"path": "inv_chain", "corner": "typ", "shape": "double", "transistor": "nmos",

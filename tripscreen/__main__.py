@@ -1,40 +1,21 @@
-"""Command line: python -m tripscreen qcrit|replay ..."""
+"""Command line: python -m tripscreen qcrit|replay|screen|matrix ..."""
 
 import argparse
 import csv
-import multiprocessing
 import os
 import sys
 import time
 from pathlib import Path
 
-from . import deck, kit, ngspice, qcrit, replay, study
+from . import deck, design_matrix, effects, factors, kit, ngspice, paper, pool, qcrit, replay, \
+    screen, study
 
 BUILD = study.BUILD
-CSV_FIELDS = ["path", "corner", "shape", "transistor", "input_level", "output_high",
-              "qcrit_fc", "low_fc", "high_fc", "runs", "seconds_per_run"]
-
-_worker = None
 
 
-def _init_worker(counter):
-    global _worker
-    with counter.get_lock():
-        counter.value += 1
-        _worker = counter.value
-
-
-def _search_task(task):
-    """Errors come back as text so that no exception has to cross the pool."""
-    try:
-        return _search(*task)
-    except Exception as error:
-        return {"error": f"{' '.join(task)}: {type(error).__name__}: {error}"}
-
-
-def _search(path, corner_name, shape, transistor):
+def _search(task, folder):
+    path, corner_name, shape, transistor = task
     corner = kit.corner(corner_name)
-    folder = BUILD / "runs" / f"worker{_worker}"
     failed = BUILD / "qcrit" / corner_name / "failed" / f"{path}_{shape}_{transistor}"
     setup = study.make_setup(path, corner, transistor, folder)
     result, timings = study.find_qcrit(setup, shape, transistor, folder, failed)
@@ -56,15 +37,13 @@ def command_qcrit(args):
     tasks = [(path, corner.name, shape, transistor) for path in paths
              for shape in args.shape for transistor in args.transistor]
     began = time.perf_counter()
-    counter = multiprocessing.Value("i", 0)
-    with multiprocessing.Pool(min(args.jobs, len(tasks)), _init_worker, (counter,)) as pool:
-        results = pool.map(_search_task, tasks, chunksize=1)
-    errors = [result["error"] for result in results if "error" in result]
+    results = pool.run(_search, tasks, args.jobs, label=" ".join)
+    errors = pool.errors(results)
     if errors:
         raise study.StrikeError("; ".join(errors))
     out.parent.mkdir(parents=True, exist_ok=True)
     with open(out, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, CSV_FIELDS)
+        writer = csv.DictWriter(handle, replay.QCRIT_FIELDS)
         writer.writeheader()
         writer.writerows(results)
     for row in results:
@@ -72,26 +51,6 @@ def command_qcrit(args):
               f"in {row['runs']} runs")
     print(f"{out}: {len(results)} searches in {time.perf_counter() - began:.1f} s "
           f"on {min(args.jobs, len(tasks))} workers")
-
-
-def read_qcrit(path):
-    path = Path(path)
-    if not path.is_file():
-        raise study.StrikeError(f"no Qcrit table {path}")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise study.StrikeError(f"{path}: no Qcrit rows")
-    for row in rows:
-        missing = [field for field in CSV_FIELDS if not row.get(field)]
-        if missing:
-            raise study.StrikeError(f"{path}: row {row} lacks {missing}")
-        try:
-            float(row["qcrit_fc"])
-        except ValueError:
-            raise study.StrikeError(f"{path}: Qcrit '{row['qcrit_fc']}' is not a number") \
-                from None
-    return rows
 
 
 def command_replay(args):
@@ -104,7 +63,7 @@ def command_replay(args):
     else:
         corner = kit.corner(args.corner)
         root = BUILD / "replay" / corner.name
-    rows = read_qcrit(BUILD / "qcrit" / f"{corner.name}.csv")
+    rows = replay.read_qcrit(BUILD / "qcrit" / f"{corner.name}.csv")
     results = replay.replay(rows, corner, root, signoff=args.signoff)
     misses, points, charge_error = replay.summary(results)
     if not args.signoff:
@@ -112,6 +71,15 @@ def command_replay(args):
     print(f"misses = {misses}")
     print(f"points = {points}")
     print(f"charge_error_pct = {charge_error:.4f}")
+
+
+def command_screen(args):
+    corner = kit.corner(args.corner)
+    out, summary = screen.run(args.path, corner, args.jobs, args.start, args.out)
+    print(f"{out}: {summary['trials']} trials of {args.path} at {corner.name}, "
+          f"{summary['runs_per_qcrit']:.1f} runs per Qcrit, searched in "
+          f"{summary['search_seconds']:.0f} s on {args.jobs} workers; "
+          f"{summary['replay_runs']} replays, {summary['replay_misses']} missed")
 
 
 def main(argv=None):
@@ -131,17 +99,32 @@ def main(argv=None):
     again.add_argument("--signoff", action="store_true",
                        help="models and netlist from signoff's environment")
 
+    trials = commands.add_parser("screen", help="32-trial screen of one path")
+    trials.add_argument("--path", required=True)
+    trials.add_argument("--corner", default="typ")
+    trials.add_argument("--jobs", type=int, default=os.cpu_count())
+    trials.add_argument("--start", choices=screen.START_MODES, default="nominal",
+                        help="start each search at the nominal bracket or cold at 1 fC")
+    trials.add_argument("--out")
+
+    commands.add_parser("matrix", help="print the design matrix and its checks")
+
     args = parser.parse_args(argv)
+    if args.command == "matrix":
+        return design_matrix.main()
     if args.command == "qcrit":
         args.shape = args.shape or list(study.SHAPES)
         args.transistor = args.transistor or list(study.TRANSISTORS)
         handler = command_qcrit
+    elif args.command == "screen":
+        handler = command_screen
     else:
         handler = command_replay
     try:
         handler(args)
-    except (qcrit.QcritError, study.StrikeError, ngspice.SimulationError,
-            kit.KitError, deck.DeckError) as error:
+    except (qcrit.QcritError, study.StrikeError, ngspice.SimulationError, kit.KitError,
+            deck.DeckError, factors.FactorError, screen.ScreenError, design_matrix.DesignError,
+            effects.EffectsError, paper.PaperError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,6 +17,7 @@ STRIKE_START = 100e-12
 # conductance PSP's operating point falls back to the transient op and leaves
 # nodes about 1 mV off the rail, so such a resistor is written as a 0 V source.
 SHORT_OHMS = 1e-3
+FANOUT_SUFFIX = "_fanout"
 
 
 class DeckError(Exception):
@@ -213,13 +214,19 @@ def path_subckt(deck, spec):
     if tuple(found) != spec.cells:
         raise DeckError(f"{spec.name}: deck cells {found} differ from {list(spec.cells)}")
 
+    path_gates = _stage_instances(deck)
     out = []
     for instance, ports, subckt in deck.instances:
         stage = deck.stages[subckt]
         out.append(f".subckt {spec.name}_{subckt} " + " ".join(node_name(p) for p in stage.ports))
         shorts = 0
         for kind, line, groups in stage.lines:
-            if kind == "supply":
+            if kind == "gate" and groups[0] not in path_gates:
+                # fanout loads get their own copy of the cell, so that columns
+                # acting on path devices leave them alone
+                out.append(f"x{groups[0]} " + " ".join(node_name(node) for node in groups[1].split())
+                           + f" {groups[2]}{FANOUT_SUFFIX}")
+            elif kind == "supply":
                 out.append(f"v{node_name(groups[0])} {node_name(groups[0])} 0 {{vdd}}")
             elif kind == "ground":
                 if float(groups[1]) != 0.0:
@@ -264,7 +271,7 @@ def kit_cells(subckt_file):
 
 
 def write_screen_paths(path_dir, out):
-    """screen_paths.sp: the kit cells and one subcircuit per exported path."""
+    """screen_paths.sp: the kit cells, their fanout copies and one subcircuit per path."""
     paths = kit.screen_paths()
     cells = {}
     body = []
@@ -272,7 +279,10 @@ def write_screen_paths(path_dir, out):
         folder = Path(path_dir) / name
         deck = parse_exported(folder / "path.sp")
         for cell in kit_cells(folder / "path.subckt"):
-            cells[cell.split()[1]] = cell
+            cell_name = cell.split()[1]
+            cells[cell_name] = cell
+            cells[cell_name + FANOUT_SUFFIX] = cell.replace(
+                f".subckt {cell_name} ", f".subckt {cell_name}{FANOUT_SUFFIX} ", 1)
         body += [f"* {name}", *path_subckt(deck, spec), ""]
     # one cell holding every path, which is what signoff's [[cell]] names
     ports = [f"{name}_{port}" for name in paths for port in ("in", "out", "struck")]
@@ -297,14 +307,18 @@ def render(template, **values):
         raise DeckError(f"template {template} needs {missing}") from None
 
 
-def model_header(corner, signoff=False):
+def model_header(corner, signoff=False, vdd=None, temp=None):
     """Our corner set-up, or signoff's header, which sets .temp and vdd itself."""
     if signoff:
+        if vdd is not None or temp is not None:
+            raise DeckError("signoff's header sets the supply and temperature itself")
         header = os.environ.get("SIGNOFF_HEADER")
         if not header or not Path(header).is_file():
             raise DeckError(f"SIGNOFF_HEADER names no file ({header!r})")
         return f'.include "{header}"'
-    return f"{corner.lib_line()}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}"
+    vdd = corner.vdd if vdd is None else vdd
+    temp = corner.temp if temp is None else temp
+    return f"{corner.lib_line()}\n.temp {temp:.6g}\n.param vdd={vdd:.6g}"
 
 
 def main(argv=None):
@@ -335,14 +349,17 @@ def level_deck(path, corner, netlist, input_level, signoff=False):
 
 
 def strike_deck(path, corner, netlist, pulse, transistor, input_level, output_high,
-                path_delay, signoff=False):
+                path_delay, signoff=False, vdd=None, temp=None, end_load=END_LOAD,
+                alters=(), readbacks=()):
     start = STRIKE_START
     stop = start + 10 * pulse.tau_fall + 4 * path_delay
     max_step = pulse.tau_rise / 5
     return render(
         "strike.sp", path=path, corner=corner.name, shape=pulse.shape, transistor=transistor,
-        charge_fc=f"{pulse.charge * 1e15:.4f}", header=model_header(corner, signoff),
-        netlist=netlist, input_level=f"{input_level:g}",
-        end_load=f"{END_LOAD:g}", strike=strike_lines(transistor, pulse.expression(start)),
+        charge_fc=f"{pulse.charge * 1e15:.4f}",
+        header=model_header(corner, signoff, vdd, temp), netlist=netlist,
+        input_level=f"{input_level:.6g}", end_load=f"{end_load:.6e}",
+        strike=strike_lines(transistor, pulse.expression(start)),
+        alters="\n".join(alters), readbacks="\n".join(readbacks),
         step=f"{max_step:.4e}", stop=f"{stop:.4e}", max_step=f"{max_step:.4e}",
         extreme="min" if output_high else "max", start=f"{start:.4e}")

@@ -44,10 +44,39 @@ def summary(results):
     return misses, points, charge_error
 
 
-def write(results, out):
+def write_table(rows, fields, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     with open(out, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, FIELDS)
+        writer = csv.DictWriter(handle, fields)
         writer.writeheader()
-        writer.writerows(results)
+        writer.writerows(rows)
+    return out
+
+
+def write(results, out):
+    return write_table(results, FIELDS, out)
+
+
+QCRIT_FIELDS = ["path", "corner", "shape", "transistor", "input_level", "output_high",
+                "qcrit_fc", "low_fc", "high_fc", "runs", "seconds_per_run"]
+
+
+def read_qcrit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise study.StrikeError(f"no Qcrit table {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise study.StrikeError(f"{path}: no Qcrit rows")
+    for row in rows:
+        missing = [field for field in QCRIT_FIELDS if not row.get(field)]
+        if missing:
+            raise study.StrikeError(f"{path}: row {row} lacks {missing}")
+        try:
+            float(row["qcrit_fc"])
+        except ValueError:
+            raise study.StrikeError(f"{path}: Qcrit '{row['qcrit_fc']}' is not a number") \
+                from None
+    return rows

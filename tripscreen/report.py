@@ -2,10 +2,12 @@
 
 import argparse
 import csv
+import json
+import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import factors, kit, paper, screen
 
 
 def commit():
@@ -74,15 +76,127 @@ def qcrit_report(corner_name, qcrit_csv, replay_csv, command):
     return "\n".join(lines) + "\n"
 
 
+def summary(folder):
+    path = Path(folder) / "summary.json"
+    if not path.is_file():
+        raise SystemExit(f"error: no {path}")
+    return json.loads(path.read_text())
+
+
+def screen_section(corner, path, folder, cold_folder, plot):
+    """Effects, chains, paper, bounds and run counts of one path's screen."""
+    effects = read(folder / "effects.csv")
+    comparison = read(folder / "comparison.csv")
+    bounds = read(folder / "bounds.csv")
+    warm, cold = summary(folder), summary(cold_folder)
+    warm_trials = {row["trial"]: float(row["qcrit_fc"]) for row in read(folder / "trials.csv")}
+    cold_trials = {row["trial"]: float(row["qcrit_fc"]) for row in read(cold_folder / "trials.csv")}
+    if set(warm_trials) != set(cold_trials) or len(warm_trials) != 32:
+        raise SystemExit(f"error: {folder} and {cold_folder} do not hold the same 32 trials")
+    average = paper.paper_rows(paper.read_rankings(), screen.PAPER_CELLS[path][0])
+    average = average[average["row"] == "avg"].iloc[0]
+
+    mains = [row for row in effects if row["kind"] == "main"]
+    lines = [
+        f"## {path}",
+        "",
+        f"Threshold shift of column F: 10% of the vth that PSP reports at {corner.name} "
+        f"({warm['vth_nmos']:.4f} V NMOS, {warm['vth_pmos']:.4f} V PMOS).",
+        "",
+        "| Column | Parameter | Effect (fC) | Rank | Paper avg rank |",
+        "|---|---|---|---|---|",
+    ]
+    for row in mains:
+        lines.append(f"| {row['label']} | {factors.PARAMETERS[row['label']]} | "
+                     f"{float(row['effect_fc']):+.3f} | {row['rank']} | "
+                     f"{average[row['label']]:g} |")
+    lines += ["", "Two-factor alias chains (each estimated once, with its seven pairs) and the "
+              "fold contrast, which carries three-factor terms only:", "",
+              "| Chain | Effect (fC) | Pairs |", "|---|---|---|"]
+    for row in effects:
+        if row["kind"] != "main":
+            label = "fold (three-factor)" if row["kind"] == "three-factor" else row["label"]
+            lines.append(f"| {label} | {float(row['effect_fc']):+.3f} | {row['pairs']} |")
+    lines += ["", f"Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the "
+              f"length range stated in the model card. Of the {warm['replay_runs']} replay logs, "
+              f"{warm['short_length_replays']} were at that length, and "
+              f"{warm['replay_logs_with_warning']} of all of them hold a warning."]
+    lines += ["", f"![normal probability plot of {path}]({plot.name})", "",
+              "Comparison with Table 1 of \"Guiding Circuit Level Fault-Tolerance Design with "
+              "Statistical Methods\" (Section 6), reported and not judged:", "",
+              "| Paper row | Spearman | Columns within 3 ranks | Columns further off |",
+              "|---|---|---|---|"]
+    for row in comparison:
+        lines.append(f"| {row['row']} | {float(row['spearman']):.3f} | {row['within_3']} of 15 | "
+                     f"{row['columns_off'] or 'none'} |")
+    qcrit = {row["bound"]: row["qcrit_fc"] for row in bounds if row["bound"] != "ratio"}
+    lines += ["", "Qcrit bounds (every column high, every column low) and the SER ratio of "
+              "equation 4 between them, SER(low bound) / SER(high bound) = "
+              "exp((Qhigh − Qlow) / Qs):", "",
+              "| Bound | Qcrit (fC) |", "|---|---|"]
+    lines += [f"| {name} | {value} |" for name, value in qcrit.items()]
+    lines += ["", "| Qs (fC) | SER ratio |", "|---|---|"]
+    lines += [f"| {row['collection_fc']} | {row['ser_ratio']} |" for row in bounds
+              if row["bound"] == "ratio"]
+    difference = max(abs(warm_trials[name] - cold_trials[name]) for name in warm_trials)
+    lines += [
+        "", "Each search started from the low end of the nominal bracket of its pulse shape "
+        "and struck transistor. The same 32 searches from a cold start at 1 fC:", "",
+        "| Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | "
+        "Replay misses | Largest charge error |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, item in (("nominal bracket", warm), ("cold (1 fC)", cold)):
+        lines.append(f"| {name} | {item['jobs']} | {item['runs_per_qcrit']:.1f} | {item['runs']} "
+                     f"| {item['search_seconds']:.0f} | {item['replay_runs']} | "
+                     f"{item['replay_misses']} | {item['charge_error_pct']:.3f}% |")
+    lines += ["", f"The two starts give Qcrit values at most {difference:.4f} fC apart, within "
+              "one bracket of 0.1 fC."
+              if difference <= 0.1 else
+              f"The two starts give Qcrit values up to {difference:.4f} fC apart."]
+    return lines
+
+
+def screen_report(corner_name, paths, command, out):
+    corner = kit.corner(corner_name)
+    out = Path(out)
+    lines = [
+        f"# Screen at {corner.name}",
+        "",
+        f"Made by `{command}` at commit {commit()}, with {corner.section} models, "
+        f"{corner.vdd:.2f} V and {corner.temp:g} °C. Each path ran the 32 trials of the folded "
+        "Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every "
+        "trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh "
+        "run folder, and every level was read back from ngspice in every run. Effects are the "
+        "mean Qcrit of the high trials minus that of the low trials, and rank 1 is the "
+        "largest magnitude.",
+        "",
+    ]
+    for path in paths:
+        folder = Path("build/screen") / corner.name / path
+        plot = out.parent / f"{out.stem}_{path}_normal.png"
+        shutil.copy(folder / "normal.png", plot)
+        lines += screen_section(corner, path, folder,
+                                Path("build/screen-cold") / corner.name / path, plot)
+        lines.append("")
+    out.write_text("\n".join(lines))
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
+    parser.add_argument("kind", nargs="?", choices=["qcrit", "screen"], default="qcrit")
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
-                        Path("build/replay") / f"{args.corner}.csv", args.command)
-    Path(args.out).write_text(text)
+    if args.kind == "screen":
+        screen_report(args.corner, args.path or ["inv_chain"], args.command, args.out)
+    else:
+        text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
+                            Path("build/replay") / f"{args.corner}.csv", args.command)
+        Path(args.out).write_text(text)
     print(f"{args.out} written")
 
 

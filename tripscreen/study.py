@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck, kit, ngspice, qcrit
+from . import deck, factors, kit, ngspice, qcrit
 from .strike import Pulse
 
 BUILD = Path("build")
@@ -13,6 +13,9 @@ SHAPES = ("double", "sqrt")
 TRANSISTORS = ("nmos", "pmos")
 # the specification's charge_error limit (at most 1%)
 CHARGE_TOLERANCE = 0.01
+# read-back of the temperature source and the sampled strike peak
+TEMPERATURE_TOLERANCE = 1e-3
+PEAK_TOLERANCE = 0.01
 
 
 class StrikeError(Exception):
@@ -21,7 +24,11 @@ class StrikeError(Exception):
 
 @dataclass(frozen=True)
 class Setup:
-    """What a strike deck needs besides the pulse."""
+    """What a strike deck needs besides the pulse.
+
+    A trial of the screen carries its levels, the vth that column F shifts by, and the
+    netlist that the levels were applied to; a nominal run leaves them empty.
+    """
     path: str
     corner: kit.Corner
     netlist: str
@@ -29,6 +36,28 @@ class Setup:
     output_high: bool
     path_delay: float
     signoff: bool = False
+    levels: tuple = ()
+    vth: tuple = ()
+    source: str = ""
+
+
+def nominal_levels(shape, transistor):
+    return {"J": SHAPES.index(shape) * 2 - 1, "N": TRANSISTORS.index(transistor) * 2 - 1}
+
+
+def measure_vth(corner, folder):
+    """vth that PSP reports for each device type at the corner; column F shifts by 10% of it."""
+    text = deck.render("vth.sp", corner=corner.name, header=deck.model_header(corner))
+    values = ngspice.run(text, folder, "vth")
+    vth = {}
+    for model in ("nmos", "pmos"):
+        value = values.get(f"vth_{model}")
+        if value is None:
+            raise StrikeError(f"{folder}: no vth printed for {model}")
+        if not 0.1 < value < corner.vdd:
+            raise StrikeError(f"{folder}: {model} vth of {value:.4f} V is outside (0.1 V, vdd)")
+        vth[model] = value
+    return vth
 
 
 def input_level(path, corner, netlist, transistor, folder, signoff=False):
@@ -48,21 +77,65 @@ def input_level(path, corner, netlist, transistor, folder, signoff=False):
                       f"{'high' if want_high else 'low'} for a {transistor} strike (seen {seen})")
 
 
+def strike_text(setup, pulse, transistor):
+    """The strike deck of one run, with the read-back checks it must pass."""
+    levels = factors.levels_of(dict(setup.levels) or nominal_levels(pulse.shape, transistor))
+    if (factors.shape(levels), factors.transistor(levels)) != (pulse.shape, transistor):
+        raise StrikeError(f"{setup.path}: a {pulse.shape} {transistor} strike does not match "
+                          f"the trial's columns J and N")
+    corner = setup.corner
+    vdd = factors.vdd(levels, corner)
+    vth = dict(setup.vth) or None
+    source = Path(setup.source or setup.netlist)
+    if not source.is_file():
+        raise StrikeError(f"{setup.path}: no netlist {source}")
+    source = source.read_text()
+    input_high = setup.input_level > 0
+    checks = factors.readbacks(source, setup.path, levels, corner, vth, input_high)
+    own = not setup.signoff
+    text = deck.strike_deck(
+        setup.path, corner, setup.netlist, pulse, transistor, vdd if input_high else 0.0,
+        setup.output_high, setup.path_delay, setup.signoff,
+        vdd=vdd if own else None, temp=factors.temperature(levels, corner) if own else None,
+        end_load=factors.end_load(levels), alters=factors.alters(source, setup.path, levels, vth),
+        readbacks=factors.readback_lines(checks))
+    return text, checks, levels
+
+
 def strike(setup, pulse, transistor, folder, check_charge=True):
-    """One strike run: True when the output crossed half the supply."""
-    text = deck.strike_deck(setup.path, setup.corner, setup.netlist, pulse, transistor,
-                            setup.input_level, setup.output_high, setup.path_delay, setup.signoff)
+    """One strike run: True when the output crossed half the trial's supply."""
+    text, checks, levels = strike_text(setup, pulse, transistor)
+    corner = setup.corner
+    vdd = factors.vdd(levels, corner)
     values = ngspice.run(text, folder, "strike")
-    for key in ("out_extreme", "charge"):
+    for key in ("out_extreme", "charge", "struck_start", "strike_peak", "temperature"):
         if key not in values:
             raise ngspice.SimulationError(f"{folder}: measure {key} missing", Path(folder))
+
+    # every level must have reached the simulator
+    wrong = factors.compare(checks, values)
+    if abs(values["temperature"] - factors.temperature(levels, corner)) > TEMPERATURE_TOLERANCE:
+        wrong.append(f"temperature (K): {values['temperature']:.4f} degC, expected "
+                     f"{factors.temperature(levels, corner):.4f} degC")
+    # Without the charge check (replays) the strike's size is a reported figure, not an error.
+    peak = float(pulse.current(pulse.peak_time))
+    if check_charge and abs(values["strike_peak"] - peak) > PEAK_TOLERANCE * peak:
+        wrong.append(f"strike peak (J, L, M): {values['strike_peak']:.4e} A, expected "
+                     f"{peak:.4e} A")
+    if (values["struck_start"] > vdd / 2) != (transistor == "nmos"):
+        wrong.append(f"struck node at {values['struck_start']:.3f} V before a {transistor} "
+                     f"strike (N)")
+    if wrong:
+        raise ngspice.SimulationError(f"{folder}: read-back differs: " + "; ".join(wrong[:5]),
+                                      Path(folder))
+
     error = abs(values["charge"] - pulse.charge) / pulse.charge
     values["charge_error"] = error
     if check_charge and error > CHARGE_TOLERANCE:
         raise ngspice.SimulationError(
             f"{folder}: injected {values['charge'] * 1e15:.4f} fC for "
             f"{pulse.charge * 1e15:.4f} fC requested ({100 * error:.2f}%)", Path(folder))
-    half = setup.corner.vdd / 2
+    half = vdd / 2
     flipped = values["out_extreme"] < half if setup.output_high else values["out_extreme"] > half
     return flipped, values
 
@@ -78,6 +151,13 @@ def keep_failed(folder, failed_dir):
     return failed_dir
 
 
+def make_pulse(setup, shape, charge):
+    """A trial's pulse follows its columns J, L and M; a nominal one is at base."""
+    if setup.levels:
+        return factors.pulse(factors.levels_of(dict(setup.levels)), charge)
+    return Pulse(shape, charge)
+
+
 def find_qcrit(setup, shape, transistor, folder, failed_dir, start=1.0):
     """Qcrit search for one shape and strike type; a failed run keeps its files."""
     timings = []
@@ -85,7 +165,8 @@ def find_qcrit(setup, shape, transistor, folder, failed_dir, start=1.0):
     def flip(charge_fc):
         began = time.perf_counter()
         try:
-            flipped, _ = strike(setup, Pulse(shape, charge_fc * 1e-15), transistor, folder)
+            flipped, _ = strike(setup, make_pulse(setup, shape, charge_fc * 1e-15), transistor,
+                                folder)
         except ngspice.SimulationError as error:
             kept = keep_failed(folder, failed_dir)
             raise ngspice.SimulationError(f"{error} (deck and log kept in {kept})", kept) \

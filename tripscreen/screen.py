@@ -1,0 +1,228 @@
+"""The folded Plackett-Burman screen of one path: 32 trials, their replays and the effects."""
+
+import dataclasses
+import json
+import math
+import shutil
+import time
+from pathlib import Path
+
+import pandas
+
+from . import design_matrix, effects, factors, kit, paper, pool, replay, study
+
+BUILD = study.BUILD
+START_MODES = ("nominal", "cold")
+# collection efficiencies Qs (fC) for the SER ratio of the Qcrit bounds
+COLLECTION_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
+PAPER_CELLS = {"inv_chain": ("INV",), "nand_nor": ("NAND2", "NOR2"), "xor_path": ("XOR2",)}
+
+TRIAL_FIELDS = ["trial", *factors.COLUMNS, "shape", "transistor", "start_fc", "qcrit_fc",
+                "low_fc", "high_fc", "runs", "seconds_per_run", "below_flipped",
+                "above_flipped", "replay_miss", "charge_error_pct"]
+REPLAY_FIELDS = ["trial", "side", "charge_fc", "flipped", "injected_fc", "charge_error_pct",
+                 "miss", "log_warning"]
+
+
+OUTPUTS = ("trials.csv", "replays.csv", "effects.csv", "normal.png", "comparison.csv",
+           "bounds.csv", "summary.json", "errors.txt")
+
+
+class ScreenError(Exception):
+    pass
+
+
+def trials(matrix):
+    """The 32 rows of the design, named t01 to t32."""
+    return [(f"t{index + 1:02d}", dict(zip(factors.COLUMNS, map(int, row))))
+            for index, row in enumerate(matrix)]
+
+
+def bounds_of(named):
+    """The trials with every column high and every column low (the paper's Qcrit bounds).
+
+    The generator design holds both, as row 16 (all low) and its fold (all high), so the
+    bounds cost no search of their own.
+    """
+    found = {}
+    for name, levels in named:
+        for bound, level in (("all_high", 1), ("all_low", -1)):
+            if all(value == level for value in levels.values()):
+                found[bound] = name
+    if set(found) != {"all_high", "all_low"}:
+        raise ScreenError(f"the design has no trial for {sorted({'all_high', 'all_low'} - set(found))}")
+    return found
+
+
+def nominal_starts(path, corner, mode):
+    """Each search starts at the low end of the nominal bracket, or cold at 1 fC."""
+    if mode == "cold":
+        return {}
+    if mode != "nominal":
+        raise ScreenError(f"start must be one of {', '.join(START_MODES)}, not '{mode}'")
+    table = BUILD / "qcrit" / f"{corner.name}.csv"
+    rows = [row for row in replay.read_qcrit(table) if row["path"] == path]
+    starts = {(row["shape"], row["transistor"]): float(row["low_fc"]) for row in rows}
+    missing = [key for key in ((s, t) for s in study.SHAPES for t in study.TRANSISTORS)
+               if key not in starts]
+    if missing:
+        raise ScreenError(f"{table}: no nominal bracket of {path} for {missing}")
+    return starts
+
+
+def trial_setup(base, levels, vth, folder):
+    """The trial's netlist is written into its own folder beside the decks it serves."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "trial_netlist.sp"
+    source = Path(base.netlist)
+    netlist.write_text(factors.trial_netlist(source.read_text(), base.path, levels))
+    return dataclasses.replace(base, netlist=str(netlist.resolve()), source=str(source),
+                               levels=tuple(sorted(levels.items())), vth=tuple(sorted(vth.items())))
+
+
+def _search(task, folder):
+    name, levels, base, vth, start, failed = task
+    setup = trial_setup(base, levels, vth, folder)
+    result, timings = study.find_qcrit(setup, factors.shape(levels), factors.transistor(levels),
+                                       folder, Path(failed) / name, start=start)
+    return {
+        "trial": name, **{letter: levels[letter] for letter in factors.COLUMNS},
+        "shape": factors.shape(levels), "transistor": factors.transistor(levels),
+        "start_fc": f"{start:.4f}", "qcrit_fc": f"{result.qcrit:.4f}",
+        "low_fc": f"{result.low:.4f}", "high_fc": f"{result.high:.4f}", "runs": result.runs,
+        "seconds_per_run": f"{sum(timings) / len(timings):.3f}",
+    }
+
+
+def _replay(task, folder):
+    """Replays run in a fresh folder of their own, not in the worker's search folder."""
+    row, levels, base, vth, root = task
+    trial_folder = Path(root) / row["trial"]
+    setup = trial_setup(base, levels, vth, trial_folder)
+    qcrit_fc = float(row["qcrit_fc"])
+    results = []
+    for side, charge in (("below", qcrit_fc - replay.MARGIN_FC),
+                         ("above", qcrit_fc + replay.MARGIN_FC)):
+        pulse = study.make_pulse(setup, row["shape"], charge * 1e-15)
+        flipped, values = study.strike(setup, pulse, row["transistor"], trial_folder / side,
+                                       check_charge=False)
+        results.append({
+            "trial": row["trial"], "side": side, "charge_fc": f"{charge:.4f}",
+            "flipped": int(flipped), "injected_fc": f"{values['charge'] * 1e15:.4f}",
+            "charge_error_pct": f"{100 * values['charge_error']:.4f}",
+            "miss": int(flipped if side == "below" else not flipped),
+            "log_warning": int("warning" in (trial_folder / side / "strike.log").read_text().lower()),
+        })
+    return {"replays": results}
+
+
+def ser_ratios(low_fc, high_fc):
+    """SER at the lower Qcrit bound over SER at the upper one, for each Qs (equation 4)."""
+    return [{"collection_fc": qs, "ser_ratio": math.exp((high_fc - low_fc) / qs)}
+            for qs in COLLECTION_FC]
+
+
+def run(path, corner, jobs, start="nominal", out=None):
+    """Every trial and bound searched, replayed, and only then the effects."""
+    matrix = design_matrix.design()
+    design_matrix.require(matrix)
+    spec = kit.screen_path(path)
+    out = Path(out or BUILD / ("screen" if start == "nominal" else "screen-cold")
+               / corner.name / path)
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in OUTPUTS:
+        (out / stale).unlink(missing_ok=True)
+    for stale in ("failed", "replay_runs"):
+        shutil.rmtree(out / stale, ignore_errors=True)
+
+    setup_folder = BUILD / "runs" / "setup"
+    vth = study.measure_vth(corner, setup_folder)
+    bases = {transistor: study.make_setup(spec.name, corner, transistor, setup_folder)
+             for transistor in study.TRANSISTORS}
+    starts = nominal_starts(spec.name, corner, start)
+
+    # searches
+    named = trials(matrix)
+    tasks = []
+    for name, levels in named:
+        key = (factors.shape(levels), factors.transistor(levels))
+        tasks.append((name, levels, bases[key[1]], vth, starts.get(key, 1.0), out / "failed"))
+    began = time.perf_counter()
+    results = pool.run(_search, tasks, jobs, label=lambda task: f"{path} {task[0]}")
+    search_seconds = time.perf_counter() - began
+    failed = pool.errors(results)
+    if failed:
+        (out / "errors.txt").write_text("\n".join(failed) + "\n")
+        raise ScreenError(f"{len(failed)} of {len(tasks)} trials failed, so no effects are "
+                          f"reported: " + "; ".join(failed))
+
+    # replays
+    replay_root = out / "replay_runs"
+    levels_of = dict(named)
+    replay_tasks = [(row, levels_of[row["trial"]], bases[row["transistor"]], vth, replay_root)
+                    for row in results]
+    began = time.perf_counter()
+    replayed = pool.run(_replay, replay_tasks, jobs, label=lambda task: f"{path} replay "
+                        f"{task[0]['trial']}")
+    replay_seconds = time.perf_counter() - began
+    failed = pool.errors(replayed)
+    if failed:
+        (out / "errors.txt").write_text("\n".join(failed) + "\n")
+        raise ScreenError(f"{len(failed)} replays failed: " + "; ".join(failed))
+    replays = [item for result in replayed for item in result["replays"]]
+    replay.write_table(replays, REPLAY_FIELDS, out / "replays.csv")
+    for row in results:
+        mine = {item["side"]: item for item in replays if item["trial"] == row["trial"]}
+        row["below_flipped"] = mine["below"]["flipped"]
+        row["above_flipped"] = mine["above"]["flipped"]
+        row["replay_miss"] = mine["below"]["miss"] + mine["above"]["miss"]
+        row["charge_error_pct"] = max(mine["below"]["charge_error_pct"],
+                                      mine["above"]["charge_error_pct"], key=float)
+    replay.write_table(results, TRIAL_FIELDS, out / "trials.csv")
+    misses = [row["trial"] for row in results if row["replay_miss"]]
+    charge_error = max(float(item["charge_error_pct"]) for item in replays)
+    if misses:
+        raise ScreenError(f"replay missed for {', '.join(misses)}, so no effects are reported")
+    if charge_error > 100 * study.CHARGE_TOLERANCE:
+        raise ScreenError(f"a replay injected {charge_error:.3f}% off its requested charge")
+
+    # effects and the paper
+    by_trial = {row["trial"]: float(row["qcrit_fc"]) for row in results}
+    response = [by_trial[name] for name, _ in named]
+    estimates = effects.estimate(matrix, response)
+    ranks = effects.rank(estimates)
+    effects.write(estimates, ranks, out / "effects.csv")
+    effects.normal_plot(estimates, out / "normal.png",
+                        f"{path} at {corner.name}: normal probability plot of effects")
+    comparisons = []
+    for cell in PAPER_CELLS[path]:
+        table = paper.compare(ranks.to_dict(), cell)
+        table.insert(0, "cell", cell)
+        comparisons.append(table)
+    paper.write(pandas.concat(comparisons, ignore_index=True), out / "comparison.csv")
+
+    # Qcrit bounds
+    bound_trials = bounds_of(named)
+    high_fc, low_fc = by_trial[bound_trials["all_high"]], by_trial[bound_trials["all_low"]]
+    bounds = [{"bound": f"all_high ({bound_trials['all_high']})", "qcrit_fc": high_fc},
+              {"bound": f"all_low ({bound_trials['all_low']})", "qcrit_fc": low_fc}]
+    upper, lower = max(high_fc, low_fc), min(high_fc, low_fc)
+    replay.write_table([{**bound, "collection_fc": "", "ser_ratio": ""} for bound in bounds]
+              + [{"bound": "ratio", "qcrit_fc": "", "collection_fc": f"{item['collection_fc']:g}",
+                  "ser_ratio": f"{item['ser_ratio']:.4g}"} for item in ser_ratios(lower, upper)],
+              ["bound", "qcrit_fc", "collection_fc", "ser_ratio"], out / "bounds.csv")
+
+    runs = [int(row["runs"]) for row in results]
+    summary = {
+        "path": path, "corner": corner.name, "start": start, "jobs": jobs,
+        "trials": len(results), "runs": sum(runs),
+        "runs_per_qcrit": sum(runs) / len(runs), "search_seconds": round(search_seconds, 1),
+        "replay_runs": len(replays), "replay_seconds": round(replay_seconds, 1),
+        "replay_misses": len(misses), "charge_error_pct": charge_error,
+        "replay_logs_with_warning": sum(item["log_warning"] for item in replays),
+        "short_length_replays": sum(1 for item in replays if levels_of[item["trial"]]["A"] < 0),
+        "vth_nmos": vth["nmos"], "vth_pmos": vth["pmos"],
+    }
+    (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return out, summary
