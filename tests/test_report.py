@@ -1,10 +1,8 @@
-import csv
-
 import pytest
 
 from tripscreen import report, study
 from tripscreen.replay import QCRIT_FIELDS as CSV_FIELDS, read_qcrit
-from tripscreen.replay import FIELDS as REPLAY_FIELDS
+from tripscreen.replay import FIELDS as REPLAY_FIELDS, write_table
 
 ROW = {"path": "inv_chain", "corner": "typ", "shape": "double", "transistor": "nmos",
        "input_level": "0", "output_high": "0", "qcrit_fc": "48.8125", "low_fc": "48.7500",
@@ -12,11 +10,7 @@ ROW = {"path": "inv_chain", "corner": "typ", "shape": "double", "transistor": "n
 
 
 def write(path, fields, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fields)
-        writer.writeheader()
-        writer.writerows(rows)
-    return path
+    return write_table(rows, fields, path)
 
 
 def replayed(miss_below, miss_above):

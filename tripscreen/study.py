@@ -13,7 +13,10 @@ SHAPES = ("double", "sqrt")
 TRANSISTORS = ("nmos", "pmos")
 # the specification's charge_error limit (at most 1%)
 CHARGE_TOLERANCE = 0.01
-# read-back of the temperature source and the sampled strike peak
+# Our own read-back bounds, not limits of the specification. ngspice prints the
+# temperature source to seven digits. The strike peak, sampled at a step of tr/5,
+# came within 0.05% of the closed form at base, while column L, the smallest of
+# J, L and M in this respect, moves the double-exponential peak by 1.7%.
 TEMPERATURE_TOLERANCE = 1e-3
 PEAK_TOLERANCE = 0.01
 
