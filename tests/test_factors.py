@@ -232,3 +232,10 @@ def test_readback_compare_limits():
     assert factors.compare([check], {"rb1": 10e-15 * (1 + 1.1e-5)}) != []
     assert factors.compare([check], {"rb1": 10e-15 * (1 - 1.1e-5)}) != []
     assert factors.compare([check], {}) == ["end load (H): not printed"]
+
+
+def test_cell_element_that_no_column_handles_fails(setup):
+    text = open(setup.netlist).read().replace(
+        "XP0 Y A VDD VDD sg13_lv_pmos", "XP0 Y A VDD VDD sg13_hv_pmos", 1)
+    with pytest.raises(factors.FactorError, match="no column handles"):
+        factors.trial_netlist(text, "inv_chain", {**BASE, "A": 1})

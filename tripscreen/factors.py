@@ -186,11 +186,18 @@ class Netlist:
         return found
 
     def devices(self, cell):
+        """MOS devices of a kit cell; any other element would escape the columns, so it fails."""
         found = []
         for index in self.body(cell):
-            item = device(self.lines[index])
-            if item is not None:
-                found.append((index, item))
+            line = self.lines[index]
+            if not line.strip() or line.startswith("*"):
+                continue
+            item = device(line)
+            if item is None:
+                raise FactorError(f"{cell}: no column handles '{line}'")
+            found.append((index, item))
+        if not found:
+            raise FactorError(f"{cell}: no MOS devices")
         return found
 
     def text(self):
