@@ -14,7 +14,9 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True, cwd=kit.ROOT).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        # the reports that one make study writes are not changes to what made them
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":!reports"],
                                capture_output=True, text=True, check=True,
                                cwd=kit.ROOT).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
