@@ -6,8 +6,8 @@ JOBS     ?= $(shell nproc)
 STA      ?= sta
 YOSYS    ?= yosys
 
+CORNERS  = typ slow fast
 SYNTH = build/synth
-PATHS = build/paths/$(CORNER)
 
 export PDK = ihp-sg13g2
 export OMP_NUM_THREADS = 1
@@ -16,10 +16,13 @@ export TMPDIR = /tmp
 
 SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
 
-.PHONY: study test unit sample signoff synth paths qcrit replay matrix screen screen-cold \
-	report pending clean
+.PHONY: study test unit sample signoff synth paths qcrit replay corners matrix screen \
+	screen-cold report pending clean
 
 study: report
+
+# keep every intermediate file of the pattern rules
+.SECONDARY:
 
 # environment
 
@@ -47,34 +50,35 @@ build/paths/kit_cells.sp: flow/kit_cells.awk | $(PYTHON)
 	mkdir -p build/paths
 	awk -f $< $$($(PYTHON) -m tripscreen.kit cell-spice) > $@
 
-$(PATHS)/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/screen_top.sdc \
+build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/screen_top.sdc \
 		flow/screen_paths.csv build/paths/kit_cells.sp tripscreen/deck.py tripscreen/stages.py
-	mkdir -p $(PATHS)
-	$(PYTHON) -m tripscreen.kit lib-line $(CORNER) > $(PATHS)/model.sp
-	CORNER=$(CORNER) LIBERTY=$$($(PYTHON) -m tripscreen.kit liberty $(CORNER)) \
+	mkdir -p $(@D)
+	$(PYTHON) -m tripscreen.kit lib-line $* > $(@D)/model.sp
+	CORNER=$* LIBERTY=$$($(PYTHON) -m tripscreen.kit liberty $*) \
 	  NETLIST=$(SYNTH)/screen_top.v SPEF=$(SYNTH)/screen_top.spef SDC=flow/screen_top.sdc \
-	  CELL_SPICE=build/paths/kit_cells.sp MODEL_FILE=$(abspath $(PATHS))/model.sp \
-	  OUT_DIR=$(PATHS) DCALC_NAME=dcalc_kit.txt EXPORT=1 \
-	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(PATHS)/sta.log
-	! grep -E '^(Warning|Error)' $(PATHS)/sta.log
-	for path in $$(tail -n +2 flow/screen_paths.csv | cut -d, -f1); do \
-	  $(PYTHON) -m tripscreen.stages $(PATHS)/$$path/dcalc_kit.txt \
-	    --out $(PATHS)/$$path/stages.csv || exit 1; \
+	  CELL_SPICE=build/paths/kit_cells.sp MODEL_FILE=$(abspath $(@D))/model.sp \
+	  OUT_DIR=$(@D) DCALC_NAME=dcalc_kit.txt EXPORT=1 \
+	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/sta.log
+	! grep -E '^(Warning|Error)' $(@D)/sta.log
+	for path in $(SCREENS); do \
+	  $(PYTHON) -m tripscreen.stages $(@D)/$$path/dcalc_kit.txt \
+	    --out $(@D)/$$path/stages.csv || exit 1; \
 	done
-	$(PYTHON) -m tripscreen.deck --paths $(PATHS) --out $@
+	$(PYTHON) -m tripscreen.deck --paths $(@D) --out $@
 
-paths: $(PATHS)/screen_paths.sp
+paths: build/paths/$(CORNER)/screen_paths.sp
 
 # strike, search and replay
 
-build/qcrit/$(CORNER).csv: $(PATHS)/screen_paths.sp tripscreen/*.py templates/*.sp
-	$(PYTHON) -m tripscreen qcrit --corner $(CORNER) --jobs $(JOBS)
+build/qcrit/%.csv: build/paths/%/screen_paths.sp tripscreen/*.py templates/*.sp
+	$(PYTHON) -m tripscreen qcrit --corner $* --jobs $(JOBS)
 
-build/replay/$(CORNER).csv: build/qcrit/$(CORNER).csv
-	$(PYTHON) -m tripscreen replay --corner $(CORNER)
+build/replay/%.csv: build/qcrit/%.csv
+	$(PYTHON) -m tripscreen replay --corner $*
 
 qcrit: build/qcrit/$(CORNER).csv
 replay: build/replay/$(CORNER).csv
+corners: $(CORNERS:%=build/replay/%.csv)
 
 # design matrix and screens
 
@@ -94,9 +98,11 @@ screen-cold: $(SCREENS:%=build/screen-cold/$(CORNER)/%/summary.json)
 
 # committed reports
 
-report: build/replay/$(CORNER).csv screen screen-cold
+report: corners screen screen-cold
 	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "make study" \
 	  --out reports/qcrit_$(CORNER).md
+	$(PYTHON) -m tripscreen.report corners --command "make study" \
+	  --out reports/qcrit_corners.md
 	$(PYTHON) -m tripscreen.report screen --corner $(CORNER) --command "make study" \
 	  $(SCREENS:%=--path %) --out reports/screen_$(CORNER).md
 
@@ -105,8 +111,8 @@ report: build/replay/$(CORNER).csv screen screen-cold
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# fixed sample: nominal Qcrit of the built paths at typ, and the inv_chain screen
-sample: build/replay/typ.csv matrix build/screen/typ/inv_chain/summary.json
+# fixed sample: nominal Qcrit of every path at every corner, and the inv_chain screen at typ
+sample: corners matrix build/screen/typ/inv_chain/summary.json
 
 signoff: sample
 	signoff run signoff/trip-screen.toml
@@ -115,7 +121,13 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-test: unit sample signoff
+# each part prints its wall time, which the README quotes from the last CI run
+test: | $(PYTHON)
+	@for part in unit sample signoff; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$part || exit 1; \
+	  echo "make test: $$part took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

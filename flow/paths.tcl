@@ -3,9 +3,22 @@
 # env: CORNER, LIBERTY, NETLIST, SPEF, SDC, CELL_SPICE, MODEL_FILE, OUT_DIR,
 #      DCALC_NAME (dcalc_kit.txt or dcalc_own.txt), EXPORT (1 or 0)
 
-set screen_paths {
-  inv_chain {inv_in inv_out {sg13g2_inv_1 sg13g2_inv_1 sg13g2_inv_1 sg13g2_inv_1}}
+# path table shared with tripscreen: path,input,output,struck,cells
+set screen_paths {}
+set table [open [file join [file dirname [info script]] screen_paths.csv]]
+gets $table header
+if {$header != "path,input,output,struck,cells"} {
+  error "screen_paths.csv: unexpected header '$header'"
 }
+while {[gets $table line] >= 0} {
+  set fields [split $line ,]
+  if {[llength $fields] != 5} {
+    error "screen_paths.csv: cannot read '$line'"
+  }
+  lassign $fields name from to struck cells
+  lappend screen_paths $name [list $from $to $cells]
+}
+close $table
 
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
@@ -16,17 +29,21 @@ read_sdc $env(SDC)
 proc path_cells {path} {
   set cells {}
   set stages {}
-  foreach pin [$path pins] {
+  set from_pin ""
+  # pins come from the end of the path back to its start
+  foreach pin [lreverse [$path pins]] {
     if {[get_property $pin is_port]} {
       continue
     }
-    if {[get_property $pin direction] == "output"} {
+    if {[get_property $pin direction] == "input"} {
+      set from_pin [get_full_name $pin]
+    } elseif {[get_property $pin direction] == "output"} {
       set instance [get_cells -of_objects $pin]
       lappend cells [get_property $instance ref_name]
-      lappend stages [get_full_name $instance]
+      lappend stages [list [get_full_name $instance] $from_pin [get_full_name $pin]]
     }
   }
-  return [list [lreverse $cells] [lreverse $stages]]
+  return [list $cells $stages]
 }
 
 foreach {name spec} $screen_paths {
@@ -52,10 +69,11 @@ foreach {name spec} $screen_paths {
   set index 0
   foreach stage $stages cell $cells {
     incr index
+    lassign $stage instance from_pin to_pin
     set dcalc [open $dir/$env(DCALC_NAME) a]
-    puts $dcalc "stage $index $stage $cell"
+    puts $dcalc "stage $index $instance $cell"
     close $dcalc
-    report_dcalc -from [get_pins $stage/A] -to [get_pins $stage/Y] -digits 5 >> $dir/$env(DCALC_NAME)
+    report_dcalc -from [get_pins $from_pin] -to [get_pins $to_pin] -digits 5 >> $dir/$env(DCALC_NAME)
   }
 
   if {$env(EXPORT)} {

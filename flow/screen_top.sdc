@@ -7,4 +7,4 @@ set_output_delay 0.0 -clock vclk [all_outputs]
 set_input_transition 0.0966 [all_inputs]
 
 # End load of every path output (10 fF)
-set_load 0.010 [get_ports inv_out]
+set_load 0.010 [get_ports {inv_out nn_out xor_out}]

@@ -19,7 +19,7 @@ ${alters}
 tran ${step} ${stop} 0 ${max_step}
 meas tran out_extreme ${extreme} v(out) from=${start} to=${stop}
 meas tran charge integ i(vsense) from=0 to=${stop}
-meas tran struck_start find v(struck) at=${start}
+meas tran struck_start find v(struck) at=${before}
 meas tran strike_peak max i(vsense) from=${start} to=${stop}
 meas tran temperature find v(temperature) at=${start}
 ${readbacks}

@@ -8,17 +8,20 @@ import pytest
 from tripscreen import deck
 
 ROOT = Path(__file__).resolve().parents[1]
-EXPORTED = ROOT / "tests" / "fixtures" / "inv_chain_typ"
+FIXTURES = ROOT / "tests" / "fixtures"
+EXPORTED = FIXTURES / "inv_chain_typ"
+PATHS = ("inv_chain", "nand_nor", "xor_path")
 CASES = ROOT / "tests" / "cases"
 
 
-def copy_exported(folder, name="inv_chain"):
-    """A path folder as `make paths` leaves it, holding the committed export."""
-    target = Path(folder) / name
-    target.mkdir(parents=True, exist_ok=True)
-    for item in ("path.sp", "path.subckt", "dcalc_kit.txt"):
-        shutil.copy(EXPORTED / item, target / item)
-    return target
+def copy_exported(folder, names=PATHS):
+    """Path folders as `make paths` leaves them, holding the committed exports at typ."""
+    for name in names:
+        target = Path(folder) / name
+        target.mkdir(parents=True, exist_ok=True)
+        for item in ("path.sp", "path.subckt", "dcalc_kit.txt"):
+            shutil.copy(FIXTURES / f"{name}_typ" / item, target / item)
+    return Path(folder) / names[0]
 
 
 @pytest.fixture

@@ -211,3 +211,16 @@ def test_search_errors_survive_pickling(error):
     again = pickle.loads(pickle.dumps(error))
     assert type(again) is type(error)
     assert str(again) == str(error)
+
+
+def test_readback_list_follows_includes(tmp_path, screen_netlist):
+    """signoff hands over a netlist that includes ours; the read-back list must be the same."""
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text(f'* cells\n.include "{screen_netlist}"\n')
+    direct = study.Setup("inv_chain", CORNER, str(screen_netlist), 0.0, False, 287.5e-12)
+    wrapped = study.Setup("inv_chain", CORNER, str(wrapper), 0.0, False, 287.5e-12)
+    pulse = Pulse("double", 10e-15)
+    assert study.strike_text(direct, pulse, "nmos")[1] == study.strike_text(wrapped, pulse, "nmos")[1]
+    wrapper.write_text('* cells\n.include "missing.sp"\n')
+    with pytest.raises(study.StrikeError, match="no netlist"):
+        study.strike_text(wrapped, pulse, "nmos")

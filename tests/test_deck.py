@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from conftest import copy_exported
+from conftest import FIXTURES, copy_exported
 from tripscreen import deck, kit, study
 from tripscreen.strike import Pulse
 
@@ -197,7 +197,7 @@ def test_cells_must_match(exported):
 
 
 def test_struck_node_must_be_on_path(exported):
-    spec = dataclasses.replace(kit.screen_path("inv_chain"), struck="inv_n1_load0")
+    spec = dataclasses.replace(kit.screen_path("inv_chain"), struck="inv_n1_load0/Y")
     with pytest.raises(deck.DeckError, match="inv_n1_load0/Y is not on the exported path"):
         inv_chain_subckt(exported, spec)
 
@@ -205,18 +205,66 @@ def test_struck_node_must_be_on_path(exported):
 def test_write_screen_paths(tmp_path):
     copy_exported(tmp_path / "typ")
     out = tmp_path / "screen_paths.sp"
-    assert deck.write_screen_paths(tmp_path / "typ", out) == ["inv_chain"]
+    assert deck.write_screen_paths(tmp_path / "typ", out) == ["inv_chain", "nand_nor", "xor_path"]
     lines = out.read_text().splitlines()
-    assert lines.count(".subckt sg13g2_inv_1 Y A VDD VSS") == 1
-    assert lines.count(".subckt sg13g2_inv_1_fanout Y A VDD VSS") == 1
-    loads = [line for line in lines if line.startswith("xinv_n")]
-    assert len(loads) == 9 and all(line.endswith(" sg13g2_inv_1_fanout") for line in loads)
-    assert sum(line.endswith(" sg13g2_inv_1") for line in lines) == 4
+    for cell in ("inv_1 Y A", "inv_1_fanout Y A", "nand2_1 Y A B", "nor2_1 Y A B", "xor2_1 X A B"):
+        assert lines.count(f".subckt sg13g2_{cell} VDD VSS") == 1
+    loads = [line for line in lines if line.startswith(("xinv_n", "xnn_n", "xxor_n"))]
+    assert len(loads) == 9 + 9 + 6
+    assert all(line.endswith(" sg13g2_inv_1_fanout") for line in loads)
+    assert sum(line.endswith(" sg13g2_inv_1") for line in lines) == 4 + 1 + 1
     assert ".subckt inv_chain inv_in inv_out inv_stage1_Y" in lines
-    assert ".subckt screen_paths inv_chain_in inv_chain_out inv_chain_struck" in lines
+    assert ".subckt nand_nor nn_in nn_out nn_stage1_Y" in lines
+    assert ".subckt xor_path xor_in xor_out xor_stage1_X" in lines
+    assert ".subckt screen_paths " + " ".join(
+        f"{name}_{port}" for name in ("inv_chain", "nand_nor", "xor_path")
+        for port in ("in", "out", "struck")) in lines
     assert "xinv_chain inv_chain_in inv_chain_out inv_chain_struck inv_chain" in lines
     opened = sum(line.startswith(".subckt ") for line in lines)
-    assert opened == sum(line == ".ends" for line in lines) == 2 + 5 + 1 + 1
+    assert opened == sum(line == ".ends" for line in lines) == 5 + 6 + 6 + 5 + 1
+
+
+# side inputs
+
+def side_inputs(text):
+    return sorted(line for line in text.splitlines() if re.match(r"v\w+_B \w+_B 0 ", line))
+
+
+def test_side_inputs_at_non_controlling_values(screen_netlist):
+    assert side_inputs(screen_netlist.read_text()) == [
+        "vnn_stage1_B nn_stage1_B 0 {vdd}", "vnn_stage2_B nn_stage2_B 0 0",
+        "vnn_stage3_B nn_stage3_B 0 {vdd}", "vxor_stage1_B xor_stage1_B 0 0",
+        "vxor_stage2_B xor_stage2_B 0 0"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("v1 nn_stage1/B 0 1.200", "v1 nn_stage1/B 0 0.000", "controlling value 0"),
+    ("v1 nn_stage2/B 0 0.000", "v1 nn_stage2/B 0 1.200", "controlling value 1"),
+    ("v1 nn_stage1/B 0 1.200", "v1 nn_stage1/B 0 0.600", "not a rail"),
+])
+def test_side_input_at_controlling_value_fails(tmp_path, old, new, message):
+    text = (FIXTURES / "nand_nor_typ" / "path.sp").read_text()
+    assert old in text
+    parsed = deck.parse_exported(write_deck(tmp_path, text.replace(old, new).splitlines()))
+    with pytest.raises(deck.DeckError, match=message):
+        deck.path_subckt(parsed, kit.screen_path("nand_nor"))
+
+
+def test_xor_side_input_takes_either_rail(tmp_path):
+    text = (FIXTURES / "xor_path_typ" / "path.sp").read_text()
+    high = text.replace("v1 xor_stage1/B 0 0.000", "v1 xor_stage1/B 0 1.200")
+    assert high != text
+    lines = deck.path_subckt(deck.parse_exported(write_deck(tmp_path, high.splitlines())),
+                             kit.screen_path("xor_path"))
+    assert "vxor_stage1_B xor_stage1_B 0 {vdd}" in lines
+
+
+def test_path_with_other_cells_fails_by_name(exported):
+    spec = dataclasses.replace(kit.screen_path("nand_nor"), cells=(
+        "sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_inv_1"))
+    parsed = deck.parse_exported(FIXTURES / "nand_nor_typ" / "path.sp")
+    with pytest.raises(deck.DeckError, match="nand_nor: deck cells .*sg13g2_nor2_1"):
+        deck.path_subckt(parsed, spec)
 
 
 # strike source and header

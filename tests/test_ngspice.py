@@ -100,6 +100,14 @@ def test_input_level(tmp_path, screen_netlist):
     assert (level, output_high) == (TYP.vdd, True)
 
 
+@pytest.mark.parametrize("transistor, expected", [("nmos", (TYP.vdd, False)),
+                                                   ("pmos", (0.0, True))])
+def test_input_level_sets_both_states_of_xor_path(tmp_path, screen_netlist, transistor, expected):
+    """The struck xor2_1 output follows the input (side input at 0), and the path inverts."""
+    found = study.input_level("xor_path", TYP, str(screen_netlist), transistor, tmp_path)
+    assert found == expected
+
+
 # R9: a failed trial keeps its files
 
 def second_trial(setup, worker, failed):

@@ -330,3 +330,21 @@ def test_write(tmp_path, rankings):
 
     with pytest.raises(PaperError, match="no column spearman"):
         paper.write(comparison.drop(columns="spearman"), tmp_path / "bad.csv")
+
+
+def test_spearman_between_two_of_our_rankings():
+    first = {letter: index + 1 for index, letter in enumerate(paper.LETTERS)}
+    second = dict(first, A=2, B=1)
+    # one swapped pair: 1 - 6 * 2 / (15 * 224)
+    assert paper.spearman(first, second) == pytest.approx(1 - 12 / 3360)
+    assert paper.spearman(second, first) == paper.spearman(first, second)
+    with pytest.raises(paper.PaperError):
+        paper.spearman(first, {**second, "A": float("nan")})
+
+
+def test_write_keeps_the_cell_column(tmp_path):
+    ranks = {letter: index + 1 for index, letter in enumerate(paper.LETTERS)}
+    table = paper.compare(ranks, "NOR2")
+    table.insert(0, "cell", "NOR2")
+    out = paper.write(table, tmp_path / "comparison.csv")
+    assert out.read_text().splitlines()[0] == "cell,row,spearman,within_3,columns_off"

@@ -56,3 +56,26 @@ def test_qcrit_table_with_garbled_value_fails(tmp_path):
 def test_missing_qcrit_table_fails(tmp_path):
     with pytest.raises(study.StrikeError, match="no Qcrit table"):
         read_qcrit(tmp_path / "none.csv")
+
+
+def corner_tables(folder, corners, miss_at=None):
+    for name in corners:
+        write_table([dict(ROW, corner=name, qcrit_fc=f"{40 + len(name)}.0625")], CSV_FIELDS,
+                    folder / "build" / "qcrit" / f"{name}.csv")
+        write_table(replayed(int(name == miss_at), 0), REPLAY_FIELDS,
+                    folder / "build" / "replay" / f"{name}.csv")
+
+
+def test_corners_report_puts_each_corner_in_its_column(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    corner_tables(tmp_path, ("typ", "slow", "fast"), miss_at="slow")
+    text = report.corners_report("make study")
+    assert "| inv_chain | double | NMOS | 43.0625 | 44.0625 MISSED | 44.0625 |" in text
+    assert "typ (mos_tt, 1.20 V, 25 °C) | slow (mos_ss, 1.08 V, 125 °C)" in text
+
+
+def test_corners_report_without_a_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    corner_tables(tmp_path, ("typ", "slow"))
+    with pytest.raises(SystemExit):
+        report.corners_report("make study")

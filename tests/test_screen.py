@@ -138,3 +138,31 @@ def test_a_replay_miss_stops_the_effects(tmp_path, scripted_screen, monkeypatch)
         screen.run("inv_chain", TYP, 2, start="cold")
     out = tmp_path / "build" / "screen-cold" / "typ" / "inv_chain"
     assert not (out / "effects.csv").exists()
+
+
+def test_screen_report_of_a_scripted_screen(tmp_path, scripted_screen, monkeypatch):
+    from tripscreen import report
+    scripted_screen.clear()
+
+    def strike(setup, pulse, transistor, folder, check_charge=True):
+        levels = dict(setup.levels)
+        value = 40 + 3 * levels["E"] + 1 * levels["N"]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "strike.log").write_text("")
+        return pulse.charge * 1e15 > value, {"charge": pulse.charge, "charge_error": 0.002}
+
+    monkeypatch.setattr(study, "strike", strike)
+    monkeypatch.setattr(screen, "BUILD", tmp_path / "build")
+    write_qcrit(tmp_path / "build", [
+        nominal_row("double", "nmos", 48.75), nominal_row("double", "pmos", 54.0),
+        nominal_row("sqrt", "nmos", 44.8125), nominal_row("sqrt", "pmos", 49.125)])
+    screen.run("inv_chain", TYP, 2, start="nominal")
+    screen.run("inv_chain", TYP, 2, start="cold")
+    out = tmp_path / "reports" / "screen_typ.md"
+    out.parent.mkdir()
+    text = report.screen_report("typ", ["inv_chain"], "make study", out).read_text()
+    assert "| E | supply | +6.000 | 1 | 1.6 |" in text
+    assert "| N | struck transistor | +2.000 | 2 | 1.8 |" in text
+    assert "ranges from 36.0000 fC (t" in text and "to 44.0000 fC (t" in text
+    assert "| all_high (t32) | 44.0 |" in text
+    assert (out.parent / "screen_typ_inv_chain_normal.png").read_bytes()[:4] == b"\x89PNG"

@@ -19,6 +19,10 @@ STRIKE_START = 100e-12
 SHORT_OHMS = 1e-3
 FANOUT_SUFFIX = "_fanout"
 
+# controlling input value of each gate with side inputs (xor2 has none)
+SIDE_INPUTS = {"sg13g2_nand2_1": 0, "sg13g2_nor2_1": 1, "sg13g2_xor2_1": None}
+TIE_VOLTS = 1e-3
+
 
 class DeckError(Exception):
     pass
@@ -233,7 +237,7 @@ def path_subckt(deck, spec):
                     raise DeckError(f"{spec.name}: ground source at {groups[1]} V")
                 out.append(f"v{node_name(groups[0])} {node_name(groups[0])} 0 0")
             elif kind == "tie":
-                raise DeckError(f"{spec.name}: side-input ties are not supported yet: {line}")
+                out.append(side_input(spec, stage, groups))
             elif kind == "resistor" and float(groups[2]) <= SHORT_OHMS:
                 shorts += 1
                 out.append(f"vshort{shorts} {node_name(groups[0])} {node_name(groups[1])} 0")
@@ -247,6 +251,32 @@ def path_subckt(deck, spec):
         out.append(f"x{instance} " + " ".join(node_name(p) for p in ports) + f" {spec.name}_{subckt}")
     out.append(".ends")
     return out
+
+
+def side_input(spec, stage, groups):
+    """A side-input tie at its cell's non-controlling value, written at 0 or {vdd}."""
+    node, value = groups[0], float(groups[1])
+    instance, _, pin = node.partition("/")
+    cells = [cell for kind, _, found in stage.lines if kind == "gate"
+             for name, cell in [(found[0], found[2])] if name == instance]
+    supplies = [float(found[1]) for kind, _, found in stage.lines if kind == "supply"
+                and found[0].startswith(f"{instance}/")]
+    if len(cells) != 1 or len(supplies) != 1:
+        raise DeckError(f"{spec.name}: side input {node} is not a pin of one gate with a supply")
+    cell, supply = cells[0], supplies[0]
+    if abs(value) <= TIE_VOLTS:
+        level = 0
+    elif abs(value - supply) <= TIE_VOLTS:
+        level = 1
+    else:
+        raise DeckError(f"{spec.name}: side input {node} tied at {value:g} V, not a rail")
+    if cell not in SIDE_INPUTS:
+        raise DeckError(f"{spec.name}: no side-input rule for {cell} ({node})")
+    controlling = SIDE_INPUTS[cell]
+    if controlling is not None and level == controlling:
+        raise DeckError(f"{spec.name}: side input {node} of {cell} is tied at its controlling "
+                        f"value {level}")
+    return f"v{node_name(node)} {node_name(node)} 0 {'{vdd}' if level else '0'}"
 
 
 def _stage_instances(deck):
@@ -279,11 +309,13 @@ def write_screen_paths(path_dir, out):
         folder = Path(path_dir) / name
         deck = parse_exported(folder / "path.sp")
         for cell in kit_cells(folder / "path.subckt"):
-            cell_name = cell.split()[1]
-            cells[cell_name] = cell
-            cells[cell_name + FANOUT_SUFFIX] = cell.replace(
-                f".subckt {cell_name} ", f".subckt {cell_name}{FANOUT_SUFFIX} ", 1)
+            cells[cell.split()[1]] = cell
         body += [f"* {name}", *path_subckt(deck, spec), ""]
+    used = {line.split()[-1] for line in body if line.startswith("x")}
+    for cell_name in list(cells):
+        if cell_name + FANOUT_SUFFIX in used:
+            cells[cell_name + FANOUT_SUFFIX] = cells[cell_name].replace(
+                f".subckt {cell_name} ", f".subckt {cell_name}{FANOUT_SUFFIX} ", 1)
     # one cell holding every path, which is what signoff's [[cell]] names
     ports = [f"{name}_{port}" for name in paths for port in ("in", "out", "struck")]
     body.append(".subckt screen_paths " + " ".join(ports))
@@ -362,4 +394,5 @@ def strike_deck(path, corner, netlist, pulse, transistor, input_level, output_hi
         strike=strike_lines(transistor, pulse.expression(start)),
         alters="\n".join(alters), readbacks="\n".join(readbacks),
         step=f"{max_step:.4e}", stop=f"{stop:.4e}", max_step=f"{max_step:.4e}",
-        extreme="min" if output_high else "max", start=f"{start:.4e}")
+        extreme="min" if output_high else "max", start=f"{start:.4e}",
+        before=f"{start / 2:.4e}")

@@ -42,7 +42,7 @@ class ScreenPath:
 
     @property
     def struck_pin(self):
-        return f"{self.struck}/Y"
+        return self.struck
 
 
 def signoff_corner():

@@ -216,6 +216,11 @@ def compare(ranks, cell, frame=None):
     return pd.DataFrame(results, columns=COMPARISON)
 
 
+def spearman(first, second):
+    """Spearman's rank correlation between two of our rankings, such as two paths."""
+    return float(stats.spearmanr(_our_ranks(first), _our_ranks(second)).statistic)
+
+
 def write(comparison, out_csv):
     missing = [name for name in COMPARISON if name not in comparison.columns]
     if missing:
@@ -224,5 +229,6 @@ def write(comparison, out_csv):
         raise PaperError("comparison has no rows")
     out_csv = Path(out_csv)
     out_csv.parent.mkdir(parents=True, exist_ok=True)
-    comparison[COMPARISON].to_csv(out_csv, index=False, float_format="%.4f", lineterminator="\n")
+    columns = (["cell"] if "cell" in comparison.columns else []) + COMPARISON
+    comparison[columns].to_csv(out_csv, index=False, float_format="%.4f", lineterminator="\n")
     return out_csv

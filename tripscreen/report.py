@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import shutil
+import statistics
 import subprocess
 from pathlib import Path
 
@@ -78,6 +79,45 @@ def qcrit_report(corner_name, qcrit_csv, replay_csv, command):
     return "\n".join(lines) + "\n"
 
 
+def corners_report(command, corners=tuple(kit.CORNERS)):
+    """Nominal Qcrit of every path, shape and struck transistor at each corner."""
+    values, held = {}, {}
+    for name in corners:
+        for row in read(Path("build/qcrit") / f"{name}.csv"):
+            values[(row["path"], row["shape"], row["transistor"], name)] = row["qcrit_fc"]
+        for result in read(Path("build/replay") / f"{name}.csv"):
+            key = (result["path"], result["shape"], result["transistor"], name)
+            held.setdefault(key, []).append(result["miss"] == "0")
+    keys = sorted({key[:3] for key in values}, key=lambda key: (
+        list(kit.screen_paths()).index(key[0]), key[1], key[2]))
+    for key in keys:
+        for name in corners:
+            if (*key, name) not in values:
+                raise SystemExit(f"error: no Qcrit of {' '.join(key)} at {name}")
+
+    header = " | ".join(f"{name} ({kit.corner(name).section}, {kit.corner(name).vdd:.2f} V, "
+                        f"{kit.corner(name).temp:g} °C)" for name in corners)
+    lines = [
+        "# Nominal Qcrit at the three corners",
+        "",
+        f"Made by `{command}` at commit {commit()}. Each value is in fC, the upper end of a "
+        "bracket of at most 0.1 fC, and was replayed 0.2 fC below (must hold) and above (must "
+        "flip) in a fresh run folder. A value whose replay missed is marked MISSED.",
+        "",
+        f"| Path | Pulse | Struck transistor | {header} |",
+        "|---|---|---|" + "---|" * len(corners),
+    ]
+    for key in keys:
+        cells = []
+        for name in corners:
+            replay = held.get((*key, name))
+            mark = "" if replay and all(replay) else (" (no replay)" if not replay
+                                                       else " MISSED")
+            cells.append(values[(*key, name)] + mark)
+        lines.append(f"| {key[0]} | {key[1]} | {key[2].upper()} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def summary(folder):
     path = Path(folder) / "summary.json"
     if not path.is_file():
@@ -99,13 +139,19 @@ def screen_section(corner, path, folder, cold_folder, plot):
     average = average[average["row"] == "avg"].iloc[0]
 
     mains = [row for row in effects if row["kind"] == "main"]
+    least = min(warm_trials, key=warm_trials.get)
+    most = max(warm_trials, key=warm_trials.get)
     lines = [
         f"## {path}",
+        "",
+        f"Trial Qcrit ranges from {warm_trials[least]:.4f} fC ({least}) to "
+        f"{warm_trials[most]:.4f} fC ({most}), with a median of "
+        f"{statistics.median(warm_trials.values()):.4f} fC.",
         "",
         f"Threshold shift of column F: 10% of the vth that PSP reports at {corner.name} "
         f"({warm['vth_nmos']:.4f} V NMOS, {warm['vth_pmos']:.4f} V PMOS).",
         "",
-        "| Column | Parameter | Effect (fC) | Rank | Paper avg rank |",
+        f"| Column | Parameter | Effect (fC) | Rank | Paper avg rank ({screen.PAPER_CELLS[path][0]}) |",
         "|---|---|---|---|---|",
     ]
     for row in mains:
@@ -123,14 +169,17 @@ def screen_section(corner, path, folder, cold_folder, plot):
               f"length range stated in the model card. Of the {warm['replay_runs']} replay logs, "
               f"{warm['short_length_replays']} were at that length, and "
               f"{warm['replay_logs_with_warning']} of all of them hold a warning."]
-    lines += ["", f"![normal probability plot of {path}]({plot.name})", "",
-              "Comparison with Table 1 of \"Guiding Circuit Level Fault-Tolerance Design with "
-              "Statistical Methods\" (Section 6), reported and not judged:", "",
-              "| Paper row | Spearman | Columns within 3 ranks | Columns further off |",
-              "|---|---|---|---|"]
-    for row in comparison:
-        lines.append(f"| {row['row']} | {float(row['spearman']):.3f} | {row['within_3']} of 15 | "
-                     f"{row['columns_off'] or 'none'} |")
+    lines += ["", f"![normal probability plot of {path}]({plot.name})"]
+    for cell in screen.PAPER_CELLS[path]:
+        lines += ["", f"Comparison with the {cell} rows of Table 1 of \"Guiding Circuit Level "
+                  "Fault-Tolerance Design with Statistical Methods\" (Section 6), reported and "
+                  "not judged:", "",
+                  "| Paper row | Spearman | Columns within 3 ranks | Columns further off |",
+                  "|---|---|---|---|"]
+        for row in comparison:
+            if row["cell"] == cell:
+                lines.append(f"| {row['row']} | {float(row['spearman']):.3f} | "
+                             f"{row['within_3']} of 15 | {row['columns_off'] or 'none'} |")
     qcrit = {row["bound"]: row["qcrit_fc"] for row in bounds if row["bound"] != "ratio"}
     lines += ["", "Qcrit bounds (every column high, every column low) and the SER ratio of "
               "equation 4 between them, SER(low bound) / SER(high bound) = "
@@ -159,6 +208,27 @@ def screen_section(corner, path, folder, cold_folder, plot):
     return lines
 
 
+def ranks_side_by_side(corner, paths):
+    """Every path's ranks in one table, and Spearman's correlation between the paths."""
+    ranks = {}
+    for path in paths:
+        rows = read(Path("build/screen") / corner.name / path / "effects.csv")
+        ranks[path] = {row["label"]: float(row["rank"]) for row in rows if row["kind"] == "main"}
+    lines = ["## Ranks of the paths side by side", "",
+             "| Column | Parameter | " + " | ".join(paths) + " |",
+             "|---|---|" + "---|" * len(paths)]
+    for letter in factors.COLUMNS:
+        lines.append(f"| {letter} | {factors.PARAMETERS[letter]} | "
+                     + " | ".join(f"{ranks[path][letter]:g}" for path in paths) + " |")
+    if len(paths) > 1:
+        lines += ["", "Spearman's rank correlation between the paths:", "",
+                  "| | " + " | ".join(paths) + " |", "|---|" + "---|" * len(paths)]
+        for first in paths:
+            cells = [f"{paper.spearman(ranks[first], ranks[second]):.3f}" for second in paths]
+            lines.append(f"| {first} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
 def screen_report(corner_name, paths, command, out):
     corner = kit.corner(corner_name)
     out = Path(out)
@@ -174,6 +244,7 @@ def screen_report(corner_name, paths, command, out):
         "largest magnitude.",
         "",
     ]
+    lines += ranks_side_by_side(corner, paths)
     for path in paths:
         folder = Path("build/screen") / corner.name / path
         plot = out.parent / f"{out.stem}_{path}_normal.png"
@@ -187,7 +258,8 @@ def screen_report(corner_name, paths, command, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
-    parser.add_argument("kind", nargs="?", choices=["qcrit", "screen"], default="qcrit")
+    parser.add_argument("kind", nargs="?", choices=["qcrit", "corners", "screen"],
+                        default="qcrit")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -195,6 +267,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.kind == "screen":
         screen_report(args.corner, args.path or ["inv_chain"], args.command, args.out)
+    elif args.kind == "corners":
+        Path(args.out).write_text(corners_report(args.command))
     else:
         text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
                             Path("build/replay") / f"{args.corner}.csv", args.command)

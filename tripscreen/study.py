@@ -1,6 +1,7 @@
 """Nominal Qcrit of the screen paths at one corner."""
 
 import os
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -80,6 +81,22 @@ def input_level(path, corner, netlist, transistor, folder, signoff=False):
                       f"{'high' if want_high else 'low'} for a {transistor} strike (seen {seen})")
 
 
+def netlist_text(path, depth=0):
+    """A netlist with its .include lines replaced by the files they name (signoff wraps ours)."""
+    if not path.is_file():
+        raise StrikeError(f"no netlist {path}")
+    if depth > 4:
+        raise StrikeError(f"{path}: includes nest more than four deep")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r'^\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        if match:
+            lines.append(netlist_text(path.parent / match.group(1), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def strike_text(setup, pulse, transistor):
     """The strike deck of one run, with the read-back checks it must pass."""
     levels = factors.levels_of(dict(setup.levels) or nominal_levels(pulse.shape, transistor))
@@ -89,10 +106,7 @@ def strike_text(setup, pulse, transistor):
     corner = setup.corner
     vdd = factors.vdd(levels, corner)
     vth = dict(setup.vth) or None
-    source = Path(setup.source or setup.netlist)
-    if not source.is_file():
-        raise StrikeError(f"{setup.path}: no netlist {source}")
-    source = source.read_text()
+    source = netlist_text(Path(setup.source or setup.netlist))
     input_high = setup.input_level > 0
     checks = factors.readbacks(source, setup.path, levels, corner, vth, input_high)
     own = not setup.signoff

@@ -10,10 +10,12 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export, nominal Qcrit and its replay at the typ corner, the screen of every path started from the nominal brackets and again from a cold start, reports/qcrit_typ.md and reports/screen_typ.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, and reports/qcrit_typ.md, reports/qcrit_corners.md and reports/screen_typ.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run signoff/trip-screen.toml` |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the nominal Qcrit of inv_chain at typ with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). The cold-start screen runs in `make study` only. `make CORNER=slow qcrit` runs the nominal Qcrit at another corner once its paths are exported.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). The nand_nor and xor_path screens and the cold-start screens run in `make study` only, because with them CI would pass 30 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+
+CI_TIMES
 
 | Command | What it does |
 |---|---|
