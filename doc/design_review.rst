@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table holds the faults found in the review of the plan (R1 to R9) and in a
-second review made by reading the plan alone, with nothing simulated (S1 to S3).
+This table holds the faults found in the review of the plan (R1 to R9), in a
+second review made by reading the plan alone, with nothing simulated (S1 to S3),
+and by a draw of one-token mutations of the code (M1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
 
@@ -165,3 +166,22 @@ that covers it, or the pending key under which that check is still to be built.
        with a tolerance tight enough to catch a factor of 2.
      - Not built yet, pending key ``brief:liberty:typ``, whose row carries
        this rule.
+   * - M1
+     - Two lines of the first slice had no test that fails when they change.
+     - A draw of 24 one-token mutations of ``tripscreen/*.py`` (seed 26121901),
+       reported with the request for these repairs and not run again here,
+       left two alive with every test passing. In ``deck.path_subckt`` the
+       node-name collision check could read each gate's cell name in place of
+       its pins. In ``stages`` a ``Library:`` line could leave the previous
+       ``Cell:`` line counted as seen. That report names the other survivors
+       as equivalent changes or changes inside text.
+     - medium
+     - Each line now has a case that fails when it changes: two load outputs
+       seen only on their gate lines that become one node once '/' is
+       replaced, and an arc after a second ``Library:`` line with no ``Cell:``
+       line.
+     - ``tests/test_deck.py::test_gate_pins_that_collide_after_renaming_fail``
+       and ``tests/test_stages.py::test_arc_after_a_second_library_line_needs_its_cell``.
+       ``tests/test_mutants.py`` applies each mutant, kept as a patch in
+       ``tests/faults/``, to a copy of the project and checks that its test
+       fails there.

@@ -319,6 +319,17 @@ def test_blank_lines_after_end_are_accepted(tmp_path, exported):
     deck.parse_exported(path)
 
 
+def test_gate_pins_that_collide_after_renaming_fail(tmp_path, exported):
+    """Two load outputs, seen only on their gate lines, that become one node without '/'."""
+    lines = fixture_lines(exported)
+    number = line_number(lines, "xinv_n1_load1 inv_n1_load1/Y inv_n1_load1/A inv_n1_load1/VDD "
+                                "inv_n1_load1/VSS sg13g2_inv_1")
+    lines[number - 1] = lines[number - 1].replace("inv_n1_load1/Y", "inv_n1_load0_Y")
+    parsed = deck.parse_exported(write_deck(tmp_path, lines))
+    with pytest.raises(deck.DeckError, match="collide"):
+        deck.path_subckt(parsed, kit.screen_path("inv_chain"))
+
+
 def test_node_names_that_collide_after_renaming_fail(tmp_path, exported):
     lines = fixture_lines(exported)
     number = line_number(lines, "C1 inv_stage1/Y 0 6.878e-16")

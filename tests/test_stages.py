@@ -161,6 +161,17 @@ def test_arc_without_slew(tmp_path):
         parse_lines(tmp_path, lines)
 
 
+def test_arc_after_a_second_library_line_needs_its_cell(tmp_path):
+    """A Library: line opens a new block, so an arc before its Cell: line must fail."""
+    lines = fixture_lines()
+    start, end = stage_span(lines, 2)
+    second_arc = lines.index("A v -> Y ^", start)
+    lines.insert(second_arc, "Library: sg13g2_stdcell_typ_1p20V_25C")
+    with pytest.raises(StagesError, match="arc before the Cell: line") as error:
+        parse_lines(tmp_path, lines)
+    assert f":{second_arc + 2}:" in str(error.value)
+
+
 def test_stage_numbering_gap(tmp_path):
     lines = fixture_lines()
     start, _ = stage_span(lines, 3)

@@ -1,0 +1,59 @@
+"""Planted mutants, each applied to a copy of the project, must fail the test written for it."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+MUTANTS = [
+    ("mutant_collision_reads_cell.patch",
+     "tests/test_deck.py::test_gate_pins_that_collide_after_renaming_fail"),
+    ("mutant_library_keeps_cell.patch",
+     "tests/test_stages.py::test_arc_after_a_second_library_line_needs_its_cell"),
+]
+
+
+def copy_project(target):
+    for item in ("tripscreen", "tests", "flow", "templates", "pyproject.toml"):
+        source = ROOT / item
+        if source.is_dir():
+            shutil.copytree(source, target / item,
+                            ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+        else:
+            shutil.copy(source, target / item)
+
+
+def apply(patch, target):
+    if shutil.which("git"):
+        command = ["git", "apply", str(patch)]
+    elif shutil.which("patch"):
+        command = ["patch", "-p1", "-i", str(patch)]
+    else:
+        pytest.fail("neither git nor patch is on this machine, so the mutant cannot be applied")
+    subprocess.run(command, cwd=target, check=True, capture_output=True)
+
+
+def run_test(target, test):
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test],
+                          cwd=target, capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("patch, test", MUTANTS)
+def test_mutant_fails_its_test(tmp_path, patch, test):
+    copy_project(tmp_path)
+
+    # the copy, not the installed package, must be the one under test
+    where = subprocess.run([sys.executable, "-c", "import tripscreen; print(tripscreen.__file__)"],
+                           cwd=tmp_path, capture_output=True, text=True, check=True).stdout
+    assert Path(where.strip()).is_relative_to(tmp_path)
+
+    assert run_test(tmp_path, test).returncode == 0
+    apply(FAULTS / patch, tmp_path)
+    result = run_test(tmp_path, test)
+    assert result.returncode == 1, result.stdout
+    assert "1 failed" in result.stdout

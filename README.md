@@ -32,7 +32,9 @@ CI_TIMES
 | OpenSTA 3.1.0 (`sta`) | path search, `report_dcalc` and `write_path_spice` |
 | `signoff` | the project's sign-off; it reads signoff/trip-screen.toml |
 | the IHP SG13G2 kit under `$PDK_ROOT` | cells, Liberty, LEF and device models |
-| Python 3.11 with numpy, scipy, pandas, matplotlib and pytest | the package `tripscreen` |
+| Python 3.11 with numpy, scipy, pandas, matplotlib and pytest | the package `tripscreen`, pinned in pyproject.toml |
+
+pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
