@@ -16,7 +16,7 @@ export TMPDIR = /tmp
 
 SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
 
-.PHONY: study test unit sample signoff synth paths qcrit replay corners matrix screen \
+.PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
 	screen-cold report pending clean
 
 study: report
@@ -96,15 +96,38 @@ build/screen-cold/$(CORNER)/%/summary.json: $(SCREEN_INPUTS)
 screen: $(SCREENS:%=build/screen/$(CORNER)/%/summary.json)
 screen-cold: $(SCREENS:%=build/screen-cold/$(CORNER)/%/summary.json)
 
+# our Liberty at typ, its accuracy gate and second calculations, and mapping with it
+
+LIB = build/lib/typ
+LIB_SOURCES = tripscreen/liberty.py tripscreen/libwrite.py tripscreen/nldm.py templates/lib_*.sp
+
+$(LIB)/trip_screen_typ.lib: $(LIB_SOURCES) | $(PYTHON)
+	$(PYTHON) -m tripscreen.liberty --corner typ --jobs $(JOBS)
+
+$(LIB)/checked: $(LIB)/trip_screen_typ.lib tripscreen/secondcalc.py tripscreen/onestage.py \
+		tripscreen/mapping.py flow/one_stage.tcl flow/one_stage.v
+	$(PYTHON) -m tripscreen.liberty --corner typ --gate
+	$(PYTHON) -m tripscreen.secondcalc --corner typ
+	$(PYTHON) -m tripscreen.onestage --corner typ
+	$(PYTHON) -m tripscreen.mapping --lib $(LIB)/trip_screen_typ.lib --out build/map/typ
+	touch $@
+
+library: $(LIB)/checked
+
 # committed reports
 
-report: corners screen screen-cold
+report: corners screen screen-cold library
 	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "make study" \
 	  --out reports/qcrit_$(CORNER).md
 	$(PYTHON) -m tripscreen.report corners --command "make study" \
 	  --out reports/qcrit_corners.md
 	$(PYTHON) -m tripscreen.report screen --corner $(CORNER) --command "make study" \
 	  $(SCREENS:%=--path %) --out reports/screen_$(CORNER).md
+	signoff run signoff/trip-screen.toml --only reference
+	$(PYTHON) -m tripscreen.report liberty --corner typ --command "make study" \
+	  --out reports/liberty_typ.md
+	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
+	  --sample-out doc/sample_inv_1_typ.lib
 
 # tests
 
@@ -114,7 +137,7 @@ unit: | $(PYTHON)
 # fixed sample: nominal Qcrit of every path at every corner, and the inv_chain screen at typ
 sample: corners matrix build/screen/typ/inv_chain/summary.json
 
-signoff: sample
+signoff: sample library
 	signoff run signoff/trip-screen.toml
 
 pending:
@@ -123,7 +146,7 @@ pending:
 
 # each part prints its wall time, which the README quotes from the last CI run
 test: | $(PYTHON)
-	@for part in unit sample signoff; do \
+	@for part in unit sample library signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$part || exit 1; \
 	  echo "make test: $$part took $$(( $$(date +%s) - start )) s"; \

@@ -3,6 +3,7 @@ Design review
 
 This table holds the faults found in the review of the plan (R1 to R9), in a
 second review made by reading the plan alone, with nothing simulated (S1 to S3),
+in the review of the Liberty design (L1 to L5),
 and by a draw of one-token mutations of the code (M1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
@@ -185,3 +186,57 @@ that covers it, or the pending key under which that check is still to be built.
        ``tests/test_mutants.py`` applies each mutant, kept as a patch in
        ``tests/faults/``, to a copy of the project and checks that its test
        fails there.
+   * - L1
+     - Yosys cannot map with the four path cells alone.
+     - A library of inv_1, nand2_1, nor2_1 and xor2_1 makes yosys-abc crash
+       after it finds no buffer.
+     - high
+     - buf_1 is characterized with the path cells. Yosys maps with our
+       Liberty alone, and only Yosys's own warnings are counted, not ABC's
+       echoed "The network is combinational".
+     - ``tripscreen.mapping`` in ``make test`` maps design/screen_top.v and
+       tests/cases/mix_top.v with our typ library, proves equivalence with
+       Yosys and times the result in OpenSTA; ``tests/test_mapping.py``.
+   * - L2
+     - Pin capacitance as charge over a full swing makes gate-driven stages
+       slow in report_dcalc.
+     - inv_1 A draws 3.75 fF over a full swing, while the lumped value with
+       the same 50% delay from an inv_1 is about 2.7 fF.
+     - high
+     - rise_capacitance and fall_capacitance are the delay-equivalent values,
+       with the pin's cell loaded by four inv_1. signoff's charge comparison
+       is set aside by ``[models] differs`` with the measured figures, and our
+       one-stage measurement stands in.
+     - ``tripscreen.onestage`` in ``make test`` (inv_1 into four inv_1 at
+       typ, report_dcalc with our Liberty against ngspice). It is reported in
+       reports/liberty_typ.md and becomes a gate with the stage-delay proof,
+       pending key ``brief:delays``.
+   * - L3
+     - Judging tables only at interval middles, with three passes, misses the
+       worst point and runs out of passes.
+     - inv_1 cell_rise at 2.507 ns is worse at 2.4 fF than at the middle of
+       1 fF to 6.6 fF.
+     - medium
+     - Ten first loads, judgement at the quarter, middle and three-quarter
+       points of every interval in both axes, refinement along the axis with
+       the larger one-axis error, at most five passes, fresh points each pass.
+     - ``tests/test_nldm.py`` on scripted tables; build/lib/typ/unseen.csv and
+       the accuracy gate (``python -m tripscreen.liberty --gate``) in
+       ``make test``.
+   * - L4
+     - Conditional xor2_1 arcs without sdf_cond make the SDF silently wrong.
+     - OpenSTA writes three unconditional IOPATH entries, and read_sdf keeps
+       the last one.
+     - medium
+     - Every conditional arc carries an sdf_cond built from its ``when``.
+     - ``tests/test_libwrite.py`` writes SDF through OpenSTA and finds the COND
+       entry. The round trip against report_dcalc is pending under
+       ``brief:formats``.
+   * - L5
+     - ngspice takes two cores, and the Liberty budget counted one pass.
+     - With OMP_NUM_THREADS=1 and the kit's .spiceinit, ngspice ran at 198% CPU.
+     - medium
+     - ``set num_threads=1`` goes beside the kit's .spiceinit in every run
+       folder, and the README gives the time of each CI part.
+     - ``tripscreen.ngspice.prepare`` writes it for every run;
+       ``tests/test_ngspice.py`` runs in such folders.

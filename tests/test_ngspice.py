@@ -219,3 +219,10 @@ def test_log_of_failed_process(tmp_path):
     log.write_text(CLEAN_LOG)
     with pytest.raises(ngspice.SimulationError, match="exited with 1"):
         ngspice.parse_log(log, returncode=1)
+
+
+def test_run_folder_holds_one_thread(tmp_path):
+    folder = ngspice.prepare(tmp_path / "worker1")
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == "set num_threads=1"
+    assert any(line.startswith("osdi") for line in lines)

@@ -64,7 +64,7 @@ def command_replay(args):
         corner = kit.corner(args.corner)
         root = BUILD / "replay" / corner.name
     rows = replay.read_qcrit(BUILD / "qcrit" / f"{corner.name}.csv")
-    results = replay.replay(rows, corner, root, signoff=args.signoff)
+    results = replay.replay(rows, corner, root, signoff=args.signoff, jobs=args.jobs)
     misses, points, charge_error = replay.summary(results)
     if not args.signoff:
         replay.write(results, BUILD / "replay" / f"{corner.name}.csv")
@@ -98,6 +98,7 @@ def main(argv=None):
     again.add_argument("--corner", default="typ")
     again.add_argument("--signoff", action="store_true",
                        help="models and netlist from signoff's environment")
+    again.add_argument("--jobs", type=int, default=os.cpu_count())
 
     trials = commands.add_parser("screen", help="32-trial screen of one path")
     trials.add_argument("--path", required=True)

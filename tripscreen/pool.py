@@ -1,6 +1,7 @@
 """Process pool whose workers each own one run folder under build/runs."""
 
 import multiprocessing
+import os
 from pathlib import Path
 
 BUILD = Path("build")
@@ -17,9 +18,10 @@ def _init_worker(counter):
 
 def _call(item):
     """Errors come back as text so that no exception has to cross the pool."""
-    function, task, label = item
+    function, task, label, parent = item
     try:
-        return function(task, BUILD / "runs" / f"worker{_worker}")
+        # two pools of one checkout must not share a run folder
+        return function(task, BUILD / "runs" / f"{parent}-worker{_worker}")
     except Exception as error:
         return {"error": f"{label}: {type(error).__name__}: {error}"}
 
@@ -31,7 +33,7 @@ def run(function, tasks, jobs, label=str):
     if jobs < 1:
         raise ValueError(f"jobs must be at least 1, got {jobs}")
     counter = multiprocessing.Value("i", 0)
-    items = [(function, task, label(task)) for task in tasks]
+    items = [(function, task, label(task), os.getpid()) for task in tasks]
     with multiprocessing.Pool(min(jobs, len(tasks)), _init_worker, (counter,)) as pool:
         return pool.map(_call, items, chunksize=1)
 

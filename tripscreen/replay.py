@@ -11,27 +11,51 @@ FIELDS = ["path", "shape", "transistor", "qcrit_fc", "side", "charge_fc", "flipp
           "injected_fc", "charge_error_pct", "miss"]
 
 
-def replay(rows, corner, root, make_setup=study.make_setup, signoff=False):
-    """Qcrit - 0.2 fC must hold the output and Qcrit + 0.2 fC must flip it."""
-    results = []
-    for index, row in enumerate(rows):
-        folder = Path(root) / f"{index}_{row['path']}_{row['shape']}_{row['transistor']}"
-        setup = make_setup(row["path"], corner, row["transistor"], folder / "level", signoff)
-        qcrit_fc = float(row["qcrit_fc"])
-        for side, charge in (("below", qcrit_fc - MARGIN_FC), ("above", qcrit_fc + MARGIN_FC)):
-            pulse = Pulse(row["shape"], charge * 1e-15)
-            flipped, values = study.strike(setup, pulse, row["transistor"], folder / side,
-                                           check_charge=False)
-            missed = flipped if side == "below" else not flipped
-            results.append({
-                "path": row["path"], "shape": row["shape"], "transistor": row["transistor"],
-                "qcrit_fc": f"{qcrit_fc:.4f}", "side": side, "charge_fc": f"{charge:.4f}",
-                "flipped": int(flipped), "injected_fc": f"{values['charge'] * 1e15:.4f}",
-                "charge_error_pct": f"{100 * values['charge_error']:.4f}", "miss": int(missed),
-            })
-            print(f"{row['path']} {row['shape']} {row['transistor']} {side} {charge:.4f} fC: "
-                  f"{'flip' if flipped else 'hold'}{'  MISS' if missed else ''}")
-    return results
+def replay(rows, corner, root, make_setup=study.make_setup, signoff=False, jobs=1):
+    """Qcrit - 0.2 fC must hold the output and Qcrit + 0.2 fC must flip it.
+
+    Each row has a fresh folder of its own, so rows can run on several workers.
+    """
+    tasks = [(index, row, corner, str(root), signoff) for index, row in enumerate(rows)]
+    if jobs > 1:
+        from . import pool
+        results = pool.run(_replay_task, tasks, jobs,
+                           label=lambda task: f"replay {task[1]['path']} {task[1]['shape']} "
+                                              f"{task[1]['transistor']}")
+        failed = pool.errors(results)
+        if failed:
+            raise study.StrikeError("; ".join(failed))
+    else:
+        results = [_replay_row(*task, make_setup) for task in tasks]
+    found = [item for result in results for item in result["sides"]]
+    for item in found:
+        print(f"{item['path']} {item['shape']} {item['transistor']} {item['side']} "
+              f"{item['charge_fc']} fC: {'flip' if item['flipped'] else 'hold'}"
+              f"{'  MISS' if item['miss'] else ''}")
+    return found
+
+
+def _replay_task(task, worker_folder):
+    return _replay_row(*task)
+
+
+def _replay_row(index, row, corner, root, signoff, make_setup=study.make_setup):
+    folder = Path(root) / f"{index}_{row['path']}_{row['shape']}_{row['transistor']}"
+    setup = make_setup(row["path"], corner, row["transistor"], folder / "level", signoff)
+    qcrit_fc = float(row["qcrit_fc"])
+    sides = []
+    for side, charge in (("below", qcrit_fc - MARGIN_FC), ("above", qcrit_fc + MARGIN_FC)):
+        pulse = Pulse(row["shape"], charge * 1e-15)
+        flipped, values = study.strike(setup, pulse, row["transistor"], folder / side,
+                                       check_charge=False)
+        missed = flipped if side == "below" else not flipped
+        sides.append({
+            "path": row["path"], "shape": row["shape"], "transistor": row["transistor"],
+            "qcrit_fc": f"{qcrit_fc:.4f}", "side": side, "charge_fc": f"{charge:.4f}",
+            "flipped": int(flipped), "injected_fc": f"{values['charge'] * 1e15:.4f}",
+            "charge_error_pct": f"{100 * values['charge_error']:.4f}", "miss": int(missed),
+        })
+    return {"sides": sides}
 
 
 def summary(results):

@@ -258,7 +258,7 @@ def screen_report(corner_name, paths, command, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
-    parser.add_argument("kind", nargs="?", choices=["qcrit", "corners", "screen"],
+    parser.add_argument("kind", nargs="?", choices=["qcrit", "corners", "screen", "liberty"],
                         default="qcrit")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
@@ -269,6 +269,10 @@ def main(argv=None):
         screen_report(args.corner, args.path or ["inv_chain"], args.command, args.out)
     elif args.kind == "corners":
         Path(args.out).write_text(corners_report(args.command))
+    elif args.kind == "liberty":
+        Path(args.out).write_text(liberty_report(
+            args.corner, args.command, Path("build/lib") / args.corner,
+            Path("build/signoff/trip-screen/report.json")))
     else:
         text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
                             Path("build/replay") / f"{args.corner}.csv", args.command)
@@ -278,3 +282,85 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+
+
+def kit_median(report_json, corner_name):
+    """signoff's kit median error at a corner, from its report.json."""
+    path = Path(report_json)
+    if not path.is_file():
+        raise SystemExit(f"error: no {path}; run signoff first")
+    figures = json.loads(path.read_text()).get("figures", {})
+    key = f"kit_median_error_{corner_name}_plain_pct"
+    if key not in figures:
+        raise SystemExit(f"error: {path} has no figure {key}")
+    return figures[key]
+
+
+def liberty_report(corner_name, command, lib_dir, report_json):
+    corner = kit.corner(corner_name)
+    lib_dir = Path(lib_dir)
+    summary = json.loads((lib_dir / "summary.json").read_text())
+    unseen, pins, stage = (read(lib_dir / name) for name in
+                           ("unseen.csv", "pins.csv", "one_stage.csv"))
+    lines = [
+        f"# Our Liberty at {corner.name}",
+        "",
+        f"Made by `{command}` at commit {commit()}, with {corner.section} models, "
+        f"{corner.vdd:.2f} V and {corner.temp:g} °C. Every value comes from ngspice runs of the "
+        "kit's cell netlists with our own decks, driven by the gate-shaped edge that the library "
+        "carries as normalized_driver_waveform. The characterization ran "
+        f"{summary['ngspice_processes']} ngspice processes in {summary['seconds']:.0f} s on "
+        f"{summary['jobs']} workers.",
+        "",
+        f"Cells written: {', '.join(summary['written']) or 'none'}. Cells left out: "
+        f"{', '.join(summary['left_out']) or 'none'}.",
+        "",
+        "## Index after refinement",
+        "",
+        "| Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for unit in summary["units"]:
+        worst = ", ".join(f"{max(abs(value) for value in entry['worst_pct'].values()):.2f}"
+                          for entry in unit["passes"])
+        lines.append(f"| {unit['cell']} | {unit['pin']} | {unit['output']} | "
+                     f"{len(unit['passes'])} | {len(unit['index_1'])} | {len(unit['index_2'])} "
+                     f"| {worst} |")
+    lines += ["", "## Worst unseen-point error", "",
+              "Judged at the quarter, middle and three-quarter points of every grid interval in "
+              "both axes, against the specification's 5% or 2 ps, whichever is larger.", "",
+              "| Cell | Table | Slew (ns) | Load (pF) | Table (ps) | ngspice (ps) | Error (%) | "
+              "Error (ps) |", "|---|---|---|---|---|---|---|---|"]
+    for row in unseen:
+        lines.append(f"| {row['cell']} | {row['kind']} | {float(row['slew_ns']):.4f} | "
+                     f"{float(row['load_pf']):.4f} | {1000 * float(row['table_ns']):.2f} | "
+                     f"{1000 * float(row['spice_ns']):.2f} | {float(row['error_pct']):+.2f} | "
+                     f"{float(row['error_ps']):+.2f} |")
+    lines += ["", "## Pin capacitance", "",
+              "rise_capacitance and fall_capacitance are the lumped values that give an inv_1 "
+              "driver the same 50% delay as the real pin, with the pin's cell loaded by four "
+              "inv_1. The full-swing charge over the supply is given beside them.", "",
+              "| Cell | Pin | Rise by delay (fF) | Fall by delay (fF) | Charge over swing (fF) | "
+              "Ratio |", "|---|---|---|---|---|---|"]
+    for row in pins:
+        by_delay = (float(row["rise_pf"]) + float(row["fall_pf"])) / 2
+        lines.append(f"| {row['cell']} | {row['pin']} | {1000 * float(row['rise_pf']):.3f} | "
+                     f"{1000 * float(row['fall_pf']):.3f} | {1000 * float(row['charge_pf']):.3f} "
+                     f"| {float(row['charge_pf']) / by_delay:.2f} |")
+    lines += ["", "## One stage", "",
+              "An inv_1 driving four inv_1, one of which drives four more, with the driver "
+              "waveform at 96.6 ps on its input: report_dcalc with our Liberty against ngspice. "
+              "The bound is the stage bound of 5% or 2 ps. This is a measurement here, not yet "
+              "a gate.", "",
+              "| Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | Within |",
+              "|---|---|---|---|---|---|"]
+    for row in stage:
+        lines.append(f"| {row['figure']} | {float(row['spice_ps']):.2f} | "
+                     f"{float(row['dcalc_ps']):.2f} | {float(row['error_ps']):+.2f} | "
+                     f"{float(row['error_pct']):+.1f} | "
+                     f"{'yes' if row['within'] == 'True' else 'no'} |")
+    lines += ["", "## Against the kit", "",
+              f"signoff's reference check puts the median error of our delay and slew tables "
+              f"against the kit's typ tables at {kit_median(report_json, corner.name):.2f}% "
+              "(at most 25%)."]
+    return "\n".join(lines) + "\n"

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import math
+import os
 import shutil
 import time
 from pathlib import Path
@@ -136,7 +137,7 @@ def run(path, corner, jobs, start="nominal", out=None):
     for stale in ("failed", "replay_runs"):
         shutil.rmtree(out / stale, ignore_errors=True)
 
-    setup_folder = BUILD / "runs" / "setup"
+    setup_folder = BUILD / "runs" / f"{os.getpid()}-setup"
     vth = study.measure_vth(corner, setup_folder)
     bases = {transistor: study.make_setup(spec.name, corner, transistor, setup_folder)
              for transistor in study.TRANSISTORS}
