@@ -1,12 +1,42 @@
 # Screen at typ
 
-Made by `make study` at commit 0bd96c6, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
+Made by `make study` at commit 9f4fbd5, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
+
+## Ranks of the paths side by side
+
+| Column | Parameter | inv_chain | nand_nor | xor_path |
+|---|---|---|---|---|
+| A | channel length | 9 | 5 | 5 |
+| B | channel width | 2 | 6 | 3 |
+| C | Wp/Wn | 8 | 11 | 11 |
+| D | diffusion length | 12 | 13 | 13 |
+| E | supply | 1 | 3 | 2 |
+| F | threshold voltage | 6 | 8 | 9 |
+| G | Cpi | 15 | 14 | 15 |
+| H | end load | 11 | 15 | 10 |
+| I | fanout | 5 | 4 | 4 |
+| J | pulse shape | 3 | 2 | 6 |
+| K | temperature | 10 | 7 | 7 |
+| L | track establishment time | 13 | 9 | 14 |
+| M | collection time | 7 | 10 | 8 |
+| N | struck transistor | 4 | 1 | 1 |
+| O | none | 14 | 12 | 12 |
+
+Spearman's rank correlation between the paths:
+
+| | inv_chain | nand_nor | xor_path |
+|---|---|---|---|
+| inv_chain | 1.000 | 0.793 | 0.871 |
+| nand_nor | 0.793 | 1.000 | 0.854 |
+| xor_path | 0.871 | 0.854 | 1.000 |
 
 ## inv_chain
 
+Trial Qcrit ranges from 36.8478 fC (t28) to 70.9277 fC (t12), with a median of 47.6701 fC.
+
 Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NMOS, 0.4410 V PMOS).
 
-| Column | Parameter | Effect (fC) | Rank | Paper avg rank |
+| Column | Parameter | Effect (fC) | Rank | Paper avg rank (INV) |
 |---|---|---|---|---|
 | A | channel length | -2.319 | 9 | 8.5 |
 | B | channel width | +5.202 | 2 | 3 |
@@ -49,7 +79,7 @@ Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the lengt
 
 ![normal probability plot of inv_chain](screen_typ_inv_chain_normal.png)
 
-Comparison with Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Section 6), reported and not judged:
+Comparison with the INV rows of Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Section 6), reported and not judged:
 
 | Paper row | Spearman | Columns within 3 ranks | Columns further off |
 |---|---|---|---|
@@ -78,7 +108,183 @@ Each search started from the low end of the nominal bracket of its pulse shape a
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 6 | 10.7 | 342 | 89 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 16.2 | 518 | 138 | 64 | 0 | 0.066% |
+| nominal bracket | 6 | 10.7 | 342 | 128 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 16.2 | 518 | 140 | 64 | 0 | 0.066% |
 
 The two starts give Qcrit values at most 0.0740 fC apart, within one bracket of 0.1 fC.
+
+## nand_nor
+
+Trial Qcrit ranges from 28.2371 fC (t18) to 1985.2824 fC (t28), with a median of 72.9623 fC.
+
+Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NMOS, 0.4410 V PMOS).
+
+| Column | Parameter | Effect (fC) | Rank | Paper avg rank (NAND2) |
+|---|---|---|---|---|
+| A | channel length | +130.045 | 5 | 8.5 |
+| B | channel width | -124.466 | 6 | 3 |
+| C | Wp/Wn | +95.054 | 11 | 8 |
+| D | diffusion length | -90.766 | 13 | 11.6 |
+| E | supply | -139.962 | 3 | 1.6 |
+| F | threshold voltage | +118.722 | 8 | 5.4 |
+| G | Cpi | +86.804 | 14 | 9 |
+| H | end load | -77.512 | 15 | 14.9 |
+| I | fanout | +137.871 | 4 | 6.1 |
+| J | pulse shape | +153.518 | 2 | 5.1 |
+| K | temperature | +124.352 | 7 | 9.6 |
+| L | track establishment time | -117.723 | 9 | 13.6 |
+| M | collection time | -107.002 | 10 | 8.5 |
+| N | struck transistor | -251.751 | 1 | 1.8 |
+| O | none | -91.629 | 12 | 13.3 |
+
+Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
+
+| Chain | Effect (fC) | Pairs |
+|---|---|---|
+| 2fi:A | -77.944 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +94.251 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -128.742 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | +135.008 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +87.002 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -118.461 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | -152.299 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | +129.610 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -91.318 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -108.997 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -92.347 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | +120.725 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +157.234 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +87.535 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +125.958 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | -87.171 |  |
+
+Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
+
+![normal probability plot of nand_nor](screen_typ_nand_nor_normal.png)
+
+Comparison with the NAND2 rows of Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Section 6), reported and not judged:
+
+| Paper row | Spearman | Columns within 3 ranks | Columns further off |
+|---|---|---|---|
+| 22 nm NAND2 | 0.525 | 11 of 15 | A G I J |
+| 32 nm NAND2 | 0.679 | 11 of 15 | A G I L |
+| 45 nm NAND2 | 0.764 | 11 of 15 | A G K L |
+| 65 nm NAND2 | 0.864 | 14 of 15 | L |
+| avg | 0.785 | 11 of 15 | A G J L |
+
+Comparison with the NOR2 rows of Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Section 6), reported and not judged:
+
+| Paper row | Spearman | Columns within 3 ranks | Columns further off |
+|---|---|---|---|
+| 22 nm NOR2 | 0.686 | 10 of 15 | A C F G L |
+| 32 nm NOR2 | 0.786 | 11 of 15 | A C F L |
+| 45 nm NOR2 | 0.843 | 13 of 15 | C L |
+| 65 nm NOR2 | 0.846 | 12 of 15 | C J L |
+| avg | 0.785 | 11 of 15 | A G J L |
+
+Qcrit bounds (every column high, every column low) and the SER ratio of equation 4 between them, SER(low bound) / SER(high bound) = exp((Qhigh − Qlow) / Qs):
+
+| Bound | Qcrit (fC) |
+|---|---|
+| all_high (t32) | 47.1492 |
+| all_low (t16) | 114.4244 |
+
+| Qs (fC) | SER ratio |
+|---|---|
+| 2 | 4.061e+14 |
+| 5 | 6.973e+05 |
+| 10 | 835.1 |
+| 20 | 28.9 |
+| 50 | 3.84 |
+
+Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
+
+| Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
+|---|---|---|---|---|---|---|---|
+| nominal bracket | 6 | 12.0 | 384 | 197 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 17.6 | 564 | 218 | 64 | 0 | 0.066% |
+
+The two starts give Qcrit values at most 0.0669 fC apart, within one bracket of 0.1 fC.
+
+## xor_path
+
+Trial Qcrit ranges from 25.7656 fC (t16) to 80.9707 fC (t12), with a median of 48.4143 fC.
+
+Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NMOS, 0.4410 V PMOS).
+
+| Column | Parameter | Effect (fC) | Rank | Paper avg rank (XOR2) |
+|---|---|---|---|---|
+| A | channel length | +2.783 | 5 | 8.5 |
+| B | channel width | +5.100 | 3 | 3 |
+| C | Wp/Wn | -0.694 | 11 | 8 |
+| D | diffusion length | +0.621 | 13 | 11.6 |
+| E | supply | +12.026 | 2 | 1.6 |
+| F | threshold voltage | -0.892 | 9 | 5.4 |
+| G | Cpi | +0.048 | 15 | 9 |
+| H | end load | +0.831 | 10 | 14.9 |
+| I | fanout | +3.391 | 4 | 6.1 |
+| J | pulse shape | -2.707 | 6 | 5.1 |
+| K | temperature | -1.627 | 7 | 9.6 |
+| L | track establishment time | +0.539 | 14 | 13.6 |
+| M | collection time | +1.022 | 8 | 8.5 |
+| N | struck transistor | +32.748 | 1 | 1.8 |
+| O | none | +0.644 | 12 | 13.3 |
+
+Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
+
+| Chain | Effect (fC) | Pairs |
+|---|---|---|
+| 2fi:A | -0.711 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +3.911 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -1.406 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | -0.709 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +0.166 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -1.079 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | -3.449 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | -3.804 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -0.433 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | +0.296 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -0.974 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | -0.275 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +0.755 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +0.064 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +1.567 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | +0.037 |  |
+
+Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
+
+![normal probability plot of xor_path](screen_typ_xor_path_normal.png)
+
+Comparison with the XOR2 rows of Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Section 6), reported and not judged:
+
+| Paper row | Spearman | Columns within 3 ranks | Columns further off |
+|---|---|---|---|
+| 22 nm XOR2 | 0.561 | 9 of 15 | A C F G H N |
+| 32 nm XOR2 | 0.807 | 11 of 15 | F G H K |
+| 45 nm XOR2 | 0.871 | 12 of 15 | C G H |
+| 65 nm XOR2 | 0.857 | 13 of 15 | C H |
+| avg | 0.781 | 11 of 15 | A F G H |
+
+Qcrit bounds (every column high, every column low) and the SER ratio of equation 4 between them, SER(low bound) / SER(high bound) = exp((Qhigh − Qlow) / Qs):
+
+| Bound | Qcrit (fC) |
+|---|---|
+| all_high (t32) | 79.5625 |
+| all_low (t16) | 25.7656 |
+
+| Qs (fC) | SER ratio |
+|---|---|
+| 2 | 4.807e+11 |
+| 5 | 4.707e+04 |
+| 10 | 217 |
+| 20 | 14.73 |
+| 50 | 2.933 |
+
+Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
+
+| Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
+|---|---|---|---|---|---|---|---|
+| nominal bracket | 6 | 10.9 | 349 | 195 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 15.9 | 508 | 240 | 64 | 0 | 0.066% |
+
+The two starts give Qcrit values at most 0.0586 fC apart, within one bracket of 0.1 fC.
