@@ -17,7 +17,7 @@ export TMPDIR = /tmp
 SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
-	screen-cold report pending clean
+	screen-cold liberty-report report pending clean
 
 study: report
 
@@ -110,29 +110,35 @@ $(LIB)/checked: $(LIB)/trip_screen_typ.lib tripscreen/secondcalc.py tripscreen/o
 	$(PYTHON) -m tripscreen.secondcalc --corner typ
 	$(PYTHON) -m tripscreen.onestage --corner typ
 	$(PYTHON) -m tripscreen.mapping --lib $(LIB)/trip_screen_typ.lib --out build/map/typ
+	$(PYTHON) -m pytest -q -m library tests
 	touch $@
 
 library: $(LIB)/checked
 
 # committed reports
 
-report: corners screen screen-cold library
-	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "make study" \
-	  --out reports/qcrit_$(CORNER).md
-	$(PYTHON) -m tripscreen.report corners --command "make study" \
-	  --out reports/qcrit_corners.md
-	$(PYTHON) -m tripscreen.report screen --corner $(CORNER) --command "make study" \
-	  $(SCREENS:%=--path %) --out reports/screen_$(CORNER).md
+# each report names the make goal that wrote it
+MADE_BY = make $(or $(MAKECMDGOALS),study)
+
+liberty-report: library
 	signoff run signoff/trip-screen.toml --only reference
-	$(PYTHON) -m tripscreen.report liberty --corner typ --command "make study" \
+	$(PYTHON) -m tripscreen.report liberty --corner typ --command "$(MADE_BY)" \
 	  --out reports/liberty_typ.md
 	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
 	  --sample-out doc/sample_inv_1_typ.lib
 
+report: corners screen screen-cold liberty-report
+	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "$(MADE_BY)" \
+	  --out reports/qcrit_$(CORNER).md
+	$(PYTHON) -m tripscreen.report corners --command "$(MADE_BY)" \
+	  --out reports/qcrit_corners.md
+	$(PYTHON) -m tripscreen.report screen --corner $(CORNER) --command "$(MADE_BY)" \
+	  $(SCREENS:%=--path %) --out reports/screen_$(CORNER).md
+
 # tests
 
 unit: | $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not library" tests
 
 # fixed sample: nominal Qcrit of every path at every corner, and the inv_chain screen at typ
 sample: corners matrix build/screen/typ/inv_chain/summary.json

@@ -185,8 +185,11 @@ def edge_points(waveform, corner, rising, slew_param="slew"):
 def point_window(slew, load, waveform):
     """Stop time and largest step of one table point."""
     edge = slew * waveform[1][-1]
-    stop = EDGE_START + edge + 1e-9 + 40e3 * load * 2
-    return stop, stop / 2000
+    # the output settles within 1 ns plus 80 kohm times the load after the input edge
+    stop = EDGE_START + edge + 1e-9 + 80e3 * load
+    # 1000 steps hold delay within 0.04%, slew within 0.4% and energy within 0.03 fJ of
+    # 4000 steps on inv_1 and xor2_1 at typ
+    return stop, stop / 1000
 
 
 def table_lines(cell, corner, index, slew, load, output_rising, input_rising, waveform,
@@ -208,10 +211,7 @@ def table_lines(cell, corner, index, slew, load, output_rising, input_rising, wa
         f"targ v({cell.output}) val={second:.6g} {out}=1",
         f"meas tran middle when v({cell.output})={half:.6g} {out}=1",
         f"meas tran charge integ i(vdd) from=0 to={stop:.4e}",
-        f"meas tran rest_before find i(vdd) at={EDGE_START * 0.9:.4e}",
-        f"meas tran rest_after find i(vdd) at={stop - 2 * step:.4e}",
-        f"echo point {index} $&delay $&transition $&middle $&charge $&rest_before "
-        f"$&rest_after {stop:.6e}",
+        f"echo point {index} $&delay $&transition $&middle $&charge {stop:.6e}",
     ]
 
 
@@ -230,8 +230,14 @@ def parse_points(log, count, what):
     return [found[index] for index in range(count)]
 
 
-def simulate_table(cell, pin, state, input_rising, sense, points, corner, waveform, folder):
-    """Delay, transition and internal energy at each (slew ns, load pF) point of one arc edge."""
+def simulate_table(cell, pin, state, input_rising, sense, points, corner, waveform, folder,
+                   leakage=None):
+    """Delay, transition and supply energy at each (slew ns, load pF) point of one arc edge.
+
+    leakage maps the input vector before and after the edge to its leakage power (W), from
+    the operating points. The supply current at rest inside a transient rings with the
+    trapezoidal rule, so it is not used for the leakage part of the energy.
+    """
     output_rising = input_rising == (sense == "positive_unate")
     ties = "\n".join(f"v{other} {other} 0 {corner.vdd * level:g}" for other, level in state)
     ports = " ".join("in_pin" if port == pin else SUPPLY_PORTS.get(port, port)
@@ -252,20 +258,35 @@ def simulate_table(cell, pin, state, input_rising, sense, points, corner, wavefo
     name = f"table_{cell.name}_{pin}_{edge}"
     _, log = run(text, folder, name)
     rows = parse_points(log, len(points), name)
+    before, after = rest_leakage(cell, pin, state, input_rising, leakage)
     delays, transitions, energies = [], [], []
     for (slew_ns, load_pf), row in zip(points, rows):
-        delay, transition, middle, charge, before, after, stop = row
+        delay, transition, middle, charge, stop = row
         if delay <= 0 or transition <= 0:
             raise CharacterizationError(f"{name}: delay {delay:.3e} s or transition "
                                         f"{transition:.3e} s at {slew_ns} ns, {load_pf} pF")
         # supply energy of the whole window, and the leakage of the state before and
         # after the output's 50% crossing over the same window (pJ)
         supplied = -charge * corner.vdd * 1e12
-        leakage = -corner.vdd * (before * middle + after * (stop - middle)) * 1e12
+        leakage = (before * middle + after * (stop - middle)) * 1e12
         delays.append(delay * 1e9)
         transitions.append(transition * 1e9)
         energies.append((supplied, leakage))
     return output_rising, delays, transitions, energies
+
+
+def rest_leakage(cell, pin, state, input_rising, leakage):
+    """Leakage power (W) of the input vectors before and after the edge."""
+    if leakage is None:
+        return 0.0, 0.0
+    levels = dict(state)
+    found = []
+    for level in ((0, 1) if input_rising else (1, 0)):
+        vector = tuple(level if name == pin else levels[name] for name in cell.inputs)
+        if vector not in leakage:
+            raise CharacterizationError(f"{cell.name}: no leakage for {vector}")
+        found.append(leakage[vector])
+    return tuple(found)
 
 
 def internal_energy(supplied, leakage, load_pf, vdd, output_rising):
@@ -354,7 +375,7 @@ def state_key(state):
 
 def characterize_unit(task, folder):
     """Grid, judgement and refinement of every table of one unit, in the worker's folder."""
-    unit, corner_name, waveform = task
+    unit, corner_name, waveform, leakage = task
     from . import nldm
     corner = kit.corner(corner_name)
     cell = kit_cell(unit.cell)
@@ -372,7 +393,8 @@ def characterize_unit(task, folder):
             if fresh:
                 input_rising = unit.output_rising == (sense == "positive_unate")
                 _, delays, transitions, energy = simulate_table(
-                    cell, unit.pin, state, input_rising, sense, fresh, corner, waveform, folder)
+                    cell, unit.pin, state, input_rising, sense, fresh, corner, waveform, folder,
+                    leakage)
                 processes[0] += 1
                 for point, delay, transition, value in zip(fresh, delays, transitions, energy):
                     done[(key, point)] = (delay, transition)
@@ -545,7 +567,8 @@ def characterize(corner, jobs, out, cells=CELLS):
     for name in cells:
         cell = kit_cell(name)
         found = arcs(cell, logic_by_cell[name]["table"])
-        tasks += [("unit", unit, corner.name, waveform) for unit in units(cell, found)]
+        tasks += [("unit", unit, corner.name, waveform, logic_by_cell[name]["leakage"])
+                  for unit in units(cell, found)]
         for pin in cell.inputs:
             state = next(state for arc_pin, state, _ in found if arc_pin == pin)
             tasks.append(("pin", name, pin, state, corner.name, waveform))

@@ -538,16 +538,22 @@ def _write_header(out, library):
 
 
 def _write_templates(out, library):
+    # yosys-abc crashes on templates without indices, so each gets a placeholder
+    # index of its shape; every table carries its own index, which is what is used
     delay, power = _shapes(library)
     for rows, columns in delay:
         out.open(f"lu_table_template ({_template_name('delay', rows, columns)})")
         out.attribute("variable_1", "input_net_transition")
         out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f'index_1 ("{_list(range(1, rows + 1))}");')
+        out.line(f'index_2 ("{_list(range(1, columns + 1))}");')
         out.close()
     for rows, columns in power:
         out.open(f"power_lut_template ({_template_name('power', rows, columns)})")
         out.attribute("variable_1", "input_transition_time")
         out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f'index_1 ("{_list(range(1, rows + 1))}");')
+        out.line(f'index_2 ("{_list(range(1, columns + 1))}");')
         out.close()
 
     # OpenSTA 3.1.0 warns on driver_waveform_template, so the waveform's
@@ -559,15 +565,7 @@ def _write_templates(out, library):
         out.attribute("variable_1", "input_net_transition")
         out.attribute("variable_2", "normalized_voltage")
         out.close()
-        out.open(f"normalized_driver_waveform ({template})")
-        out.line(f'index_1 ("{_list(slews)}");')
-        out.line(f'index_2 ("{_list(voltages)}");')
-        out.line("values ( \\")
-        for number, row in enumerate(times):
-            tail = ", \\" if number < len(times) - 1 else " \\"
-            out.line(f'  "{_list(row)}"{tail}')
-        out.line(");")
-        out.close()
+        out.table("normalized_driver_waveform", template, slews, voltages, times)
 
 
 def _write_table(out, kind, group, table):

@@ -315,6 +315,21 @@ def liberty_report(corner_name, command, lib_dir, report_json):
         f"Cells written: {', '.join(summary['written']) or 'none'}. Cells left out: "
         f"{', '.join(summary['left_out']) or 'none'}.",
         "",
+        "## Cells and arcs",
+        "",
+        "| Cell | Function | Area (µm²) | Arcs (related pin, sense, when) |",
+        "|---|---|---|---|",
+    ]
+    from . import libwrite
+    written = libwrite.read_liberty_values(lib_dir / f"trip_screen_{corner.name}.lib")
+    for name, cell in written["cells"].items():
+        output = next(pin for pin in cell["pins"].values() if pin["direction"] == "output")
+        arcs = "; ".join(f"{arc['related_pin']} {arc['timing_sense']}"
+                         + (f" when {arc['when']}" if arc["when"] else "")
+                         for arc in output["timing"])
+        lines.append(f"| {name} | {output['function']} | {cell['area']:g} | {arcs} |")
+    lines += [
+        "",
         "## Index after refinement",
         "",
         "| Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |",

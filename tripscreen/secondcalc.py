@@ -63,7 +63,7 @@ def edge_source(values, corner, slew_ns, rising):
 
 def transient(values, corner, cell, state, input_rising, output_rising, load_pf, folder, name):
     stop = liberty.EDGE_START + SLEW_NS * 1e-9 * 3 + 1e-9 + 80e3 * load_pf * 1e-12
-    step = stop / 2000
+    step = stop / 4000
     half = corner.vdd / 2
     into, out = ("rise" if input_rising else "fall"), ("rise" if output_rising else "fall")
     analysis = "\n".join([
@@ -71,21 +71,23 @@ def transient(values, corner, cell, state, input_rising, output_rising, load_pf,
         f".meas tran delay trig v(in) val={half:g} {into}=1 targ v(out) val={half:g} {out}=1",
         f".meas tran middle when v(out)={half:g} {out}=1",
         f".meas tran charge integ i(vdd) from=0 to={stop:.4e}",
-        f".meas tran before find i(vdd) at={liberty.EDGE_START * 0.9:.4e}",
-        f".meas tran after find i(vdd) at={stop - 2 * step:.4e}",
     ])
     pin = next(pin for pin in cell.inputs if pin not in dict(state))
     text = render(cell, corner, name, edge_source(values, corner, SLEW_NS, input_rising),
                   analysis, load_pf, state, port_map={pin: "in"})
     found = ngspice.run(text, folder, name)
-    for key in ("delay", "middle", "charge", "before", "after"):
+    for key in ("delay", "middle", "charge"):
         if key not in found:
             raise SecondCalculationError(f"{name}: measure {key} missing")
     return found, stop
 
 
-def energy(values, corner, folder):
-    """Rise and fall internal energy of inv_1 at two loads, by hand from the supply charge."""
+def energy(values, corner, folder, leaked_nw):
+    """Rise and fall internal energy of inv_1 at two loads, by hand from the supply charge.
+
+    leaked_nw gives the leakage of the input low ("!A") and high ("A") from the plain
+    operating points of the leakage check.
+    """
     cell = liberty.kit_cell(ENERGY_CELL)
     power = values["cells"][cell.name]["pins"][cell.output]["internal_power"][0]
     rows = []
@@ -95,8 +97,9 @@ def energy(values, corner, folder):
             found, stop = transient(values, corner, cell, (), not output_rising, output_rising,
                                     load_pf, folder, name)
             supplied = -found["charge"] * corner.vdd
-            leaked = -corner.vdd * (found["before"] * found["middle"]
-                                    + found["after"] * (stop - found["middle"]))
+            before, after = ("A", "!A") if output_rising else ("!A", "A")
+            leaked = 1e-9 * (leaked_nw[before] * found["middle"]
+                             + leaked_nw[after] * (stop - found["middle"]))
             load = load_pf * 1e-12 * corner.vdd ** 2 if output_rising else 0.0
             hand_fj = (supplied - leaked - load) * 1e15
             kind = "rise_power" if output_rising else "fall_power"
@@ -155,7 +158,9 @@ def main(argv=None):
         if not path.is_file():
             raise SecondCalculationError(f"no library {path}")
         values = libwrite.read_liberty_values(path)
-        rows = leakage(values, corner, folder) + energy(values, corner, folder) \
+        leaks = leakage(values, corner, folder)
+        rows = leaks + energy(values, corner, folder,
+                              {when: spice for _, when, _, spice in leaks}) \
             + delays(values, corner, folder)
     except (SecondCalculationError, ngspice.SimulationError, libwrite.LibertyError,
             liberty.CharacterizationError, nldm.TableError, kit.KitError) as error:
