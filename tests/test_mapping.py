@@ -10,7 +10,7 @@ CELLS = {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg1
 
 ABC_ECHO = """\
 4.1.2. Executing ABC.
-ABC: + read_lib -w /work/main/build/lib/typ/trip_screen_typ.lib
+ABC: + read_lib -w build/lib/typ/trip_screen_typ.lib
 ABC: + strash
 ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").
 ABC: + map

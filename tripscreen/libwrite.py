@@ -541,20 +541,16 @@ def _write_templates(out, library):
     # yosys-abc crashes on templates without indices, so each gets a placeholder
     # index of its shape; every table carries its own index, which is what is used
     delay, power = _shapes(library)
-    for rows, columns in delay:
-        out.open(f"lu_table_template ({_template_name('delay', rows, columns)})")
-        out.attribute("variable_1", "input_net_transition")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f'index_1 ("{_list(range(1, rows + 1))}");')
-        out.line(f'index_2 ("{_list(range(1, columns + 1))}");')
-        out.close()
-    for rows, columns in power:
-        out.open(f"power_lut_template ({_template_name('power', rows, columns)})")
-        out.attribute("variable_1", "input_transition_time")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f'index_1 ("{_list(range(1, rows + 1))}");')
-        out.line(f'index_2 ("{_list(range(1, columns + 1))}");')
-        out.close()
+    for kind, group, slew, shapes in (
+            ("delay", "lu_table_template", "input_net_transition", delay),
+            ("power", "power_lut_template", "input_transition_time", power)):
+        for rows, columns in shapes:
+            out.open(f"{group} ({_template_name(kind, rows, columns)})")
+            out.attribute("variable_1", slew)
+            out.attribute("variable_2", "total_output_net_capacitance")
+            out.line(f'index_1 ("{_list(range(1, rows + 1))}");')
+            out.line(f'index_2 ("{_list(range(1, columns + 1))}");')
+            out.close()
 
     # OpenSTA 3.1.0 warns on driver_waveform_template, so the waveform's
     # template is declared as an ordinary lu_table_template

@@ -280,9 +280,6 @@ def main(argv=None):
     print(f"{args.out} written")
 
 
-if __name__ == "__main__":
-    main()
-
 
 def kit_median(report_json, corner_name):
     """signoff's kit median error at a corner, from its report.json."""
@@ -379,3 +376,7 @@ def liberty_report(corner_name, command, lib_dir, report_json):
               f"against the kit's typ tables at {kit_median(report_json, corner.name):.2f}% "
               "(at most 25%)."]
     return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    main()

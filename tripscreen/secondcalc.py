@@ -83,7 +83,8 @@ def transient(values, corner, cell, state, input_rising, output_rising, load_pf,
 
 
 def energy(values, corner, folder, leaked_nw):
-    """Rise and fall internal energy of inv_1 at two loads, by hand from the supply charge.
+    """Rise and fall internal energy of inv_1 at two loads, from the supply charge of a deck of
+    its own: E = V Q less leakage, less the load's C V^2 on a rising output.
 
     leaked_nw gives the leakage of the input low ("!A") and high ("A") from the plain
     operating points of the leakage check.
