@@ -15,9 +15,18 @@ On a fresh machine, from the repository root:
 | `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, and reports/qcrit_typ.md, reports/qcrit_corners.md and reports/screen_typ.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run signoff/trip-screen.toml` |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). The nand_nor and xor_path screens and the cold-start screens run in `make study` only, because with them CI would pass 30 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ and checks the library (accuracy gate, second calculation, one-stage measurement, mapping). The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-CI_TIMES
+`make test` prints the wall time of each part. In the CI run of commit f63e5a2 (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
+
+| Part | What it runs | Time |
+|---|---|---|
+| unit | every unit and ngspice test but the one that needs our library | 44 s |
+| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1089 s |
+| library | characterization of the five cells at typ (2 workers), gate, second calculation, one-stage measurement, mapping | 845 s |
+| signoff | `signoff run signoff/trip-screen.toml`, faults included | 330 s |
+
+The whole of `.ci/run` took 39 min 22 s.
 
 | Command | What it does |
 |---|---|
@@ -43,7 +52,7 @@ CI_TIMES
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests. In the CI run of f63e5a2 signoff ended in `SIGNOFF OPEN`, so the work is not signed off: its one open item is the row trip-screen:liberty:screen_paths/typ/present, whose reason starts with 'tool:' because signoff asks for the replay bench's netlist in the Liberty.
 
 ## Layout
 
