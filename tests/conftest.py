@@ -1,6 +1,7 @@
 """Shared inputs of the deck, SPEF and ngspice tests."""
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -42,3 +43,14 @@ def screen_netlist(tmp_path_factory):
     out = paths / "screen_paths.sp"
     deck.write_screen_paths(paths, out)
     return out
+
+
+def apply_patch(patch, target):
+    """Plant a fault patch in a copy; a machine without git or patch fails the test."""
+    if shutil.which("git"):
+        command = ["git", "apply", str(patch)]
+    elif shutil.which("patch"):
+        command = ["patch", "-p1", "-i", str(patch)]
+    else:
+        pytest.fail("neither git nor patch is on this machine, so the fault cannot be applied")
+    subprocess.run(command, cwd=target, check=True, capture_output=True)

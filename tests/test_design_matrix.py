@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import apply_patch
 from tripscreen import design_matrix
 from tripscreen.design_matrix import COLUMNS, DesignError
 
@@ -122,13 +123,7 @@ def test_unfolded_column_patch_makes_the_module_fail(tmp_path):
     target = tmp_path / "tripscreen"
     target.mkdir()
     shutil.copy(ROOT / "tripscreen" / "design_matrix.py", target / "design_matrix.py")
-    if shutil.which("git"):
-        command = ["git", "apply", str(PATCH)]
-    elif shutil.which("patch"):
-        command = ["patch", "-p1", "-i", str(PATCH)]
-    else:
-        pytest.fail("neither git nor patch is on this machine, so the planted fault cannot be applied")
-    subprocess.run(command, cwd=tmp_path, check=True, capture_output=True)
+    apply_patch(PATCH, tmp_path)
     assert (target / "design_matrix.py").read_text() != (ROOT / "tripscreen" / "design_matrix.py").read_text()
 
     run = subprocess.run([sys.executable, str(target / "design_matrix.py")],

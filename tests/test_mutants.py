@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import apply_patch
+
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
@@ -28,16 +30,6 @@ def copy_project(target):
             shutil.copy(source, target / item)
 
 
-def apply(patch, target):
-    if shutil.which("git"):
-        command = ["git", "apply", str(patch)]
-    elif shutil.which("patch"):
-        command = ["patch", "-p1", "-i", str(patch)]
-    else:
-        pytest.fail("neither git nor patch is on this machine, so the mutant cannot be applied")
-    subprocess.run(command, cwd=target, check=True, capture_output=True)
-
-
 def run_test(target, test):
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test],
                           cwd=target, capture_output=True, text=True, timeout=600)
@@ -53,7 +45,7 @@ def test_mutant_fails_its_test(tmp_path, patch, test):
     assert Path(where.strip()).is_relative_to(tmp_path)
 
     assert run_test(tmp_path, test).returncode == 0
-    apply(FAULTS / patch, tmp_path)
+    apply_patch(FAULTS / patch, tmp_path)
     result = run_test(tmp_path, test)
     assert result.returncode == 1, result.stdout
     assert "1 failed" in result.stdout
