@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass
 
 from .deck import END_LOAD, FANOUT_SUFFIX
+from .design_matrix import COLUMNS
 from .strike import BASE_TAU_FALL, BASE_TAU_RISE, Pulse, tau_equal_width
 
-COLUMNS = "ABCDEFGHIJKLMNO"
 PARAMETERS = {
     "A": "channel length",
     "B": "channel width",

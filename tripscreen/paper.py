@@ -10,6 +10,8 @@ import numpy as np
 import pandas as pd
 from scipy import stats
 
+from .design_matrix import COLUMNS
+
 __all__ = [
     "LETTERS",
     "SCALES",
@@ -22,7 +24,7 @@ __all__ = [
     "write",
 ]
 
-LETTERS = tuple(chr(code) for code in range(ord("A"), ord("O") + 1))
+LETTERS = tuple(COLUMNS)
 SCALES = (22, 32, 45, 65)
 RANKINGS = Path(__file__).parent / "data" / "paper_rankings.csv"
 HEADER = ["scale_nm", "cell", *LETTERS]
