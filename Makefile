@@ -60,10 +60,6 @@ build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/scre
 	  OUT_DIR=$(@D) DCALC_NAME=dcalc_kit.txt EXPORT=1 \
 	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/sta.log
 	! grep -E '^(Warning|Error)' $(@D)/sta.log
-	for path in $(SCREENS); do \
-	  $(PYTHON) -m tripscreen.stages $(@D)/$$path/dcalc_kit.txt \
-	    --out $(@D)/$$path/stages.csv || exit 1; \
-	done
 	$(PYTHON) -m tripscreen.deck --paths $(@D) --out $@
 
 paths: build/paths/$(CORNER)/screen_paths.sp
@@ -96,24 +92,48 @@ build/screen-cold/$(CORNER)/%/summary.json: $(SCREEN_INPUTS)
 screen: $(SCREENS:%=build/screen/$(CORNER)/%/summary.json)
 screen-cold: $(SCREENS:%=build/screen-cold/$(CORNER)/%/summary.json)
 
-# our Liberty at typ, its accuracy gate and second calculations, and mapping with it
+# our Liberty at each corner, its accuracy gate, the second timing pass and the SDF round
+# trip; at typ also the second calculation, the one-stage measurement and the mapping
 
-LIB = build/lib/typ
 LIB_SOURCES = tripscreen/liberty.py tripscreen/libwrite.py tripscreen/nldm.py templates/lib_*.sp
 
-$(LIB)/trip_screen_typ.lib: $(LIB_SOURCES) | $(PYTHON)
-	$(PYTHON) -m tripscreen.liberty --corner typ --jobs $(JOBS)
+# the library file has the corner in its name twice, so the rule names its pickle
+build/lib/%/characterized.pickle: $(LIB_SOURCES) | $(PYTHON)
+	$(PYTHON) -m tripscreen.liberty --corner $* --jobs $(JOBS)
 
-$(LIB)/checked: $(LIB)/trip_screen_typ.lib tripscreen/secondcalc.py tripscreen/onestage.py \
-		tripscreen/mapping.py flow/one_stage.tcl flow/one_stage.v
-	$(PYTHON) -m tripscreen.liberty --corner typ --gate
-	$(PYTHON) -m tripscreen.secondcalc --corner typ
-	$(PYTHON) -m tripscreen.onestage --corner typ
-	$(PYTHON) -m tripscreen.mapping --lib $(LIB)/trip_screen_typ.lib --out build/map/typ
-	$(PYTHON) -m pytest -q -m library tests
+# second timing pass, with our Liberty and the side inputs held as the decks tie them
+build/paths/%/stages.done: build/paths/%/screen_paths.sp build/lib/%/characterized.pickle \
+		tripscreen/stages.py
+	$(PYTHON) -m tripscreen.deck --paths $(@D) --case --out $(@D)/case.tcl
+	CORNER=$* LIBERTY=$(abspath build/lib/$*/trip_screen_$*.lib) \
+	  NETLIST=$(SYNTH)/screen_top.v SPEF=$(SYNTH)/screen_top.spef SDC=flow/screen_top.sdc \
+	  OUT_DIR=$(@D) DCALC_NAME=dcalc_own.txt EXPORT=0 CASE_FILE=$(@D)/case.tcl \
+	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/sta_own.log
+	! grep -E '^(Warning|Error)' $(@D)/sta_own.log
+	for path in $(SCREENS); do \
+	  $(PYTHON) -m tripscreen.stages --kit $(@D)/$$path/dcalc_kit.txt \
+	    --own $(@D)/$$path/dcalc_own.txt --out $(@D)/$$path/stages.csv || exit 1; \
+	done
 	touch $@
 
-library: $(LIB)/checked
+build/map/typ/checked: build/lib/typ/characterized.pickle tripscreen/mapping.py flow/map_own.tcl \
+		flow/time_own.tcl
+	$(PYTHON) -m tripscreen.mapping --lib build/lib/typ/trip_screen_typ.lib --out build/map/typ
+	touch $@
+
+build/lib/%/checked: build/lib/%/characterized.pickle build/paths/%/stages.done \
+		build/map/typ/checked tripscreen/onestage.py tripscreen/secondcalc.py tripscreen/sdf.py \
+		flow/one_stage.tcl flow/one_stage.v flow/sdf_write.tcl flow/sdf_read.tcl
+	$(PYTHON) -m tripscreen.liberty --corner $* --gate
+	$(PYTHON) -m tripscreen.sdf --corner $*
+	if [ $* = typ ]; then \
+	  $(PYTHON) -m tripscreen.secondcalc --corner typ && \
+	  $(PYTHON) -m tripscreen.onestage --corner typ; \
+	fi
+	touch $@
+
+library: $(CORNERS:%=build/lib/%/checked)
+	$(PYTHON) -m pytest -q -m library tests
 
 # committed reports
 
@@ -124,6 +144,8 @@ liberty-report: library
 	signoff run signoff/trip-screen.toml --only reference
 	$(PYTHON) -m tripscreen.report liberty --corner typ --command "$(MADE_BY)" \
 	  --out reports/liberty_typ.md
+	$(PYTHON) -m tripscreen.report liberty-corners --command "$(MADE_BY)" \
+	  --out reports/liberty_corners.md
 	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
 	  --sample-out doc/sample_inv_1_typ.lib
 

@@ -230,8 +230,11 @@ that covers it, or the pending key under which that check is still to be built.
      - medium
      - Every conditional arc carries an sdf_cond built from its ``when``.
      - ``tests/test_libwrite.py`` writes SDF through OpenSTA and finds the COND
-       entry. The round trip against report_dcalc is pending under
-       ``brief:formats``.
+       entry. ``python -m tripscreen.sdf`` in ``make test`` writes the SDF of
+       the mapped screen_top at each corner, reads it back, and holds every
+       IOPATH of the path cells, COND entries included, against report_dcalc.
+       ``tests/test_sdf.py`` has the garbled SDF, the swapped rise and fall and
+       the swapped COND pair, which must fail.
    * - L5
      - ngspice takes two cores, and the Liberty budget counted one pass.
      - With OMP_NUM_THREADS=1 and the kit's .spiceinit, ngspice ran at 198% CPU.

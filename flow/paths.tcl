@@ -1,7 +1,8 @@
 # Find each screen path by its ports, check its cells, export it as a SPICE
 # deck and record report_dcalc for every stage.
 # env: CORNER, LIBERTY, NETLIST, SPEF, SDC, CELL_SPICE, MODEL_FILE, OUT_DIR,
-#      DCALC_NAME (dcalc_kit.txt or dcalc_own.txt), EXPORT (1 or 0)
+#      DCALC_NAME (dcalc_kit.txt or dcalc_own.txt), EXPORT (1 or 0),
+#      CASE_FILE (optional: set_case_analysis of the side inputs, for the pass with our Liberty)
 
 # path table shared with tripscreen: path,input,output,struck,cells
 set screen_paths {}
@@ -25,6 +26,9 @@ read_verilog $env(NETLIST)
 link_design screen_top
 read_spef $env(SPEF)
 read_sdc $env(SDC)
+if {[info exists env(CASE_FILE)] && $env(CASE_FILE) != ""} {
+  source $env(CASE_FILE)
+}
 
 proc path_cells {path} {
   set cells {}

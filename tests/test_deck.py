@@ -259,6 +259,34 @@ def test_xor_side_input_takes_either_rail(tmp_path):
     assert "vxor_stage1_B xor_stage1_B 0 {vdd}" in lines
 
 
+def test_case_file_holds_the_deck_ties(tmp_path):
+    copy_exported(tmp_path)
+    out = tmp_path / "case.tcl"
+    assert deck.case_file(tmp_path, out) == 5
+    lines = out.read_text().splitlines()[1:]
+    assert lines == [
+        "set_case_analysis 1 [get_pins nn_stage1/B]", "set_case_analysis 0 [get_pins nn_stage2/B]",
+        "set_case_analysis 1 [get_pins nn_stage3/B]", "set_case_analysis 0 [get_pins xor_stage1/B]",
+        "set_case_analysis 0 [get_pins xor_stage2/B]"]
+
+
+def test_case_file_of_a_high_xor_side_input(tmp_path):
+    copy_exported(tmp_path)
+    path = tmp_path / "xor_path" / "path.sp"
+    path.write_text(path.read_text().replace("v1 xor_stage1/B 0 0.000", "v1 xor_stage1/B 0 1.200"))
+    deck.case_file(tmp_path, tmp_path / "case.tcl")
+    assert "set_case_analysis 1 [get_pins xor_stage1/B]" in (tmp_path / "case.tcl").read_text()
+
+
+def test_case_file_of_a_tie_off_the_rails_fails(tmp_path):
+    copy_exported(tmp_path)
+    path = tmp_path / "nand_nor" / "path.sp"
+    path.write_text(path.read_text().replace("v1 nn_stage1/B 0 1.200", "v1 nn_stage1/B 0 0.600"))
+    with pytest.raises(deck.DeckError, match="not a rail"):
+        deck.case_file(tmp_path, tmp_path / "case.tcl")
+    assert not (tmp_path / "case.tcl").exists()
+
+
 def test_path_with_other_cells_fails_by_name(exported):
     spec = dataclasses.replace(kit.screen_path("nand_nor"), cells=(
         "sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_inv_1"))

@@ -7,7 +7,8 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from tripscreen.stages import COLUMNS, StagesError, main, parse_dcalc, path_arrival_ps
+from tripscreen.stages import (COLUMNS, MERGED_COLUMNS, StagesError, main, merge, parse_dcalc,
+                               path_arrival_ps)
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "inv_chain_typ" / "dcalc_kit.txt"
@@ -106,24 +107,70 @@ def test_second_input_pin_and_non_unate_arcs():
 
 # command line
 
+def own_copy(tmp_path):
+    """The kit record relabelled as our Liberty's, as a stand-in second record."""
+    own = tmp_path / "dcalc_own.txt"
+    own.write_text(FIXTURE.read_text().replace("Library: sg13g2_stdcell_typ_1p20V_25C",
+                                               "Library: trip_screen_typ"))
+    return own
+
+
 def test_command_line(tmp_path, capsys):
     out = tmp_path / "stages.csv"
-    main([str(FIXTURE), "--out", str(out)])
+    main(["--kit", str(FIXTURE), "--own", str(own_copy(tmp_path)), "--out", str(out)])
     printed = capsys.readouterr().out.strip().splitlines()
     assert len(printed) == 1
-    assert "4 stages, 8 arcs" in printed[0]
+    assert "4 stages, 8 kit arcs, 8 own arcs" in printed[0]
 
     text = out.read_text()
-    assert "inv_chain,typ,1,inv_stage1,sg13g2_inv_1,A,rise,Y,fall,96.6000,12.9800,81.4900,59.2300" in text
+    assert ("kit,inv_chain,typ,1,inv_stage1,sg13g2_inv_1,A,rise,Y,fall,96.6000,12.9800,"
+            "81.4900,59.2300,negative_unate") in text
     table = pd.read_csv(out)
-    assert list(table.columns) == COLUMNS
-    assert len(table) == 8
+    assert list(table.columns) == MERGED_COLUMNS
+    assert table["library"].tolist() == ["kit"] * 8 + ["own"] * 8
+
+
+def test_missing_own_record_fails(tmp_path):
+    """R7: stages.csv needs the record of our Liberty as well as the kit's."""
+    out = tmp_path / "stages.csv"
+    with pytest.raises(SystemExit) as error:
+        main(["--kit", str(FIXTURE), "--own", str(tmp_path / "dcalc_own.txt"), "--out", str(out)])
+    assert error.value.code == 1
+    assert not out.exists()
+
+
+def test_records_of_other_paths_fail(tmp_path):
+    own = own_copy(tmp_path)
+    own.write_text(own.read_text().replace("path inv_chain", "path nand_nor", 1))
+    with pytest.raises(StagesError, match="different paths"):
+        merge(FIXTURE, own)
+
+
+def test_records_with_other_stages_fail(tmp_path):
+    own = own_copy(tmp_path)
+    own.write_text(own.read_text().replace("stage 4 inv_stage4", "stage 4 inv_stage9"))
+    with pytest.raises(StagesError, match="different stages"):
+        merge(FIXTURE, own)
+
+
+def test_unknown_sense_fails(tmp_path):
+    lines = fixture_lines()
+    lines[lines.index("Arc sense: negative_unate")] = "Arc sense: sideways"
+    with pytest.raises(StagesError, match="unknown arc sense"):
+        parse_lines(tmp_path, lines)
+
+
+def test_arc_without_sense_fails(tmp_path):
+    lines = fixture_lines()
+    lines.remove("Arc sense: negative_unate")
+    with pytest.raises(StagesError, match="Arc sense"):
+        parse_lines(tmp_path, lines)
 
 
 def test_module_entry_point_fails_cleanly(tmp_path):
     result = subprocess.run(
-        [sys.executable, "-m", "tripscreen.stages", str(tmp_path / "absent.txt"),
-         "--out", str(tmp_path / "stages.csv")],
+        [sys.executable, "-m", "tripscreen.stages", "--kit", str(tmp_path / "absent.txt"),
+         "--own", str(own_copy(tmp_path)), "--out", str(tmp_path / "stages.csv")],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 1

@@ -290,6 +290,33 @@ def _stage_instances(deck):
     return names
 
 
+def side_ties(deck, spec):
+    """(pin, level) of every side input that the exported deck ties, checked as the deck does."""
+    ties = []
+    for _, _, subckt in deck.instances:
+        stage = deck.stages[subckt]
+        for kind, _, groups in stage.lines:
+            if kind == "tie":
+                line = side_input(spec, stage, groups)
+                ties.append((groups[0], 1 if line.endswith("{vdd}") else 0))
+    return ties
+
+
+def case_file(path_dir, out):
+    """set_case_analysis for each side input at the level that the exported decks tie it to.
+
+    The second timing pass reads it, so that report_dcalc takes the arcs of the
+    side states that the delay decks simulate (the xor2_1 arcs are conditional).
+    """
+    lines = ["# side inputs at the levels of the exported decks; written by tripscreen.deck"]
+    for name, spec in kit.screen_paths().items():
+        deck = parse_exported(Path(path_dir) / name / "path.sp")
+        for pin, level in side_ties(deck, spec):
+            lines.append(f"set_case_analysis {level} [get_pins {pin}]")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return len(lines) - 1
+
+
 def kit_cells(subckt_file):
     """Cell definitions of an exported path.subckt, without the comment lines."""
     text = Path(subckt_file).read_text()
@@ -357,13 +384,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.deck")
     parser.add_argument("--paths", required=True, help="build/paths/CORNER")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--case", action="store_true",
+                        help="write set_case_analysis of the side inputs instead of the netlist")
     args = parser.parse_args(argv)
+    if args.case:
+        count = case_file(args.paths, args.out)
+        print(f"{args.out}: {count} side inputs")
+        return
     names = write_screen_paths(args.paths, args.out)
     print(f"{args.out}: {', '.join(names)}")
 
-
-if __name__ == "__main__":
-    main()
 
 
 def strike_lines(transistor, expression):
@@ -396,3 +426,7 @@ def strike_deck(path, corner, netlist, pulse, transistor, input_level, output_hi
         step=f"{max_step:.4e}", stop=f"{stop:.4e}", max_step=f"{max_step:.4e}",
         extreme="min" if output_high else "max", start=f"{start:.4e}",
         before=f"{start / 2:.4e}")
+
+
+if __name__ == "__main__":
+    main()

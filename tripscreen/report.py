@@ -258,8 +258,8 @@ def screen_report(corner_name, paths, command, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
-    parser.add_argument("kind", nargs="?", choices=["qcrit", "corners", "screen", "liberty"],
-                        default="qcrit")
+    parser.add_argument("kind", nargs="?", default="qcrit",
+                        choices=["qcrit", "corners", "screen", "liberty", "liberty-corners"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -269,6 +269,8 @@ def main(argv=None):
         screen_report(args.corner, args.path or ["inv_chain"], args.command, args.out)
     elif args.kind == "corners":
         Path(args.out).write_text(corners_report(args.command))
+    elif args.kind == "liberty-corners":
+        Path(args.out).write_text(liberty_corners_report(args.command))
     elif args.kind == "liberty":
         Path(args.out).write_text(liberty_report(
             args.corner, args.command, Path("build/lib") / args.corner,
@@ -293,14 +295,14 @@ def kit_median(report_json, corner_name):
     return figures[key]
 
 
-def liberty_report(corner_name, command, lib_dir, report_json):
+def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stage=True):
     corner = kit.corner(corner_name)
     lib_dir = Path(lib_dir)
     summary = json.loads((lib_dir / "summary.json").read_text())
-    unseen, pins, stage = (read(lib_dir / name) for name in
-                           ("unseen.csv", "pins.csv", "one_stage.csv"))
+    unseen, pins = (read(lib_dir / name) for name in ("unseen.csv", "pins.csv"))
+    stage = read(lib_dir / "one_stage.csv") if one_stage else []
     lines = [
-        f"# Our Liberty at {corner.name}",
+        f"{'#' * level} Our Liberty at {corner.name}",
         "",
         f"Made by `{command}` at commit {commit()}, with {corner.section} models, "
         f"{corner.vdd:.2f} V and {corner.temp:g} °C. Every value comes from ngspice runs of the "
@@ -312,7 +314,7 @@ def liberty_report(corner_name, command, lib_dir, report_json):
         f"Cells written: {', '.join(summary['written']) or 'none'}. Cells left out: "
         f"{', '.join(summary['left_out']) or 'none'}.",
         "",
-        "## Cells and arcs",
+        f"{'#' * (level + 1)} Cells and arcs",
         "",
         "| Cell | Function | Area (µm²) | Arcs (related pin, sense, when) |",
         "|---|---|---|---|",
@@ -327,7 +329,7 @@ def liberty_report(corner_name, command, lib_dir, report_json):
         lines.append(f"| {name} | {output['function']} | {cell['area']:g} | {arcs} |")
     lines += [
         "",
-        "## Index after refinement",
+        f"{'#' * (level + 1)} Index after refinement",
         "",
         "| Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |",
         "|---|---|---|---|---|---|---|",
@@ -338,7 +340,7 @@ def liberty_report(corner_name, command, lib_dir, report_json):
         lines.append(f"| {unit['cell']} | {unit['pin']} | {unit['output']} | "
                      f"{len(unit['passes'])} | {len(unit['index_1'])} | {len(unit['index_2'])} "
                      f"| {worst} |")
-    lines += ["", "## Worst unseen-point error", "",
+    lines += ["", f"{'#' * (level + 1)} Worst unseen-point error", "",
               "Judged at the quarter, middle and three-quarter points of every grid interval in "
               "both axes, against the specification's 5% or 2 ps, whichever is larger.", "",
               "| Cell | Table | Slew (ns) | Load (pF) | Table (ps) | ngspice (ps) | Error (%) | "
@@ -348,7 +350,7 @@ def liberty_report(corner_name, command, lib_dir, report_json):
                      f"{float(row['load_pf']):.4f} | {1000 * float(row['table_ns']):.2f} | "
                      f"{1000 * float(row['spice_ns']):.2f} | {float(row['error_pct']):+.2f} | "
                      f"{float(row['error_ps']):+.2f} |")
-    lines += ["", "## Pin capacitance", "",
+    lines += ["", f"{'#' * (level + 1)} Pin capacitance", "",
               "rise_capacitance and fall_capacitance are the lumped values that give an inv_1 "
               "driver the same 50% delay as the real pin, with the pin's cell loaded by four "
               "inv_1. The full-swing charge over the supply is given beside them.", "",
@@ -359,23 +361,37 @@ def liberty_report(corner_name, command, lib_dir, report_json):
         lines.append(f"| {row['cell']} | {row['pin']} | {1000 * float(row['rise_pf']):.3f} | "
                      f"{1000 * float(row['fall_pf']):.3f} | {1000 * float(row['charge_pf']):.3f} "
                      f"| {float(row['charge_pf']) / by_delay:.2f} |")
-    lines += ["", "## One stage", "",
-              "An inv_1 driving four inv_1, one of which drives four more, with the driver "
-              "waveform at 96.6 ps on its input: report_dcalc with our Liberty against ngspice. "
-              "The bound is the stage bound of 5% or 2 ps. This is a measurement here, not yet "
-              "a gate.", "",
-              "| Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | Within |",
-              "|---|---|---|---|---|---|"]
+    if one_stage:
+        lines += ["", f"{'#' * (level + 1)} One stage", "",
+                  "An inv_1 driving four inv_1, one of which drives four more, with the driver "
+                  "waveform at 96.6 ps on its input: report_dcalc with our Liberty against "
+                  "ngspice. The bound is the stage bound of 5% or 2 ps.", "",
+                  "| Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | "
+                  "Within |", "|---|---|---|---|---|---|"]
     for row in stage:
         lines.append(f"| {row['figure']} | {float(row['spice_ps']):.2f} | "
                      f"{float(row['dcalc_ps']):.2f} | {float(row['error_ps']):+.2f} | "
                      f"{float(row['error_pct']):+.1f} | "
                      f"{'yes' if row['within'] == 'True' else 'no'} |")
-    lines += ["", "## Against the kit", "",
+    lines += ["", f"{'#' * (level + 1)} Against the kit", "",
               f"signoff's reference check puts the median error of our delay and slew tables "
-              f"against the kit's typ tables at {kit_median(report_json, corner.name):.2f}% "
-              "(at most 25%)."]
+              f"against the kit's {corner.name} tables at "
+              f"{kit_median(report_json, corner.name):.2f}% (at most 25%)."]
     return "\n".join(lines) + "\n"
+
+
+
+def liberty_corners_report(command, corners=("slow", "fast"),
+                           report_json=Path("build/signoff/trip-screen/report.json")):
+    lines = ["# Our Liberty at the slow and fast corners", "",
+             "The same characterizer, refinement and unseen-point gate as at typ "
+             "(reports/liberty_typ.md), each corner driven by the driver waveform of its own "
+             "run.", ""]
+    text = "\n".join(lines)
+    for name in corners:
+        text += "\n" + liberty_report(name, command, Path("build/lib") / name, report_json,
+                                      level=2, one_stage=False)
+    return text
 
 
 if __name__ == "__main__":

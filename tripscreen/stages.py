@@ -9,8 +9,12 @@ import pandas as pd
 COLUMNS = [
     "path", "corner", "stage", "instance", "cell",
     "from_pin", "from_edge", "to_pin", "to_edge",
-    "input_slew_ps", "load_ff", "delay_ps", "slew_ps",
+    "input_slew_ps", "load_ff", "delay_ps", "slew_ps", "sense",
 ]
+
+# stages.csv holds the arcs of both records, told apart by this column
+LIBRARIES = ("kit", "own")
+MERGED_COLUMNS = ["library"] + COLUMNS
 
 # report_dcalc prints in the command units, which paths.tcl leaves at the
 # Liberty units of the kit (ns and pF).
@@ -18,6 +22,7 @@ PS_PER_NS = 1e3
 FF_PER_PF = 1e3
 
 EDGES = {"^": "rise", "v": "fall"}
+SENSES = ("positive_unate", "negative_unate", "non_unate")
 INPUT_SLEW_INDEX = "input_net_transition"
 LOAD_INDEX = "total_output_net_capacitance"
 HEADER_FORMAT = "path NAME corner CORNER arrival_ps NUMBER"
@@ -162,6 +167,7 @@ class _Reader:
             "load_ff": arc["indices"][LOAD_INDEX] * FF_PER_PF,
             "delay_ps": arc["delay"] * PS_PER_NS,
             "slew_ps": arc["slew"] * PS_PER_NS,
+            "sense": arc["sense"],
         })
         stage["arcs"] += 1
         self.arc = None
@@ -199,12 +205,14 @@ class _Reader:
             "line": self.line,
             "arcs": 0,
             "cell_seen": False,
+            "sense": None,
         }
 
     def on_library(self, name):
         self.need_stage()
         self.finish_arc()
         self.stage["cell_seen"] = False
+        self.stage["sense"] = None
 
     def on_cell(self, cell):
         self.need_no_arc()
@@ -214,6 +222,9 @@ class _Reader:
 
     def on_sense(self, sense):
         self.need_no_arc()
+        if sense not in SENSES:
+            self.fail(f"unknown arc sense '{sense}'")
+        self.stage["sense"] = sense
 
     def on_type(self, role):
         self.need_no_arc()
@@ -222,6 +233,8 @@ class _Reader:
         self.need_stage()
         if not self.stage["cell_seen"]:
             self.fail("arc before the Cell: line of its stage")
+        if self.stage["sense"] is None:
+            self.fail("arc before the Arc sense: line of its arc set")
         self.finish_arc()
         self.arc = {
             "line_number": self.line_number,
@@ -233,6 +246,7 @@ class _Reader:
             "indices": {},
             "delay": None,
             "slew": None,
+            "sense": self.stage["sense"],
         }
 
     def on_pvt(self, process, voltage, temperature):
@@ -310,17 +324,37 @@ def path_arrival_ps(path):
     return _header(path, lines[0])["arrival_ps"]
 
 
+def merge(kit_record, own_record):
+    """Arcs of the kit's and our Liberty's records of one path; both must be there (R7)."""
+    tables = []
+    for library, record in zip(LIBRARIES, (kit_record, own_record)):
+        arcs = parse_dcalc(record)
+        arcs.insert(0, "library", library)
+        tables.append(arcs)
+    kit_arcs, own_arcs = tables
+    for column in ("path", "corner"):
+        if set(kit_arcs[column]) != set(own_arcs[column]):
+            raise StagesError(f"{kit_record} and {own_record} are of different {column}s")
+    kit_stages = kit_arcs.drop_duplicates("stage")[["stage", "instance", "cell"]]
+    own_stages = own_arcs.drop_duplicates("stage")[["stage", "instance", "cell"]]
+    if kit_stages.values.tolist() != own_stages.values.tolist():
+        raise StagesError(f"{kit_record} and {own_record} have different stages")
+    return pd.concat(tables, ignore_index=True)[MERGED_COLUMNS]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.stages")
-    parser.add_argument("dcalc", help="dcalc_kit.txt or dcalc_own.txt of one path")
-    parser.add_argument("--out", required=True, help="CSV with one row per arc")
+    parser.add_argument("--kit", required=True, help="dcalc_kit.txt of one path")
+    parser.add_argument("--own", required=True, help="dcalc_own.txt of the same path")
+    parser.add_argument("--out", required=True, help="CSV with one row per arc and record")
     args = parser.parse_args(argv)
     try:
-        arcs = parse_dcalc(args.dcalc)
+        arcs = merge(args.kit, args.own)
     except StagesError as error:
         parser.exit(1, f"error: {error}\n")
     arcs.to_csv(args.out, index=False, float_format="%.4f")
-    print(f"{args.out}: {arcs['stage'].nunique()} stages, {len(arcs)} arcs")
+    print(f"{args.out}: {arcs['stage'].nunique()} stages, "
+          f"{(arcs['library'] == 'kit').sum()} kit arcs, {(arcs['library'] == 'own').sum()} own arcs")
 
 
 if __name__ == "__main__":

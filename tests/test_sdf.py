@@ -1,0 +1,351 @@
+"""Tests of the SDF round trip in tripscreen.sdf."""
+
+import re
+import shutil
+from decimal import Decimal
+
+import pytest
+
+from tripscreen import kit, sdf, stages
+from tripscreen.sdf import SdfError
+
+CASE = kit.ROOT / "tests" / "cases" / "sdf"
+SDF = CASE / "screen_top_typ.sdf"
+DCALC = CASE / "dcalc_typ.txt"
+LIB = CASE / "arcs_typ.lib"
+
+# inv_chain stage 1 and xor_path stage 2 of the committed case
+INV = "_09_"
+XOR = "_33_"
+
+OUR_LIBRARY = kit.ROOT / "build" / "lib" / "typ" / "trip_screen_typ.lib"
+MAPPED = kit.ROOT / "build" / "map" / "typ" / "screen_top" / "screen_top.v"
+
+READ_LOG = """\
+                                                          Not   
+Delay type                        Total    Annotated   Annotated
+----------------------------------------------------------------
+cell arcs                            48          48           0
+internal net arcs                    32          32           0
+net arcs from primary inputs          8           8           0
+net arcs to primary outputs           3           3           0
+----------------------------------------------------------------
+                                     91          91           0
+sdf_read: finished
+"""
+
+
+def sdf_lines():
+    return SDF.read_text().splitlines()
+
+
+def write_sdf(tmp_path, lines):
+    path = tmp_path / "screen_top.sdf"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_log(tmp_path, text):
+    path = tmp_path / "read.log"
+    path.write_text(text)
+    return path
+
+
+def cell_span(lines, instance):
+    """Line indices (0-based, end excluded) of the CELL block of one instance."""
+    at = lines.index(f"  (INSTANCE {instance})")
+    return at - 2, lines.index(" )", at) + 1
+
+
+def iopath_index(lines, instance, from_pin, cond=None):
+    start, end = cell_span(lines, instance)
+    for index in range(start, end):
+        text = lines[index].strip()
+        if text.startswith(f"(IOPATH {from_pin} "):
+            written = lines[index - 1].strip()
+            has_cond = written.startswith("(COND ")
+            if (cond is None and not has_cond) or written == f"(COND {cond}":
+                return index
+    raise AssertionError(f"no IOPATH {from_pin} {cond} in {instance}")
+
+
+def set_rise(line, value):
+    return re.sub(r"\(IOPATH (\S+) (\S+) \([^()]*\)", rf"(IOPATH \1 \2 ({value}::{value})", line)
+
+
+def dcalc_ns(instance, edge, sense, from_edge=None):
+    """report_dcalc delay of one arc from pin A, as printed."""
+    arcs = stages.parse_dcalc(DCALC)
+    arcs = arcs[(arcs.instance == instance) & (arcs.from_pin == "A") & (arcs.to_edge == edge)
+                & (arcs.sense == sense)]
+    if from_edge:
+        arcs = arcs[arcs.from_edge == from_edge]
+    assert len(arcs) == 1
+    return Decimal(f"{arcs.delay_ps.iloc[0] / 1e3:.5f}")
+
+
+def check(path):
+    return sdf.check(path, DCALC, LIB)
+
+
+# the committed case
+
+def test_committed_case_passes():
+    comparison = check(SDF)
+    assert len(comparison.rows) == 48
+    assert comparison.instances == 11
+    assert comparison.side_pairs == 4
+    assert all(row["within"] for row in comparison.rows)
+    assert comparison.largest()["difference_ps"] <= 0.055 + sdf.FLOAT_SLACK_PS
+
+
+def test_reader_takes_the_header_and_every_iopath():
+    written = sdf.read_sdf(SDF)
+    assert written.header["DESIGN"] == "screen_top"
+    assert written.timescale_ps == 1e3
+    assert len(written.iopaths) == 48 and written.interconnects == 43
+    conds = {iopath.cond for iopath in written.iopaths if iopath.instance == XOR}
+    assert conds == {None, "B==1'b1", "B==1'b0", "A==1'b1", "A==1'b0"}
+
+
+# garbled and cut files
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(0.0941::0.0941)", "(0.09a1::0.0941)", "bad number '0.09a1'"),
+    ("(0.0870::0.0870))", "(0.0870::0.0870)", "cannot read line"),
+    ("(0.0870::0.0870))", "(0.0871::0.0871:0.1))", "bad delay value"),
+    ("(0.0870::0.0870))", "(0.0871::))", "has no max"),
+    ("(IOPATH A Y", "(IOPATH A", "cannot read line"),
+])
+def test_garbled_iopath_fails(tmp_path, old, new, message):
+    lines = sdf_lines()
+    index = iopath_index(lines, INV, "A")
+    assert old in lines[index]
+    lines[index] = lines[index].replace(old, new)
+    with pytest.raises(SdfError, match=f"screen_top.sdf:{index + 1}: .*{re.escape(message)}"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_unclosed_instance_fails(tmp_path):
+    lines = [line.replace(f"(INSTANCE {INV})", f"(INSTANCE {INV}") for line in sdf_lines()]
+    with pytest.raises(SdfError, match=f"cannot read line: '  \\(INSTANCE {INV}'"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_stray_line_fails(tmp_path):
+    lines = sdf_lines()
+    lines.insert(iopath_index(lines, INV, "A"), "    (IOPATH A Y")
+    with pytest.raises(SdfError, match="cannot read line: '    \\(IOPATH A Y'"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_file_cut_short_fails(tmp_path):
+    with pytest.raises(SdfError, match="cut short"):
+        check(write_sdf(tmp_path, sdf_lines()[:-3]))
+
+
+def test_text_after_the_end_fails(tmp_path):
+    with pytest.raises(SdfError, match="after the end of DELAYFILE"):
+        check(write_sdf(tmp_path, sdf_lines() + [" (CELL"]))
+
+
+# swapped and missing entries
+
+def test_rise_and_fall_swapped_fails(tmp_path):
+    lines = sdf_lines()
+    index = iopath_index(lines, INV, "A")
+    lines[index] = lines[index].replace("(0.0941::0.0941) (0.0870::0.0870)",
+                                        "(0.0870::0.0870) (0.0941::0.0941)")
+    with pytest.raises(SdfError, match=f"{INV} A->Y rise: SDF 87.0000 ps, report_dcalc 94.0800"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_swapped_cond_pair_fails(tmp_path):
+    lines = sdf_lines()
+    low = iopath_index(lines, XOR, "A", "B==1'b0") - 1
+    high = iopath_index(lines, XOR, "A", "B==1'b1") - 1
+    lines[low], lines[high] = lines[high], lines[low]
+    with pytest.raises(SdfError, match="4 problems") as error:
+        check(write_sdf(tmp_path, lines))
+    for cond in ("B==1'b0", "B==1'b1"):
+        for edge in ("rise", "fall"):
+            assert any(f"{XOR} A->X COND {cond} {edge}: SDF" in line for line in error.value.lines)
+
+
+def test_unknown_cond_fails(tmp_path):
+    lines = sdf_lines()
+    index = iopath_index(lines, XOR, "A", "B==1'b1") - 1
+    lines[index] = lines[index].replace("B==1'b1", "B==1'b1&&A==1'b1")
+    with pytest.raises(SdfError, match="COND B==1'b1&&A==1'b1 of _33_ .* matches 0 arcs"):
+        check(write_sdf(tmp_path, lines))
+
+
+@pytest.mark.parametrize("instance, pin, cond, sense", [
+    (INV, "A", None, "negative_unate"),
+    (XOR, "A", "B==1'b0", "positive_unate"),
+    (XOR, "B", None, "non_unate"),
+])
+def test_missing_iopath_fails(tmp_path, instance, pin, cond, sense):
+    lines = sdf_lines()
+    index = iopath_index(lines, instance, pin, cond)
+    del lines[index - (1 if cond else 0):index + 1]
+    with pytest.raises(SdfError, match=f"{instance} {pin}->.: {sense} arc set has no IOPATH"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_missing_path_cell_fails(tmp_path):
+    lines = sdf_lines()
+    start, end = cell_span(lines, INV)
+    del lines[start:end]
+    with pytest.raises(SdfError, match=f"path cell {INV} \\(sg13g2_inv_1\\) has no CELL"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_second_iopath_for_one_arc_fails(tmp_path):
+    lines = sdf_lines()
+    index = iopath_index(lines, INV, "A")
+    lines.insert(index, lines[index])
+    with pytest.raises(SdfError, match="second IOPATH for the negative_unate arc set"):
+        check(write_sdf(tmp_path, lines))
+
+
+# tolerance and the written value of the non_unate arc
+
+@pytest.mark.parametrize("step, passes", [(Decimal("0.0000050"), True),
+                                          (Decimal("0.0000051"), False)])
+def test_value_at_the_tolerance(tmp_path, step, passes):
+    # 8 digits make the bound 0.000005 ps + 0.005 ps, so 5.0e-6 ns is inside and 5.1e-6 past
+    lines = sdf_lines()
+    index = iopath_index(lines, INV, "A")
+    lines[index] = set_rise(lines[index], f"{dcalc_ns(INV, 'rise', 'negative_unate') + step:.8f}")
+    path = write_sdf(tmp_path, lines)
+    if passes:
+        check(path)
+    else:
+        with pytest.raises(SdfError, match=r"0\.0051 ps apart \(tolerance 0\.0050 ps\)"):
+            check(path)
+
+
+def test_non_unate_arc_carries_the_opposite_input_edge(tmp_path):
+    # At xor_path stage 2 the A rise arc is the slower; the SDF must not carry it.
+    rising = dcalc_ns(XOR, "rise", "non_unate", "rise")
+    falling = dcalc_ns(XOR, "rise", "non_unate", "fall")
+    assert rising - falling > Decimal("0.01")
+    lines = sdf_lines()
+    index = iopath_index(lines, XOR, "A")
+    assert f"::{falling:.4f})" in lines[index].split(") (")[0] + ")"
+    lines[index] = set_rise(lines[index], f"{rising:.4f}")
+    with pytest.raises(SdfError, match=f"{XOR} A->X rise: SDF {1000 * round(rising, 4):.4f} ps, "
+                                       f"report_dcalc {1000 * falling:.4f}"):
+        check(write_sdf(tmp_path, lines))
+
+
+def test_side_states_too_close_fail():
+    arcs = stages.parse_dcalc(DCALC)
+    library = sdf.liberty_arcs(LIB)
+    problems, pairs = sdf.side_state_problems(arcs, library, 0.055)
+    assert problems == [] and pairs == 4
+
+    # give the !B state of xor_path stage 2 the delays of the B state
+    state = (arcs.instance == XOR) & (arcs.from_pin == "A")
+    for edge in ("rise", "fall"):
+        same = state & (arcs.to_edge == edge)
+        arcs.loc[same & (arcs.sense == "positive_unate"), "delay_ps"] = \
+            arcs.loc[same & (arcs.sense == "negative_unate"), "delay_ps"].iloc[0]
+    problems, _ = sdf.side_state_problems(arcs, library, 0.055)
+    assert problems == [f"{XOR} A->X {edge}: side states differ by 0.0000 ps, too little to "
+                        "catch a swapped COND" for edge in ("rise", "fall")]
+
+
+# OpenSTA logs
+
+def test_clean_read_log_passes(tmp_path):
+    assert sdf.check_annotation(write_log(tmp_path, READ_LOG), sdf.read_sdf(SDF)) == 48
+
+
+@pytest.mark.parametrize("line", [
+    "Warning 191: screen_top.sdf line 361, cell sg13g2_xor2_1 IOPATH A -> X not found.",
+    "Error: sdf_read.tcl, 7 screen_top.sdf line 12, syntax error",
+])
+def test_warning_or_error_in_read_log_fails(tmp_path, line):
+    with pytest.raises(SdfError, match="1 warnings or errors") as error:
+        sdf.check_annotation(write_log(tmp_path, line + "\n" + READ_LOG), sdf.read_sdf(SDF))
+    assert error.value.lines == [line]
+
+
+def test_unannotated_arcs_fail(tmp_path):
+    text = READ_LOG.replace("48          48           0", "48          46           2")
+    with pytest.raises(SdfError, match="arcs left without SDF delays"):
+        sdf.check_annotation(write_log(tmp_path, text), sdf.read_sdf(SDF))
+
+
+def test_read_log_without_table_or_end_fails(tmp_path):
+    with pytest.raises(SdfError, match="no report_annotated_delay table"):
+        sdf.check_annotation(write_log(tmp_path, "sdf_read: finished\n"), sdf.read_sdf(SDF))
+    with pytest.raises(SdfError, match="stops before 'sdf_read: finished'"):
+        sdf.check_annotation(write_log(tmp_path, READ_LOG.replace("sdf_read: finished", "")),
+                             sdf.read_sdf(SDF))
+
+
+def test_write_log_warning_fails(tmp_path):
+    log = tmp_path / "write.log"
+    log.write_text("Warning: trip_screen_typ.lib line 1, library has no time_unit.\n"
+                   "sdf_write: finished\n")
+    with pytest.raises(SdfError, match="1 warnings or errors"):
+        sdf.check_log(log, "sdf_write: finished")
+
+
+# missing files
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(SdfError, match="screen_top.sdf: no such file"):
+        sdf.check(tmp_path / "screen_top.sdf", DCALC, LIB)
+    with pytest.raises(SdfError, match="dcalc.txt: no such file"):
+        sdf.check(SDF, tmp_path / "dcalc.txt", LIB)
+    with pytest.raises(SdfError, match="missing.lib: no such file"):
+        sdf.check(SDF, DCALC, tmp_path / "missing.lib")
+    with pytest.raises(SdfError, match="read.log: OpenSTA log not found"):
+        sdf.check_annotation(tmp_path / "read.log", sdf.read_sdf(SDF))
+    with pytest.raises(SdfError, match="Liberty not found"):
+        sdf.run("typ", tmp_path / "missing.lib", MAPPED, tmp_path / "out")
+
+
+def test_command_line_failure_exits_1(tmp_path, capsys):
+    assert sdf.main(["--corner", "typ", "--lib", str(tmp_path / "missing.lib"),
+                     "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+
+
+# real runs, after the library is characterized and mapped (make library)
+
+def need_library():
+    for path, command in ((OUR_LIBRARY, "python -m tripscreen.liberty --corner typ"),
+                          (MAPPED, "python -m tripscreen.mapping --lib "
+                                   "build/lib/typ/trip_screen_typ.lib --out build/map/typ")):
+        if not path.is_file():
+            pytest.fail(f"{path} not found ({command})")
+
+
+@pytest.mark.library
+def test_round_trip_at_typ(tmp_path):
+    need_library()
+    comparison, annotated = sdf.run("typ", OUR_LIBRARY, MAPPED, tmp_path)
+    assert len(comparison.rows) == 48 and annotated == 48
+    for name in (sdf.SDF_NAME, sdf.DCALC_NAME, sdf.WRITE_LOG, sdf.READ_LOG, sdf.CHECK_NAME):
+        assert (tmp_path / name).is_file()
+
+
+@pytest.mark.library
+def test_read_back_of_an_unknown_cond_fails(tmp_path):
+    need_library()
+    if shutil.which("sta") is None:
+        pytest.fail("sta is not on PATH")
+    lines = sdf_lines()
+    index = iopath_index(lines, XOR, "A", "B==1'b1") - 1
+    lines[index] = lines[index].replace("B==1'b1", "B==1'b1&&A==1'b1")
+    path = write_sdf(tmp_path, lines)
+    env = {"LIBERTY": str(OUR_LIBRARY), "NETLIST": str(MAPPED), "SDF": str(path)}
+    sdf._sta(sdf.FLOW / "sdf_read.tcl", tmp_path, tmp_path / "read.log", env)
+    with pytest.raises(SdfError, match="1 warnings or errors") as error:
+        sdf.check_annotation(tmp_path / "read.log", sdf.read_sdf(path))
+    assert "IOPATH A -> X not found" in error.value.lines[0]

@@ -2,7 +2,7 @@
 
 trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds each path and exports it as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Qcrit is the least charge that drives the path output across half the supply. Every reported Qcrit is replayed in a fresh run 0.2 fC below and above, and the replay at each corner runs again under `signoff` with its own model header.
 
-We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform, and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library.
+We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform, and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
 
 The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
 
@@ -15,7 +15,7 @@ On a fresh machine, from the repository root:
 | `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, and reports/qcrit_typ.md, reports/qcrit_corners.md and reports/screen_typ.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run signoff/trip-screen.toml` |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ and checks the library (accuracy gate, second calculation, one-stage measurement, mapping). The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip), and at typ also the second calculation, the one-stage measurement and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit f63e5a2 (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
 
@@ -33,8 +33,10 @@ The whole of `.ci/run` took 39 min 22 s.
 | `python -m tripscreen matrix` | prints the 32-trial design and its checks, and exits non-zero when one fails |
 | `python -m tripscreen screen --path inv_chain --corner typ --jobs N` | the 32 trials of one path and their replays, then effects, normal plot, paper comparison and bounds in build/screen/CORNER/PATH/ |
 | `python -m tripscreen qcrit --corner typ` | nominal Qcrit of every path, both pulse shapes and both struck transistors |
-| `python -m tripscreen.liberty --corner typ --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/typ/trip_screen_typ.lib |
-| `python -m tripscreen.liberty --corner typ --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
+| `python -m tripscreen.liberty --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast) |
+| `python -m tripscreen.liberty --corner C --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
+| `python -m tripscreen.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
+| `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
 | `python -m tripscreen.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
 | `python -m tripscreen.onestage --corner typ` | inv_1 into four inv_1: report_dcalc with our Liberty against ngspice |
 | `python -m tripscreen.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
@@ -62,7 +64,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | flow/ | Yosys script, SDC, the OpenSTA path script and the table of screen paths |
 | tripscreen/ | SPEF writer, deck parser and builder, strike shapes, factor levels, Qcrit search, design matrix, screen, effects, paper comparison, replay, reports |
 | tripscreen/data/ | the paper's Table 1 as CSV, generated by tools/extract_paper_table.py |
-| tools/ | the Table 1 extraction script |
+| tools/ | the Table 1 extraction script, and the script that strips tables from a Liberty for the SDF test case |
 | doc/sample_inv_1_typ.lib | inv_1 from our typ Liberty, generated by `make study` |
 | templates/ | SPICE deck templates for the operating point, the strike and the vth measurement |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
