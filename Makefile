@@ -50,8 +50,8 @@ build/paths/kit_cells.sp: flow/kit_cells.awk | $(PYTHON)
 	mkdir -p build/paths
 	awk -f $< $$($(PYTHON) -m tripscreen.kit cell-spice) > $@
 
-build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/screen_top.sdc \
-		flow/screen_paths.csv build/paths/kit_cells.sp tripscreen/deck.py tripscreen/stages.py
+build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/screen_paths.tcl \
+		flow/screen_top.sdc flow/screen_paths.csv build/paths/kit_cells.sp tripscreen/deck.py tripscreen/stages.py
 	mkdir -p $(@D)
 	$(PYTHON) -m tripscreen.kit lib-line $* > $(@D)/model.sp
 	CORNER=$* LIBERTY=$$($(PYTHON) -m tripscreen.kit liberty $*) \
@@ -123,7 +123,7 @@ build/map/typ/checked: build/lib/typ/characterized.pickle tripscreen/mapping.py 
 
 build/lib/%/checked: build/lib/%/characterized.pickle build/paths/%/stages.done \
 		build/map/typ/checked tripscreen/onestage.py tripscreen/secondcalc.py tripscreen/sdf.py \
-		flow/one_stage.tcl flow/one_stage.v flow/sdf_write.tcl flow/sdf_read.tcl
+		flow/one_stage.tcl flow/one_stage.v flow/sdf_write.tcl flow/sdf_read.tcl flow/screen_paths.tcl
 	$(PYTHON) -m tripscreen.liberty --corner $* --gate
 	$(PYTHON) -m tripscreen.sdf --corner $*
 	if [ $* = typ ]; then \

@@ -99,9 +99,10 @@ that covers it, or the pending key under which that check is still to be built.
      - medium
      - report_dcalc runs twice and writes ``dcalc_kit.txt`` and
        ``dcalc_own.txt``, and the delays step depends on both.
-     - Not built yet, pending key ``brief:delays``. A stages test without
-       ``dcalc_own.txt`` must fail, and the make rule for delays must list our
-       library.
+     - ``tests/test_stages.py::test_missing_own_record_fails``. The make rule
+       that writes stages.csv from both records lists our library of the
+       corner. The delays step that reads it is pending under
+       ``brief:delays``.
    * - R8
      - The sixteenth contrast has no two-factor alias.
      - The effects step would report an empty or mislabelled sixteenth chain.

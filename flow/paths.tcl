@@ -4,22 +4,7 @@
 #      DCALC_NAME (dcalc_kit.txt or dcalc_own.txt), EXPORT (1 or 0),
 #      CASE_FILE (optional: set_case_analysis of the side inputs, for the pass with our Liberty)
 
-# path table shared with tripscreen: path,input,output,struck,cells
-set screen_paths {}
-set table [open [file join [file dirname [info script]] screen_paths.csv]]
-gets $table header
-if {$header != "path,input,output,struck,cells"} {
-  error "screen_paths.csv: unexpected header '$header'"
-}
-while {[gets $table line] >= 0} {
-  set fields [split $line ,]
-  if {[llength $fields] != 5} {
-    error "screen_paths.csv: cannot read '$line'"
-  }
-  lassign $fields name from to struck cells
-  lappend screen_paths $name [list $from $to $cells]
-}
-close $table
+source [file join [file dirname [info script]] screen_paths.tcl]
 
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)

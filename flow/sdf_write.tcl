@@ -2,22 +2,7 @@
 # of every arc of every cell on the three screen paths.
 # env: CORNER, LIBERTY, NETLIST, SDC, SDF, SDF_DIGITS, DCALC, DCALC_DIGITS
 
-# path table shared with tripscreen: path,input,output,struck,cells
-set screen_paths {}
-set table [open [file join [file dirname [info script]] screen_paths.csv]]
-gets $table header
-if {$header != "path,input,output,struck,cells"} {
-  error "screen_paths.csv: unexpected header '$header'"
-}
-while {[gets $table line] >= 0} {
-  set fields [split $line ,]
-  if {[llength $fields] != 5} {
-    error "screen_paths.csv: cannot read '$line'"
-  }
-  lassign $fields name from to struck cells
-  lappend screen_paths $name [list $from $to $cells]
-}
-close $table
+source [file join [file dirname [info script]] screen_paths.tcl]
 
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
