@@ -1,5 +1,6 @@
 """Tests of the SDF round trip in tripscreen.sdf."""
 
+import importlib.util
 import re
 import shutil
 from decimal import Decimal
@@ -349,3 +350,45 @@ def test_read_back_of_an_unknown_cond_fails(tmp_path):
     with pytest.raises(SdfError, match="1 warnings or errors") as error:
         sdf.check_annotation(tmp_path / "read.log", sdf.read_sdf(path))
     assert "IOPATH A -> X not found" in error.value.lines[0]
+
+
+# the committed arcs without tables
+
+def strip_tool():
+    spec = importlib.util.spec_from_file_location("liberty_arcs",
+                                                  kit.ROOT / "tools" / "liberty_arcs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_strip_drops_the_tables_and_keeps_the_arcs():
+    text = """library (small) {
+  cell (inv) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_2x2) {
+          values ("1, 2", \\
+            "3, 4");
+        }
+      }
+    }
+  }
+}
+"""
+    stripped = strip_tool().strip(text)
+    assert "cell_rise" not in stripped and "values" not in stripped
+    assert 'related_pin : "A";' in stripped and stripped.count("}") == 4
+
+
+def test_strip_of_an_unclosed_table_fails():
+    with pytest.raises(SystemExit, match="never closed"):
+        strip_tool().strip("library (small) {\n  cell_rise (delay_2x2) {\n    values (\"1\");\n")
+
+
+@pytest.mark.library
+def test_committed_arcs_are_those_of_the_built_library():
+    need_library()
+    assert sdf.liberty_arcs(LIB) == sdf.liberty_arcs(OUR_LIBRARY)
