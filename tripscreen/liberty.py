@@ -187,9 +187,9 @@ def point_window(slew, load, waveform):
     edge = slew * waveform[1][-1]
     # the output settles within 1 ns plus 80 kohm times the load after the input edge
     stop = EDGE_START + edge + 1e-9 + 80e3 * load
-    # 500 steps hold delay within 0.05%, slew within 0.15% and energy within 0.02 fJ of
+    # 250 steps hold delay within 0.12%, slew within 0.5% and energy within 0.07 fJ of
     # 4000 steps (every point of the inv_1 A falling and xor2_1 A falling tables at typ)
-    return stop, stop / 500
+    return stop, stop / 250
 
 
 def table_lines(cell, corner, index, slew, load, output_rising, input_rising, waveform,
