@@ -17,16 +17,16 @@ On a fresh machine, from the repository root:
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip), and at typ also the second calculation, the one-stage measurement and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-`make test` prints the wall time of each part. In the CI run of commit ad11cf7 (a clean clone, 2 cores, CI=true and an empty HOME, with a second CI run on two other cores of the machine) the parts took:
+`make test` prints the wall time of each part. In the CI run of commit fa7489d (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
 
 | Part | What it runs | Time |
 |---|---|---|
-| unit | every unit and ngspice test but those that need our library | 43 s |
-| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 994 s |
-| library | characterization of the five cells at typ, slow and fast (2 workers; 430 s, 289 s and 315 s), accuracy gate, second timing pass and SDF round trip at each corner, second calculation, one-stage measurement and mapping at typ, library tests | 1066 s |
-| signoff | `signoff run signoff/trip-screen.toml`, faults included | 356 s |
+| unit | every unit and ngspice test but those that need our library | 44 s |
+| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1042 s |
+| library | characterization of the five cells at typ, slow and fast (2 workers; 323 s, 244 s and 253 s), accuracy gate, second timing pass and SDF round trip at each corner, second calculation, one-stage measurement and mapping at typ, library tests | 852 s |
+| signoff | `signoff run signoff/trip-screen.toml`, faults included | 310 s |
 
-The whole of `.ci/run` took 41 min 51 s. The run of 949dc6a, alone on the machine, took 39 min 4 s.
+The whole of `.ci/run` took 38 min 19 s. Times vary with the machine's load: the runs of 949dc6a and 0eb3cad did the same work, at 500 steps a table point, in 39 min 4 s and 44 min 52 s.
 
 | Command | What it does |
 |---|---|
@@ -54,7 +54,7 @@ The whole of `.ci/run` took 41 min 51 s. The run of 949dc6a, alone on the machin
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests. In the CI run of ad11cf7 signoff ended in `SIGNOFF OPEN`, so the work is not signed off. Its one open item is the row trip-screen:liberty:screen_paths/*/present, whose reason starts with 'tool:' because signoff asks for the replay bench's netlist in the Liberty of every corner.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests. In the CI run of fa7489d signoff ended in `SIGNOFF OPEN`, so the work is not signed off. Its one open item is the row trip-screen:liberty:screen_paths/*/present, whose reason starts with 'tool:' because signoff asks for the replay bench's netlist in the Liberty of every corner.
 
 The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. It is built on the branch stage-delays, where its gate misses at every corner. report_dcalc's output slew into real gates is 26% to 31% short of ngspice, so 47 of the 48 gate-driven stage figures miss by 6% to 26%, most of them fast, while every first stage is within 4.4% (reports/delays.md on that branch). On main it is listed as not built, under brief:delays.
 

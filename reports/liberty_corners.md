@@ -4,7 +4,7 @@ The same characterizer, refinement and unseen-point gate as at typ (reports/libe
 
 ## Our Liberty at slow
 
-Made by `make liberty-report` at commit 949dc6a, with mos_ss models, 1.08 V and 125 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 72 ngspice processes in 236 s on 2 workers.
+Made by `make liberty-report` at commit fa7489d, with mos_ss models, 1.08 V and 125 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 72 ngspice processes in 77 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 
@@ -22,22 +22,22 @@ Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2
 
 | Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |
 |---|---|---|---|---|---|---|
-| sg13g2_xor2_1 | A | rise | 1 | 7 | 10 | 4.02 |
-| sg13g2_xor2_1 | A | fall | 1 | 7 | 10 | 4.38 |
+| sg13g2_xor2_1 | A | rise | 1 | 7 | 10 | 4.01 |
+| sg13g2_xor2_1 | A | fall | 1 | 7 | 10 | 4.39 |
 | sg13g2_xor2_1 | B | rise | 1 | 7 | 10 | 4.14 |
 | sg13g2_xor2_1 | B | fall | 1 | 7 | 10 | 4.82 |
-| sg13g2_inv_1 | A | rise | 2 | 11 | 10 | 5.73, 3.98 |
-| sg13g2_inv_1 | A | fall | 2 | 11 | 10 | 5.97, 4.05 |
-| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 3.20 |
-| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 3.02 |
-| sg13g2_nand2_1 | A | rise | 2 | 9 | 10 | 5.41, 4.92 |
-| sg13g2_nand2_1 | A | fall | 1 | 7 | 10 | 4.99 |
-| sg13g2_nand2_1 | B | rise | 2 | 8 | 10 | 5.29, 4.88 |
+| sg13g2_inv_1 | A | rise | 2 | 11 | 10 | 5.65, 3.98 |
+| sg13g2_inv_1 | A | fall | 2 | 11 | 10 | 5.95, 4.05 |
+| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 3.00 |
+| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 2.99 |
+| sg13g2_nand2_1 | A | rise | 2 | 9 | 10 | 5.42, 4.89 |
+| sg13g2_nand2_1 | A | fall | 1 | 7 | 10 | 4.98 |
+| sg13g2_nand2_1 | B | rise | 2 | 8 | 10 | 5.29, 4.85 |
 | sg13g2_nand2_1 | B | fall | 1 | 7 | 10 | 4.61 |
-| sg13g2_nor2_1 | A | rise | 1 | 7 | 10 | 4.19 |
-| sg13g2_nor2_1 | A | fall | 2 | 8 | 10 | 5.20, 4.75 |
-| sg13g2_nor2_1 | B | rise | 1 | 7 | 10 | 4.89 |
-| sg13g2_nor2_1 | B | fall | 2 | 9 | 10 | 5.51, 4.89 |
+| sg13g2_nor2_1 | A | rise | 1 | 7 | 10 | 4.17 |
+| sg13g2_nor2_1 | A | fall | 2 | 8 | 10 | 5.17, 4.73 |
+| sg13g2_nor2_1 | B | rise | 1 | 7 | 10 | 4.90 |
+| sg13g2_nor2_1 | B | fall | 2 | 9 | 10 | 5.51, 4.90 |
 
 ### Worst unseen-point error
 
@@ -45,26 +45,26 @@ Judged at the quarter, middle and three-quarter points of every grid interval in
 
 | Cell | Table | Slew (ns) | Load (pF) | Table (ps) | ngspice (ps) | Error (%) | Error (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | cell_fall | 0.0688 | 0.0024 | 60.31 | 62.85 | -4.05 | -2.55 |
-| sg13g2_inv_1 | cell_rise | 0.0688 | 0.0024 | 62.74 | 65.33 | -3.97 | -2.59 |
-| sg13g2_inv_1 | fall_transition | 0.2842 | 0.0024 | 85.45 | 89.05 | -4.04 | -3.60 |
-| sg13g2_inv_1 | rise_transition | 0.2842 | 0.0024 | 91.75 | 95.56 | -3.98 | -3.81 |
-| sg13g2_buf_1 | cell_fall | 0.3525 | 0.0024 | 207.92 | 214.14 | -2.91 | -6.23 |
-| sg13g2_buf_1 | cell_rise | 0.3525 | 0.0024 | 209.30 | 215.74 | -2.98 | -6.44 |
-| sg13g2_buf_1 | fall_transition | 0.7981 | 0.0024 | 62.39 | 64.34 | -3.02 | -1.94 |
-| sg13g2_buf_1 | rise_transition | 0.7981 | 0.0024 | 67.42 | 69.65 | -3.20 | -2.23 |
-| sg13g2_nand2_1 | cell_fall | 1.8071 | 0.0364 | 968.00 | 1011.41 | -4.29 | -43.41 |
-| sg13g2_nand2_1 | cell_rise | 0.7981 | 0.0364 | 583.85 | 611.58 | -4.53 | -27.73 |
-| sg13g2_nand2_1 | fall_transition | 0.3525 | 0.0024 | 123.89 | 130.39 | -4.99 | -6.50 |
-| sg13g2_nand2_1 | rise_transition | 0.7981 | 0.0182 | 343.51 | 361.27 | -4.92 | -17.76 |
-| sg13g2_nor2_1 | cell_fall | 0.7981 | 0.0364 | 561.20 | 587.65 | -4.50 | -26.45 |
-| sg13g2_nor2_1 | cell_rise | 1.8071 | 0.0364 | 1058.84 | 1107.45 | -4.39 | -48.61 |
-| sg13g2_nor2_1 | fall_transition | 0.7981 | 0.0182 | 315.00 | 331.18 | -4.89 | -16.19 |
-| sg13g2_nor2_1 | rise_transition | 1.8071 | 0.0182 | 658.81 | 692.70 | -4.89 | -33.89 |
-| sg13g2_xor2_1 | cell_fall | 1.8071 | 0.0364 | 1011.64 | 1055.61 | -4.17 | -43.97 |
-| sg13g2_xor2_1 | cell_rise | 1.8071 | 0.0364 | 1007.22 | 1047.35 | -3.83 | -40.13 |
-| sg13g2_xor2_1 | fall_transition | 1.8071 | 0.0182 | 608.94 | 639.80 | -4.82 | -30.86 |
-| sg13g2_xor2_1 | rise_transition | 1.8071 | 0.0182 | 567.24 | 591.73 | -4.14 | -24.49 |
+| sg13g2_inv_1 | cell_fall | 0.0688 | 0.0024 | 60.27 | 62.79 | -4.02 | -2.53 |
+| sg13g2_inv_1 | cell_rise | 0.0688 | 0.0024 | 62.73 | 65.32 | -3.97 | -2.59 |
+| sg13g2_inv_1 | fall_transition | 0.2842 | 0.0024 | 85.57 | 89.18 | -4.05 | -3.61 |
+| sg13g2_inv_1 | rise_transition | 0.2842 | 0.0024 | 91.87 | 95.68 | -3.98 | -3.81 |
+| sg13g2_buf_1 | cell_fall | 0.3525 | 0.0024 | 207.88 | 214.09 | -2.90 | -6.21 |
+| sg13g2_buf_1 | cell_rise | 0.3525 | 0.0024 | 209.29 | 215.69 | -2.96 | -6.39 |
+| sg13g2_buf_1 | fall_transition | 0.7981 | 0.0024 | 62.88 | 64.81 | -2.99 | -1.93 |
+| sg13g2_buf_1 | rise_transition | 0.7981 | 0.0024 | 67.95 | 70.05 | -3.00 | -2.10 |
+| sg13g2_nand2_1 | cell_fall | 1.8071 | 0.0364 | 967.87 | 1011.31 | -4.29 | -43.44 |
+| sg13g2_nand2_1 | cell_rise | 0.7981 | 0.0364 | 583.77 | 611.49 | -4.53 | -27.72 |
+| sg13g2_nand2_1 | fall_transition | 0.3525 | 0.0024 | 124.02 | 130.52 | -4.98 | -6.51 |
+| sg13g2_nand2_1 | rise_transition | 0.7981 | 0.0182 | 343.71 | 361.39 | -4.89 | -17.68 |
+| sg13g2_nor2_1 | cell_fall | 0.7981 | 0.0364 | 561.07 | 587.58 | -4.51 | -26.51 |
+| sg13g2_nor2_1 | cell_rise | 1.8071 | 0.0364 | 1058.76 | 1107.35 | -4.39 | -48.59 |
+| sg13g2_nor2_1 | fall_transition | 0.7981 | 0.0182 | 315.17 | 331.42 | -4.90 | -16.25 |
+| sg13g2_nor2_1 | rise_transition | 1.8071 | 0.0182 | 659.03 | 692.99 | -4.90 | -33.95 |
+| sg13g2_xor2_1 | cell_fall | 1.8071 | 0.0364 | 1011.51 | 1055.46 | -4.16 | -43.95 |
+| sg13g2_xor2_1 | cell_rise | 1.8071 | 0.0364 | 1007.10 | 1047.28 | -3.84 | -40.18 |
+| sg13g2_xor2_1 | fall_transition | 1.8071 | 0.0182 | 609.20 | 640.08 | -4.82 | -30.88 |
+| sg13g2_xor2_1 | rise_transition | 1.8071 | 0.0182 | 567.60 | 592.11 | -4.14 | -24.51 |
 
 ### Pin capacitance
 
@@ -83,11 +83,11 @@ rise_capacitance and fall_capacitance are the lumped values that give an inv_1 d
 
 ### Against the kit
 
-signoff's reference check puts the median error of our delay and slew tables against the kit's slow tables at 2.83% (at most 25%).
+signoff's reference check puts the median error of our delay and slew tables against the kit's slow tables at 2.82% (at most 25%).
 
 ## Our Liberty at fast
 
-Made by `make liberty-report` at commit 949dc6a, with mos_ff models, 1.32 V and -40 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 87 ngspice processes in 281 s on 2 workers.
+Made by `make liberty-report` at commit fa7489d, with mos_ff models, 1.32 V and -40 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 87 ngspice processes in 73 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 
@@ -105,22 +105,22 @@ Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2
 
 | Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |
 |---|---|---|---|---|---|---|
-| sg13g2_xor2_1 | A | rise | 1 | 7 | 10 | 3.94 |
-| sg13g2_xor2_1 | A | fall | 1 | 7 | 10 | 4.71 |
-| sg13g2_xor2_1 | B | rise | 1 | 7 | 10 | 3.92 |
-| sg13g2_xor2_1 | B | fall | 2 | 8 | 10 | 5.12, 4.94 |
-| sg13g2_inv_1 | A | rise | 2 | 11 | 10 | 5.91, 6.60 |
-| sg13g2_inv_1 | A | fall | 2 | 12 | 10 | 6.20, 4.80 |
-| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 5.23 |
-| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 5.57 |
-| sg13g2_nand2_1 | A | rise | 2 | 12 | 10 | 5.80, 5.00 |
-| sg13g2_nand2_1 | A | fall | 2 | 9 | 10 | 5.62, 4.97 |
-| sg13g2_nand2_1 | B | rise | 2 | 11 | 10 | 5.82, 4.94 |
-| sg13g2_nand2_1 | B | fall | 2 | 8 | 10 | 5.05, 4.77 |
-| sg13g2_nor2_1 | A | rise | 1 | 7 | 10 | 4.37 |
-| sg13g2_nor2_1 | A | fall | 2 | 11 | 10 | 6.07, 4.99 |
-| sg13g2_nor2_1 | B | rise | 2 | 8 | 10 | 5.29, 4.61 |
-| sg13g2_nor2_1 | B | fall | 2 | 12 | 10 | 6.15, 5.06 |
+| sg13g2_xor2_1 | A | rise | 1 | 7 | 10 | 3.86 |
+| sg13g2_xor2_1 | A | fall | 1 | 7 | 10 | 4.74 |
+| sg13g2_xor2_1 | B | rise | 1 | 7 | 10 | 3.93 |
+| sg13g2_xor2_1 | B | fall | 2 | 8 | 10 | 5.02, 4.87 |
+| sg13g2_inv_1 | A | rise | 2 | 11 | 10 | 5.81, 6.40 |
+| sg13g2_inv_1 | A | fall | 2 | 12 | 10 | 6.17, 4.90 |
+| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 3.49 |
+| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 3.51 |
+| sg13g2_nand2_1 | A | rise | 2 | 12 | 10 | 5.74, 5.03 |
+| sg13g2_nand2_1 | A | fall | 2 | 8 | 10 | 5.76, 5.00 |
+| sg13g2_nand2_1 | B | rise | 2 | 10 | 10 | 5.82, 4.96 |
+| sg13g2_nand2_1 | B | fall | 2 | 8 | 10 | 5.09, 4.83 |
+| sg13g2_nor2_1 | A | rise | 1 | 7 | 10 | 4.26 |
+| sg13g2_nor2_1 | A | fall | 2 | 11 | 10 | 6.06, 4.98 |
+| sg13g2_nor2_1 | B | rise | 2 | 8 | 10 | 5.10, 4.60 |
+| sg13g2_nor2_1 | B | fall | 2 | 12 | 10 | 6.11, 5.11 |
 
 ### Worst unseen-point error
 
@@ -128,26 +128,26 @@ Judged at the quarter, middle and three-quarter points of every grid interval in
 
 | Cell | Table | Slew (ns) | Load (pF) | Table (ps) | ngspice (ps) | Error (%) | Error (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | cell_fall | 0.0688 | 0.0024 | 31.69 | 33.28 | -4.80 | -1.60 |
-| sg13g2_inv_1 | cell_rise | 0.0688 | 0.0052 | 42.19 | 43.86 | -3.81 | -1.67 |
-| sg13g2_inv_1 | fall_transition | 1.4571 | 0.0723 | 484.79 | 506.73 | -4.33 | -21.94 |
-| sg13g2_inv_1 | rise_transition | 0.0688 | 0.0024 | 25.50 | 27.30 | -6.60 | -1.80 |
-| sg13g2_buf_1 | cell_fall | 0.1557 | 0.0024 | 77.11 | 79.26 | -2.71 | -2.15 |
-| sg13g2_buf_1 | cell_rise | 0.1557 | 0.0024 | 78.05 | 80.32 | -2.82 | -2.27 |
-| sg13g2_buf_1 | fall_transition | 0.1557 | 0.0024 | 18.54 | 19.63 | -5.57 | -1.09 |
-| sg13g2_buf_1 | rise_transition | 0.1557 | 0.0024 | 19.86 | 20.95 | -5.23 | -1.10 |
-| sg13g2_nand2_1 | cell_fall | 0.7981 | 0.0364 | 376.86 | 394.92 | -4.57 | -18.06 |
-| sg13g2_nand2_1 | cell_rise | 0.0688 | 0.0024 | 34.88 | 36.72 | -5.00 | -1.84 |
-| sg13g2_nand2_1 | fall_transition | 0.3525 | 0.0094 | 116.28 | 122.36 | -4.97 | -6.08 |
-| sg13g2_nand2_1 | rise_transition | 0.3525 | 0.0182 | 136.68 | 143.79 | -4.94 | -7.11 |
-| sg13g2_nor2_1 | cell_fall | 0.0688 | 0.0024 | 34.80 | 36.66 | -5.06 | -1.85 |
-| sg13g2_nor2_1 | cell_rise | 0.7981 | 0.0364 | 397.83 | 417.05 | -4.61 | -19.22 |
-| sg13g2_nor2_1 | fall_transition | 0.3525 | 0.0182 | 124.44 | 130.97 | -4.99 | -6.53 |
-| sg13g2_nor2_1 | rise_transition | 0.7981 | 0.0182 | 257.33 | 269.71 | -4.59 | -12.38 |
-| sg13g2_xor2_1 | cell_fall | 1.8071 | 0.0723 | 784.54 | 819.38 | -4.25 | -34.84 |
-| sg13g2_xor2_1 | cell_rise | 0.3525 | 0.0182 | 188.08 | 195.40 | -3.74 | -7.31 |
-| sg13g2_xor2_1 | fall_transition | 1.8071 | 0.0723 | 668.32 | 703.06 | -4.94 | -34.74 |
-| sg13g2_xor2_1 | rise_transition | 1.8071 | 0.0723 | 668.76 | 696.21 | -3.94 | -27.45 |
+| sg13g2_inv_1 | cell_fall | 0.0688 | 0.0024 | 31.64 | 33.27 | -4.90 | -1.63 |
+| sg13g2_inv_1 | cell_rise | 0.0688 | 0.0052 | 42.15 | 43.84 | -3.86 | -1.69 |
+| sg13g2_inv_1 | fall_transition | 0.3866 | 0.0182 | 128.75 | 134.59 | -4.34 | -5.84 |
+| sg13g2_inv_1 | rise_transition | 0.0688 | 0.0024 | 25.62 | 27.38 | -6.40 | -1.75 |
+| sg13g2_buf_1 | cell_fall | 0.1557 | 0.0024 | 77.09 | 79.25 | -2.73 | -2.17 |
+| sg13g2_buf_1 | cell_rise | 0.1557 | 0.0024 | 78.06 | 80.29 | -2.79 | -2.24 |
+| sg13g2_buf_1 | fall_transition | 1.8071 | 0.0094 | 65.37 | 67.75 | -3.51 | -2.38 |
+| sg13g2_buf_1 | rise_transition | 1.4571 | 0.0045 | 53.93 | 55.88 | -3.49 | -1.95 |
+| sg13g2_nand2_1 | cell_fall | 0.7981 | 0.0364 | 376.79 | 394.87 | -4.58 | -18.08 |
+| sg13g2_nand2_1 | cell_rise | 0.0688 | 0.0024 | 34.86 | 36.71 | -5.03 | -1.85 |
+| sg13g2_nand2_1 | fall_transition | 1.8071 | 0.0723 | 658.51 | 693.15 | -5.00 | -34.64 |
+| sg13g2_nand2_1 | rise_transition | 0.1557 | 0.0024 | 47.35 | 49.82 | -4.96 | -2.47 |
+| sg13g2_nor2_1 | cell_fall | 0.0688 | 0.0024 | 34.77 | 36.65 | -5.11 | -1.87 |
+| sg13g2_nor2_1 | cell_rise | 0.7981 | 0.0364 | 397.77 | 416.97 | -4.60 | -19.20 |
+| sg13g2_nor2_1 | fall_transition | 0.3525 | 0.0182 | 124.70 | 131.24 | -4.98 | -6.53 |
+| sg13g2_nor2_1 | rise_transition | 0.7981 | 0.0182 | 257.61 | 269.90 | -4.55 | -12.29 |
+| sg13g2_xor2_1 | cell_fall | 1.8071 | 0.0723 | 784.32 | 819.28 | -4.27 | -34.96 |
+| sg13g2_xor2_1 | cell_rise | 0.7981 | 0.0364 | 356.65 | 370.51 | -3.74 | -13.85 |
+| sg13g2_xor2_1 | fall_transition | 1.8071 | 0.0723 | 669.29 | 703.58 | -4.87 | -34.29 |
+| sg13g2_xor2_1 | rise_transition | 1.8071 | 0.0723 | 664.84 | 692.05 | -3.93 | -27.21 |
 
 ### Pin capacitance
 
@@ -166,4 +166,4 @@ rise_capacitance and fall_capacitance are the lumped values that give an inv_1 d
 
 ### Against the kit
 
-signoff's reference check puts the median error of our delay and slew tables against the kit's fast tables at 4.27% (at most 25%).
+signoff's reference check puts the median error of our delay and slew tables against the kit's fast tables at 4.30% (at most 25%).

@@ -1,6 +1,6 @@
 # Our Liberty at typ
 
-Made by `make liberty-report` at commit 949dc6a, with mos_tt models, 1.20 V and 25 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 115 ngspice processes in 454 s on 2 workers.
+Made by `make liberty-report` at commit fa7489d, with mos_tt models, 1.20 V and 25 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 115 ngspice processes in 106 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 
@@ -18,22 +18,22 @@ Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2
 
 | Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |
 |---|---|---|---|---|---|---|
-| sg13g2_xor2_1 | A | rise | 2 | 9 | 10 | 5.43, 4.61 |
-| sg13g2_xor2_1 | A | fall | 2 | 10 | 10 | 6.26, 3.79 |
-| sg13g2_xor2_1 | B | rise | 2 | 9 | 10 | 5.47, 4.60 |
-| sg13g2_xor2_1 | B | fall | 2 | 12 | 10 | 6.74, 3.66 |
-| sg13g2_inv_1 | A | rise | 3 | 13 | 11 | 7.99, 5.63, 4.72 |
-| sg13g2_inv_1 | A | fall | 3 | 12 | 11 | 8.25, 5.78, 4.84 |
-| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 3.51 |
-| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 3.47 |
-| sg13g2_nand2_1 | A | rise | 2 | 11 | 10 | 7.20, 4.94 |
-| sg13g2_nand2_1 | A | fall | 2 | 11 | 10 | 6.81, 4.55 |
-| sg13g2_nand2_1 | B | rise | 2 | 12 | 10 | 6.82, 4.61 |
-| sg13g2_nand2_1 | B | fall | 2 | 10 | 10 | 6.24, 4.37 |
-| sg13g2_nor2_1 | A | rise | 2 | 8 | 10 | 5.48, 4.76 |
-| sg13g2_nor2_1 | A | fall | 2 | 11 | 10 | 7.05, 4.69 |
-| sg13g2_nor2_1 | B | rise | 2 | 10 | 10 | 6.23, 4.84 |
-| sg13g2_nor2_1 | B | fall | 3 | 11 | 11 | 7.68, 5.28, 4.73 |
+| sg13g2_xor2_1 | A | rise | 2 | 9 | 10 | 5.39, 4.57 |
+| sg13g2_xor2_1 | A | fall | 2 | 10 | 10 | 6.22, 3.80 |
+| sg13g2_xor2_1 | B | rise | 2 | 9 | 10 | 5.49, 4.63 |
+| sg13g2_xor2_1 | B | fall | 2 | 11 | 10 | 6.73, 3.70 |
+| sg13g2_inv_1 | A | rise | 3 | 13 | 11 | 7.85, 5.58, 4.67 |
+| sg13g2_inv_1 | A | fall | 3 | 12 | 11 | 8.13, 5.79, 4.80 |
+| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 3.57 |
+| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 3.86 |
+| sg13g2_nand2_1 | A | rise | 2 | 11 | 10 | 7.31, 4.91 |
+| sg13g2_nand2_1 | A | fall | 2 | 11 | 10 | 6.79, 4.56 |
+| sg13g2_nand2_1 | B | rise | 2 | 12 | 10 | 6.81, 4.59 |
+| sg13g2_nand2_1 | B | fall | 2 | 10 | 10 | 6.21, 4.33 |
+| sg13g2_nor2_1 | A | rise | 2 | 8 | 10 | 5.47, 4.77 |
+| sg13g2_nor2_1 | A | fall | 2 | 11 | 10 | 7.01, 4.69 |
+| sg13g2_nor2_1 | B | rise | 2 | 10 | 10 | 6.23, 4.87 |
+| sg13g2_nor2_1 | B | fall | 3 | 11 | 11 | 7.74, 5.23, 4.72 |
 
 ## Worst unseen-point error
 
@@ -41,26 +41,26 @@ Judged at the quarter, middle and three-quarter points of every grid interval in
 
 | Cell | Table | Slew (ns) | Load (pF) | Table (ps) | ngspice (ps) | Error (%) | Error (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | cell_fall | 1.4571 | 0.0723 | 784.11 | 816.27 | -3.94 | -32.16 |
-| sg13g2_inv_1 | cell_rise | 1.4571 | 0.0723 | 811.86 | 845.34 | -3.96 | -33.48 |
-| sg13g2_inv_1 | fall_transition | 0.6436 | 0.0182 | 224.30 | 235.71 | -4.84 | -11.41 |
-| sg13g2_inv_1 | rise_transition | 1.4571 | 0.0364 | 510.81 | 536.12 | -4.72 | -25.31 |
+| sg13g2_inv_1 | cell_fall | 1.4571 | 0.0723 | 783.86 | 816.15 | -3.96 | -32.29 |
+| sg13g2_inv_1 | cell_rise | 1.4571 | 0.0723 | 811.67 | 844.99 | -3.94 | -33.32 |
+| sg13g2_inv_1 | fall_transition | 0.6436 | 0.0182 | 224.50 | 235.83 | -4.80 | -11.33 |
+| sg13g2_inv_1 | rise_transition | 1.4571 | 0.0364 | 511.20 | 536.26 | -4.67 | -25.05 |
 | sg13g2_buf_1 | cell_fall | 0.1557 | 0.0024 | 111.65 | 115.66 | -3.47 | -4.01 |
-| sg13g2_buf_1 | cell_rise | 0.1557 | 0.0024 | 109.96 | 113.95 | -3.51 | -4.00 |
-| sg13g2_buf_1 | fall_transition | 0.2842 | 0.0045 | 36.73 | 37.98 | -3.27 | -1.24 |
-| sg13g2_buf_1 | rise_transition | 0.7981 | 0.0024 | 47.09 | 48.63 | -3.15 | -1.53 |
-| sg13g2_nand2_1 | cell_fall | 0.1557 | 0.0024 | 91.62 | 95.81 | -4.37 | -4.19 |
-| sg13g2_nand2_1 | cell_rise | 0.0688 | 0.0024 | 50.54 | 52.85 | -4.37 | -2.31 |
-| sg13g2_nand2_1 | fall_transition | 0.8754 | 0.0182 | 321.48 | 336.81 | -4.55 | -15.33 |
-| sg13g2_nand2_1 | rise_transition | 0.1707 | 0.0024 | 61.93 | 65.15 | -4.94 | -3.22 |
-| sg13g2_nor2_1 | cell_fall | 0.0688 | 0.0017 | 45.35 | 47.27 | -4.07 | -1.92 |
-| sg13g2_nor2_1 | cell_rise | 0.1557 | 0.0024 | 90.07 | 94.65 | -4.84 | -4.58 |
-| sg13g2_nor2_1 | fall_transition | 1.4571 | 0.0364 | 474.84 | 498.42 | -4.73 | -23.58 |
-| sg13g2_nor2_1 | rise_transition | 0.1557 | 0.0024 | 74.54 | 78.32 | -4.82 | -3.78 |
-| sg13g2_xor2_1 | cell_fall | 0.1557 | 0.0024 | 103.68 | 107.61 | -3.66 | -3.94 |
-| sg13g2_xor2_1 | cell_rise | 0.7981 | 0.0364 | 530.54 | 551.83 | -3.86 | -21.29 |
-| sg13g2_xor2_1 | fall_transition | 1.4571 | 0.0364 | 511.90 | 532.04 | -3.79 | -20.14 |
-| sg13g2_xor2_1 | rise_transition | 0.7981 | 0.0094 | 230.34 | 241.48 | -4.61 | -11.14 |
+| sg13g2_buf_1 | cell_rise | 0.1557 | 0.0024 | 109.97 | 113.94 | -3.49 | -3.98 |
+| sg13g2_buf_1 | fall_transition | 0.7981 | 0.0024 | 43.84 | 45.60 | -3.86 | -1.76 |
+| sg13g2_buf_1 | rise_transition | 0.3525 | 0.0024 | 37.38 | 38.77 | -3.57 | -1.39 |
+| sg13g2_nand2_1 | cell_fall | 0.1557 | 0.0024 | 91.58 | 95.73 | -4.33 | -4.14 |
+| sg13g2_nand2_1 | cell_rise | 0.0688 | 0.0024 | 50.53 | 52.82 | -4.33 | -2.29 |
+| sg13g2_nand2_1 | fall_transition | 0.8754 | 0.0182 | 321.69 | 337.06 | -4.56 | -15.36 |
+| sg13g2_nand2_1 | rise_transition | 0.1707 | 0.0024 | 62.07 | 65.27 | -4.91 | -3.20 |
+| sg13g2_nor2_1 | cell_fall | 0.0688 | 0.0017 | 45.34 | 47.26 | -4.05 | -1.92 |
+| sg13g2_nor2_1 | cell_rise | 0.1557 | 0.0024 | 90.05 | 94.58 | -4.79 | -4.53 |
+| sg13g2_nor2_1 | fall_transition | 1.4571 | 0.0364 | 475.14 | 498.66 | -4.72 | -23.52 |
+| sg13g2_nor2_1 | rise_transition | 0.1557 | 0.0024 | 74.67 | 78.49 | -4.87 | -3.82 |
+| sg13g2_xor2_1 | cell_fall | 0.1557 | 0.0024 | 103.60 | 107.58 | -3.70 | -3.98 |
+| sg13g2_xor2_1 | cell_rise | 0.7981 | 0.0364 | 530.48 | 551.79 | -3.86 | -21.31 |
+| sg13g2_xor2_1 | fall_transition | 1.4571 | 0.0364 | 512.39 | 532.65 | -3.80 | -20.26 |
+| sg13g2_xor2_1 | rise_transition | 0.7981 | 0.0182 | 305.13 | 319.96 | -4.63 | -14.83 |
 
 ## Pin capacitance
 
@@ -83,11 +83,11 @@ An inv_1 driving four inv_1, one of which drives four more, with the driver wave
 
 | Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | Within |
 |---|---|---|---|---|---|
-| delay_rise | 94.49 | 94.08 | -0.41 | -0.4 | yes |
-| delay_fall | 87.48 | 87.04 | -0.44 | -0.5 | yes |
-| slew_rise | 92.09 | 65.95 | -26.14 | -28.4 | no |
-| slew_fall | 72.61 | 52.73 | -19.88 | -27.4 | no |
+| delay_rise | 94.49 | 94.06 | -0.43 | -0.5 | yes |
+| delay_fall | 87.48 | 87.00 | -0.48 | -0.6 | yes |
+| slew_rise | 92.09 | 66.01 | -26.08 | -28.3 | no |
+| slew_fall | 72.61 | 53.03 | -19.58 | -27.0 | no |
 
 ## Against the kit
 
-signoff's reference check puts the median error of our delay and slew tables against the kit's typ tables at 3.53% (at most 25%).
+signoff's reference check puts the median error of our delay and slew tables against the kit's typ tables at 3.48% (at most 25%).
