@@ -15,6 +15,7 @@ export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
 SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
+SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
 	screen-cold liberty-report report pending clean
@@ -48,10 +49,10 @@ synth: $(SYNTH)/screen_top.spef
 
 build/paths/kit_cells.sp: flow/kit_cells.awk | $(PYTHON)
 	mkdir -p build/paths
-	awk -f $< $$($(PYTHON) -m tripscreen.kit cell-spice) > $@
+	spice=$$($(PYTHON) -m tripscreen.kit cell-spice) && awk -f $< "$$spice" > $@
 
 build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/screen_paths.tcl \
-		flow/screen_top.sdc flow/screen_paths.csv build/paths/kit_cells.sp tripscreen/deck.py tripscreen/stages.py
+		flow/screen_top.sdc flow/screen_paths.csv build/paths/kit_cells.sp tripscreen/deck.py
 	mkdir -p $(@D)
 	$(PYTHON) -m tripscreen.kit lib-line $* > $(@D)/model.sp
 	CORNER=$* LIBERTY=$$($(PYTHON) -m tripscreen.kit liberty $*) \
@@ -141,7 +142,7 @@ library: $(CORNERS:%=build/lib/%/checked)
 MADE_BY = make $(or $(MAKECMDGOALS),study)
 
 liberty-report: library
-	signoff run signoff/trip-screen.toml --only reference
+	signoff run signoff/trip-screen-lib.toml --only reference
 	$(PYTHON) -m tripscreen.report liberty --corner typ --command "$(MADE_BY)" \
 	  --out reports/liberty_typ.md
 	$(PYTHON) -m tripscreen.report liberty-corners --command "$(MADE_BY)" \
@@ -150,6 +151,9 @@ liberty-report: library
 	  --sample-out doc/sample_inv_1_typ.lib
 
 report: corners screen screen-cold liberty-report
+	for path in $(SCREENS); do \
+	  $(PYTHON) -m tripscreen.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
+	done
 	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "$(MADE_BY)" \
 	  --out reports/qcrit_$(CORNER).md
 	$(PYTHON) -m tripscreen.report corners --command "$(MADE_BY)" \
@@ -165,8 +169,11 @@ unit: | $(PYTHON)
 # fixed sample: nominal Qcrit of every path at every corner, and the inv_chain screen at typ
 sample: corners matrix build/screen/typ/inv_chain/summary.json
 
+# one configuration judges the screen paths, the other our Liberty; both run whole
 signoff: sample library
-	signoff run signoff/trip-screen.toml
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -3,8 +3,10 @@ Design review
 
 This table holds the faults found in the review of the plan (R1 to R9), in a
 second review made by reading the plan alone, with nothing simulated (S1 to S3),
-in the review of the Liberty design (L1 to L5),
-and by a draw of one-token mutations of the code (M1).
+in the review of the Liberty design (L1 to L5), in the review of realistic
+fanout and the sign-off layout (F2 and F4, the others of that round come with
+the stage-delay proof), by two draws of one-token mutations of the code (M1 and
+M2), and in the screen results (N1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
 
@@ -42,7 +44,7 @@ that covers it, or the pending key under which that check is still to be built.
      - high
      - Accuracy figures never go on the pending list. A stage or path miss
        fails CI, and a Liberty part that misses is dropped from the library and
-       listed as ``trip-screen:liberty:CELL/CORNER/present``.
+       listed as ``trip-screen-lib:liberty:CELL/CORNER/present``.
      - Not built yet, pending key ``brief:delays``. A copy with one stage of
        its delays file put 20% off must fail ``make test`` with or without a
        pending row.
@@ -230,8 +232,20 @@ that covers it, or the pending key under which that check is still to be built.
        the last one.
      - medium
      - Every conditional arc carries an sdf_cond built from its ``when``.
+       write_sdf fills the unconditional IOPATH from the last arc of the
+       default non_unate set that ends on each edge. Our Liberty already
+       lists that default arc after the conditional ones, and the entry for
+       A to X rise at xor_path stage 2 at typ still carried 176.26 ps, from
+       the A falling arc at its own input slew, where the slower side state
+       gives 191.86 ps. ``tripscreen.sdf.slower_defaults`` therefore gives each
+       unconditional entry beside COND entries the slowest max and fastest
+       min of them before the read-back, so a reader without COND support
+       gets the slower side state.
      - ``tests/test_libwrite.py`` writes SDF through OpenSTA and finds the COND
-       entry. ``python -m tripscreen.sdf`` in ``make test`` writes the SDF of
+       entry. ``tests/test_sdf.py`` holds every unconditional entry to the
+       larger of its side states' report_dcalc values (both orders), fails an
+       entry equal to the smaller one, and checks the rewrite on write_sdf's
+       own output. ``python -m tripscreen.sdf`` in ``make test`` writes the SDF of
        the mapped screen_top at each corner, reads it back, and holds every
        IOPATH of the path cells, COND entries included, against report_dcalc.
        ``tests/test_sdf.py`` has the garbled SDF, the swapped rise and fall and
@@ -244,3 +258,107 @@ that covers it, or the pending key under which that check is still to be built.
        folder, and the README gives the time of each CI part.
      - ``tripscreen.ngspice.prepare`` writes it for every run;
        ``tests/test_ngspice.py`` runs in such folders.
+   * - F2
+     - The 'tool:' row for screen_paths was not a fault of signoff.
+     - signoff takes one configuration for each design or library. With the
+       replay bench's screen_paths cell in the same file as our Liberty,
+       signoff asked for screen_paths in the Liberty of every corner, and the
+       run could only end in SIGNOFF OPEN.
+     - medium
+     - Two configurations. ``signoff/trip-screen.toml`` judges the screen
+       paths (``[models] no_liberty``, the corners without lib, the
+       screen_paths cell, the replay bench and the faults of the Qcrit
+       method). ``signoff/trip-screen-lib.toml`` judges our Liberty (the
+       corners with their lib, the cells, ``[models] differs`` and the
+       Liberty faults), with its own locked limits file. The 'tool:' row is
+       gone from signoff/pending.
+     - ``make test`` runs ``signoff run`` on both files, whole, and fails when
+       either fails. Both verdict lines of the last CI run are quoted in the
+       README.
+   * - F4
+     - After the split, a dropped cell's pending row would fail both
+       configurations, and a locked file missing from the project fails every
+       lock check.
+     - sg13g2_nor2_1 left out at typ under ``trip-screen:liberty:...``: the
+       Liberty file fails "not in the lib of corner typ" and the paths file
+       fails because nothing fails under the row.
+     - high
+     - ``tripscreen.liberty.pending_key`` gives a dropped cell the key
+       ``trip-screen-lib:liberty:CELL/CORNER/present``, and the accuracy gate
+       takes only that key. ``signoff/trip-screen-lib.limits.toml`` was copied
+       from the lock with ``rsync -rl --exclude pending``.
+     - ``tests/test_liberty.py::test_left_out_cell_is_listed_under_the_library_configuration``
+       (a row under the old key leaves the gate failing) and the gate tests
+       beside it; the lock check of both ``signoff run`` calls in CI.
+
+   * - M2
+     - Four lines had no unit test that fails when they change, and six more
+       mutants ran only in the later parts of ``make test``.
+     - A draw of 24 one-token mutations of ``tripscreen/*.py`` (seed
+       26122001), reported with the request for these repairs and not run
+       again here, left four alive under the unit tests: the refinement loop
+       counting its passes from 2, ``_worst`` taking the higher slew on equal
+       errors, the leakage after the output crossing subtracted, and the
+       Liberty reader taking any named group as a template.
+     - medium
+     - A test for each of the four: a scripted table that passes on exactly
+       the fifth pass and one that needs a sixth, equal errors in both orders,
+       unequal leakage before and after the edge in both orders (the
+       arithmetic is now ``liberty.window_leakage``), and a library whose
+       driver waveform carries the name of its own template. A library with a
+       cell group before its templates, which the request named, is not a
+       valid Liberty for OpenSTA (Warning 1253 for every table) and reads
+       right under the mutant, so it cannot catch it. The later mutants were
+       each run once, in a copy of the project holding a ``make study``
+       build, through the part of ``make test`` that reaches them:
+
+       * replay.py ``charge / 1e-15``: killed by the replay of the sample
+         (every replay deck makes ngspice exit 1).
+       * secondcalc.py ``* 2000.0`` at either of its two ``* 1e3``: killed by
+         the second calculation in ``make library`` (energies and delays miss
+         by a factor of 2).
+       * liberty.py ``waveform[2][-1]``: killed, the characterization stops
+         with an IndexError. ``waveform[1][-2]``: survived the
+         characterization and the accuracy gate at typ (all five cells
+         written, 115 ngspice processes), so it now has a test.
+       * mapping.py ``match.group(2)`` at each of the seven ``match.group(1)``
+         and ``FLOW * "map_own.tcl"``: killed by the mapping run.
+       * kit.py ``cells * "spice"``: killed in the sample, where OpenSTA found
+         no cell definitions (Error 1605). The recipe had hidden the Python
+         error and let awk write an empty build/paths/kit_cells.sp, so it now
+         stops at that error.
+     - ``tests/test_nldm.py::test_loop_passes_on_the_fifth_pass``,
+       ``::test_loop_that_needs_a_sixth_pass_stops_after_five``,
+       ``::test_worst_takes_the_lower_slew_on_equal_errors``,
+       ``tests/test_liberty.py::test_window_leakage_splits_at_the_output_crossing``,
+       ``::test_table_window_covers_the_whole_input_edge`` and
+       ``tests/test_libwrite.py::test_reader_takes_each_index_from_its_template``.
+       ``tests/test_mutants.py`` applies each of the five surviving mutants,
+       kept as patches in ``tests/faults/``, to a copy of the project and
+       checks that its test fails there.
+   * - N1
+     - One trial carried the whole nand_nor screen.
+     - Trial t28 (an NMOS strike with the square-root pulse, at 1.08 V, with
+       A, C, F, G, I, J and K high) has a Qcrit of 1985.28 fC against a path
+       median of 72.96 fC. Every Qcrit effect of nand_nor is then 78 fC to
+       252 fC in size and the empty column O gets −91.6 fC, so the ranking
+       measures t28. t08, another NMOS strike at 1.08 V, lies 6.45 times
+       above the median.
+     - high
+     - The probe of t28 at typ shows why. At the median charge the struck
+       node already falls to −0.93 V and stays past half the supply for
+       256 ps, but stage 3 (nand2_1) only falls to 0.82 V and the output
+       moves 5 mV. Beyond that the node is held near −1 V, so 27 times the
+       charge deepens it only to −1.37 V and lengthens the upset only to
+       355 ps, which is what the weakened nand2_1 and inv_1 need. The screen
+       report now gives Lenth's pseudo standard error and margins, the
+       effects of ln(Qcrit) beside those of Qcrit, and every trial more than
+       five times from the median with its levels and its probe. No Qcrit
+       effect of nand_nor stands out of its margin (PSE 178 fC), while on
+       ln(Qcrit) column N does.
+     - ``python -m tripscreen.probe --path nand_nor --corner typ
+       --outliers`` in ``make study`` (reports/screen_typ.md names the run);
+       ``tests/test_effects.py`` holds Lenth's margins, the ln(Qcrit)
+       effects and the outlier rule against hand calculations on
+       ``tests/cases/screen_trials_outlier.csv``; ``tests/test_probe.py``
+       holds the time past half against a closed form.

@@ -121,6 +121,40 @@ def test_pin_sweep_that_does_not_grow_fails():
         liberty.match_capacitance(delays, 20e-12, "t", "fall")
 
 
+# time window of a table point
+
+def test_table_window_covers_the_whole_input_edge():
+    # the shape's last point lies far past the one before it, so any other point is caught
+    waveform = ((0.0, 0.2, 0.8, 1.0), (0.0, 0.4, 1.4, 5.0))
+    stop, step = liberty.point_window(0.1e-9, 0.01e-12, waveform)
+    assert stop == pytest.approx(liberty.EDGE_START + 0.5e-9 + 1e-9 + 80e3 * 0.01e-12, rel=1e-12)
+    assert step == pytest.approx(stop / 250, rel=1e-12)
+
+
+# leakage of a table window
+
+def test_window_leakage_splits_at_the_output_crossing():
+    # 2 nW for 1 ns and 5 nW for 3 ns is 17 aJ, and the other way round 5 + 6 = 11 aJ
+    assert liberty.window_leakage(2e-9, 5e-9, 1e-9, 4e-9) == pytest.approx(17e-6, rel=1e-12)
+    assert liberty.window_leakage(5e-9, 2e-9, 1e-9, 4e-9) == pytest.approx(11e-6, rel=1e-12)
+
+
+def test_window_leakage_with_the_crossing_at_either_end():
+    assert liberty.window_leakage(2e-9, 5e-9, 0.0, 4e-9) == pytest.approx(20e-6, rel=1e-12)
+    assert liberty.window_leakage(2e-9, 5e-9, 4e-9, 4e-9) == pytest.approx(8e-6, rel=1e-12)
+    assert liberty.window_leakage(0.0, 0.0, 1e-9, 4e-9) == 0.0
+
+
+@pytest.mark.parametrize("before, after, middle", [
+    (2e-9, 5e-9, -1e-15), (2e-9, 5e-9, 4.000001e-9), (2e-9, 5e-9, float("nan")),
+    (-1e-15, 5e-9, 1e-9), (2e-9, -1e-15, 1e-9), (float("nan"), 5e-9, 1e-9),
+], ids=["crossing before 0", "crossing after stop", "no crossing", "negative before",
+        "negative after", "garbled before"])
+def test_window_leakage_refuses_a_garbled_window(before, after, middle):
+    with pytest.raises(liberty.CharacterizationError):
+        liberty.window_leakage(before, after, middle, 4e-9)
+
+
 # arcs from a truth table
 
 def test_xor_has_two_side_states_per_pin_with_opposite_senses():
@@ -178,13 +212,24 @@ def test_gate_needs_a_pending_row_for_a_cell_left_out(tmp_path):
     with pytest.raises(liberty.CharacterizationError, match="sg13g2_xor2_1/typ/present"):
         liberty.gate(tmp_path, "typ", pending)
     pending = gate_case(tmp_path, ["sg13g2_inv_1"], ["sg13g2_xor2_1"], 0.5,
-                        ["trip-screen:liberty:sg13g2_xor2_1/typ/present"])
+                        ["trip-screen-lib:liberty:sg13g2_xor2_1/typ/present"])
     liberty.gate(tmp_path, "typ", pending)
+
+
+def test_left_out_cell_is_listed_under_the_library_configuration(tmp_path):
+    # signoff applies a row only under the name of the configuration that judges it
+    assert liberty.pending_key("sg13g2_nor2_1", "typ") == \
+        "trip-screen-lib:liberty:sg13g2_nor2_1/typ/present"
+    pending = gate_case(tmp_path, ["sg13g2_inv_1"], ["sg13g2_nor2_1"], 0.5,
+                        ["trip-screen:liberty:sg13g2_nor2_1/typ/present"])
+    with pytest.raises(liberty.CharacterizationError,
+                       match="trip-screen-lib:liberty:sg13g2_nor2_1/typ/present is not in"):
+        liberty.gate(tmp_path, "typ", pending)
 
 
 def test_gate_refuses_a_pending_row_for_a_written_cell(tmp_path):
     pending = gate_case(tmp_path, ["sg13g2_inv_1"], [], 0.5,
-                        ["trip-screen:liberty:sg13g2_inv_1/typ/present"])
+                        ["trip-screen-lib:liberty:sg13g2_inv_1/typ/present"])
     with pytest.raises(liberty.CharacterizationError, match="passed and is written"):
         liberty.gate(tmp_path, "typ", pending)
 

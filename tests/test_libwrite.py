@@ -386,3 +386,29 @@ def test_reader_refuses_extra_row(written, tmp_path):
 def test_reader_refuses_missing_file(tmp_path):
     with pytest.raises(LibertyError, match="cannot read"):
         libwrite.read_liberty_values(tmp_path / "none.lib")
+
+
+# indices from templates
+
+FROM_TEMPLATES = CASES / "tables_from_templates.lib"
+
+
+def test_reader_takes_each_index_from_its_template():
+    values = libwrite.read_liberty_values(FROM_TEMPLATES)
+    pin = values["cells"]["case_inv_1"]["pins"]["Y"]
+    assert pin["timing"][0]["cell_rise"] == {
+        "index_1": [0.02, 0.25], "index_2": [0.001, 0.012, 0.05],
+        "values": [[0.033938, 0.10806, 0.3641], [0.10568, 0.1846, 0.45725]]}
+    assert pin["internal_power"][0]["fall_power"] == {
+        "index_1": [0.02, 0.25], "index_2": [0.001, 0.012, 0.05],
+        "values": [[0.0027351, 0.0028347, 0.003179], [0.0030347, 0.003142, 0.0035125]]}
+    # the waveform group carries its template's name, so the two must not be confused
+    assert values["normalized_driver_waveform"] == {
+        "index_1": [0.02, 0.25], "index_2": [0, 0.2, 0.5, 0.8, 1],
+        "values": [[0, 0.0052, 0.0131, 0.0218, 0.0301], [0, 0.061, 0.154, 0.247, 0.338]]}
+
+
+def test_reader_refuses_a_table_whose_template_is_missing(tmp_path):
+    target = edited(FROM_TEMPLATES, tmp_path, "cell_rise (delay_2x3)", "cell_rise (delay_2x4)")
+    with pytest.raises(LibertyError, match="cell_rise: values without index_1"):
+        libwrite.read_liberty_values(target)

@@ -17,6 +17,16 @@ MUTANTS = [
      "tests/test_deck.py::test_gate_pins_that_collide_after_renaming_fail"),
     ("mutant_library_keeps_cell.patch",
      "tests/test_stages.py::test_arc_after_a_second_library_line_needs_its_cell"),
+    ("mutant_loop_starts_at_pass_two.patch",
+     "tests/test_nldm.py::test_loop_passes_on_the_fifth_pass"),
+    ("mutant_worst_takes_higher_slew.patch",
+     "tests/test_nldm.py::test_worst_takes_the_lower_slew_on_equal_errors"),
+    ("mutant_leakage_after_subtracted.patch",
+     "tests/test_liberty.py::test_window_leakage_splits_at_the_output_crossing"),
+    ("mutant_reader_templates_any_group.patch",
+     "tests/test_libwrite.py::test_reader_takes_each_index_from_its_template"),
+    ("mutant_window_second_last_point.patch",
+     "tests/test_liberty.py::test_table_window_covers_the_whole_input_edge"),
 ]
 
 

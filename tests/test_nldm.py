@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from tripscreen import nldm
 from tripscreen.nldm import (
     FIRST_LOADS_PF,
     FIRST_SLEWS_NS,
@@ -54,6 +55,10 @@ def kink_in_load(x, y):
 
 def kink_in_slew(x, y):
     return y + 3 * max(0.0, x - 0.3)
+
+
+def steep_kink_in_load(slope):
+    return lambda x, y: x + slope * max(0.0, y - 0.063)
 
 
 # First grid
@@ -326,6 +331,33 @@ def test_loop_stops_after_the_last_pass_and_reports_the_worst_miss():
     assert worst_unseen(history)["cell_fall"] == entry
 
 
+def test_loop_passes_on_the_fifth_pass():
+    # slope 30 still misses in pass 4 (1.9 times the limit) and passes in pass 5 (0.67)
+    simulate = Scripted(cell_rise=steep_kink_in_load(30))
+    _, history, worst = refinement_loop(simulate, SLEWS, (0.01, 0.05, 0.09))
+
+    assert worst is None
+    assert MAX_PASSES == 5
+    assert [entry["pass"] for entry in history] == [1, 2, 3, 4, 5]
+    assert [entry["misses"]["cell_rise"] > 0 for entry in history] == [True] * 4 + [False]
+
+
+def test_loop_that_needs_a_sixth_pass_stops_after_five(monkeypatch):
+    # slope 60 still misses in pass 5 (1.45 times the limit) and passes in pass 6
+    simulate = Scripted(cell_rise=steep_kink_in_load(60))
+    _, history, worst = refinement_loop(simulate, SLEWS, (0.01, 0.05, 0.09))
+
+    assert len(history) == 5 and history[-1]["misses"]["cell_rise"] > 0
+    assert set(worst) == {"cell_rise"}
+    assert worst["cell_rise"]["ratio"] > 1
+    assert worst["cell_rise"] == history[-1]["worst"]["cell_rise"]
+
+    monkeypatch.setattr(nldm, "MAX_PASSES", 6)
+    _, history, worst = refinement_loop(Scripted(cell_rise=steep_kink_in_load(60)), SLEWS,
+                                        (0.01, 0.05, 0.09))
+    assert worst is None and len(history) == 6
+
+
 def test_worst_unseen_of_the_final_pass():
     simulate = Scripted(cell_rise=kink_in_load)
     _, history, _ = refinement_loop(simulate, SLEWS, (0.01, 0.05, 0.09))
@@ -335,6 +367,33 @@ def test_worst_unseen_of_the_final_pass():
     assert history[0]["worst"]["cell_rise"]["ratio"] > 1
     with pytest.raises(TableError):
         worst_unseen([])
+
+
+# worst entry of a pass
+
+def judged(x, y, ratio):
+    return {"x": x, "y": y, "cell": (0, 0), "value": 0.1, "reference": 0.1,
+            "error_pct": 0.0, "error_ps": 0.0, "ratio": ratio}
+
+
+def test_worst_takes_the_lower_slew_on_equal_errors():
+    lower, higher = judged(0.15, 0.04, 2.0), judged(0.3, 0.015, 2.0)
+    assert nldm._worst([lower, higher]) == lower
+    assert nldm._worst([higher, lower]) == lower
+
+
+def test_worst_takes_the_lower_load_on_equal_errors():
+    lower, higher = judged(0.3, 0.015, 2.0), judged(0.3, 0.04, 2.0)
+    assert nldm._worst([lower, higher]) == lower
+    assert nldm._worst([higher, lower]) == lower
+
+
+def test_worst_takes_the_larger_error_before_the_coordinates():
+    larger, smaller = judged(0.3, 0.04, 2.000001), judged(0.15, 0.015, 2.0)
+    assert nldm._worst([larger, smaller]) == larger
+    assert nldm._worst([smaller, larger]) == larger
+    with pytest.raises(ValueError):
+        nldm._worst([])
 
 
 @pytest.mark.parametrize("failing_call", [1, 2, 3])

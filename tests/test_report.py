@@ -1,6 +1,12 @@
+import csv
+import json
+import math
+import shutil
+
 import pytest
 
 from tripscreen import report, study
+from tripscreen.__main__ import main
 from tripscreen.replay import QCRIT_FIELDS as CSV_FIELDS, read_qcrit
 from tripscreen.replay import FIELDS as REPLAY_FIELDS, write_table
 
@@ -79,3 +85,176 @@ def test_corners_report_without_a_corner_fails(tmp_path, monkeypatch):
     corner_tables(tmp_path, ("typ", "slow"))
     with pytest.raises(SystemExit):
         report.corners_report("make study")
+
+
+# screen report from a finished screen's trials
+
+SUMMARY = {"path": "nand_nor", "corner": "typ", "start": "nominal", "jobs": 6, "trials": 32,
+           "runs": 448, "runs_per_qcrit": 14.0, "search_seconds": 120.4, "replay_runs": 64,
+           "replay_seconds": 30.2, "replay_misses": 0, "charge_error_pct": 0.03,
+           "replay_logs_with_warning": 0, "short_length_replays": 32, "vth_nmos": 0.4583,
+           "vth_pmos": 0.441}
+
+
+def screen_build(folder, cases, t28=None):
+    """build/screen and build/screen-cold of nand_nor, both holding the committed trials."""
+    with open(cases / "screen_trials_outlier.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if t28:
+        rows[27]["qcrit_fc"] = t28
+    for start in ("screen", "screen-cold"):
+        path_folder = folder / "build" / start / "typ" / "nand_nor"
+        write_table(rows, list(rows[0]), path_folder / "trials.csv")
+        (path_folder / "summary.json").write_text(json.dumps(SUMMARY))
+    assert main(["effects", "--path", "nand_nor", "--corner", "typ"]) == 0
+    probe = folder / "build" / "screen" / "typ" / "nand_nor" / "probe"
+    probe.mkdir()
+    shutil.copy(cases / "probe_t28.csv", probe / "t28.csv")
+    return rows
+
+
+def hand_ln_effect(rows, letter):
+    high = sum(math.log(float(row["qcrit_fc"])) for row in rows if row[letter] == "1")
+    low = sum(math.log(float(row["qcrit_fc"])) for row in rows if row[letter] == "-1")
+    return (high - low) / 16
+
+
+def screen_text(folder):
+    out = folder / "reports" / "screen_typ.md"
+    out.parent.mkdir()
+    return report.screen_report("typ", ["nand_nor"], "make study", out).read_text()
+
+
+def test_screen_report_names_the_outlier_with_its_levels(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    rows = screen_build(tmp_path, cases)
+    text = screen_text(tmp_path)
+
+    # t28 is + - + - - + + - + + + - - - - over A to O
+    assert "One trial is more than 5 times above or below the median of 62.8000 fC:" in text
+    assert "| Trial | Qcrit (fC) | Times the median | A | B | C |" in text
+    levels = " | ".join("+-+--++-+++----").replace("-", "−")
+    assert f"| t28 | 417.2500 | 6.64 | {levels} |" in text
+    assert "No trial is more than" not in text
+
+    # every Qcrit effect is its planted value plus 22.5 fC times t28's level
+    assert "| Qcrit (fC) | 34.500 | 88.685 | 180.043 | none | none |" in text
+    assert f"| E | supply | +1.500 | {hand_ln_effect(rows, 'E'):+.4f} | 15 | 1.6 |" in text
+    assert f"| N | struck transistor | -34.500 | {hand_ln_effect(rows, 'N'):+.4f} | 1 | 1.8 |" \
+        in text
+    assert f"| O | none | -22.600 | {hand_ln_effect(rows, 'O'):+.4f} | 10 |" in text
+    section = text.split("## nand_nor")[1]
+    assert "(ME)" not in section and "(SME)" not in section
+    assert "| ln(Qcrit) |" in text
+
+    # the rest of the section as before
+    assert "Trial Qcrit ranges from 37.9500 fC (t" in text and "to 417.2500 fC (t28)" in text
+    assert "| Chain | Effect (fC) | Pairs |" in text
+    assert "| all_high (t32) |" in text
+    assert "ME = t(0.975; 5) PSE = 2.571 PSE" in text
+    assert "SME = t(γ; 5) PSE = 5.219 PSE" in text
+    assert (tmp_path / "reports" / "screen_typ_nand_nor_normal.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_screen_report_gives_what_the_probe_of_the_outlier_shows(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    text = screen_text(tmp_path)
+    assert "t28 was run again at the path median (62.8 fC) and 0.2 fC below and above its " \
+        "Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`" in text
+    assert "| Node | Rest (V) | 62.8 fC | 417.05 fC | 417.45 fC |" in text
+    assert "| struck | 1.080 | -0.900 V, 250 ps | -1.100 V, 330 ps | -1.101 V, 330 ps |" in text
+    assert ("At the median charge the struck node reaches -0.90 V and stays past half for "
+            "250 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.82 V and "
+            "the output 0.005 V. From the median to 417.05 fC the charge grows 6.6 times, while "
+            "the struck node's extreme moves only from -0.90 V to -1.10 V and its time past "
+            "half from 250 ps to 330 ps") in text
+
+
+def probe_case(folder, cases, edit):
+    rows = list(csv.DictReader(open(cases / "probe_t28.csv")))
+    rows = edit(rows)
+    write_table(rows, list(rows[0]), folder / "build" / "screen" / "typ" / "nand_nor" / "probe"
+                / "t28.csv")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: rows[:8], "three charges with every node"),
+    (lambda rows: rows[:-1], "three charges with every node"),
+    (lambda rows: rows[1:4] + rows[:1] + rows[4:], "struck first"),
+    (lambda rows: [dict(row, flipped="1") if row["charge_fc"] == "417.05" else row
+                   for row in rows], "do not hold and flip"),
+    (lambda rows: [dict(row, flipped="0") if row["charge_fc"] == "417.45" else row
+                   for row in rows], "do not hold and flip"),
+])
+def test_screen_report_with_a_garbled_probe_fails(tmp_path, cases, monkeypatch, edit, message):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    probe_case(tmp_path, cases, edit)
+    with pytest.raises(SystemExit, match=message):
+        screen_text(tmp_path)
+
+
+def test_screen_report_without_the_probe_of_an_outlier_fails(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    (tmp_path / "build" / "screen" / "typ" / "nand_nor" / "probe" / "t28.csv").unlink()
+    with pytest.raises(SystemExit, match="python -m tripscreen.probe --path nand_nor --corner "
+                                         "typ --outliers"):
+        screen_text(tmp_path)
+
+
+def test_screen_report_of_an_outlier_that_flips_at_the_median(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    probe_case(tmp_path, cases, lambda rows: [dict(row, flipped="1") if row["charge_fc"] == "62.8"
+                                              else row for row in rows])
+    text = screen_text(tmp_path)
+    assert "At the median charge the output already flips." in text
+    assert "fades along the path" not in text
+
+
+def test_screen_report_marks_effects_beyond_me_and_sme(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    rows = screen_build(tmp_path, cases, t28="57.2500")
+    text = screen_text(tmp_path)
+
+    # planted effects: PSE 0.975, ME 2.506, SME 5.088 (hand calculation in test_effects)
+    assert "No trial is more than 5 times above or below the median." in text
+    assert "| Qcrit (fC) | 0.975 | 2.506 | 5.088 | E J N | E N |" in text
+    assert f"| E | supply | +24.000 (SME) | {hand_ln_effect(rows, 'E'):+.4f} (SME) | 1 | 1.6 |" \
+        in text
+    assert f"| J | pulse shape | +4.000 (ME) | {hand_ln_effect(rows, 'J'):+.4f} (ME) | 3 |" in text
+    assert f"| A | channel length | +1.200 | {hand_ln_effect(rows, 'A'):+.4f} | 5 |" in text
+    line = next(line for line in text.splitlines() if line.startswith("| ln(Qcrit) |"))
+    assert line.endswith("| E J N | E N |")
+
+
+def test_screen_report_of_an_older_effects_table_fails(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    table = tmp_path / "build" / "screen" / "typ" / "nand_nor" / "effects.csv"
+    fields = ["label", "kind", "effect_fc", "rank", "pairs"]
+    rows = [{field: row[field] for field in fields} for row in csv.DictReader(open(table))]
+    write_table(rows, fields, table)
+    with pytest.raises(SystemExit, match="no ln\\(Qcrit\\) effects"):
+        screen_text(tmp_path)
+
+
+def test_screen_report_without_margins_fails(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    (tmp_path / "build" / "screen" / "typ" / "nand_nor" / "lenth.csv").unlink()
+    with pytest.raises(SystemExit, match="lenth.csv"):
+        screen_text(tmp_path)
+
+
+def test_screen_report_with_a_qcrit_that_is_not_positive_fails(tmp_path, cases, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    screen_build(tmp_path, cases)
+    table = tmp_path / "build" / "screen" / "typ" / "nand_nor" / "trials.csv"
+    rows = list(csv.DictReader(open(table)))
+    rows[4]["qcrit_fc"] = "0.0000"
+    write_table(rows, list(rows[0]), table)
+    with pytest.raises(SystemExit, match="t05"):
+        screen_text(tmp_path)

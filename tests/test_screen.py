@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from tripscreen import design_matrix, kit, ngspice, qcrit, screen, study
+from tripscreen import design_matrix, effects, kit, ngspice, qcrit, screen, study
+from tripscreen.__main__ import main
 
 TYP = kit.corner("typ")
 
@@ -64,9 +65,20 @@ def test_a_missing_nominal_bracket_fails(tmp_path, monkeypatch):
         screen.nominal_starts("inv_chain", TYP, "nominal")
 
 
+# Half of each scripted effect (fC). Every column carries a little, so that Lenth's PSE is
+# not zero.
+SCRIPT = {"A": 0.05, "B": -0.04, "C": 0.03, "D": -0.02, "E": 3.0, "F": 0.06, "G": -0.07,
+          "H": 0.01, "I": 0.08, "J": -0.09, "K": 0.11, "L": -0.12, "M": 0.13, "N": 1.0,
+          "O": -0.015}
+
+
+def scripted_qcrit(levels):
+    return 40 + sum(half * levels[letter] for letter, half in SCRIPT.items())
+
+
 @pytest.fixture
 def scripted_screen(tmp_path, monkeypatch, screen_netlist):
-    """A screen whose runs are scripted: Qcrit = 40 + 6 E + 2 N, trial t05 fails."""
+    """A screen whose runs are scripted: Qcrit = 40 + 6 E + 2 N and a little more, t05 fails."""
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(study, "measure_vth", lambda corner, folder: {"nmos": 0.45, "pmos": 0.44})
     monkeypatch.setattr(study, "make_setup", lambda path, corner, transistor, folder, signoff=False:
@@ -80,7 +92,7 @@ def scripted_screen(tmp_path, monkeypatch, screen_netlist):
             (failed_dir / "strike.log").write_text("Error: scripted failure\n")
             raise ngspice.SimulationError(f"scripted failure (deck and log kept in {failed_dir})",
                                           failed_dir)
-        value = 40 + 3 * levels["E"] + 1 * levels["N"]
+        value = scripted_qcrit(levels)
         return qcrit.SearchResult(value, value - 0.0625, value, 11, ()), [0.5] * 11
 
     monkeypatch.setattr(study, "find_qcrit", find_qcrit)
@@ -102,7 +114,7 @@ def test_scripted_screen_gives_the_hand_effects(tmp_path, scripted_screen, monke
 
     def strike(setup, pulse, transistor, folder, check_charge=True):
         levels = dict(setup.levels)
-        value = 40 + 3 * levels["E"] + 1 * levels["N"]
+        value = scripted_qcrit(levels)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "strike.log").write_text("Warning: scripted\n" if levels["A"] < 0 else "")
         return pulse.charge * 1e15 > value, {"charge": pulse.charge, "charge_error": 0.001}
@@ -113,11 +125,15 @@ def test_scripted_screen_gives_the_hand_effects(tmp_path, scripted_screen, monke
     assert float(rows["E"]["effect_fc"]) == pytest.approx(6.0)
     assert float(rows["N"]["effect_fc"]) == pytest.approx(2.0)
     assert rows["E"]["rank"] == "1" and rows["N"]["rank"] == "2"
-    assert float(rows["A"]["effect_fc"]) == 0.0
+    assert float(rows["A"]["effect_fc"]) == pytest.approx(0.1)
+    assert float(rows["O"]["effect_fc"]) == pytest.approx(-0.03)
+    assert rows["E"]["stands_out"] == rows["N"]["stands_out"] == "SME"
+    assert (out / "lenth.csv").is_file() and (out / "normal.png").is_file()
     assert summary["replay_misses"] == 0 and summary["replay_runs"] == 64
     assert summary["replay_logs_with_warning"] == summary["short_length_replays"] == 32
     bounds = {row["bound"]: row["qcrit_fc"] for row in csv.DictReader(open(out / "bounds.csv"))}
-    assert float(bounds["all_high (t32)"]) == 44.0 and float(bounds["all_low (t16)"]) == 36.0
+    assert float(bounds["all_high (t32)"]) == pytest.approx(40 + sum(SCRIPT.values()))
+    assert float(bounds["all_low (t16)"]) == pytest.approx(40 - sum(SCRIPT.values()))
     trials = list(csv.DictReader(open(out / "trials.csv")))
     assert [row["trial"] for row in trials] == [f"t{index:02d}" for index in range(1, 33)]
     matrix = design_matrix.design()
@@ -146,7 +162,7 @@ def test_screen_report_of_a_scripted_screen(tmp_path, scripted_screen, monkeypat
 
     def strike(setup, pulse, transistor, folder, check_charge=True):
         levels = dict(setup.levels)
-        value = 40 + 3 * levels["E"] + 1 * levels["N"]
+        value = scripted_qcrit(levels)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "strike.log").write_text("")
         return pulse.charge * 1e15 > value, {"charge": pulse.charge, "charge_error": 0.002}
@@ -161,8 +177,139 @@ def test_screen_report_of_a_scripted_screen(tmp_path, scripted_screen, monkeypat
     out = tmp_path / "reports" / "screen_typ.md"
     out.parent.mkdir()
     text = report.screen_report("typ", ["inv_chain"], "make study", out).read_text()
-    assert "| E | supply | +6.000 | 1 | 1.6 |" in text
-    assert "| N | struck transistor | +2.000 | 2 | 1.8 |" in text
-    assert "ranges from 36.0000 fC (t" in text and "to 44.0000 fC (t" in text
-    assert "| all_high (t32) | 44.0 |" in text
+    assert "| E | supply | +6.000 (SME) | +0.1" in text and "(SME) | 1 | 1.6 |" in text
+    assert "| N | struck transistor | +2.000 (SME) | +0.0" in text
+    assert "ranges from 35.4450 fC (t29) to 44.5550 fC (t13)" in text
+    assert "| all_high (t32) | 44.115 |" in text
+    assert "No trial is more than 5 times above or below the median." in text
     assert (out.parent / "screen_typ_inv_chain_normal.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# effects of a finished screen
+
+def case_rows(cases, **qcrit):
+    with open(cases / "screen_trials_outlier.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    for row in rows:
+        row["qcrit_fc"] = qcrit.get(row["trial"], row["qcrit_fc"])
+    return rows
+
+
+def write_trials(folder, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "trials.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, list(rows[0]) if rows else screen.TRIAL_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return folder
+
+
+def test_effects_subcommand_on_the_build_folder(tmp_path, cases, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    folder = write_trials(tmp_path / "build" / "screen" / "typ" / "nand_nor", case_rows(cases))
+    assert main(["effects", "--path", "nand_nor", "--corner", "typ"]) == 0
+    printed = capsys.readouterr().out
+    assert "Qcrit (fC): PSE 34.5, ME 88.69, SME 180; beyond ME: none" in printed
+    assert "outlier t28: 417.2500 fC, 6.64 times the median of 62.8000 fC" in printed
+    for name in screen.ANALYSIS:
+        assert (folder / name).is_file()
+    assert not (tmp_path / "build" / "screen-cold").exists()
+
+    rows = {row["label"]: row for row in csv.DictReader(open(folder / "effects.csv"))}
+    assert float(rows["N"]["effect_fc"]) == -34.5 and rows["N"]["rank"] == "1"
+    assert float(rows["E"]["effect_fc"]) == 1.5 and rows["E"]["rank"] == "15"
+    margins = {row["response"]: row for row in csv.DictReader(open(folder / "lenth.csv"))}
+    assert float(margins["qcrit_fc"]["pse"]) == pytest.approx(34.5)
+    assert float(margins["qcrit_fc"]["me"]) == pytest.approx(2.570582 * 34.5, rel=1e-6)
+
+    # bounds and the paper, as the screen writes them
+    table = {row["trial"]: row["qcrit_fc"] for row in case_rows(cases)}
+    bounds = list(csv.DictReader(open(folder / "bounds.csv")))
+    assert [(row["bound"], float(row["qcrit_fc"])) for row in bounds[:2]] == \
+        [("all_high (t32)", float(table["t32"])), ("all_low (t16)", float(table["t16"]))]
+    ratio = math.exp((float(table["t32"]) - float(table["t16"])) / 10)
+    assert [row["ser_ratio"] for row in bounds if row["collection_fc"] == "10"] == \
+        [f"{ratio:.4g}"]
+    cells = {row["cell"] for row in csv.DictReader(open(folder / "comparison.csv"))}
+    assert cells == {"NAND2", "NOR2"}
+
+
+def test_effects_subcommand_on_a_folder_named_by_out(tmp_path, cases, capsys):
+    folder = write_trials(tmp_path / "copy", case_rows(cases, t28="57.2500"))
+    assert main(["effects", "--path", "nand_nor", "--out", str(folder)]) == 0
+    printed = capsys.readouterr().out
+    assert "Qcrit (fC): PSE 0.975, ME 2.506, SME 5.088; beyond ME: E (SME), J (ME), N (SME)" \
+        in printed
+    assert "outlier" not in printed
+    assert (folder / "normal.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_effects_subcommand_without_trials_fails(tmp_path, capsys):
+    assert main(["effects", "--path", "nand_nor", "--out", str(tmp_path)]) == 1
+    assert "error: no trials table" in capsys.readouterr().err
+
+
+def test_effects_subcommand_of_an_unknown_path_fails(tmp_path, cases, capsys):
+    folder = write_trials(tmp_path / "copy", case_rows(cases))
+    assert main(["effects", "--path", "nand", "--out", str(folder)]) == 1
+    assert "no paper cells for path 'nand'" in capsys.readouterr().err
+
+
+def garbled(rows, kind):
+    rows = [dict(row) for row in rows]
+    if kind == "short":
+        return rows[:31]
+    if kind == "swapped":
+        rows[3], rows[4] = rows[4], rows[3]
+        return rows
+    if kind == "renamed":
+        rows[0]["trial"] = "t1"
+        return rows
+    if kind == "level":
+        rows[27]["E"] = str(-int(rows[27]["E"]))
+        return rows
+    if kind == "no level":
+        return [{key: value for key, value in row.items() if key != "O"} for row in rows]
+    if kind == "word level":
+        rows[5]["C"] = "high"
+        return rows
+    rows[9]["qcrit_fc"] = {"word": "51.3x", "empty": "", "nan": "nan", "inf": "inf"}[kind]
+    return rows
+
+
+@pytest.mark.parametrize("kind", ["short", "swapped", "renamed", "level", "no level",
+                                  "word level", "word", "empty", "nan", "inf"])
+def test_a_garbled_trials_table_fails(tmp_path, cases, kind):
+    folder = write_trials(tmp_path / "copy", garbled(case_rows(cases), kind))
+    with pytest.raises(screen.ScreenError):
+        screen.analyse("nand_nor", "typ", folder)
+    assert not (folder / "effects.csv").exists()
+
+
+@pytest.mark.parametrize("value", ["0", "-12.5"])
+def test_a_qcrit_that_is_not_positive_leaves_no_stale_effects(tmp_path, cases, value):
+    folder = write_trials(tmp_path / "copy", case_rows(cases))
+    screen.analyse("nand_nor", "typ", folder)
+    write_trials(folder, case_rows(cases, t09=value))
+    with pytest.raises(effects.EffectsError, match="t09|trial 9"):
+        screen.analyse("nand_nor", "typ", folder)
+    for name in screen.ANALYSIS:
+        assert not (folder / name).exists()
+
+
+def test_effects_subcommand_repeats_what_the_screen_wrote(tmp_path, scripted_screen,
+                                                          monkeypatch):
+    scripted_screen.clear()
+
+    def strike(setup, pulse, transistor, folder, check_charge=True):
+        value = scripted_qcrit(dict(setup.levels))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "strike.log").write_text("")
+        return pulse.charge * 1e15 > value, {"charge": pulse.charge, "charge_error": 0.001}
+
+    monkeypatch.setattr(study, "strike", strike)
+    out, _ = screen.run("inv_chain", TYP, 2, start="cold")
+    names = ("effects.csv", "lenth.csv", "comparison.csv", "bounds.csv")
+    written = {name: (out / name).read_bytes() for name in names}
+    assert main(["effects", "--path", "inv_chain", "--start", "cold"]) == 0
+    assert {name: (out / name).read_bytes() for name in names} == written

@@ -12,6 +12,7 @@ from tripscreen.sdf import SdfError
 
 CASE = kit.ROOT / "tests" / "cases" / "sdf"
 SDF = CASE / "screen_top_typ.sdf"
+WRITTEN = CASE / "written_typ.sdf"
 DCALC = CASE / "dcalc_typ.txt"
 LIB = CASE / "arcs_typ.lib"
 
@@ -70,8 +71,17 @@ def iopath_index(lines, instance, from_pin, cond=None):
     raise AssertionError(f"no IOPATH {from_pin} {cond} in {instance}")
 
 
+def set_edge(line, edge, low, high):
+    """One edge of an IOPATH line set to (low::high)."""
+    head, rise, fall, tail = re.fullmatch(r"(.*\(IOPATH \S+ \S+ )(\([^()]*\)) (\([^()]*\))(.*)",
+                                          line).groups()
+    value = f"({low}::{high})"
+    rise, fall = (value, fall) if edge == "rise" else (rise, value)
+    return f"{head}{rise} {fall}{tail}"
+
+
 def set_rise(line, value):
-    return re.sub(r"\(IOPATH (\S+) (\S+) \([^()]*\)", rf"(IOPATH \1 \2 ({value}::{value})", line)
+    return set_edge(line, "rise", value, value)
 
 
 def dcalc_ns(instance, edge, sense, from_edge=None):
@@ -227,18 +237,90 @@ def test_value_at_the_tolerance(tmp_path, step, passes):
             check(path)
 
 
-def test_non_unate_arc_carries_the_opposite_input_edge(tmp_path):
-    # At xor_path stage 2 the A rise arc is the slower; the SDF must not carry it.
-    rising = dcalc_ns(XOR, "rise", "non_unate", "rise")
-    falling = dcalc_ns(XOR, "rise", "non_unate", "fall")
-    assert rising - falling > Decimal("0.01")
+def test_unconditional_entry_at_the_smaller_side_state_fails(tmp_path):
+    # at xor_path stage 2 the !B state is the slower on both edges
+    slower = dcalc_ns(XOR, "rise", "positive_unate")
+    smaller = dcalc_ns(XOR, "rise", "negative_unate")
+    assert slower - smaller > Decimal("0.01")
     lines = sdf_lines()
     index = iopath_index(lines, XOR, "A")
-    assert f"::{falling:.4f})" in lines[index].split(") (")[0] + ")"
-    lines[index] = set_rise(lines[index], f"{rising:.4f}")
-    with pytest.raises(SdfError, match=f"{XOR} A->X rise: SDF {1000 * round(rising, 4):.4f} ps, "
-                                       f"report_dcalc {1000 * falling:.4f}"):
+    assert f"::{slower:.4f})" in lines[index]
+    lines[index] = set_edge(lines[index], "rise", "0.1389", f"{smaller:.4f}")
+    with pytest.raises(SdfError, match=f"{XOR} A->X rise: SDF {1000 * round(smaller, 4):.4f} ps, "
+                                       f"report_dcalc {1000 * slower:.4f}"):
         check(write_sdf(tmp_path, lines))
+
+
+@pytest.mark.parametrize("slower_sense", ["positive_unate", "negative_unate"])
+def test_unconditional_entry_takes_the_slower_side_state_in_both_orders(slower_sense):
+    arcs = stages.parse_dcalc(DCALC)
+    rising = (arcs.instance == XOR) & (arcs.from_pin == "A") & (arcs.to_edge == "rise")
+    delays = {sense: arcs.loc[rising & (arcs.sense == sense), "delay_ps"].iloc[0]
+              for sense in ("positive_unate", "negative_unate")}
+    assert delays["positive_unate"] > delays["negative_unate"]
+    if slower_sense == "negative_unate":
+        for sense, other in (("positive_unate", "negative_unate"),
+                             ("negative_unate", "positive_unate")):
+            arcs.loc[rising & (arcs.sense == sense), "delay_ps"] = delays[other]
+    sets = sdf._arc_sets(arcs)
+    states = sdf._side_states(sets, sdf.liberty_arcs(LIB))
+    default = next(iopath for iopath in sdf.read_sdf(SDF).iopaths
+                   if iopath.instance == XOR and iopath.from_pin == "A" and iopath.cond is None)
+    expected = sdf._expected(default, "non_unate", sets, states, "rise")
+    assert expected.sense == slower_sense
+    assert expected.delay_ps == max(delays.values())
+
+
+def test_default_entries_are_rewritten_to_the_committed_case(tmp_path):
+    path = tmp_path / "screen_top.sdf"
+    shutil.copy(WRITTEN, path)
+    assert sdf.slower_defaults(path) == 4
+    assert path.read_text() == SDF.read_text()
+    # write_sdf's own entry carries the A falling arc of the default set
+    written = iopath_index(WRITTEN.read_text().splitlines(), XOR, "A")
+    assert "(0.1545::0.1763)" in WRITTEN.read_text().splitlines()[written]
+
+
+@pytest.mark.parametrize("slower", ["B==1'b0", "B==1'b1"])
+def test_rewrite_takes_the_slowest_max_and_fastest_min_in_both_orders(tmp_path, slower):
+    lines = WRITTEN.read_text().splitlines()
+    faster = "B==1'b1" if slower == "B==1'b0" else "B==1'b0"
+    slow_index = iopath_index(lines, XOR, "A", slower)
+    fast_index = iopath_index(lines, XOR, "A", faster)
+    lines[slow_index] = set_edge(lines[slow_index], "rise", "0.1500", "0.2100")
+    lines[fast_index] = set_edge(lines[fast_index], "rise", "0.1400", "0.2000")
+    path = write_sdf(tmp_path, lines)
+    sdf.slower_defaults(path)
+    default = path.read_text().splitlines()[iopath_index(lines, XOR, "A")]
+    assert default.startswith("    (IOPATH A X (0.1400::0.2100) ")
+
+
+def test_rewrite_without_an_unconditional_entry_fails(tmp_path):
+    lines = WRITTEN.read_text().splitlines()
+    del lines[iopath_index(lines, XOR, "A")]
+    with pytest.raises(SdfError, match=f"{XOR} A->X has 0 IOPATH entries without COND"):
+        sdf.slower_defaults(write_sdf(tmp_path, lines))
+
+
+def test_rewrite_of_a_garbled_file_fails(tmp_path):
+    lines = WRITTEN.read_text().splitlines()
+    index = iopath_index(lines, XOR, "A", "B==1'b1")
+    lines[index] = lines[index].replace("0.1580", "0.15x0")
+    with pytest.raises(SdfError, match="bad number '0.15x0'"):
+        sdf.slower_defaults(write_sdf(tmp_path, lines))
+
+
+@pytest.mark.parametrize("low, passes", [("0.1389", True), ("0.1390", False), ("0.1388", False)])
+def test_unconditional_min_is_the_fastest_cond_min(tmp_path, low, passes):
+    lines = sdf_lines()
+    index = iopath_index(lines, XOR, "A")
+    lines[index] = set_edge(lines[index], "rise", low, "0.1919")
+    path = write_sdf(tmp_path, lines)
+    if passes:
+        check(path)
+    else:
+        with pytest.raises(SdfError, match=f"{XOR} A->X rise: min .* the fastest COND min"):
+            check(path)
 
 
 def test_side_states_too_close_fail():

@@ -1,4 +1,4 @@
-"""Command line: python -m tripscreen qcrit|replay|screen|matrix ..."""
+"""Command line: python -m tripscreen qcrit|replay|screen|effects|matrix ..."""
 
 import argparse
 import csv
@@ -82,6 +82,22 @@ def command_screen(args):
           f"{summary['replay_runs']} replays, {summary['replay_misses']} missed")
 
 
+def command_effects(args):
+    corner = kit.corner(args.corner)
+    out = Path(args.out or BUILD / ("screen" if args.start == "nominal" else "screen-cold")
+               / corner.name / args.path)
+    found = screen.analyse(args.path, corner.name, out)
+    for name, margins, marks in (("Qcrit (fC)", found["margins"], found["stands_out"]),
+                                 ("ln(Qcrit)", found["log_margins"], found["ln_stands_out"])):
+        beyond = ", ".join(f"{label} ({mark})" for label, mark in marks.items() if mark)
+        print(f"{name}: PSE {margins.pse:.4g}, ME {margins.me:.4g}, SME {margins.sme:.4g}; "
+              f"beyond ME: {beyond or 'none'}")
+    for item in found["outliers"]:
+        print(f"outlier {item['trial']}: {item['qcrit_fc']:.4f} fC, {item['ratio']:.3g} times "
+              f"the median of {found['median_fc']:.4f} fC")
+    print(f"{out}: effects of {args.path} at {corner.name} written from trials.csv")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +124,14 @@ def main(argv=None):
                         help="start each search at the nominal bracket or cold at 1 fC")
     trials.add_argument("--out")
 
+    rerun = commands.add_parser("effects", help="effects, plot, paper and bounds of a finished "
+                                "screen, from its trials.csv")
+    rerun.add_argument("--path", required=True)
+    rerun.add_argument("--corner", default="typ")
+    rerun.add_argument("--start", choices=screen.START_MODES, default="nominal",
+                       help="which screen folder to read when --out is not given")
+    rerun.add_argument("--out", help="screen folder holding trials.csv")
+
     commands.add_parser("matrix", help="print the design matrix and its checks")
 
     args = parser.parse_args(argv)
@@ -119,6 +143,8 @@ def main(argv=None):
         handler = command_qcrit
     elif args.command == "screen":
         handler = command_screen
+    elif args.command == "effects":
+        handler = command_effects
     else:
         handler = command_replay
     try:

@@ -305,8 +305,9 @@ def side_ties(deck, spec):
 def case_file(path_dir, out):
     """set_case_analysis for each side input at the level that the exported decks tie it to.
 
-    The second timing pass reads it, so that report_dcalc takes the arcs of the
-    side states that the delay decks simulate (the xor2_1 arcs are conditional).
+    The second timing pass reads it, so that report_dcalc with our Liberty takes the
+    arcs of the side states that the strike and replay decks hold (the xor2_1 arcs
+    are conditional).
     """
     lines = ["# side inputs at the levels of the exported decks; written by tripscreen.deck"]
     for name, spec in kit.screen_paths().items():

@@ -265,10 +265,9 @@ def simulate_table(cell, pin, state, input_rising, sense, points, corner, wavefo
         if delay <= 0 or transition <= 0:
             raise CharacterizationError(f"{name}: delay {delay:.3e} s or transition "
                                         f"{transition:.3e} s at {slew_ns} ns, {load_pf} pF")
-        # supply energy of the whole window, and the leakage of the state before and
-        # after the output's 50% crossing over the same window (pJ)
+        # supply energy of the whole window and its leakage part (pJ)
         supplied = -charge * corner.vdd * 1e12
-        leakage = (before * middle + after * (stop - middle)) * 1e12
+        leakage = window_leakage(before, after, middle, stop)
         delays.append(delay * 1e9)
         transitions.append(transition * 1e9)
         energies.append((supplied, leakage))
@@ -287,6 +286,18 @@ def rest_leakage(cell, pin, state, input_rising, leakage):
             raise CharacterizationError(f"{cell.name}: no leakage for {vector}")
         found.append(leakage[vector])
     return tuple(found)
+
+
+def window_leakage(before_w, after_w, middle_s, stop_s):
+    """Leakage energy (pJ) of a table window, with the state before the output's 50% crossing
+    leaking up to middle_s and the state after it from there to stop_s."""
+    if not (before_w >= 0 and after_w >= 0):
+        raise CharacterizationError(f"leakage of {before_w!r} W before and {after_w!r} W "
+                                    f"after the edge cannot be used")
+    if not 0 <= middle_s <= stop_s:
+        raise CharacterizationError(f"output crossing at {middle_s!r} s lies outside the "
+                                    f"window from 0 to {stop_s!r} s")
+    return (before_w * middle_s + after_w * (stop_s - middle_s)) * 1e12
 
 
 def internal_energy(supplied, leakage, load_pf, vdd, output_rising):
@@ -670,6 +681,15 @@ def write_rows(path, rows, fields=None):
         writer.writerows(rows)
 
 
+# signoff applies a pending row only under the name of the configuration that judges it
+LIBRARY_CONFIGURATION = "trip-screen-lib"
+
+
+def pending_key(cell_name, corner_name):
+    """signoff/pending key of a cell left out of our Liberty at one corner."""
+    return f"{LIBRARY_CONFIGURATION}:liberty:{cell_name}/{corner_name}/present"
+
+
 def gate(out, corner_name, pending):
     """Accuracy gate: a written cell met every unseen point; a cell left out is listed pending."""
     import csv
@@ -685,7 +705,7 @@ def gate(out, corner_name, pending):
     with open(out / "left_out.csv", newline="") as handle:
         left_out = {row["cell"]: row for row in csv.DictReader(handle)}
     for name, row in left_out.items():
-        key = f"trip-screen:liberty:{name}/{corner_name}/present"
+        key = pending_key(name, corner_name)
         if key not in listed:
             problems.append(f"{name} misses by {float(row['error_pct']):.2f}% and is left out, "
                             f"but {key} is not in {pending}")
@@ -695,7 +715,7 @@ def gate(out, corner_name, pending):
                 problems.append(f"{row['cell']} {row['kind']} is written but misses by "
                                 f"{float(row['error_pct']):.2f}% at an unseen point")
     for name in summary["written"]:
-        key = f"trip-screen:liberty:{name}/{corner_name}/present"
+        key = pending_key(name, corner_name)
         if key in listed:
             problems.append(f"{key} is pending but {name} passed and is written")
     if problems:

@@ -8,7 +8,7 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from . import factors, kit, paper, screen
+from . import effects, factors, kit, paper, screen
 
 
 def commit():
@@ -125,9 +125,113 @@ def summary(folder):
     return json.loads(path.read_text())
 
 
+def marked(value, places, mark):
+    return f"{value:+.{places}f}" + (f" ({mark})" if mark else "")
+
+
+def outlier_lines(trials_csv, values):
+    """Trials more than five times above or below the median, with their levels."""
+    try:
+        median, found = effects.outliers(values)
+    except effects.EffectsError as error:
+        raise SystemExit(f"error: {trials_csv}: {error}") from None
+    ratio = f"{effects.OUTLIER_RATIO:g}"
+    if not found:
+        return [f"No trial is more than {ratio} times above or below the median."]
+    levels = {row["trial"]: row for row in read(trials_csv)}
+    count = "One trial is" if len(found) == 1 else f"{len(found)} trials are"
+    lines = [f"{count} more than {ratio} times above or below the median of "
+             f"{median:.4f} fC:", "",
+             "| Trial | Qcrit (fC) | Times the median | " + " | ".join(factors.COLUMNS) + " |",
+             "|---|---|---|" + "---|" * len(factors.COLUMNS)]
+    for item in found:
+        row = levels[item["trial"]]
+        signs = ["+" if int(row[letter]) > 0 else "−" for letter in factors.COLUMNS]
+        lines.append(f"| {item['trial']} | {item['qcrit_fc']:.4f} | {item['ratio']:.3g} | "
+                     + " | ".join(signs) + " |")
+    return lines
+
+
+def _node_name(node):
+    return node.split(".", 1)[-1]
+
+
+def probe_lines(folder, path, corner_name, values):
+    """What each outlier's probe runs show, stage by stage, with the command that ran them."""
+    _, found = effects.outliers(values)
+    lines = []
+    for item in found:
+        table = folder / "probe" / f"{item['trial']}.csv"
+        if not table.is_file():
+            raise SystemExit(f"error: no {table}; run python -m tripscreen.probe --path {path} "
+                             f"--corner {corner_name} --outliers")
+        rows = read(table)
+        charges = list(dict.fromkeys(row["charge_fc"] for row in rows))
+        nodes = list(dict.fromkeys(row["node"] for row in rows))
+        at = {(row["charge_fc"], row["node"]): row for row in rows}
+        if len(charges) != 3 or len(at) != len(charges) * len(nodes) or nodes[0] != "struck":
+            raise SystemExit(f"error: {table} needs three charges with every node, struck first")
+        median, below, above = charges
+        output = nodes[-1]
+        if int(at[(below, output)]["flipped"]) or not int(at[(above, output)]["flipped"]):
+            raise SystemExit(f"error: {table}: the runs beside Qcrit do not hold and flip")
+
+        lines += ["", f"{item['trial']} was run again at the path median ({median} fC) and "
+                  f"0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path {path} "
+                  f"--corner {corner_name} --outliers`, which keeps the waveforms of each run. "
+                  "For each stage output the table gives its extreme after the strike and the "
+                  "time it spent past half the trial's supply.", "",
+                  "| Node | Rest (V) | " + " | ".join(f"{charge} fC" for charge in charges) + " |",
+                  "|---|---|" + "---|" * len(charges)]
+        for node in nodes:
+            cells = [f"{float(at[(charge, node)]['extreme_v']):.3f} V, "
+                     f"{float(at[(charge, node)]['past_half_ps']):.0f} ps" for charge in charges]
+            lines.append(f"| {_node_name(node)} | {float(at[(median, node)]['rest_v']):.3f} | "
+                         + " | ".join(cells) + " |")
+
+        struck = [at[(charge, "struck")] for charge in (median, below)]
+        if int(at[(median, output)]["flipped"]):
+            lines += ["", "At the median charge the output already flips."]
+            continue
+        fading = next((node for node in nodes[1:]
+                       if float(at[(median, node)]["past_half_ps"]) == 0), output)
+        lines += ["", f"At the median charge the struck node reaches "
+                  f"{float(struck[0]['extreme_v']):.2f} V and stays past half for "
+                  f"{float(struck[0]['past_half_ps']):.0f} ps, but the upset fades along the "
+                  f"path: {_node_name(fading)} reaches only "
+                  f"{float(at[(median, fading)]['extreme_v']):.2f} V and the output "
+                  f"{float(at[(median, output)]['extreme_v']):.3f} V. From the median to "
+                  f"{below} fC the charge grows {float(below) / float(median):.1f} times, while "
+                  f"the struck node's extreme moves only from {float(struck[0]['extreme_v']):.2f} V "
+                  f"to {float(struck[1]['extreme_v']):.2f} V and its time past half from "
+                  f"{float(struck[0]['past_half_ps']):.0f} ps to "
+                  f"{float(struck[1]['past_half_ps']):.0f} ps, so the output reaches half its "
+                  "supply only at that charge."]
+    return lines
+
+
+def margin_lines(lenth_csv, mains):
+    """PSE, ME and SME of the Qcrit and ln(Qcrit) main effects, and what lies beyond them."""
+    margins = {row["response"]: row for row in read(lenth_csv)}
+    lines = ["Lenth's margins of the main effects:", "",
+             "| Response | PSE | ME | SME | Beyond ME | Beyond SME |", "|---|---|---|---|---|---|"]
+    for name, key, mark_key, places in (("Qcrit (fC)", "qcrit_fc", "stands_out", 3),
+                                        ("ln(Qcrit)", "ln_qcrit", "ln_stands_out", 4)):
+        if key not in margins:
+            raise SystemExit(f"error: {lenth_csv} has no row {key}")
+        row = margins[key]
+        beyond = [item["label"] for item in mains if item[mark_key]]
+        far = [item["label"] for item in mains
+               if item[mark_key] == effects.BEYOND_SME]
+        lines.append(f"| {name} | {float(row['pse']):.{places}f} | {float(row['me']):.{places}f} | "
+                     f"{float(row['sme']):.{places}f} | {' '.join(beyond) or 'none'} | "
+                     f"{' '.join(far) or 'none'} |")
+    return lines
+
+
 def screen_section(corner, path, folder, cold_folder, plot):
-    """Effects, chains, paper, bounds and run counts of one path's screen."""
-    effects = read(folder / "effects.csv")
+    """Outliers, effects with their Lenth margins, chains, paper, bounds and run counts."""
+    estimates = read(folder / "effects.csv")
     comparison = read(folder / "comparison.csv")
     bounds = read(folder / "bounds.csv")
     warm, cold = summary(folder), summary(cold_folder)
@@ -138,7 +242,10 @@ def screen_section(corner, path, folder, cold_folder, plot):
     average = paper.paper_rows(paper.read_rankings(), screen.PAPER_CELLS[path][0])
     average = average[average["row"] == "avg"].iloc[0]
 
-    mains = [row for row in effects if row["kind"] == "main"]
+    mains = [row for row in estimates if row["kind"] == "main"]
+    if any(row.get("ln_effect") is None for row in mains):
+        raise SystemExit(f"error: {folder / 'effects.csv'} has no ln(Qcrit) effects; run "
+                         f"python -m tripscreen effects --path {path} --corner {corner.name}")
     least = min(warm_trials, key=warm_trials.get)
     most = max(warm_trials, key=warm_trials.get)
     lines = [
@@ -148,20 +255,26 @@ def screen_section(corner, path, folder, cold_folder, plot):
         f"{warm_trials[most]:.4f} fC ({most}), with a median of "
         f"{statistics.median(warm_trials.values()):.4f} fC.",
         "",
+        *outlier_lines(folder / "trials.csv", warm_trials),
+        *probe_lines(folder, path, corner.name, warm_trials),
+        "",
         f"Threshold shift of column F: 10% of the vth that PSP reports at {corner.name} "
         f"({warm['vth_nmos']:.4f} V NMOS, {warm['vth_pmos']:.4f} V PMOS).",
         "",
-        f"| Column | Parameter | Effect (fC) | Rank | Paper avg rank ({screen.PAPER_CELLS[path][0]}) |",
-        "|---|---|---|---|---|",
+        f"| Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | "
+        f"Paper avg rank ({screen.PAPER_CELLS[path][0]}) |",
+        "|---|---|---|---|---|---|",
     ]
     for row in mains:
         lines.append(f"| {row['label']} | {factors.PARAMETERS[row['label']]} | "
-                     f"{float(row['effect_fc']):+.3f} | {row['rank']} | "
-                     f"{average[row['label']]:g} |")
+                     f"{marked(float(row['effect_fc']), 3, row['stands_out'])} | "
+                     f"{marked(float(row['ln_effect']), 4, row['ln_stands_out'])} | "
+                     f"{row['rank']} | {average[row['label']]:g} |")
+    lines += ["", *margin_lines(folder / "lenth.csv", mains)]
     lines += ["", "Two-factor alias chains (each estimated once, with its seven pairs) and the "
               "fold contrast, which carries three-factor terms only:", "",
               "| Chain | Effect (fC) | Pairs |", "|---|---|---|"]
-    for row in effects:
+    for row in estimates:
         if row["kind"] != "main":
             label = "fold (three-factor)" if row["kind"] == "three-factor" else row["label"]
             lines.append(f"| {label} | {float(row['effect_fc']):+.3f} | {row['pairs']} |")
@@ -232,6 +345,7 @@ def ranks_side_by_side(corner, paths):
 def screen_report(corner_name, paths, command, out):
     corner = kit.corner(corner_name)
     out = Path(out)
+    _, individual, simultaneous = effects.margin_factors()
     lines = [
         f"# Screen at {corner.name}",
         "",
@@ -242,6 +356,24 @@ def screen_report(corner_name, paths, command, out):
         "run folder, and every level was read back from ngspice in every run. Effects are the "
         "mean Qcrit of the high trials minus that of the low trials, and rank 1 is the "
         "largest magnitude.",
+        "",
+        "The same estimates are also given for ln(Qcrit). The soft-error rate depends on Qcrit "
+        "through an exponential, so it responds to relative changes of Qcrit. An ln effect of "
+        "+0.10 means that the geometric mean Qcrit of the high trials is exp(0.10) = 1.105 "
+        "times that of the low trials.",
+        "",
+        "Both sets of main effects are judged with Lenth's method (\"Quick and Easy Analysis "
+        "of Unreplicated Factorials\", Technometrics, 1989). We take s0 as 1.5 times the "
+        "median magnitude of the 15 main effects, the empty column O included, and the "
+        "pseudo standard error PSE as 1.5 times the median of the magnitudes below 2.5 s0. "
+        f"The margin of error is ME = t(0.975; 5) PSE = {individual:.3f} PSE, and the "
+        f"simultaneous margin is SME = t(γ; 5) PSE = {simultaneous:.3f} PSE with "
+        "γ = (1 + 0.95^(1/15)) / 2. An effect larger than ME is marked (ME), and one larger "
+        "than SME is marked (SME). The chains and the fold contrast are not judged.",
+        "",
+        f"A trial whose Qcrit is more than {effects.OUTLIER_RATIO:g} times the median of its "
+        f"path's 32 trials, or less than 1/{effects.OUTLIER_RATIO:g} of it, is listed with "
+        "its levels.",
         "",
     ]
     lines += ranks_side_by_side(corner, paths)
@@ -274,7 +406,7 @@ def main(argv=None):
     elif args.kind == "liberty":
         Path(args.out).write_text(liberty_report(
             args.corner, args.command, Path("build/lib") / args.corner,
-            Path("build/signoff/trip-screen/report.json")))
+            Path("build/signoff/trip-screen-lib/report.json")))
     else:
         text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
                             Path("build/replay") / f"{args.corner}.csv", args.command)
@@ -382,7 +514,7 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
 
 
 def liberty_corners_report(command, corners=("slow", "fast"),
-                           report_json=Path("build/signoff/trip-screen/report.json")):
+                           report_json=Path("build/signoff/trip-screen-lib/report.json")):
     lines = ["# Our Liberty at the slow and fast corners", "",
              "The same characterizer, refinement and unseen-point gate as at typ "
              "(reports/liberty_typ.md), each corner driven by the driver waveform of its own "

@@ -1,5 +1,6 @@
 """The folded Plackett-Burman screen of one path: 32 trials, their replays and the effects."""
 
+import csv
 import dataclasses
 import json
 import math
@@ -25,8 +26,8 @@ REPLAY_FIELDS = ["trial", "side", "charge_fc", "flipped", "injected_fc", "charge
                  "miss", "log_warning"]
 
 
-OUTPUTS = ("trials.csv", "replays.csv", "effects.csv", "normal.png", "comparison.csv",
-           "bounds.csv", "summary.json", "errors.txt")
+ANALYSIS = ("effects.csv", "lenth.csv", "normal.png", "comparison.csv", "bounds.csv")
+OUTPUTS = ("trials.csv", "replays.csv", *ANALYSIS, "summary.json", "errors.txt")
 
 
 class ScreenError(Exception):
@@ -124,6 +125,87 @@ def ser_ratios(low_fc, high_fc):
             for qs in COLLECTION_FC]
 
 
+def read_trials(table, named):
+    """Qcrit of every trial in a trials.csv, whose rows must be the design's in its order."""
+    table = Path(table)
+    if not table.is_file():
+        raise ScreenError(f"no trials table {table}")
+    with open(table, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    names = [name for name, _ in named]
+    found = [row.get("trial") for row in rows]
+    if found != names:
+        raise ScreenError(f"{table}: needs trials {names[0]} to {names[-1]} in order, "
+                          f"got {len(rows)} rows ({', '.join(map(str, found[:3]))}, ...)")
+
+    by_trial = {}
+    for row, (name, levels) in zip(rows, named):
+        for letter, level in levels.items():
+            text = (row.get(letter) or "").strip()
+            if text not in ("1", "-1") or int(text) != level:
+                raise ScreenError(f"{table}: {name} has level {text!r} in column {letter}, "
+                                  f"the design has {level:+d}")
+        try:
+            value = float(row.get("qcrit_fc") or "")
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ScreenError(f"{table}: {name} has Qcrit {row.get('qcrit_fc')!r}")
+        by_trial[name] = value
+    return by_trial
+
+
+def analyse(path, corner_name, out):
+    """Effects, Lenth margins, normal plot, paper comparison and bounds from out/trials.csv.
+
+    Needs no ngspice, so a finished screen folder can be analysed again.
+    """
+    if path not in PAPER_CELLS:
+        raise ScreenError(f"no paper cells for path '{path}' (known: {', '.join(PAPER_CELLS)})")
+    matrix = design_matrix.design()
+    design_matrix.require(matrix)
+    named = trials(matrix)
+    out = Path(out)
+    by_trial = read_trials(out / "trials.csv", named)
+    for stale in ANALYSIS:
+        (out / stale).unlink(missing_ok=True)
+
+    # effects and the paper
+    response = [by_trial[name] for name, _ in named]
+    estimates = effects.estimate(matrix, response)
+    log_estimates = effects.estimate_log(matrix, response)
+    ranks = effects.rank(estimates)
+    margins, log_margins = effects.lenth(estimates), effects.lenth(log_estimates)
+    effects.write(estimates, ranks, out / "effects.csv", log_estimates)
+    effects.write_margins(margins, log_margins, out / "lenth.csv")
+    effects.normal_plot(estimates, out / "normal.png",
+                        f"{path} at {corner_name}: normal probability plot of effects", margins)
+    comparisons = []
+    for cell in PAPER_CELLS[path]:
+        table = paper.compare(ranks.to_dict(), cell)
+        table.insert(0, "cell", cell)
+        comparisons.append(table)
+    paper.write(pandas.concat(comparisons, ignore_index=True), out / "comparison.csv")
+
+    # Qcrit bounds
+    bound_trials = bounds_of(named)
+    high_fc, low_fc = by_trial[bound_trials["all_high"]], by_trial[bound_trials["all_low"]]
+    bounds = [{"bound": f"all_high ({bound_trials['all_high']})", "qcrit_fc": high_fc},
+              {"bound": f"all_low ({bound_trials['all_low']})", "qcrit_fc": low_fc}]
+    upper, lower = max(high_fc, low_fc), min(high_fc, low_fc)
+    replay.write_table([{**bound, "collection_fc": "", "ser_ratio": ""} for bound in bounds]
+              + [{"bound": "ratio", "qcrit_fc": "", "collection_fc": f"{item['collection_fc']:g}",
+                  "ser_ratio": f"{item['ser_ratio']:.4g}"} for item in ser_ratios(lower, upper)],
+              ["bound", "qcrit_fc", "collection_fc", "ser_ratio"], out / "bounds.csv")
+
+    median, outliers = effects.outliers(by_trial)
+    return {"margins": margins, "log_margins": log_margins,
+            "stands_out": effects.stand_out(estimates, margins),
+            "ln_stands_out": effects.stand_out(log_estimates, log_margins),
+            "ln_effects": dict(zip(log_estimates["label"], log_estimates["effect"])),
+            "median_fc": median, "outliers": outliers}
+
+
 def run(path, corner, jobs, start="nominal", out=None):
     """Every trial and bound searched, replayed, and only then the effects."""
     matrix = design_matrix.design()
@@ -188,31 +270,7 @@ def run(path, corner, jobs, start="nominal", out=None):
     if charge_error > 100 * study.CHARGE_TOLERANCE:
         raise ScreenError(f"a replay injected {charge_error:.3f}% off its requested charge")
 
-    # effects and the paper
-    by_trial = {row["trial"]: float(row["qcrit_fc"]) for row in results}
-    response = [by_trial[name] for name, _ in named]
-    estimates = effects.estimate(matrix, response)
-    ranks = effects.rank(estimates)
-    effects.write(estimates, ranks, out / "effects.csv")
-    effects.normal_plot(estimates, out / "normal.png",
-                        f"{path} at {corner.name}: normal probability plot of effects")
-    comparisons = []
-    for cell in PAPER_CELLS[path]:
-        table = paper.compare(ranks.to_dict(), cell)
-        table.insert(0, "cell", cell)
-        comparisons.append(table)
-    paper.write(pandas.concat(comparisons, ignore_index=True), out / "comparison.csv")
-
-    # Qcrit bounds
-    bound_trials = bounds_of(named)
-    high_fc, low_fc = by_trial[bound_trials["all_high"]], by_trial[bound_trials["all_low"]]
-    bounds = [{"bound": f"all_high ({bound_trials['all_high']})", "qcrit_fc": high_fc},
-              {"bound": f"all_low ({bound_trials['all_low']})", "qcrit_fc": low_fc}]
-    upper, lower = max(high_fc, low_fc), min(high_fc, low_fc)
-    replay.write_table([{**bound, "collection_fc": "", "ser_ratio": ""} for bound in bounds]
-              + [{"bound": "ratio", "qcrit_fc": "", "collection_fc": f"{item['collection_fc']:g}",
-                  "ser_ratio": f"{item['ser_ratio']:.4g}"} for item in ser_ratios(lower, upper)],
-              ["bound", "qcrit_fc", "collection_fc", "ser_ratio"], out / "bounds.csv")
+    analyse(path, corner.name, out)
 
     runs = [int(row["runs"]) for row in results]
     summary = {

@@ -298,6 +298,66 @@ def read_sdf(path):
     return reader.close()
 
 
+# unconditional IOPATH of a cell with conditional arcs
+
+_IOPATH_TEXT = re.compile(rf"^(\s*\(IOPATH {_NAME} {_NAME} )({_TRIPLE})(?: ({_TRIPLE}))?(\)\)?)$")
+
+
+def _fields(triple):
+    fields = triple[1:-1].split(":")
+    return (fields[0], fields[2]) if len(fields) == 3 else (fields[0], fields[0])
+
+
+def slower_defaults(path):
+    """Give each unconditional IOPATH with COND siblings the slowest max and fastest min of them.
+
+    write_sdf fills the unconditional entry from the last arc of the default non_unate set
+    that ends on each edge, so a reader without COND support would get whatever side state
+    and input edge came last (176.26 ps at xor_path stage 2 at typ, where one side state
+    gives 191.86 ps). Returns the number of entries rewritten.
+    """
+    path = Path(path)
+    sdf = read_sdf(path)
+    lines = path.read_text().splitlines()
+    groups = {}
+    for iopath in sdf.iopaths:
+        groups.setdefault((iopath.instance, iopath.from_pin, iopath.to_pin), []).append(iopath)
+
+    rewritten = 0
+    for (instance, from_pin, to_pin), members in groups.items():
+        conditional = [member for member in members if member.cond is not None]
+        if not conditional:
+            continue
+        defaults = [member for member in members if member.cond is None]
+        if len(defaults) != 1:
+            raise SdfError(f"{path}: {instance} {from_pin}->{to_pin} has {len(defaults)} "
+                           "IOPATH entries without COND beside its COND entries, expected 1")
+        triples = {}
+        for member in conditional:
+            match = _IOPATH_TEXT.fullmatch(lines[member.line_number - 1])
+            if not match:
+                raise SdfError(f"{path}:{member.line_number}: cannot read the IOPATH values")
+            rise, fall = match.group(2), match.group(3) or match.group(2)
+            triples[member.line_number] = {"rise": _fields(rise), "fall": _fields(fall)}
+        values = []
+        for edge in EDGES:
+            slowest = max(conditional, key=lambda member: getattr(member, edge).max_ps)
+            if any(getattr(member, edge).min_ps is None for member in conditional):
+                raise SdfError(f"{path}: {instance} {from_pin}->{to_pin} has a COND entry "
+                               f"without a min {edge} value")
+            fastest = min(conditional, key=lambda member: getattr(member, edge).min_ps)
+            values.append(f"({triples[fastest.line_number][edge][0]}::"
+                          f"{triples[slowest.line_number][edge][1]})")
+        index = defaults[0].line_number - 1
+        match = _IOPATH_TEXT.fullmatch(lines[index])
+        if not match:
+            raise SdfError(f"{path}:{index + 1}: cannot read the IOPATH values")
+        lines[index] = f"{match.group(1)}{values[0]} {values[1]}{match.group(4)}"
+        rewritten += 1
+    path.write_text("\n".join(lines) + "\n")
+    return rewritten
+
+
 # report_dcalc record
 
 _DELAY_LINE = re.compile(r"Delay = -?\d+\.(\d+)")
@@ -364,6 +424,32 @@ def _written_arc(members, edge):
     return ending[-1] if ending else None
 
 
+def _side_states(sets, library):
+    """report_dcalc arc sets of the conditional arcs of each pin pair, one per side state."""
+    states = {}
+    for (instance, from_pin, to_pin, sense), members in sets.items():
+        conditional = [arc["sense"] for arc in library.get((members[0].cell, from_pin, to_pin), [])
+                       if arc["when"]]
+        if sense in conditional:
+            states.setdefault((instance, from_pin, to_pin), []).append(members)
+    return states
+
+
+def _expected(iopath, sense, sets, states, edge):
+    """The report_dcalc arc that one edge of an IOPATH must carry, or None.
+
+    An unconditional entry beside COND entries stands for every side state, so it must
+    carry the slower one.
+    """
+    pins = (iopath.instance, iopath.from_pin, iopath.to_pin)
+    if iopath.cond is None and pins in states:
+        written = [_written_arc(members, edge) for members in states[pins]]
+        if None in written:
+            return None
+        return max(written, key=lambda member: member.delay_ps)
+    return _written_arc(sets[(*pins, sense)], edge)
+
+
 def _liberty_arc(iopath, arcs):
     candidates = arcs.get((iopath.cell, iopath.from_pin, iopath.to_pin), [])
     if iopath.cond is None:
@@ -381,12 +467,7 @@ def _liberty_arc(iopath, arcs):
 def side_state_problems(arcs, library, tolerance_ps):
     """Delays of the two side states of each xor2_1 input, which a swapped COND must move."""
     problems = []
-    pairs = {}
-    for (instance, from_pin, to_pin, sense), members in _arc_sets(arcs).items():
-        conditional = [arc for arc in library.get((members[0].cell, from_pin, to_pin), [])
-                       if arc["when"]]
-        if sense in [arc["sense"] for arc in conditional]:
-            pairs.setdefault((instance, from_pin, to_pin), []).append(members)
+    pairs = _side_states(_arc_sets(arcs), library)
     for (instance, from_pin, to_pin), states in pairs.items():
         if len(states) != 2:
             problems.append(f"{instance} {from_pin}->{to_pin}: {len(states)} side states in "
@@ -403,6 +484,33 @@ def side_state_problems(arcs, library, tolerance_ps):
                 problems.append(f"{instance} {from_pin}->{to_pin} {edge}: side states differ "
                                 f"by {gap:.4f} ps, too little to catch a swapped COND")
     return problems, len(pairs)
+
+
+def default_min_problems(sdf):
+    """Unconditional entries beside COND entries must carry the fastest COND min of each edge.
+
+    report_dcalc gives max delays only, so the min field is held against the SDF itself.
+    """
+    groups = {}
+    for iopath in sdf.iopaths:
+        groups.setdefault((iopath.instance, iopath.from_pin, iopath.to_pin), []).append(iopath)
+    problems = []
+    for (instance, from_pin, to_pin), members in groups.items():
+        conditional = [member for member in members if member.cond is not None]
+        for default in (member for member in members if member.cond is None and conditional):
+            for edge in EDGES:
+                values = [getattr(member, edge).min_ps for member in conditional]
+                written = getattr(default, edge).min_ps
+                if written is None or None in values:
+                    problems.append(f"line {default.line_number}: {instance} {from_pin}->"
+                                    f"{to_pin} {edge}: a min value is missing")
+                    continue
+                fastest = min(values)
+                if written != fastest:
+                    problems.append(f"line {default.line_number}: {instance} {from_pin}->"
+                                    f"{to_pin} {edge}: min {written} ps without COND, the "
+                                    f"fastest COND min is {fastest} ps")
+    return problems
 
 
 @dataclass
@@ -434,6 +542,7 @@ def compare(sdf_path, dcalc_path, lib):
                             f"{sdf.cells[instance]}")
 
     sets = _arc_sets(arcs)
+    states = _side_states(sets, library)
     matched = {}
     rows = []
     for iopath in sdf.iopaths:
@@ -452,9 +561,10 @@ def compare(sdf_path, dcalc_path, lib):
             continue
         matched[key] = iopath.line_number
         for edge in EDGES:
-            written = _written_arc(sets[key], edge)
+            written = _expected(iopath, arc["sense"], sets, states, edge)
             if written is None:
-                problems.append(f"{where}: the {arc['sense']} arc set has no {edge} arc")
+                problems.append(f"{where}: the {arc['sense']} arc set or a side state has no "
+                                f"{edge} arc")
                 continue
             # report_dcalc -max is the reference, so only the max field is compared
             value = getattr(iopath, edge)
@@ -478,6 +588,7 @@ def compare(sdf_path, dcalc_path, lib):
             problems.append(f"{instance} {from_pin}->{to_pin}: {sense} arc set has no IOPATH "
                             "in the SDF")
 
+    problems += default_min_problems(sdf)
     tolerance = max((row["tolerance_ps"] for row in rows), default=dcalc_bound)
     side_problems, side_pairs = side_state_problems(arcs, library, tolerance)
     problems += side_problems
@@ -583,6 +694,7 @@ def run(corner, lib, netlist, out):
          dict(files, CORNER=corner, SDC=str(sdc), DCALC=str(dcalc_path.resolve()),
               SDF_DIGITS=str(SDF_DIGITS), DCALC_DIGITS=str(DCALC_DIGITS)))
     check_log(out / WRITE_LOG, "sdf_write: finished")
+    slower_defaults(sdf_path)
 
     _sta(FLOW / "sdf_read.tcl", out, out / READ_LOG, files)
     annotated = check_annotation(out / READ_LOG, read_sdf(sdf_path))

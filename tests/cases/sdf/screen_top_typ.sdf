@@ -356,12 +356,12 @@
   (INSTANCE _32_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.1887::0.1887) (0.1611::0.1611))
+    (IOPATH A X (0.1705::0.1887) (0.1370::0.1611))
     (COND B==1'b1
      (IOPATH A X (0.1705::0.1705) (0.1370::0.1370)))
     (COND B==1'b0
      (IOPATH A X (0.1887::0.1887) (0.1611::0.1611)))
-    (IOPATH B X (0.1846::0.1846) (0.1534::0.1534))
+    (IOPATH B X (0.1614::0.1846) (0.1347::0.1534))
     (COND A==1'b1
      (IOPATH B X (0.1614::0.1614) (0.1347::0.1347)))
     (COND A==1'b0
@@ -374,12 +374,12 @@
   (INSTANCE _33_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.1545::0.1763) (0.1657::0.1691))
+    (IOPATH A X (0.1389::0.1919) (0.1381::0.1560))
     (COND B==1'b1
      (IOPATH A X (0.1389::0.1580) (0.1414::0.1459)))
     (COND B==1'b0
      (IOPATH A X (0.1879::0.1919) (0.1381::0.1560)))
-    (IOPATH B X (0.1715::0.1715) (0.1476::0.1476))
+    (IOPATH B X (0.1480::0.1715) (0.1249::0.1476))
     (COND A==1'b1
      (IOPATH B X (0.1480::0.1480) (0.1249::0.1249)))
     (COND A==1'b0

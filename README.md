@@ -4,7 +4,7 @@ trip-screen measures the soft-error critical charge (Qcrit) of short timed paths
 
 We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform, and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
 
-The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
+The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. Effects of ln(Qcrit) are given beside them, because the soft-error rate follows Qcrit through an exponential. Lenth's pseudo standard error over the fifteen main effects, the empty column included, gives the margins that an effect must pass to stand out. A trial more than five times above or below its path's median is named with its levels, and its waveforms at the median and beside its Qcrit are probed stage by stage. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
 
 ## Running it
 
@@ -12,8 +12,8 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, our Liberty at the three corners with its checks, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md and reports/liberty_corners.md |
-| `make test` | every unit test, the fixed sample of the study, and `signoff run signoff/trip-screen.toml` |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, a probe of every screen trial more than five times from its path's median, our Liberty at the three corners with its checks, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md and reports/liberty_corners.md |
+| `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip), and at typ also the second calculation, the one-stage measurement and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
@@ -31,12 +31,14 @@ The whole of `.ci/run` took 38 min 19 s. Times vary with the machine's load: the
 | Command | What it does |
 |---|---|
 | `python -m tripscreen matrix` | prints the 32-trial design and its checks, and exits non-zero when one fails |
-| `python -m tripscreen screen --path inv_chain --corner typ --jobs N` | the 32 trials of one path and their replays, then effects, normal plot, paper comparison and bounds in build/screen/CORNER/PATH/ |
+| `python -m tripscreen screen --path inv_chain --corner typ --jobs N` | the 32 trials of one path and their replays, then effects, Lenth's margins, normal plot, paper comparison and bounds in build/screen/CORNER/PATH/ |
+| `python -m tripscreen effects --path nand_nor --corner typ` | the effects, margins, plot, comparison and bounds again from a finished screen's trials.csv, with no ngspice run |
+| `python -m tripscreen.probe --path nand_nor --corner typ --outliers` | every trial more than five times from the path's median, run at the median and 0.2 fC below and above its Qcrit, with each stage output's extreme and time past half in build/screen/CORNER/PATH/probe/TRIAL.csv |
 | `python -m tripscreen qcrit --corner typ` | nominal Qcrit of every path, both pulse shapes and both struck transistors |
 | `python -m tripscreen.liberty --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast) |
 | `python -m tripscreen.liberty --corner C --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
 | `python -m tripscreen.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
-| `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
+| `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, each unconditional xor2_1 entry set to the slower of its side states, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
 | `python -m tripscreen.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
 | `python -m tripscreen.onestage --corner typ` | inv_1 into four inv_1: report_dcalc with our Liberty against ngspice |
 | `python -m tripscreen.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
@@ -48,7 +50,7 @@ The whole of `.ci/run` took 38 min 19 s. Times vary with the machine's load: the
 | ngspice 45 with the kit's OSDI models | every strike, operating point and replay |
 | Yosys (with ABC) | mapping design/screen_top.v with the kit Liberty, and again with ours, and the equivalence check |
 | OpenSTA 3.1.0 (`sta`) | path search, `report_dcalc` and `write_path_spice`, and timing with our Liberty |
-| `signoff` | the project's sign-off; it reads signoff/trip-screen.toml |
+| `signoff` | the project's sign-off; signoff/trip-screen.toml judges the screen paths and signoff/trip-screen-lib.toml our Liberty |
 | the IHP SG13G2 kit under `$PDK_ROOT` | cells, Liberty, LEF and device models |
 | Python 3.11 with numpy, scipy, pandas, matplotlib and pytest | the package `tripscreen`, pinned in pyproject.toml |
 
@@ -69,7 +71,7 @@ The stage-delay proof (delay decks of the three paths against report_dcalc with 
 | tools/ | the Table 1 extraction script, and the script that strips tables from a Liberty for the SDF test case |
 | doc/sample_inv_1_typ.lib | inv_1 from our typ Liberty, generated by `make liberty-report` |
 | templates/ | SPICE deck templates for the operating point, the strike and the vth measurement |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | unit and ngspice tests, committed fixtures, test inputs and the planted faults |
 | reports/ | short committed reports, each naming the command and commit that made it |
 | doc/ | the design review table |
