@@ -357,7 +357,7 @@ that covers it, or the pending key under which that check is still to be built.
        effect of nand_nor stands out of its margin (PSE 178 fC), while on
        ln(Qcrit) column N does.
      - ``python -m tripscreen.probe --path nand_nor --corner typ
-       --outliers`` in ``make study`` (reports/screen_typ.md names the run);
+       --outliers`` in ``make study`` at b31cd7c, which made reports/screen_typ.md;
        ``tests/test_effects.py`` holds Lenth's margins, the ln(Qcrit)
        effects and the outlier rule against hand calculations on
        ``tests/cases/screen_trials_outlier.csv``; ``tests/test_probe.py``

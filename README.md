@@ -17,16 +17,16 @@ On a fresh machine, from the repository root:
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip), and at typ also the second calculation, the one-stage measurement and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-`make test` prints the wall time of each part. In the CI run of commit fa7489d (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
+`make test` prints the wall time of each part. In the CI run of commit b31cd7c (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
 
 | Part | What it runs | Time |
 |---|---|---|
-| unit | every unit and ngspice test but those that need our library | 44 s |
-| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1042 s |
-| library | characterization of the five cells at typ, slow and fast (2 workers; 323 s, 244 s and 253 s), accuracy gate, second timing pass and SDF round trip at each corner, second calculation, one-stage measurement and mapping at typ, library tests | 852 s |
-| signoff | `signoff run signoff/trip-screen.toml`, faults included | 310 s |
+| unit | every unit and ngspice test but those that need our library, the planted mutants included | 70 s |
+| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1098 s |
+| library | characterization of the five cells at typ, slow and fast (2 workers; 318 s, 201 s and 233 s), accuracy gate, second timing pass and SDF round trip at each corner, second calculation, one-stage measurement and mapping at typ, library tests | 785 s |
+| signoff | `signoff run` on both configurations, faults included | 353 s |
 
-The whole of `.ci/run` took 38 min 19 s. Times vary with the machine's load: the runs of 949dc6a and 0eb3cad did the same work, at 500 steps a table point, in 39 min 4 s and 44 min 52 s.
+The whole of `.ci/run` took 39 min 17 s, while a `make study` of the same commit ran on the machine's other six cores. Times vary with the machine's load: the run of fa7489d did nearly the same work in 38 min 19 s, and the runs of 949dc6a and 0eb3cad, at 500 steps a table point, took 39 min 4 s and 44 min 52 s.
 
 | Command | What it does |
 |---|---|
@@ -56,9 +56,9 @@ The whole of `.ci/run` took 38 min 19 s. Times vary with the machine's load: the
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests. In the CI run of fa7489d signoff ended in `SIGNOFF OPEN`, so the work is not signed off. Its one open item is the row trip-screen:liberty:screen_paths/*/present, whose reason starts with 'tool:' because signoff asks for the replay bench's netlist in the Liberty of every corner.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are two. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, and signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of b31cd7c the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
-The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. It is built on the branch stage-delays, where its gate misses at every corner. report_dcalc's output slew into real gates is 26% to 31% short of ngspice, so 47 of the 48 gate-driven stage figures miss by 6% to 26%, most of them fast, while every first stage is within 4.4% (reports/delays.md on that branch). On main it is listed as not built, under brief:delays.
+The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. Its first build, on a branch stage-delays that this checkout does not hold, missed its gate at every corner. report_dcalc's output slew into real gates is 26% to 31% short of ngspice, so 47 of the 48 gate-driven stage figures miss by 6% to 26%, most of them fast, while every first stage is within 4.4% (reports/delays.md on that branch). On main it is listed as not built, under brief:delays.
 
 ## Layout
 
