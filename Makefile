@@ -63,6 +63,10 @@ build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/scre
 	! grep -E '^(Warning|Error)' $(@D)/sta.log
 	$(PYTHON) -m tripscreen.deck --paths $(@D) --out $@
 
+# the same paths with each load gate's own gates in place of its lumped load
+build/paths/%/screen_paths_real.sp: build/paths/%/screen_paths.sp
+	$(PYTHON) -m tripscreen.deck --paths $(@D) --second-level real --out $@
+
 paths: build/paths/$(CORNER)/screen_paths.sp
 
 # strike, search and replay
@@ -72,6 +76,10 @@ build/qcrit/%.csv: build/paths/%/screen_paths.sp tripscreen/*.py templates/*.sp
 
 build/replay/%.csv: build/qcrit/%.csv
 	$(PYTHON) -m tripscreen replay --corner $*
+
+# nominal Qcrit of inv_chain with real second-level gates, against the lumped load
+build/qcrit/%_real.csv: build/paths/%/screen_paths_real.sp build/qcrit/%.csv
+	$(PYTHON) -m tripscreen qcrit --corner $* --path inv_chain --second-level real --jobs $(JOBS)
 
 qcrit: build/qcrit/$(CORNER).csv
 replay: build/replay/$(CORNER).csv

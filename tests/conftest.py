@@ -20,7 +20,7 @@ def copy_exported(folder, names=PATHS):
     for name in names:
         target = Path(folder) / name
         target.mkdir(parents=True, exist_ok=True)
-        for item in ("path.sp", "path.subckt", "dcalc_kit.txt"):
+        for item in ("path.sp", "path.subckt", "dcalc_kit.txt", "loads.csv"):
             shutil.copy(FIXTURES / f"{name}_typ" / item, target / item)
     return Path(folder) / names[0]
 

@@ -365,3 +365,100 @@ def test_node_names_that_collide_after_renaming_fail(tmp_path, exported):
     parsed = deck.parse_exported(write_deck(tmp_path, lines))
     with pytest.raises(deck.DeckError, match="collide"):
         deck.path_subckt(parsed, kit.screen_path("inv_chain"))
+
+
+# second level of fanout
+
+def loads_rows(exported):
+    return (exported / "loads.csv").read_text().splitlines()
+
+
+def write_loads(tmp_path, lines):
+    path = tmp_path / "loads.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_loads_of_the_committed_export(exported):
+    loads = deck.read_loads(exported / "loads.csv")
+    assert len(loads) == 9
+    load = loads["inv_n1_load0"]
+    assert (load.net, load.output_net, load.wire_ff) == ("inv_n1", "inv_n1_load0_y", 0.68784)
+    assert sorted(gate for gate, _, _ in load.gates) == [f"inv_n1_load0_fan{k}" for k in range(4)]
+    assert load.lumped_ff == pytest.approx((load.total_rise_ff + load.total_fall_ff) / 2)
+
+
+@pytest.mark.parametrize("rise, fall", [("13.0", "12.0"), ("12.0", "13.0")])
+def test_lumped_load_is_the_mean_of_both_edges_in_either_order(tmp_path, exported, rise, fall):
+    lines = loads_rows(exported)
+    lines = [lines[0]] + [",".join(line.split(",")[:8] + [rise, fall]) for line in lines[1:]]
+    built = deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
+                             deck.read_loads(write_loads(tmp_path, lines)), "lumped")
+    seconds = [line for line in built if line.startswith("csecond_")]
+    assert len(seconds) == 9
+    assert "csecond_inv_n1_load0 inv_n1_load0_Y 0 1.250000e-14" in seconds
+
+
+def test_real_second_level_places_each_gate_and_the_wire(exported):
+    built = deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
+                             deck.read_loads(exported / "loads.csv"), "real",
+                             deck.cell_ports(exported / "path.subckt"))
+    assert "cwire_inv_n2_load1 inv_n2_load1_Y 0 6.878400e-16" in built
+    assert ("xinv_n2_load1_fan0 inv_n2_load1_fan0_Y inv_n2_load1_Y inv_n2_load1_VDD "
+            "inv_n2_load1_VSS sg13g2_inv_1_fanout") in built
+    assert sum(line.startswith("xinv_n") and "_fan" in line.split()[0] for line in built) == 36
+    assert not any(line.startswith("csecond_") for line in built)
+
+
+def test_open_second_level_leaves_the_export_as_it_is(exported):
+    assert deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain")) == \
+        inv_chain_subckt(exported)
+    assert not any(line.startswith(("csecond_", "cwire_")) for line in inv_chain_subckt(exported))
+
+
+def test_load_gate_missing_from_the_table_fails(tmp_path, exported):
+    lines = [line for line in loads_rows(exported) if ",inv_n2_load1," not in line]
+    with pytest.raises(deck.DeckError, match="load gate inv_n2_load1 has no row"):
+        deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
+                         deck.read_loads(write_loads(tmp_path, lines)), "lumped")
+
+
+def test_row_for_a_gate_the_deck_does_not_hold_fails(tmp_path, exported):
+    lines = loads_rows(exported)
+    lines.append(lines[1].replace("inv_n1_load2", "inv_n9_load2"))
+    with pytest.raises(deck.DeckError, match="names inv_n9_load2, which the deck does not hold"):
+        deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
+                         deck.read_loads(write_loads(tmp_path, lines)), "lumped")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda row: row.rsplit(",", 1)[0], "needs 10 fields"),
+    (lambda row: row.replace(",0.687840,", ",0.68x,"), "not a number"),
+    (lambda row: row.replace(",0.687840,", ",-0.687840,"), "must be positive"),
+    (lambda row: row.replace(",0.687840,", ",,"), "needs 10 fields"),
+])
+def test_garbled_loads_row_fails(tmp_path, exported, edit, message):
+    lines = loads_rows(exported)
+    lines[3] = edit(lines[3])
+    with pytest.raises(deck.DeckError, match=f"loads.csv:4: .*{message}"):
+        deck.read_loads(write_loads(tmp_path, lines))
+
+
+def test_inconsistent_or_repeated_loads_rows_fail(tmp_path, exported):
+    lines = loads_rows(exported)
+    with pytest.raises(deck.DeckError, match="listed twice"):
+        deck.read_loads(write_loads(tmp_path, lines + [lines[2]]))
+    lines[2] = lines[2].replace(",13.064000,", ",13.5,")
+    with pytest.raises(deck.DeckError, match="differs from its first row"):
+        deck.read_loads(write_loads(tmp_path, lines))
+    with pytest.raises(deck.DeckError, match="header"):
+        deck.read_loads(write_loads(tmp_path, lines[1:]))
+    with pytest.raises(deck.DeckError, match="no table of second-level loads"):
+        deck.read_loads(tmp_path / "missing.csv")
+
+
+def test_second_level_needs_a_known_mode_and_its_table(exported):
+    with pytest.raises(deck.DeckError, match="second level must be one of"):
+        deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"), None, "wide")
+    with pytest.raises(deck.DeckError, match="needs the table of loads"):
+        deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"), None, "lumped")

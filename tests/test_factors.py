@@ -120,8 +120,13 @@ def test_column_i_sets_fanout_widths(setup, tmp_path, level):
     before = built(setup, {}, tmp_path)
     removed, added = changed(setup, "I", level, tmp_path)
     start = before.index(".subckt sg13g2_inv_1_fanout Y A VDD VSS")
-    assert removed == [line for line in before[start:start + 5] if line.startswith("X")]
+    devices = [line for line in before[start:start + 5] if line.startswith("X")]
+    seconds = [line for line in before if line.startswith("csecond_inv_")]
+    assert removed == devices + seconds and len(seconds) == 9
     assert f"w={740e-9 * (1 + 0.1 * level):.6e}" in added[0]
+    # the lumped second level stands for gates of the fanout, so it scales with them
+    assert added[2:] == [f"{line.rsplit(' ', 1)[0]} {float(line.split()[-1]) * (1 + 0.1 * level):.6e}"
+                         for line in seconds]
     assert path_devices(before) == path_devices(built(setup, {"I": level}, tmp_path))
 
 

@@ -14,10 +14,10 @@ BUILD = study.BUILD
 
 
 def _search(task, folder):
-    path, corner_name, shape, transistor = task
+    path, corner_name, shape, transistor, netlist = task
     corner = kit.corner(corner_name)
     failed = BUILD / "qcrit" / corner_name / "failed" / f"{path}_{shape}_{transistor}"
-    setup = study.make_setup(path, corner, transistor, folder)
+    setup = study.make_setup(path, corner, transistor, folder, netlist=netlist)
     result, timings = study.find_qcrit(setup, shape, transistor, folder, failed)
     return {
         "path": path, "corner": corner_name, "shape": shape, "transistor": transistor,
@@ -32,12 +32,14 @@ def command_qcrit(args):
     corner = kit.corner(args.corner)
     paths = [kit.screen_path(name).name for name in args.path] if args.path \
         else list(kit.screen_paths())
-    out = Path(args.out or BUILD / "qcrit" / f"{corner.name}.csv")
+    suffix = "" if args.second_level == "lumped" else f"_{args.second_level}"
+    out = Path(args.out or BUILD / "qcrit" / f"{corner.name}{suffix}.csv")
     out.unlink(missing_ok=True)
-    tasks = [(path, corner.name, shape, transistor) for path in paths
+    netlist = BUILD / "paths" / corner.name / f"screen_paths{suffix}.sp"
+    tasks = [(path, corner.name, shape, transistor, str(netlist)) for path in paths
              for shape in args.shape for transistor in args.transistor]
     began = time.perf_counter()
-    results = pool.run(_search, tasks, args.jobs, label=" ".join)
+    results = pool.run(_search, tasks, args.jobs, label=lambda task: " ".join(task[:4]))
     errors = pool.errors(results)
     if errors:
         raise study.StrikeError("; ".join(errors))
@@ -108,6 +110,10 @@ def main(argv=None):
     search.add_argument("--shape", action="append", choices=study.SHAPES)
     search.add_argument("--transistor", action="append", choices=study.TRANSISTORS)
     search.add_argument("--jobs", type=int, default=os.cpu_count())
+    search.add_argument("--second-level", choices=("lumped", "real", "open"), default="lumped",
+                        help="the netlist whose load gates carry a capacitor (screen_paths.sp), "
+                        "their real gates (screen_paths_real.sp) or nothing "
+                        "(screen_paths_open.sp)")
     search.add_argument("--out")
 
     again = commands.add_parser("replay", help="replay every Qcrit 0.2 fC below and above")

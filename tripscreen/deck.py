@@ -1,6 +1,7 @@
 """Exported path decks: parse, rebuild as a path subcircuit, and write run decks."""
 
 import argparse
+import dataclasses
 import os
 import re
 from dataclasses import dataclass, field
@@ -18,6 +19,15 @@ STRIKE_START = 100e-12
 # nodes about 1 mV off the rail, so such a resistor is written as a 0 V source.
 SHORT_OHMS = 1e-3
 FANOUT_SUFFIX = "_fanout"
+
+# the second level of fanout: a load gate's own load, lumped or as real gates
+SECOND_LEVELS = ("open", "lumped", "real")
+SECOND_PREFIX = "csecond_"
+WIRE_PREFIX = "cwire_"
+LOADS_HEADER = ["net", "load", "load_cell", "output_net", "gate", "gate_cell", "gate_pin",
+                "wire_ff", "total_rise_ff", "total_fall_ff"]
+OUTPUT_PINS = ("Y", "X")
+SUPPLY_PINS = ("VDD", "VSS")
 
 # controlling input value of each gate with side inputs (xor2 has none)
 SIDE_INPUTS = {"sg13g2_nand2_1": 0, "sg13g2_nor2_1": 1, "sg13g2_xor2_1": None}
@@ -166,6 +176,100 @@ def parse_exported(path):
     return deck
 
 
+@dataclass(frozen=True)
+class Load:
+    """A load gate of a path net and the gates on its own output net."""
+    name: str
+    cell: str
+    net: str
+    output_net: str
+    gates: tuple
+    wire_ff: float
+    total_rise_ff: float
+    total_fall_ff: float
+
+    @property
+    def lumped_ff(self):
+        """The capacitor that stands in for the second level: the mean of both edges' load."""
+        return (self.total_rise_ff + self.total_fall_ff) / 2
+
+
+def read_loads(path):
+    """loads.csv of flow/paths.tcl, by load gate; a garbled or inconsistent row fails."""
+    import csv
+    import math
+    path = Path(path)
+    if not path.is_file():
+        raise DeckError(f"{path}: no table of second-level loads")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != LOADS_HEADER:
+        raise DeckError(f"{path}:1: header must be {','.join(LOADS_HEADER)}")
+    loads, seen = {}, set()
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(LOADS_HEADER) or not all(field.strip() for field in row):
+            raise DeckError(f"{path}:{number}: needs {len(LOADS_HEADER)} fields: {row}")
+        fields = dict(zip(LOADS_HEADER, row))
+        try:
+            values = [float(fields[key]) for key in ("wire_ff", "total_rise_ff", "total_fall_ff")]
+        except ValueError:
+            raise DeckError(f"{path}:{number}: a capacitance is not a number: {row}") from None
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise DeckError(f"{path}:{number}: capacitances must be positive: {row}")
+        if fields["gate"] in seen:
+            raise DeckError(f"{path}:{number}: gate {fields['gate']} is listed twice")
+        seen.add(fields["gate"])
+        gate = (fields["gate"], fields["gate_cell"], fields["gate_pin"])
+        load = Load(fields["load"], fields["load_cell"], fields["net"], fields["output_net"],
+                    (gate,), *values)
+        if load.name in loads:
+            known = loads[load.name]
+            if (known.cell, known.net, known.output_net, known.wire_ff, known.total_rise_ff,
+                    known.total_fall_ff) != (load.cell, load.net, load.output_net, load.wire_ff,
+                                             load.total_rise_ff, load.total_fall_ff):
+                raise DeckError(f"{path}:{number}: load {load.name} differs from its first row")
+            load = dataclasses.replace(known, gates=known.gates + (gate,))
+        loads[load.name] = load
+    if not loads:
+        raise DeckError(f"{path}: no rows")
+    return loads
+
+
+def cell_ports(subckt_file):
+    """Port order of each kit cell in an exported path.subckt."""
+    return {cell.split()[1]: cell.splitlines()[0].split()[2:] for cell in kit_cells(subckt_file)}
+
+
+def second_level(spec, gate, nodes, load, mode, pin_order):
+    """Lines that load one load gate's output: a capacitor, or its gates with the wire."""
+    outputs = [node for node in nodes if node.rpartition("/")[2] in OUTPUT_PINS]
+    if len(outputs) != 1:
+        raise DeckError(f"{spec.name}: load gate {gate} has no single output among {nodes}")
+    output = node_name(outputs[0])
+    if mode == "lumped":
+        return [f"{SECOND_PREFIX}{gate} {output} 0 {load.lumped_ff * 1e-15:.6e}"]
+    supplies = {node.rpartition("/")[2]: node_name(node) for node in nodes
+                if node.rpartition("/")[2] in SUPPLY_PINS}
+    lines = [f"{WIRE_PREFIX}{gate} {output} 0 {load.wire_ff * 1e-15:.6e}"]
+    for name, cell, pin in load.gates:
+        if cell not in pin_order:
+            raise DeckError(f"{spec.name}: second-level gate {name} is a {cell}, whose netlist "
+                            "the export does not hold")
+        connected = []
+        for port in pin_order[cell]:
+            if port == pin:
+                connected.append(output)
+            elif port in OUTPUT_PINS:
+                connected.append(node_name(f"{name}/{port}"))
+            elif port in supplies:
+                connected.append(supplies[port])
+            else:
+                raise DeckError(f"{spec.name}: second-level gate {name} has input {port} "
+                                "besides its driven pin")
+        lines.append(f"x{name} {' '.join(connected)} {cell}{FANOUT_SUFFIX}")
+    return lines
+
+
 def gates(deck):
     """Instance name and cell of every gate, in stage order, loads included."""
     found = []
@@ -194,8 +298,16 @@ def output_capacitance(deck, output):
     return total
 
 
-def path_subckt(deck, spec):
-    """The exported path as `.subckt NAME input output struck` with supplies at {vdd}."""
+def path_subckt(deck, spec, loads=None, mode="open", pin_order=None):
+    """The exported path as `.subckt NAME input output struck` with supplies at {vdd}.
+
+    Each load gate's output is left open as exported, or carries its loads.csv row as a
+    capacitor (lumped) or as its own gates and wire (real).
+    """
+    if mode not in SECOND_LEVELS:
+        raise DeckError(f"second level must be one of {', '.join(SECOND_LEVELS)}, not '{mode}'")
+    if mode != "open" and loads is None:
+        raise DeckError(f"{spec.name}: a {mode} second level needs the table of loads")
     struck = spec.struck_pin
     top_nodes = {node for _, ports, _ in deck.instances for node in ports}
     for needed in (spec.input, spec.output, struck):
@@ -219,6 +331,7 @@ def path_subckt(deck, spec):
         raise DeckError(f"{spec.name}: deck cells {found} differ from {list(spec.cells)}")
 
     path_gates = _stage_instances(deck)
+    placed = set()
     out = []
     for instance, ports, subckt in deck.instances:
         stage = deck.stages[subckt]
@@ -230,6 +343,13 @@ def path_subckt(deck, spec):
                 # acting on path devices leave them alone
                 out.append(f"x{groups[0]} " + " ".join(node_name(node) for node in groups[1].split())
                            + f" {groups[2]}{FANOUT_SUFFIX}")
+                if mode != "open":
+                    if groups[0] not in loads:
+                        raise DeckError(f"{spec.name}: load gate {groups[0]} has no row in the "
+                                        "table of loads")
+                    out += second_level(spec, groups[0], groups[1].split(), loads[groups[0]],
+                                        mode, pin_order or {})
+                    placed.add(groups[0])
             elif kind == "supply":
                 out.append(f"v{node_name(groups[0])} {node_name(groups[0])} 0 {{vdd}}")
             elif kind == "ground":
@@ -245,6 +365,11 @@ def path_subckt(deck, spec):
                 out.append(" ".join(node_name(token) for token in line.split()))
         out.append(".ends")
         out.append("")
+    if mode != "open":
+        unknown = sorted(set(loads) - placed)
+        if unknown:
+            raise DeckError(f"{spec.name}: the table of loads names {', '.join(unknown)}, "
+                            "which the deck does not hold")
     out.append(f".subckt {spec.name} {node_name(spec.input)} {node_name(spec.output)} "
                f"{node_name(struck)}")
     for instance, ports, subckt in deck.instances:
@@ -328,7 +453,7 @@ def kit_cells(subckt_file):
             for cell in cells]
 
 
-def write_screen_paths(path_dir, out):
+def write_screen_paths(path_dir, out, mode="lumped"):
     """screen_paths.sp: the kit cells, their fanout copies and one subcircuit per path."""
     paths = kit.screen_paths()
     cells = {}
@@ -338,7 +463,9 @@ def write_screen_paths(path_dir, out):
         deck = parse_exported(folder / "path.sp")
         for cell in kit_cells(folder / "path.subckt"):
             cells[cell.split()[1]] = cell
-        body += [f"* {name}", *path_subckt(deck, spec), ""]
+        loads = read_loads(folder / "loads.csv") if mode != "open" else None
+        body += [f"* {name}", *path_subckt(deck, spec, loads, mode,
+                                           cell_ports(folder / "path.subckt")), ""]
     used = {line.split()[-1] for line in body if line.startswith("x")}
     for cell_name in list(cells):
         if cell_name + FANOUT_SUFFIX in used:
@@ -387,13 +514,19 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--case", action="store_true",
                         help="write set_case_analysis of the side inputs instead of the netlist")
+    parser.add_argument("--second-level", choices=SECOND_LEVELS, default="lumped",
+                        help="what loads each load gate: its loads.csv row as one capacitor, "
+                        "its real gates and wire, or nothing as exported")
     args = parser.parse_args(argv)
     if args.case:
         count = case_file(args.paths, args.out)
         print(f"{args.out}: {count} side inputs")
         return
-    names = write_screen_paths(args.paths, args.out)
-    print(f"{args.out}: {', '.join(names)}")
+    try:
+        names = write_screen_paths(args.paths, args.out, args.second_level)
+    except DeckError as error:
+        raise SystemExit(f"error: {error}") from None
+    print(f"{args.out}: {', '.join(names)}, second level {args.second_level}")
 
 
 

@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from .deck import END_LOAD, FANOUT_SUFFIX
+from .deck import END_LOAD, FANOUT_SUFFIX, SECOND_PREFIX, WIRE_PREFIX
 from .design_matrix import COLUMNS
 from .strike import BASE_TAU_FALL, BASE_TAU_RISE, Pulse, tau_equal_width
 
@@ -255,6 +255,20 @@ def path_device_changes(item, levels):
     return changes
 
 
+def capacitor_column(name):
+    """The column that scales a capacitor of a stage subckt, or None for a fixed one.
+
+    The lumped second level stands for gates of the fanout loads, so column I scales it
+    as it scales their widths; the wire beside real second-level gates is not a path net.
+    """
+    name = name.lower()
+    if name.startswith(SECOND_PREFIX):
+        return "I"
+    if name.startswith(WIRE_PREFIX):
+        return None
+    return "G"
+
+
 def trial_netlist(text, path, levels):
     """Columns A, B, C, D, G and I applied to the cells and stage subckts of one path."""
     levels = levels_of(levels)
@@ -263,11 +277,12 @@ def trial_netlist(text, path, levels):
     for subckt in stage_subckts(netlist, path):
         for _, _, cell in netlist.instances(subckt):
             cells.add(cell)
-        if levels["G"]:
-            for index in netlist.body(subckt):
-                tokens = netlist.lines[index].split()
-                if tokens and tokens[0][0] in "cC":
-                    value = number(tokens[3]) * scale(levels, "G")
+        for index in netlist.body(subckt):
+            tokens = netlist.lines[index].split()
+            if tokens and tokens[0][0] in "cC":
+                column = capacitor_column(tokens[0])
+                if column and levels[column]:
+                    value = number(tokens[3]) * scale(levels, column)
                     netlist.lines[index] = " ".join(tokens[:3] + [spice(value)])
 
     for cell in sorted(cells):
@@ -338,8 +353,10 @@ def readbacks(netlist_text, path, levels, corner, vth, input_high):
             if not tokens:
                 continue
             if tokens[0][0] in "cC":
+                column = capacitor_column(tokens[0])
                 add(f"@c.xpath.{stage}.{tokens[0]}[capacitance]".lower(),
-                    number(tokens[3]) * scale(levels, "G"), f"{stage} {tokens[0]} (G)")
+                    number(tokens[3]) * (scale(levels, column) if column else 1.0),
+                    f"{stage} {tokens[0]} ({column or 'fixed'})")
             elif tokens[0][0] in "vV" and tokens[3] == "{vdd}":
                 add(f"@v.xpath.{stage}.{tokens[0]}[dc]".lower(), vdd(levels, corner),
                     f"{stage} {tokens[0]} (E)")

@@ -495,7 +495,7 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
                      f"| {float(row['charge_pf']) / by_delay:.2f} |")
     if one_stage:
         lines += ["", f"{'#' * (level + 1)} One stage", "",
-                  "An inv_1 driving four inv_1, one of which drives four more, with the driver "
+                  "An inv_1 driving four inv_1, each of which drives four more, with the driver "
                   "waveform at 96.6 ps on its input: report_dcalc with our Liberty against "
                   "ngspice. The bound is the stage bound of 5% or 2 ps.", "",
                   "| Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | "

@@ -200,10 +200,10 @@ def path_delay(path_dir):
     return stages.path_arrival_ps(Path(path_dir) / "dcalc_kit.txt") * 1e-12
 
 
-def make_setup(path, corner, transistor, folder, signoff=False):
+def make_setup(path, corner, transistor, folder, signoff=False, netlist=None):
     """Input level and path delay for one path; under signoff, its netlist."""
     netlist = os.environ.get("SIGNOFF_NETLIST", "") if signoff else \
-        str((BUILD / "paths" / corner.name / "screen_paths.sp").resolve())
+        str(Path(netlist or BUILD / "paths" / corner.name / "screen_paths.sp").resolve())
     if not Path(netlist).is_file():
         raise StrikeError(f"no path netlist '{netlist}'")
     level, output_high = input_level(path, corner, netlist, transistor, folder, signoff)
