@@ -101,8 +101,8 @@ build/screen-cold/$(CORNER)/%/summary.json: $(SCREEN_INPUTS)
 screen: $(SCREENS:%=build/screen/$(CORNER)/%/summary.json)
 screen-cold: $(SCREENS:%=build/screen-cold/$(CORNER)/%/summary.json)
 
-# our Liberty at each corner, its accuracy gate, the second timing pass and the SDF round
-# trip; at typ also the second calculation, the one-stage measurement and the mapping
+# our Liberty at each corner, its accuracy gate, the second timing pass, the SDF round trip
+# and the one-stage measurement; at typ also the second calculation and the mapping
 
 LIB_SOURCES = tripscreen/liberty.py tripscreen/libwrite.py tripscreen/nldm.py templates/lib_*.sp
 
@@ -135,10 +135,8 @@ build/lib/%/checked: build/lib/%/characterized.pickle build/paths/%/stages.done 
 		flow/one_stage.tcl flow/one_stage.v flow/sdf_write.tcl flow/sdf_read.tcl flow/screen_paths.tcl
 	$(PYTHON) -m tripscreen.liberty --corner $* --gate
 	$(PYTHON) -m tripscreen.sdf --corner $*
-	if [ $* = typ ]; then \
-	  $(PYTHON) -m tripscreen.secondcalc --corner typ && \
-	  $(PYTHON) -m tripscreen.onestage --corner typ; \
-	fi
+	$(PYTHON) -m tripscreen.onestage --corner $*
+	if [ $* = typ ]; then $(PYTHON) -m tripscreen.secondcalc --corner typ; fi
 	touch $@
 
 library: $(CORNERS:%=build/lib/%/checked)
@@ -158,12 +156,12 @@ liberty-report: library
 	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
 	  --sample-out doc/sample_inv_1_typ.lib
 
-report: corners screen screen-cold liberty-report
+report: corners screen screen-cold liberty-report build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
 	  $(PYTHON) -m tripscreen.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
 	done
 	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "$(MADE_BY)" \
-	  --out reports/qcrit_$(CORNER).md
+	  --second-level build/qcrit/$(CORNER)_real.csv --out reports/qcrit_$(CORNER).md
 	$(PYTHON) -m tripscreen.report corners --command "$(MADE_BY)" \
 	  --out reports/qcrit_corners.md
 	$(PYTHON) -m tripscreen.report screen --corner $(CORNER) --command "$(MADE_BY)" \

@@ -258,3 +258,61 @@ def test_screen_report_with_a_qcrit_that_is_not_positive_fails(tmp_path, cases, 
     write_table(rows, list(rows[0]), table)
     with pytest.raises(SystemExit, match="t05"):
         screen_text(tmp_path)
+
+
+# second level both ways
+
+def second_level_tables(folder, lumped, real):
+    shapes = [("double", "nmos"), ("double", "pmos"), ("sqrt", "nmos"), ("sqrt", "pmos")]
+    for name, values in (("lumped.csv", lumped), ("real.csv", real)):
+        rows = [dict(ROW, shape=shape, transistor=transistor, qcrit_fc=f"{value:.4f}")
+                for (shape, transistor), value in zip(shapes, values)]
+        write(folder / name, CSV_FIELDS, rows)
+    return folder / "lumped.csv", folder / "real.csv"
+
+
+@pytest.mark.parametrize("real, within", [(45.65, True), (45.85, True), (45.6375, False),
+                                          (45.8625, False)])
+def test_second_level_pair_just_inside_and_past_one_bracket(tmp_path, real, within):
+    lumped, real_csv = second_level_tables(tmp_path, [45.75, 51.0, 42.0, 46.0],
+                                           [real, 51.0, 42.0, 46.0])
+    pairs = report.second_level_pairs(lumped, real_csv)
+    assert [pair["within"] for pair in pairs] == [within, True, True, True]
+    assert pairs[0]["difference_fc"] == pytest.approx(45.75 - real)
+
+
+def write_pending(folder, rows):
+    path = folder / "pending"
+    path.write_text("".join(f"{row}\n" for row in rows))
+    return path
+
+
+@pytest.mark.parametrize("values", [[45.75, 51.3125, 42.0625, 46.8125],
+                                    [45.3750, 51.0, 41.625, 46.4375]])
+def test_second_level_miss_needs_its_row_with_the_largest_difference(tmp_path, values):
+    # the same misses with lumped and real swapped: the row carries the signed largest one
+    other = [45.3750, 51.0, 41.625, 46.4375] if values[0] == 45.75 else \
+        [45.75, 51.3125, 42.0625, 46.8125]
+    pairs = report.second_level_pairs(*second_level_tables(tmp_path, values, other))
+    figure = "+0.44 fC" if values[0] == 45.75 else "-0.44 fC"
+    key = "brief:second_level:inv_chain/typ"
+    with pytest.raises(SystemExit, match="is not in"):
+        report.check_second_level(pairs, write_pending(tmp_path, []))
+    with pytest.raises(SystemExit, match="must carry the largest difference"):
+        report.check_second_level(pairs, write_pending(tmp_path, [f"{key}  off by 0.37 fC"]))
+    report.check_second_level(pairs, write_pending(tmp_path, [f"{key}  off by {figure}"]))
+
+
+def test_second_level_row_without_a_miss_fails(tmp_path):
+    pairs = report.second_level_pairs(*second_level_tables(tmp_path, [45.75, 51.0, 42.0, 46.0],
+                                                           [45.70, 51.0, 42.0, 46.0]))
+    report.check_second_level(pairs, write_pending(tmp_path, []))
+    with pytest.raises(SystemExit, match="every pair is within"):
+        report.check_second_level(pairs, write_pending(
+            tmp_path, ["brief:second_level:inv_chain/typ  off by +0.05 fC"]))
+
+
+def test_second_level_without_the_real_searches_fails(tmp_path):
+    lumped, real = second_level_tables(tmp_path, [45.75, 51.0, 42.0, 46.0], [45.7, 51.0, 42.0])
+    with pytest.raises(SystemExit, match="do not hold the same inv_chain searches"):
+        report.second_level_pairs(lumped, real)

@@ -79,6 +79,62 @@ def qcrit_report(corner_name, qcrit_csv, replay_csv, command):
     return "\n".join(lines) + "\n"
 
 
+# one bracket of the Qcrit search (fC)
+BRACKET_FC = 0.1
+SECOND_LEVEL_KEY = "brief:second_level:{path}/{corner}"
+
+
+def second_level_pairs(lumped_csv, real_csv, path="inv_chain"):
+    """Nominal Qcrit of one path with the lumped second level and with real gates."""
+    lumped = {(row["shape"], row["transistor"]): row for row in read(lumped_csv)
+              if row["path"] == path}
+    real = {(row["shape"], row["transistor"]): row for row in read(real_csv)
+            if row["path"] == path}
+    if not real or set(real) != set(lumped):
+        raise SystemExit(f"error: {real_csv} and {lumped_csv} do not hold the same {path} "
+                         "searches")
+    pairs = []
+    for key in sorted(real):
+        first, second = float(lumped[key]["qcrit_fc"]), float(real[key]["qcrit_fc"])
+        pairs.append({"shape": key[0], "transistor": key[1], "lumped_fc": first,
+                      "real_fc": second, "difference_fc": first - second,
+                      "within": abs(first - second) <= BRACKET_FC + 1e-9})
+    return pairs
+
+
+def check_second_level(pairs, pending, path="inv_chain", corner="typ"):
+    """A pair beyond one bracket is a listed miss whose row carries the largest difference."""
+    key = SECOND_LEVEL_KEY.format(path=path, corner=corner)
+    rows = {line.split()[0]: line for line in Path(pending).read_text().splitlines()
+            if line.strip()} if Path(pending).is_file() else {}
+    worst = max(pairs, key=lambda pair: abs(pair["difference_fc"]))
+    if worst["within"]:
+        if key in rows:
+            raise SystemExit(f"error: {key} is pending but every pair is within {BRACKET_FC} fC")
+        return
+    figure = f"{worst['difference_fc']:+.2f} fC"
+    if key not in rows:
+        raise SystemExit(f"error: the second level misses by {figure}, but {key} is not in "
+                         f"{pending}")
+    if figure not in rows[key]:
+        raise SystemExit(f"error: {key} must carry the largest difference, {figure}")
+
+
+def second_level_lines(pairs, path="inv_chain"):
+    lines = ["", "## Second level both ways", "",
+             f"Every load gate of {path} drives four inv_1 of its own. The strike decks give "
+             "each load gate a capacitor of its output net's total load as OpenSTA reports it "
+             "with the kit's Liberty, because four real gates per load make a strike run "
+             "several times slower. The same searches with the real gates:", "",
+             "| Pulse | Struck transistor | Lumped (fC) | Real gates (fC) | Difference (fC) | "
+             f"Within {BRACKET_FC} fC |", "|---|---|---|---|---|---|"]
+    for pair in pairs:
+        lines.append(f"| {pair['shape']} | {pair['transistor'].upper()} | "
+                     f"{pair['lumped_fc']:.4f} | {pair['real_fc']:.4f} | "
+                     f"{pair['difference_fc']:+.4f} | {'yes' if pair['within'] else 'no'} |")
+    return lines
+
+
 def corners_report(command, corners=tuple(kit.CORNERS)):
     """Nominal Qcrit of every path, shape and struck transistor at each corner."""
     values, held = {}, {}
@@ -395,6 +451,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
+    parser.add_argument("--second-level", type=Path,
+                        help="with qcrit: the inv_chain searches with real second-level gates")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     if args.kind == "screen":
@@ -410,6 +468,11 @@ def main(argv=None):
     else:
         text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
                             Path("build/replay") / f"{args.corner}.csv", args.command)
+        if args.second_level:
+            pairs = second_level_pairs(Path("build/qcrit") / f"{args.corner}.csv",
+                                       args.second_level)
+            check_second_level(pairs, kit.ROOT / "signoff" / "pending", corner=args.corner)
+            text += "\n".join(second_level_lines(pairs)) + "\n"
         Path(args.out).write_text(text)
     print(f"{args.out} written")
 
@@ -522,7 +585,7 @@ def liberty_corners_report(command, corners=("slow", "fast"),
     text = "\n".join(lines)
     for name in corners:
         text += "\n" + liberty_report(name, command, Path("build/lib") / name, report_json,
-                                      level=2, one_stage=False)
+                                      level=2)
     return text
 
 
