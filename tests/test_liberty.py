@@ -270,3 +270,45 @@ def test_swapped_energy_edges_miss():
 def test_energy_with_the_load_left_in_misses():
     # 6.6 fF at 1.2 V is 9.5 fJ on top of the 4.35 fJ internal energy
     assert secondcalc.judge([("rise_power", "6.6 fF", 4.35 + 6.6 * 1.44, 4.35)])
+
+
+SIMULATED = {"delay_rise": 89.07, "delay_fall": 80.20, "slew_rise": 85.02, "slew_fall": 65.48}
+
+
+def one_stage_rows(delay_rise):
+    timed = {"delay_rise": delay_rise, "delay_fall": 79.42, "slew_rise": 74.96, "slew_fall": 59.98}
+    return onestage.compare(SIMULATED, timed)
+
+
+def test_one_stage_judges_delays_and_reports_slews():
+    rows = {row["figure"]: row for row in one_stage_rows(88.12)}
+    assert rows["delay_rise"]["within"] is True and rows["delay_fall"]["within"] is True
+    assert rows["slew_rise"]["within"] == "" and rows["slew_rise"]["bound_ps"] == ""
+    assert rows["slew_rise"]["error_pct"] == pytest.approx(100 * (74.96 - 85.02) / 85.02)
+
+
+@pytest.mark.parametrize("delay, within", [
+    (89.07 * 1.05 - 0.001, True), (89.07 * 1.05 + 0.001, False),
+    (89.07 * 0.95 + 0.001, True), (89.07 * 0.95 - 0.001, False)])
+def test_one_stage_delay_just_inside_and_past_the_stage_bound(delay, within):
+    assert one_stage_rows(delay)[0]["within"] is within
+
+
+def test_one_stage_delay_miss_needs_its_pending_row(tmp_path):
+    pending = tmp_path / "pending"
+    rows = one_stage_rows(80.0)
+    pending.write_text("")
+    with pytest.raises(onestage.OneStageError, match="brief:delays:one_stage/typ/rise is not in"):
+        onestage.check_pending(rows, "typ", pending)
+    pending.write_text("brief:delays:one_stage/typ/rise   off by -12.0%\n")
+    with pytest.raises(onestage.OneStageError, match="must carry the measured error, -10.2%"):
+        onestage.check_pending(rows, "typ", pending)
+    pending.write_text("brief:delays:one_stage/typ/rise   off by -10.2%\n")
+    onestage.check_pending(rows, "typ", pending)
+    with pytest.raises(onestage.OneStageError, match="is pending but the delay is within"):
+        onestage.check_pending(one_stage_rows(88.12), "typ", pending)
+
+
+def test_one_stage_without_a_figure_fails():
+    with pytest.raises(onestage.OneStageError, match="no slew_fall from report_dcalc"):
+        onestage.compare(SIMULATED, {"delay_rise": 1.0, "delay_fall": 1.0, "slew_rise": 1.0})

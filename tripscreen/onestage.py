@@ -74,16 +74,47 @@ def measure(lib, corner, folder):
     values = libwrite.read_liberty_values(lib)
     simulated = spice(values, corner, folder)
     timed = dcalc(lib, corner, folder)
+    return compare(simulated, timed)
+
+
+def compare(simulated, timed):
+    """Delays are judged as a stage; slews are reported beside them."""
     rows = []
     for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
-        if key not in timed:
-            raise OneStageError(f"report_dcalc gave no {key}")
+        if key not in timed or key not in simulated:
+            raise OneStageError(f"no {key} from {'report_dcalc' if key in simulated else 'ngspice'}")
         error = timed[key] - simulated[key]
+        judged = key.startswith("delay")
         rows.append({"figure": key, "spice_ps": simulated[key], "dcalc_ps": timed[key],
                      "error_ps": error, "error_pct": 100 * error / simulated[key],
-                     "bound_ps": bound_ps(simulated[key]),
-                     "within": abs(error) <= bound_ps(simulated[key])})
+                     "bound_ps": bound_ps(simulated[key]) if judged else "",
+                     "within": abs(error) <= bound_ps(simulated[key]) if judged else ""})
     return rows
+
+
+def pending_key(corner_name, figure):
+    return f"brief:delays:one_stage/{corner_name}/{figure.split('_')[1]}"
+
+
+def check_pending(rows, corner_name, pending):
+    """A delay beyond the stage bound is a listed miss whose row carries its error."""
+    pending = Path(pending)
+    listed = {line.split()[0]: line for line in pending.read_text().splitlines()
+              if line.strip()} if pending.is_file() else {}
+    problems = []
+    for row in rows:
+        if row["within"] == "":
+            continue
+        key = pending_key(corner_name, row["figure"])
+        figure = f"{row['error_pct']:+.1f}%"
+        if row["within"] and key in listed:
+            problems.append(f"{key} is pending but the delay is within its bound")
+        elif not row["within"] and key not in listed:
+            problems.append(f"{row['figure']} misses by {figure}, but {key} is not in {pending}")
+        elif not row["within"] and figure not in listed[key]:
+            problems.append(f"{key} must carry the measured error, {figure}")
+    if problems:
+        raise OneStageError("; ".join(problems))
 
 
 def main(argv=None):
@@ -99,16 +130,18 @@ def main(argv=None):
         if not lib.is_file():
             raise OneStageError(f"no library {lib}")
         rows = measure(lib, corner, Path("build/runs/one_stage") / corner.name)
+        liberty.write_rows(out, rows)
+        for row in rows:
+            verdict = "reported" if row["within"] == "" else \
+                f"{'within' if row['within'] else 'OUTSIDE'} {row['bound_ps']:.2f} ps"
+            print(f"{row['figure']}: ngspice {row['spice_ps']:.2f} ps, report_dcalc "
+                  f"{row['dcalc_ps']:.2f} ps, error {row['error_ps']:+.2f} ps "
+                  f"({row['error_pct']:+.1f}%), {verdict}")
+        check_pending(rows, corner.name, kit.ROOT / "signoff" / "pending")
     except (OneStageError, ngspice.SimulationError, libwrite.LibertyError,
             stages.StagesError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    liberty.write_rows(out, rows)
-    for row in rows:
-        print(f"{row['figure']}: ngspice {row['spice_ps']:.2f} ps, report_dcalc "
-              f"{row['dcalc_ps']:.2f} ps, error {row['error_ps']:+.2f} ps "
-              f"({row['error_pct']:+.1f}%), {'within' if row['within'] else 'OUTSIDE'} "
-              f"{row['bound_ps']:.2f} ps")
     return 0
 
 

@@ -478,6 +478,10 @@ def main(argv=None):
 
 
 
+# the one-stage delay is judged as a stage, its slew is reported
+ONE_STAGE_VERDICT = {"True": "yes", "False": "no", "": "reported"}
+
+
 def kit_median(report_json, corner_name):
     """signoff's kit median error at a corner, from its report.json."""
     path = Path(report_json)
@@ -560,14 +564,15 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
         lines += ["", f"{'#' * (level + 1)} One stage", "",
                   "An inv_1 driving four inv_1, each of which drives four more, with the driver "
                   "waveform at 96.6 ps on its input: report_dcalc with our Liberty against "
-                  "ngspice. The bound is the stage bound of 5% or 2 ps.", "",
+                  "ngspice. Each delay is held to the stage bound of 5% or 2 ps, and each slew "
+                  "is reported, because OpenSTA loads the driver with lumped pin capacitance.", "",
                   "| Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | "
                   "Within |", "|---|---|---|---|---|---|"]
     for row in stage:
         lines.append(f"| {row['figure']} | {float(row['spice_ps']):.2f} | "
                      f"{float(row['dcalc_ps']):.2f} | {float(row['error_ps']):+.2f} | "
                      f"{float(row['error_pct']):+.1f} | "
-                     f"{'yes' if row['within'] == 'True' else 'no'} |")
+                     f"{ONE_STAGE_VERDICT.get(row['within'], row['within'])} |")
     lines += ["", f"{'#' * (level + 1)} Against the kit", "",
               f"signoff's reference check puts the median error of our delay and slew tables "
               f"against the kit's {corner.name} tables at "
