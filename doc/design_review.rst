@@ -4,8 +4,8 @@ Design review
 This table holds the faults found in the review of the plan (R1 to R9), in a
 second review made by reading the plan alone, with nothing simulated (S1 to S3),
 in the review of the Liberty design (L1 to L5), in the review of realistic
-fanout and the sign-off layout (F2 and F4, the others of that round come with
-the stage-delay proof), by two draws of one-token mutations of the code (M1 and
+fanout and the sign-off layout (F1 to F4 and F8; F5 to F7 come with the pad and
+HBT nodes), by two draws of one-token mutations of the code (M1 and
 M2), and in the screen results (N1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
@@ -210,10 +210,11 @@ that covers it, or the pending key under which that check is still to be built.
        with the pin's cell loaded by four inv_1. signoff's charge comparison
        is set aside by ``[models] differs`` with the measured figures, and our
        one-stage measurement stands in.
-     - ``tripscreen.onestage`` in ``make test`` (inv_1 into four inv_1 at
-       typ, report_dcalc with our Liberty against ngspice). It is reported in
-       reports/liberty_typ.md and becomes a gate with the stage-delay proof,
-       pending key ``brief:delays``.
+     - ``tripscreen.onestage`` in ``make test`` at every corner (inv_1 into
+       four inv_1 that each drive four inv_1, report_dcalc with our Liberty
+       against ngspice). The delay is held to the stage bound, and a miss
+       needs its row on signoff/pending (``tests/test_liberty.py``). The slew
+       is reported in reports/liberty_typ.md and reports/liberty_corners.md.
    * - L3
      - Judging tables only at interval middles, with three passes, misses the
        worst point and runs out of passes.
@@ -362,3 +363,43 @@ that covers it, or the pending key under which that check is still to be built.
        effects and the outlier rule against hand calculations on
        ``tests/cases/screen_trials_outlier.csv``; ``tests/test_probe.py``
        holds the time past half against a closed form.
+   * - F1
+     - Receivers with open outputs break the stage-delay gate.
+     - The first build of the proof had 47 of 48 gate-driven stages 6% to 26%
+       fast against ngspice, because report_dcalc's slew into receivers with
+       open outputs was 26% to 31% short.
+     - high
+     - Every load gate of a path net drives four inv_1 of its own
+       (design/screen_top.v), flow/paths.tcl lists them in loads.csv, and the
+       driver waveform is taken from an inv_1 into four inv_1 that each drive
+       four inv_1. OpenSTA reads no receiver model, so the delay decks carry
+       the real second level.
+     - The one-stage measurement in ``make test`` (delay within 1.3% at every
+       corner, slew still 7% to 15% short). The stage and path gate is built
+       on the branch fanout and not merged, because its whole path of
+       nand_nor with a rising input misses 10% at fast; pending key
+       ``brief:delays``.
+   * - F3
+     - Real second-level gates in every deck would push CI past 60 minutes.
+     - The four nominal inv_chain searches at typ took 346 s on one core with
+       real second-level gates, against 109 s with one capacitor per load.
+     - high
+     - The strike, replay and signoff bench decks get a capacitor of each
+       load output's total load as OpenSTA reports it with the kit's Liberty
+       (``deck.path_subckt`` with the second level lumped), and only the delay
+       decks carry the real gates.
+     - The comparison in reports/qcrit_typ.md (``make study``). The four pairs
+       differ by +0.31 fC to +0.44 fC, beyond one bracket of 0.1 fC, so the
+       lumped load is a listed miss (``brief:second_level:inv_chain/typ``),
+       and ``tests/test_report.py`` holds the pairing and that row.
+   * - F8
+     - Slow edges into switching receivers miss the stage bound even with
+       realistic fanout.
+     - xor_path's second xor2_1 gives a 150.9 ps edge into its real receivers
+       and 116.6 ps into the lumped load of the same delay.
+     - high
+     - Whole paths stay an accuracy gate at 10%, and a stage beyond 5% or
+       2 ps is a listed miss with its figure and the driver's edge into real
+       and lumped loads.
+     - Built on the branch fanout with the stage-delay proof, pending key
+       ``brief:delays``.

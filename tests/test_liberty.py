@@ -312,3 +312,15 @@ def test_one_stage_delay_miss_needs_its_pending_row(tmp_path):
 def test_one_stage_without_a_figure_fails():
     with pytest.raises(onestage.OneStageError, match="no slew_fall from report_dcalc"):
         onestage.compare(SIMULATED, {"delay_rise": 1.0, "delay_fall": 1.0, "slew_rise": 1.0})
+
+
+@pytest.mark.library
+def test_characterization_pickle_loads_outside_its_command():
+    import pickle
+    path = kit.ROOT / "build" / "lib" / "typ" / liberty.CHARACTERIZED
+    if not path.is_file():
+        pytest.fail(f"{path} not found (python -m tripscreen.liberty --corner typ)")
+    with open(path, "rb") as handle:
+        data = pickle.load(handle)
+    units = [result["unit"] for result in data["results"] if "unit" in result]
+    assert units and all(type(unit).__module__ == "tripscreen.liberty" for unit in units)

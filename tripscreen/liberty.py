@@ -766,4 +766,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    # Run through the package's own module, so that the characterization pickle names its
+    # dataclasses tripscreen.liberty and not __main__, and other modules can load it.
+    from tripscreen import liberty
+    raise SystemExit(liberty.main())

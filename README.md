@@ -1,8 +1,8 @@
 # trip-screen
 
-trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds each path and exports it as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Qcrit is the least charge that drives the path output across half the supply. Every reported Qcrit is replayed in a fresh run 0.2 fC below and above, and the replay at each corner runs again under `signoff` with its own model header.
+trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds each path and exports it as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Every net of a path drives the next stage and three inv_1 loads, and every load drives four inv_1 of its own, as a gate in a real netlist would. write_path_spice exports each load with its output open, so flow/paths.tcl lists what each load drives (loads.csv), and the strike decks place a capacitor of that net's total load, as OpenSTA reports it with the kit's Liberty, on each load's output. Qcrit is the least charge that drives the path output across half the supply. Every reported Qcrit is replayed in a fresh run 0.2 fC below and above, and the replay at each corner runs again under `signoff` with its own model header.
 
-We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform, and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
+We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform (an inv_1 into four inv_1 that each drive four inv_1), and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
 
 The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. Effects of ln(Qcrit) are given beside them, because the soft-error rate follows Qcrit through an exponential. Lenth's pseudo standard error over the fifteen main effects, the empty column included, gives the margins that an effect must pass to stand out. A trial more than five times above or below its path's median is named with its levels, and its waveforms at the median and beside its Qcrit are probed stage by stage. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
 
@@ -12,10 +12,10 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, a probe of every screen trial more than five times from its path's median, our Liberty at the three corners with its checks, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md and reports/liberty_corners.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md and reports/liberty_corners.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip), and at typ also the second calculation, the one-stage measurement and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip), the one-stage measurement at each corner, and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit b31cd7c (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
 
@@ -35,12 +35,14 @@ The whole of `.ci/run` took 39 min 17 s, while a `make study` of the same commit
 | `python -m tripscreen effects --path nand_nor --corner typ` | the effects, margins, plot, comparison and bounds again from a finished screen's trials.csv, with no ngspice run |
 | `python -m tripscreen.probe --path nand_nor --corner typ --outliers` | every trial more than five times from the path's median, run at the median and 0.2 fC below and above its Qcrit, with each stage output's extreme and time past half in build/screen/CORNER/PATH/probe/TRIAL.csv |
 | `python -m tripscreen qcrit --corner typ` | nominal Qcrit of every path, both pulse shapes and both struck transistors |
+| `python -m tripscreen qcrit --corner typ --path inv_chain --second-level real` | the same searches with the real second-level gates in place of the lumped load (build/qcrit/typ_real.csv), which reports/qcrit_typ.md sets beside the lumped ones |
 | `python -m tripscreen.liberty --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast) |
 | `python -m tripscreen.liberty --corner C --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
 | `python -m tripscreen.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
 | `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, each unconditional xor2_1 entry set to the slower of its side states, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
 | `python -m tripscreen.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
-| `python -m tripscreen.onestage --corner typ` | inv_1 into four inv_1: report_dcalc with our Liberty against ngspice |
+| `python -m tripscreen.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
+| `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
 | `python -m tripscreen.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
 
 ## Tools the project needs
@@ -58,7 +60,7 @@ pyproject.toml pins each Python package to a release series (`~=`), so that a ne
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are two. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, and signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of b31cd7c the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
-The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. Its first build, on a branch stage-delays that this checkout does not hold, missed its gate at every corner. report_dcalc's output slew into real gates is 26% to 31% short of ngspice, so 47 of the 48 gate-driven stage figures miss by 6% to 26%, most of them fast, while every first stage is within 4.4% (reports/delays.md on that branch). On main it is listed as not built, under brief:delays.
+The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. Its first build, with receivers whose outputs were open, missed at every corner because report_dcalc's output slew into such receivers was 26% to 31% short. It is built again on the branch fanout with the real second level in every delay deck, and there its whole-path gate still fails at fast (nand_nor, rising input, −10.4%), so it stays on that branch, listed under brief:delays. The one-stage measurement on main shows the remaining cause: into four inv_1 that each drive four inv_1, report_dcalc's delay is within 1.3% of ngspice at every corner, while its output slew is 7% to 15% short.
 
 ## Layout
 
