@@ -16,12 +16,12 @@ LOADS = [f"inv_n{net}_load{load}" for net in (1, 2, 3) for load in (0, 1, 2)]
 WIRE_FF = 0.6878
 
 
-def fixture_lines(exported):
-    return (exported / "path.sp").read_text().splitlines()
+def fixture_lines(exported, name="path.sp"):
+    return (exported / name).read_text().splitlines()
 
 
-def write_deck(tmp_path, lines):
-    path = tmp_path / "path.sp"
+def write_deck(tmp_path, lines, name="path.sp"):
+    path = tmp_path / name
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -369,16 +369,6 @@ def test_node_names_that_collide_after_renaming_fail(tmp_path, exported):
 
 # second level of fanout
 
-def loads_rows(exported):
-    return (exported / "loads.csv").read_text().splitlines()
-
-
-def write_loads(tmp_path, lines):
-    path = tmp_path / "loads.csv"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_loads_of_the_committed_export(exported):
     loads = deck.read_loads(exported / "loads.csv")
     assert len(loads) == 9
@@ -390,10 +380,10 @@ def test_loads_of_the_committed_export(exported):
 
 @pytest.mark.parametrize("rise, fall", [("13.0", "12.0"), ("12.0", "13.0")])
 def test_lumped_load_is_the_mean_of_both_edges_in_either_order(tmp_path, exported, rise, fall):
-    lines = loads_rows(exported)
+    lines = fixture_lines(exported, "loads.csv")
     lines = [lines[0]] + [",".join(line.split(",")[:8] + [rise, fall]) for line in lines[1:]]
     built = deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
-                             deck.read_loads(write_loads(tmp_path, lines)), "lumped")
+                             deck.read_loads(write_deck(tmp_path, lines, "loads.csv")), "lumped")
     seconds = [line for line in built if line.startswith("csecond_")]
     assert len(seconds) == 9
     assert "csecond_inv_n1_load0 inv_n1_load0_Y 0 1.250000e-14" in seconds
@@ -417,18 +407,18 @@ def test_open_second_level_leaves_the_export_as_it_is(exported):
 
 
 def test_load_gate_missing_from_the_table_fails(tmp_path, exported):
-    lines = [line for line in loads_rows(exported) if ",inv_n2_load1," not in line]
+    lines = [line for line in fixture_lines(exported, "loads.csv") if ",inv_n2_load1," not in line]
     with pytest.raises(deck.DeckError, match="load gate inv_n2_load1 has no row"):
         deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
-                         deck.read_loads(write_loads(tmp_path, lines)), "lumped")
+                         deck.read_loads(write_deck(tmp_path, lines, "loads.csv")), "lumped")
 
 
 def test_row_for_a_gate_the_deck_does_not_hold_fails(tmp_path, exported):
-    lines = loads_rows(exported)
+    lines = fixture_lines(exported, "loads.csv")
     lines.append(lines[1].replace("inv_n1_load2", "inv_n9_load2"))
     with pytest.raises(deck.DeckError, match="names inv_n9_load2, which the deck does not hold"):
         deck.path_subckt(inv_chain_deck(exported), kit.screen_path("inv_chain"),
-                         deck.read_loads(write_loads(tmp_path, lines)), "lumped")
+                         deck.read_loads(write_deck(tmp_path, lines, "loads.csv")), "lumped")
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -438,21 +428,21 @@ def test_row_for_a_gate_the_deck_does_not_hold_fails(tmp_path, exported):
     (lambda row: row.replace(",0.687840,", ",,"), "needs 10 fields"),
 ])
 def test_garbled_loads_row_fails(tmp_path, exported, edit, message):
-    lines = loads_rows(exported)
+    lines = fixture_lines(exported, "loads.csv")
     lines[3] = edit(lines[3])
     with pytest.raises(deck.DeckError, match=f"loads.csv:4: .*{message}"):
-        deck.read_loads(write_loads(tmp_path, lines))
+        deck.read_loads(write_deck(tmp_path, lines, "loads.csv"))
 
 
 def test_inconsistent_or_repeated_loads_rows_fail(tmp_path, exported):
-    lines = loads_rows(exported)
+    lines = fixture_lines(exported, "loads.csv")
     with pytest.raises(deck.DeckError, match="listed twice"):
-        deck.read_loads(write_loads(tmp_path, lines + [lines[2]]))
+        deck.read_loads(write_deck(tmp_path, lines + [lines[2]], "loads.csv"))
     lines[2] = lines[2].replace(",13.064000,", ",13.5,")
     with pytest.raises(deck.DeckError, match="differs from its first row"):
-        deck.read_loads(write_loads(tmp_path, lines))
+        deck.read_loads(write_deck(tmp_path, lines, "loads.csv"))
     with pytest.raises(deck.DeckError, match="header"):
-        deck.read_loads(write_loads(tmp_path, lines[1:]))
+        deck.read_loads(write_deck(tmp_path, lines[1:], "loads.csv"))
     with pytest.raises(deck.DeckError, match="no table of second-level loads"):
         deck.read_loads(tmp_path / "missing.csv")
 
