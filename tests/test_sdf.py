@@ -413,7 +413,9 @@ def need_library():
 def test_round_trip_at_typ(tmp_path):
     need_library()
     comparison, annotated = sdf.run("typ", OUR_LIBRARY, MAPPED, tmp_path)
-    assert len(comparison.rows) == 48 and annotated == 48
+    # every cell of the design is annotated, the 11 path cells are compared
+    assert len(comparison.rows) == 48 and comparison.instances == 11
+    assert annotated == len(sdf.read_sdf(tmp_path / sdf.SDF_NAME).iopaths) > 48
     for name in (sdf.SDF_NAME, sdf.DCALC_NAME, sdf.WRITE_LOG, sdf.READ_LOG, sdf.CHECK_NAME):
         assert (tmp_path / name).is_file()
 
@@ -423,8 +425,11 @@ def test_read_back_of_an_unknown_cond_fails(tmp_path):
     need_library()
     if shutil.which("sta") is None:
         pytest.fail("sta is not on PATH")
-    lines = sdf_lines()
-    index = iopath_index(lines, XOR, "A", "B==1'b1") - 1
+    # the SDF of the built design, whose instance names the committed case need not share
+    sdf.run("typ", OUR_LIBRARY, MAPPED, tmp_path / "built")
+    lines = (tmp_path / "built" / sdf.SDF_NAME).read_text().splitlines()
+    index = next(number for number, line in enumerate(lines)
+                 if line.strip() == "(COND B==1'b1" and "(IOPATH A X " in lines[number + 1])
     lines[index] = lines[index].replace("B==1'b1", "B==1'b1&&A==1'b1")
     path = write_sdf(tmp_path, lines)
     env = {"LIBERTY": str(OUR_LIBRARY), "NETLIST": str(MAPPED), "SDF": str(path)}
