@@ -340,29 +340,32 @@ that covers it, or the pending key under which that check is still to be built.
    * - N1
      - One trial carried the whole nand_nor screen.
      - Trial t28 (an NMOS strike with the square-root pulse, at 1.08 V, with
-       A, C, F, G, I, J and K high) has a Qcrit of 1985.28 fC against a path
-       median of 72.96 fC. Every Qcrit effect of nand_nor is then 78 fC to
-       252 fC in size and the empty column O gets −91.6 fC, so the ranking
-       measures t28. t08, another NMOS strike at 1.08 V, lies 6.45 times
-       above the median.
+       A, C, F, G, I, J and K high) had a Qcrit of 1985.28 fC against a path
+       median of 72.96 fC in ``make study`` at b31cd7c, with the load gates'
+       outputs open. Every Qcrit effect of nand_nor was then 78 fC to 252 fC
+       in size and the empty column O got −91.6 fC, so the ranking measured
+       t28. With the second level of fanout (``make study`` at 80466e2) t28
+       stands at 1399.92 fC, 21.9 times the median of 63.94 fC, and the
+       effects are 53 fC to 181 fC with O at −66.8 fC.
      - high
-     - The probe of t28 at typ shows why. At the median charge the struck
-       node already falls to −0.93 V and stays past half the supply for
-       256 ps, but stage 3 (nand2_1) only falls to 0.82 V and the output
-       moves 5 mV. Beyond that the node is held near −1 V, so 27 times the
-       charge deepens it only to −1.37 V and lengthens the upset only to
-       355 ps, which is what the weakened nand2_1 and inv_1 need. The screen
+     - The probe of t28 at typ (80466e2) shows why. At the median charge the
+       struck node already falls to −0.91 V and stays past half the supply
+       for 248 ps, but stage 3 (nand2_1) only falls to 0.73 V and the output
+       moves 7 mV. Beyond that the node is held near −1 V, so 21.9 times the
+       charge deepens it only to −1.24 V and lengthens the upset only to
+       346 ps, which is what the weakened nand2_1 and inv_1 need. The screen
        report now gives Lenth's pseudo standard error and margins, the
        effects of ln(Qcrit) beside those of Qcrit, and every trial more than
        five times from the median with its levels and its probe. No Qcrit
-       effect of nand_nor stands out of its margin (PSE 178 fC), while on
+       effect of nand_nor stands out of its margin (PSE 121.6 fC), while on
        ln(Qcrit) column N does.
      - ``python -m tripscreen.probe --path nand_nor --corner typ
-       --outliers`` in ``make study`` at b31cd7c, which made reports/screen_typ.md;
-       ``tests/test_effects.py`` holds Lenth's margins, the ln(Qcrit)
-       effects and the outlier rule against hand calculations on
-       ``tests/cases/screen_trials_outlier.csv``; ``tests/test_probe.py``
-       holds the time past half against a closed form.
+       --outliers`` in ``make study`` at 80466e2, which made
+       reports/screen_typ.md; ``tests/test_effects.py`` holds Lenth's
+       margins, the ln(Qcrit) effects and the outlier rule against hand
+       calculations on ``tests/cases/screen_trials_outlier.csv``;
+       ``tests/test_probe.py`` holds the time past half against a closed
+       form.
    * - F1
      - Receivers with open outputs break the stage-delay gate.
      - The first build of the proof had 47 of 48 gate-driven stages 6% to 26%

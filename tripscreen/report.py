@@ -15,9 +15,10 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True, cwd=kit.ROOT).stdout.strip()
-        # the reports that one make study writes are not changes to what made them
+        # the reports and the Liberty sample that one make study writes are not changes
+        # to what made them
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                                ".", ":!reports"],
+                                ".", ":!reports", ":!doc/sample_inv_1_typ.lib"],
                                capture_output=True, text=True, check=True,
                                cwd=kit.ROOT).stdout.strip()
     except (OSError, subprocess.CalledProcessError):

@@ -1,6 +1,6 @@
 # Screen at typ
 
-Made by `make study` at commit b31cd7c, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
+Made by `make study` at commit 80466e2, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
 
 The same estimates are also given for ln(Qcrit). The soft-error rate depends on Qcrit through an exponential, so it responds to relative changes of Qcrit. An ln effect of +0.10 means that the geometric mean Qcrit of the high trials is exp(0.10) = 1.105 times that of the low trials.
 
@@ -12,33 +12,33 @@ A trial whose Qcrit is more than 5 times the median of its path's 32 trials, or 
 
 | Column | Parameter | inv_chain | nand_nor | xor_path |
 |---|---|---|---|---|
-| A | channel length | 9 | 5 | 5 |
-| B | channel width | 2 | 6 | 3 |
-| C | Wp/Wn | 8 | 11 | 11 |
-| D | diffusion length | 12 | 13 | 13 |
-| E | supply | 1 | 3 | 2 |
-| F | threshold voltage | 6 | 8 | 9 |
+| A | channel length | 9 | 6 | 6 |
+| B | channel width | 3 | 7 | 3 |
+| C | Wp/Wn | 7 | 11 | 14 |
+| D | diffusion length | 12 | 13 | 10 |
+| E | supply | 1 | 5 | 2 |
+| F | threshold voltage | 8 | 4 | 12 |
 | G | Cpi | 15 | 14 | 15 |
-| H | end load | 11 | 15 | 10 |
-| I | fanout | 5 | 4 | 4 |
-| J | pulse shape | 3 | 2 | 6 |
-| K | temperature | 10 | 7 | 7 |
-| L | track establishment time | 13 | 9 | 14 |
-| M | collection time | 7 | 10 | 8 |
-| N | struck transistor | 4 | 1 | 1 |
-| O | none | 14 | 12 | 12 |
+| H | end load | 11 | 15 | 9 |
+| I | fanout | 5 | 3 | 4 |
+| J | pulse shape | 4 | 2 | 5 |
+| K | temperature | 10 | 8 | 7 |
+| L | track establishment time | 13 | 9 | 11 |
+| M | collection time | 6 | 10 | 8 |
+| N | struck transistor | 2 | 1 | 1 |
+| O | none | 14 | 12 | 13 |
 
 Spearman's rank correlation between the paths:
 
 | | inv_chain | nand_nor | xor_path |
 |---|---|---|---|
-| inv_chain | 1.000 | 0.793 | 0.871 |
-| nand_nor | 0.793 | 1.000 | 0.854 |
-| xor_path | 0.871 | 0.854 | 1.000 |
+| inv_chain | 1.000 | 0.750 | 0.814 |
+| nand_nor | 0.750 | 1.000 | 0.707 |
+| xor_path | 0.814 | 0.707 | 1.000 |
 
 ## inv_chain
 
-Trial Qcrit ranges from 36.8478 fC (t28) to 70.9277 fC (t12), with a median of 47.6701 fC.
+Trial Qcrit ranges from 34.7118 fC (t16) to 66.1646 fC (t12), with a median of 44.6405 fC.
 
 No trial is more than 5 times above or below the median.
 
@@ -46,49 +46,49 @@ Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NM
 
 | Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | Paper avg rank (INV) |
 |---|---|---|---|---|---|
-| A | channel length | -2.319 | -0.0445 | 9 | 8.5 |
-| B | channel width | +5.202 | +0.1061 | 2 | 3 |
-| C | Wp/Wn | +2.459 | +0.0521 | 8 | 8 |
-| D | diffusion length | +0.324 | +0.0041 | 12 | 11.6 |
-| E | supply | +15.594 (ME) | +0.3115 (ME) | 1 | 1.6 |
-| F | threshold voltage | -3.190 | -0.0584 | 6 | 5.4 |
-| G | Cpi | +0.054 | +0.0041 | 15 | 9 |
-| H | end load | +0.425 | +0.0055 | 11 | 14.9 |
-| I | fanout | +4.290 | +0.0818 | 5 | 6.1 |
-| J | pulse shape | -4.473 | -0.0899 | 3 | 5.1 |
-| K | temperature | -1.233 | -0.0201 | 10 | 9.6 |
-| L | track establishment time | +0.321 | +0.0025 | 13 | 13.6 |
-| M | collection time | +2.994 | +0.0559 | 7 | 8.5 |
-| N | struck transistor | +4.420 | +0.0882 | 4 | 1.8 |
-| O | none | +0.140 | +0.0045 | 14 | 13.3 |
+| A | channel length | -1.425 | -0.0286 | 9 | 8.5 |
+| B | channel width | +4.436 | +0.0956 | 3 | 3 |
+| C | Wp/Wn | +2.043 | +0.0464 | 7 | 8 |
+| D | diffusion length | +0.369 | +0.0058 | 12 | 11.6 |
+| E | supply | +14.606 (SME) | +0.3091 (SME) | 1 | 1.6 |
+| F | threshold voltage | -1.686 | -0.0284 | 8 | 5.4 |
+| G | Cpi | +0.098 | +0.0049 | 15 | 9 |
+| H | end load | +0.608 | +0.0098 | 11 | 14.9 |
+| I | fanout | +4.218 | +0.0853 | 5 | 6.1 |
+| J | pulse shape | -4.235 | -0.0897 | 4 | 5.1 |
+| K | temperature | -1.238 | -0.0219 | 10 | 9.6 |
+| L | track establishment time | +0.308 | +0.0029 | 13 | 13.6 |
+| M | collection time | +2.771 | +0.0556 | 6 | 8.5 |
+| N | struck transistor | +4.839 | +0.1026 | 2 | 1.8 |
+| O | none | +0.211 | +0.0057 | 14 | 13.3 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 3.584 | 9.213 | 18.704 | E | none |
-| ln(Qcrit) | 0.0724 | 0.1862 | 0.3779 | E | none |
+| Qcrit (fC) | 2.333 | 5.997 | 12.175 | E | E |
+| ln(Qcrit) | 0.0428 | 0.1100 | 0.2233 | E | E |
 
 Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -0.348 | -BM -CJ -DE -FK -GI -HN -LO |
-| 2fi:B | +2.082 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -0.999 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | +1.086 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | +0.369 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -0.984 | -AK -BE -CG -DM -HO -IJ -LN |
-| 2fi:G | -1.204 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | -2.931 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | -0.319 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | -0.090 | -AC -BH -DL -EO -FI -GK -MN |
-| 2fi:K | -0.943 | -AF -BD -CI -EM -GJ -HL -NO |
-| 2fi:L | +0.043 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +1.161 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +0.438 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +1.269 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | +0.248 |  |
+| 2fi:A | -0.259 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +2.203 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -0.941 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | +0.840 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +0.347 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -0.993 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | -1.184 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | -2.873 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -0.309 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -0.156 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -0.791 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | +0.064 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +1.048 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +0.386 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +1.290 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | +0.190 |  |
 
 Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
 
@@ -98,116 +98,104 @@ Comparison with the INV rows of Table 1 of "Guiding Circuit Level Fault-Toleranc
 
 | Paper row | Spearman | Columns within 3 ranks | Columns further off |
 |---|---|---|---|
-| 22 nm INV | 0.693 | 11 of 15 | A G H I |
-| 32 nm INV | 0.825 | 13 of 15 | G H |
+| 22 nm INV | 0.671 | 10 of 15 | A F G H I |
+| 32 nm INV | 0.818 | 12 of 15 | F G H |
 | 45 nm INV | 0.914 | 13 of 15 | G H |
-| 65 nm INV | 0.918 | 13 of 15 | G H |
-| avg | 0.901 | 13 of 15 | G H |
+| 65 nm INV | 0.921 | 13 of 15 | G H |
+| avg | 0.892 | 13 of 15 | G H |
 
 Qcrit bounds (every column high, every column low) and the SER ratio of equation 4 between them, SER(low bound) / SER(high bound) = exp((Qhigh − Qlow) / Qs):
 
 | Bound | Qcrit (fC) |
 |---|---|
-| all_high (t32) | 62.7495 |
-| all_low (t16) | 37.9907 |
+| all_high (t32) | 60.4463 |
+| all_low (t16) | 34.7118 |
 
 | Qs (fC) | SER ratio |
 |---|---|
-| 2 | 2.379e+05 |
-| 5 | 141.4 |
-| 10 | 11.89 |
-| 20 | 3.449 |
-| 50 | 1.641 |
+| 2 | 3.874e+05 |
+| 5 | 171.9 |
+| 10 | 13.11 |
+| 20 | 3.621 |
+| 50 | 1.673 |
 
 Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 6 | 10.7 | 342 | 106 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 16.2 | 518 | 167 | 64 | 0 | 0.066% |
+| nominal bracket | 6 | 10.7 | 342 | 76 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 16.1 | 514 | 108 | 64 | 0 | 0.066% |
 
-The two starts give Qcrit values at most 0.0740 fC apart, within one bracket of 0.1 fC.
+The two starts give Qcrit values at most 0.0820 fC apart, within one bracket of 0.1 fC.
 
 ## nand_nor
 
-Trial Qcrit ranges from 28.2371 fC (t18) to 1985.2824 fC (t28), with a median of 72.9623 fC.
+Trial Qcrit ranges from 27.1729 fC (t18) to 1399.9242 fC (t28), with a median of 63.9434 fC.
 
-2 trials are more than 5 times above or below the median of 72.9623 fC:
+One trial is more than 5 times above or below the median of 63.9434 fC:
 
 | Trial | Qcrit (fC) | Times the median | A | B | C | D | E | F | G | H | I | J | K | L | M | N | O |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| t08 | 470.5047 | 6.45 | + | − | − | + | − | − | − | + | + | + | + | − | + | − | + |
-| t28 | 1985.2824 | 27.2 | + | − | + | − | − | + | + | − | + | + | + | − | − | − | − |
+| t28 | 1399.9242 | 21.9 | + | − | + | − | − | + | + | − | + | + | + | − | − | − | − |
 
-t08 was run again at the path median (72.9623 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
+t28 was run again at the path median (63.9434 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
 
-| Node | Rest (V) | 72.9623 fC | 470.305 fC | 470.705 fC |
+| Node | Rest (V) | 63.9434 fC | 1399.72 fC | 1400.12 fC |
 |---|---|---|---|---|
-| struck | 1.080 | -0.917 V, 253 ps | -1.022 V, 321 ps | -1.022 V, 321 ps |
-| nn_stage2_Y | 0.000 | 0.750 V, 209 ps | 0.974 V, 315 ps | 0.974 V, 315 ps |
-| nn_stage3_Y | 1.080 | 0.664 V, 0 ps | 0.285 V, 220 ps | 0.285 V, 220 ps |
-| nn_stage4_Y | 0.000 | 0.009 V, 0 ps | 0.540 V, 0 ps | 0.540 V, 5 ps |
+| struck | 1.080 | -0.915 V, 248 ps | -1.242 V, 346 ps | -1.242 V, 346 ps |
+| nn_stage2_Y | 0.000 | 0.835 V, 205 ps | 0.965 V, 344 ps | 0.965 V, 344 ps |
+| nn_stage3_Y | 1.080 | 0.730 V, 0 ps | 0.275 V, 221 ps | 0.274 V, 221 ps |
+| nn_stage4_Y | 0.000 | 0.007 V, 0 ps | 0.540 V, 0 ps | 0.540 V, 3 ps |
 
-At the median charge the struck node reaches -0.92 V and stays past half for 253 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.66 V and the output 0.009 V. From the median to 470.305 fC the charge grows 6.4 times, while the struck node's extreme moves only from -0.92 V to -1.02 V and its time past half from 253 ps to 321 ps, so the output reaches half its supply only at that charge.
-
-t28 was run again at the path median (72.9623 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
-
-| Node | Rest (V) | 72.9623 fC | 1985.08 fC | 1985.48 fC |
-|---|---|---|---|---|
-| struck | 1.080 | -0.930 V, 256 ps | -1.372 V, 355 ps | -1.372 V, 355 ps |
-| nn_stage2_Y | 0.000 | 0.747 V, 231 ps | 1.033 V, 382 ps | 1.033 V, 382 ps |
-| nn_stage3_Y | 1.080 | 0.819 V, 0 ps | 0.292 V, 259 ps | 0.292 V, 259 ps |
-| nn_stage4_Y | 0.000 | 0.005 V, 0 ps | 0.540 V, 0 ps | 0.540 V, 3 ps |
-
-At the median charge the struck node reaches -0.93 V and stays past half for 256 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.82 V and the output 0.005 V. From the median to 1985.08 fC the charge grows 27.2 times, while the struck node's extreme moves only from -0.93 V to -1.37 V and its time past half from 256 ps to 355 ps, so the output reaches half its supply only at that charge.
+At the median charge the struck node reaches -0.91 V and stays past half for 248 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.73 V and the output 0.007 V. From the median to 1399.72 fC the charge grows 21.9 times, while the struck node's extreme moves only from -0.91 V to -1.24 V and its time past half from 248 ps to 346 ps, so the output reaches half its supply only at that charge.
 
 Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NMOS, 0.4410 V PMOS).
 
 | Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | Paper avg rank (NAND2) |
 |---|---|---|---|---|---|
-| A | channel length | +130.045 | +0.1984 | 5 | 8.5 |
-| B | channel width | -124.466 | -0.1511 | 6 | 3 |
-| C | Wp/Wn | +95.054 | +0.1037 | 11 | 8 |
-| D | diffusion length | -90.766 | -0.0530 | 13 | 11.6 |
-| E | supply | -139.962 | -0.1502 | 3 | 1.6 |
-| F | threshold voltage | +118.722 | +0.2170 | 8 | 5.4 |
-| G | Cpi | +86.804 | +0.0562 | 14 | 9 |
-| H | end load | -77.512 | +0.0147 | 15 | 14.9 |
-| I | fanout | +137.871 | +0.2797 | 4 | 6.1 |
-| J | pulse shape | +153.518 | +0.3354 | 2 | 5.1 |
-| K | temperature | +124.352 | +0.1581 | 7 | 9.6 |
-| L | track establishment time | -117.723 | -0.1269 | 9 | 13.6 |
-| M | collection time | -107.002 | -0.1507 | 10 | 8.5 |
-| N | struck transistor | -251.751 | -1.6000 (SME) | 1 | 1.8 |
-| O | none | -91.629 | -0.0576 | 12 | 13.3 |
+| A | channel length | +89.856 | +0.1936 | 6 | 8.5 |
+| B | channel width | -85.023 | -0.1451 | 7 | 3 |
+| C | Wp/Wn | +71.112 | +0.1256 | 11 | 8 |
+| D | diffusion length | -65.852 | -0.0590 | 13 | 11.6 |
+| E | supply | -90.484 | -0.0884 | 5 | 1.6 |
+| F | threshold voltage | +92.617 | +0.2663 | 4 | 5.4 |
+| G | Cpi | +62.450 | +0.0620 | 14 | 9 |
+| H | end load | -53.080 | +0.0237 | 15 | 14.9 |
+| I | fanout | +96.469 | +0.2748 | 3 | 6.1 |
+| J | pulse shape | +102.180 | +0.2819 | 2 | 5.1 |
+| K | temperature | +81.087 | +0.1353 | 8 | 9.6 |
+| L | track establishment time | -79.146 | -0.1198 | 9 | 13.6 |
+| M | collection time | -75.402 | -0.1288 | 10 | 8.5 |
+| N | struck transistor | -181.194 | -1.4331 (SME) | 1 | 1.8 |
+| O | none | -66.772 | -0.0697 | 12 | 13.3 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 178.083 | 457.777 | 929.352 | none | none |
-| ln(Qcrit) | 0.2256 | 0.5800 | 1.1775 | N | N |
+| Qcrit (fC) | 121.630 | 312.659 | 634.743 | none | none |
+| ln(Qcrit) | 0.1908 | 0.4904 | 0.9957 | N | N |
 
 Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -77.944 | -BM -CJ -DE -FK -GI -HN -LO |
-| 2fi:B | +94.251 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -128.742 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | +135.008 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | +87.002 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -118.461 | -AK -BE -CG -DM -HO -IJ -LN |
-| 2fi:G | -152.299 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | +129.610 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | -91.318 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | -108.997 | -AC -BH -DL -EO -FI -GK -MN |
-| 2fi:K | -92.347 | -AF -BD -CI -EM -GJ -HL -NO |
-| 2fi:L | +120.725 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +157.234 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +87.535 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +125.958 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | -87.171 |  |
+| 2fi:A | -53.562 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +70.484 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -88.771 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | +93.536 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +62.582 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -79.845 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | -102.175 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | +88.964 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -66.418 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -77.328 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -67.409 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | +93.552 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +105.716 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +60.451 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +82.689 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | -60.106 |  |
 
 Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
 
@@ -217,49 +205,49 @@ Comparison with the NAND2 rows of Table 1 of "Guiding Circuit Level Fault-Tolera
 
 | Paper row | Spearman | Columns within 3 ranks | Columns further off |
 |---|---|---|---|
-| 22 nm NAND2 | 0.525 | 11 of 15 | A G I J |
-| 32 nm NAND2 | 0.679 | 11 of 15 | A G I L |
-| 45 nm NAND2 | 0.764 | 11 of 15 | A G K L |
-| 65 nm NAND2 | 0.864 | 14 of 15 | L |
-| avg | 0.785 | 11 of 15 | A G J L |
+| 22 nm NAND2 | 0.507 | 9 of 15 | A B E G I J |
+| 32 nm NAND2 | 0.675 | 10 of 15 | A B G I L |
+| 45 nm NAND2 | 0.768 | 12 of 15 | B G L |
+| 65 nm NAND2 | 0.846 | 13 of 15 | B L |
+| avg | 0.779 | 9 of 15 | B E G I J L |
 
 Comparison with the NOR2 rows of Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Section 6), reported and not judged:
 
 | Paper row | Spearman | Columns within 3 ranks | Columns further off |
 |---|---|---|---|
-| 22 nm NOR2 | 0.686 | 10 of 15 | A C F G L |
-| 32 nm NOR2 | 0.786 | 11 of 15 | A C F L |
-| 45 nm NOR2 | 0.843 | 13 of 15 | C L |
-| 65 nm NOR2 | 0.846 | 12 of 15 | C J L |
-| avg | 0.785 | 11 of 15 | A G J L |
+| 22 nm NOR2 | 0.696 | 8 of 15 | A B C E G I L |
+| 32 nm NOR2 | 0.800 | 12 of 15 | B C L |
+| 45 nm NOR2 | 0.832 | 12 of 15 | B C L |
+| 65 nm NOR2 | 0.796 | 10 of 15 | B C F J L |
+| avg | 0.779 | 9 of 15 | B E G I J L |
 
 Qcrit bounds (every column high, every column low) and the SER ratio of equation 4 between them, SER(low bound) / SER(high bound) = exp((Qhigh − Qlow) / Qs):
 
 | Bound | Qcrit (fC) |
 |---|---|
-| all_high (t32) | 47.1492 |
-| all_low (t16) | 114.4244 |
+| all_high (t32) | 44.9974 |
+| all_low (t16) | 86.0731 |
 
 | Qs (fC) | SER ratio |
 |---|---|
-| 2 | 4.061e+14 |
-| 5 | 6.973e+05 |
-| 10 | 835.1 |
-| 20 | 28.9 |
-| 50 | 3.84 |
+| 2 | 8.308e+08 |
+| 5 | 3696 |
+| 10 | 60.8 |
+| 20 | 7.797 |
+| 50 | 2.274 |
 
 Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 6 | 12.0 | 384 | 182 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 17.6 | 564 | 333 | 64 | 0 | 0.066% |
+| nominal bracket | 6 | 11.5 | 368 | 125 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 17.4 | 558 | 160 | 64 | 0 | 0.066% |
 
-The two starts give Qcrit values at most 0.0669 fC apart, within one bracket of 0.1 fC.
+The two starts give Qcrit values at most 0.0633 fC apart, within one bracket of 0.1 fC.
 
 ## xor_path
 
-Trial Qcrit ranges from 25.7656 fC (t16) to 80.9707 fC (t12), with a median of 48.4143 fC.
+Trial Qcrit ranges from 23.3636 fC (t16) to 75.9863 fC (t12), with a median of 44.4537 fC.
 
 No trial is more than 5 times above or below the median.
 
@@ -267,49 +255,49 @@ Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NM
 
 | Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | Paper avg rank (XOR2) |
 |---|---|---|---|---|---|
-| A | channel length | +2.783 | +0.0375 | 5 | 8.5 |
-| B | channel width | +5.100 (ME) | +0.1063 (SME) | 3 | 3 |
-| C | Wp/Wn | -0.694 | +0.0117 | 11 | 8 |
-| D | diffusion length | +0.621 | +0.0086 | 13 | 11.6 |
-| E | supply | +12.026 (SME) | +0.2442 (SME) | 2 | 1.6 |
-| F | threshold voltage | -0.892 | -0.0117 | 9 | 5.4 |
-| G | Cpi | +0.048 | +0.0020 | 15 | 9 |
-| H | end load | +0.831 | +0.0117 | 10 | 14.9 |
-| I | fanout | +3.391 (ME) | +0.0662 (ME) | 4 | 6.1 |
-| J | pulse shape | -2.707 | -0.0567 (ME) | 6 | 5.1 |
-| K | temperature | -1.627 | -0.0254 | 7 | 9.6 |
-| L | track establishment time | +0.539 | +0.0063 | 14 | 13.6 |
-| M | collection time | +1.022 | +0.0240 | 8 | 8.5 |
-| N | struck transistor | +32.748 (SME) | +0.6871 (SME) | 1 | 1.8 |
-| O | none | +0.644 | +0.0120 | 12 | 13.3 |
+| A | channel length | +2.412 | +0.0399 | 6 | 8.5 |
+| B | channel width | +4.849 (ME) | +0.1082 (ME) | 3 | 3 |
+| C | Wp/Wn | +0.014 | +0.0244 | 14 | 8 |
+| D | diffusion length | +0.616 | +0.0100 | 10 | 11.6 |
+| E | supply | +11.577 (SME) | +0.2514 (SME) | 2 | 1.6 |
+| F | threshold voltage | -0.372 | -0.0004 | 12 | 5.4 |
+| G | Cpi | -0.003 | +0.0016 | 15 | 9 |
+| H | end load | +0.979 | +0.0160 | 9 | 14.9 |
+| I | fanout | +3.030 | +0.0640 | 4 | 6.1 |
+| J | pulse shape | -2.675 | -0.0573 | 5 | 5.1 |
+| K | temperature | -1.425 | -0.0227 | 7 | 9.6 |
+| L | track establishment time | +0.540 | +0.0063 | 11 | 13.6 |
+| M | collection time | +1.397 | +0.0312 | 8 | 8.5 |
+| N | struck transistor | +30.222 (SME) | +0.6826 (SME) | 1 | 1.8 |
+| O | none | +0.365 | +0.0060 | 13 | 13.3 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 1.292 | 3.322 | 6.743 | B E I N | E N |
-| ln(Qcrit) | 0.0178 | 0.0457 | 0.0927 | B E I J N | B E N |
+| Qcrit (fC) | 1.468 | 3.773 | 7.661 | B E N | E N |
+| ln(Qcrit) | 0.0291 | 0.0747 | 0.1517 | B E N | E N |
 
 Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -0.711 | -BM -CJ -DE -FK -GI -HN -LO |
-| 2fi:B | +3.911 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -1.406 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | -0.709 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | +0.166 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -1.079 | -AK -BE -CG -DM -HO -IJ -LN |
-| 2fi:G | -3.449 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | -3.804 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | -0.433 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | +0.296 | -AC -BH -DL -EO -FI -GK -MN |
-| 2fi:K | -0.974 | -AF -BD -CI -EM -GJ -HL -NO |
-| 2fi:L | -0.275 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +0.755 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +0.064 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +1.567 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | +0.037 |  |
+| 2fi:A | -0.764 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +3.100 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -1.331 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | -0.821 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +0.186 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -1.085 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | -3.674 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | -2.693 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -0.349 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -0.233 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -0.733 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | -0.172 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +0.961 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +0.073 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +1.443 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | +0.098 |  |
 
 Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
 
@@ -319,32 +307,32 @@ Comparison with the XOR2 rows of Table 1 of "Guiding Circuit Level Fault-Toleran
 
 | Paper row | Spearman | Columns within 3 ranks | Columns further off |
 |---|---|---|---|
-| 22 nm XOR2 | 0.561 | 9 of 15 | A C F G H N |
-| 32 nm XOR2 | 0.807 | 11 of 15 | F G H K |
-| 45 nm XOR2 | 0.871 | 12 of 15 | C G H |
-| 65 nm XOR2 | 0.857 | 13 of 15 | C H |
-| avg | 0.781 | 11 of 15 | A F G H |
+| 22 nm XOR2 | 0.382 | 9 of 15 | A C F G H N |
+| 32 nm XOR2 | 0.671 | 10 of 15 | C F G H K |
+| 45 nm XOR2 | 0.743 | 11 of 15 | C F G H |
+| 65 nm XOR2 | 0.721 | 12 of 15 | C F H |
+| avg | 0.640 | 11 of 15 | C F G H |
 
 Qcrit bounds (every column high, every column low) and the SER ratio of equation 4 between them, SER(low bound) / SER(high bound) = exp((Qhigh − Qlow) / Qs):
 
 | Bound | Qcrit (fC) |
 |---|---|
-| all_high (t32) | 79.5625 |
-| all_low (t16) | 25.7656 |
+| all_high (t32) | 74.7936 |
+| all_low (t16) | 23.3636 |
 
 | Qs (fC) | SER ratio |
 |---|---|
-| 2 | 4.807e+11 |
-| 5 | 4.707e+04 |
-| 10 | 217 |
-| 20 | 14.73 |
-| 50 | 2.933 |
+| 2 | 1.472e+11 |
+| 5 | 2.932e+04 |
+| 10 | 171.2 |
+| 20 | 13.09 |
+| 50 | 2.797 |
 
 Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 6 | 10.9 | 349 | 185 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 15.9 | 508 | 301 | 64 | 0 | 0.066% |
+| nominal bracket | 6 | 10.9 | 350 | 137 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 15.8 | 504 | 173 | 64 | 0 | 0.066% |
 
-The two starts give Qcrit values at most 0.0586 fC apart, within one bracket of 0.1 fC.
+The two starts give Qcrit values at most 0.0505 fC apart, within one bracket of 0.1 fC.
