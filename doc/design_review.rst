@@ -373,10 +373,13 @@ that covers it, or the pending key under which that check is still to be built.
        open outputs was 26% to 31% short.
      - high
      - Every load gate of a path net drives four inv_1 of its own
-       (design/screen_top.v), flow/paths.tcl lists them in loads.csv, and the
-       driver waveform is taken from an inv_1 into four inv_1 that each drive
-       four inv_1. OpenSTA reads no receiver model, so the delay decks carry
-       the real second level.
+       (design/screen_top.v), and flow/paths.tcl lists them in loads.csv.
+       OpenSTA reads no receiver model, so the delay decks carry the real
+       second level. On the branch fanout the driver waveform is taken from
+       an inv_1 into four inv_1 that each drive four inv_1, but the library
+       made with it missed signoff's arcs check at two xor2_1 slew points
+       (B to X at typ and fast, +6.4% and +5.9%, in the CI run of 9ec649c),
+       so main keeps the waveform of an inv_1 into four inv_1.
      - The one-stage measurement in ``make test`` (delay within 1.3% at every
        corner, slew still 7% to 15% short). The stage and path gate is built
        on the branch fanout and not merged, because its whole path of

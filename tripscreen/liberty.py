@@ -135,8 +135,7 @@ def arcs(cell, table):
 # driver waveform
 
 def driver_waveform(corner, folder):
-    """Rising output of an inv_1 into four inv_1 that each drive four inv_1, as times per unit
-    of 20% to 80% span."""
+    """Rising output of an inv_1 into four inv_1, as times per unit of 20% to 80% span."""
     start = EDGE_START
     end = start + WAVE_INPUT_SLEW / 0.6
     measures = [f"meas tran level{index} when v(out)={level * corner.vdd:.6g} rise=1"

@@ -2,7 +2,7 @@
 
 trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds each path and exports it as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Every net of a path drives the next stage and three inv_1 loads, and every load drives four inv_1 of its own, as a gate in a real netlist would. write_path_spice exports each load with its output open, so flow/paths.tcl lists what each load drives (loads.csv), and the strike, replay and signoff bench decks place a capacitor of that net's total load, as OpenSTA reports it with the kit's Liberty, on each load's output. Qcrit is the least charge that drives the path output across half the supply. Every reported Qcrit is replayed in a fresh run 0.2 fC below and above, and the replay at each corner runs again under `signoff` with its own model header.
 
-We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform (an inv_1 into four inv_1 that each drive four inv_1), and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
+We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform (an inv_1 into four inv_1), and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
 
 The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. Effects of ln(Qcrit) are given beside them, because the soft-error rate follows Qcrit through an exponential. Lenth's pseudo standard error over the fifteen main effects, the empty column included, gives the margins that an effect must pass to stand out. A trial more than five times above or below its path's median is named with its levels, and its waveforms at the median and beside its Qcrit are probed stage by stage. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
 
