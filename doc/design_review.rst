@@ -380,8 +380,9 @@ that covers it, or the pending key under which that check is still to be built.
        made with it missed signoff's arcs check at two xor2_1 slew points
        (B to X at typ and fast, +6.4% and +5.9%, in the CI run of 9ec649c),
        so main keeps the waveform of an inv_1 into four inv_1.
-     - The one-stage measurement in ``make test`` (delay within 1.3% at every
-       corner, slew still 7% to 15% short). The stage and path gate is built
+     - The one-stage measurement in ``make test`` (delay within 0.8% at every
+       corner, slew still 4.6% to 11.4% short, ``make liberty-report`` at
+       4f3d454). The stage and path gate is built
        on the branch fanout and not merged, because its whole path of
        nand_nor with a rising input misses 10% at fast; pending key
        ``brief:delays``.

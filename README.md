@@ -17,16 +17,16 @@ On a fresh machine, from the repository root:
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-`make test` prints the wall time of each part. In the CI run of commit b31cd7c (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
+`make test` prints the wall time of each part. In the CI run of commit 4f3d454 (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
 
 | Part | What it runs | Time |
 |---|---|---|
-| unit | every unit and ngspice test but those that need our library, the planted mutants included | 70 s |
-| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1098 s |
-| library | characterization of the five cells at typ, slow and fast (2 workers; 318 s, 201 s and 233 s), accuracy gate, second timing pass and SDF round trip at each corner, second calculation, one-stage measurement and mapping at typ, library tests | 785 s |
-| signoff | `signoff run` on both configurations, faults included | 353 s |
+| unit | every unit and ngspice test but those that need our library, the planted mutants included | 61 s |
+| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 827 s |
+| library | characterization of the five cells at typ, slow and fast (2 workers; 253 s, 148 s and 164 s), accuracy gate, second timing pass, SDF round trip and one-stage measurement at each corner, second calculation and mapping at typ, library tests | 601 s |
+| signoff | `signoff run` on both configurations, faults included | 269 s |
 
-The whole of `.ci/run` took 39 min 17 s, while a `make study` of the same commit ran on the machine's other six cores. Times vary with the machine's load: the run of fa7489d did nearly the same work in 38 min 19 s, and the runs of 949dc6a and 0eb3cad, at 500 steps a table point, took 39 min 4 s and 44 min 52 s.
+The whole of `.ci/run` took 29 min 57 s, while a `make liberty-report` ran on the machine's other six cores during its first ten minutes. Times vary with the machine's load: the run of b31cd7c took 39 min 17 s beside a `make study` on the other cores, and the runs of fa7489d, 949dc6a and 0eb3cad took 38 min 19 s, 39 min 4 s and 44 min 52 s.
 
 | Command | What it does |
 |---|---|
@@ -58,9 +58,9 @@ The whole of `.ci/run` took 39 min 17 s, while a `make study` of the same commit
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are two. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, and signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of b31cd7c the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are two. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, and signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
-The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. Its first build, with receivers whose outputs were open, missed at every corner because report_dcalc's output slew into such receivers was 26% to 31% short. It is built again on the branch fanout with the real second level in every delay deck, and there its whole-path gate still fails at fast (nand_nor, rising input, −10.4%), so it stays on that branch, listed under brief:delays. The one-stage measurement on main shows the remaining cause: into four inv_1 that each drive four inv_1, report_dcalc's delay is within 1.3% of ngspice at every corner, while its output slew is 7% to 15% short.
+The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. Its first build, with receivers whose outputs were open, missed at every corner because report_dcalc's output slew into such receivers was 26% to 31% short. It is built again on the branch fanout with the real second level in every delay deck, and there its whole-path gate still fails at fast (nand_nor, rising input, −10.4%), so it stays on that branch, listed under brief:delays. The one-stage measurement on main shows the remaining cause: into four inv_1 that each drive four inv_1, report_dcalc's delay is within 0.8% of ngspice at every corner, while its output slew is 4.6% to 11.4% short (reports/liberty_typ.md and reports/liberty_corners.md).
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Our Liberty at typ
 
-Made by `make study` at commit 80466e2, with mos_tt models, 1.20 V and 25 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 75 ngspice processes in 57 s on 6 workers.
+Made by `make liberty-report` at commit 4f3d454, with mos_tt models, 1.20 V and 25 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform. The characterization ran 115 ngspice processes in 89 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 
@@ -18,22 +18,22 @@ Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2
 
 | Cell | Pin | Output | Passes | Slews | Loads | Worst unseen error per pass (%) |
 |---|---|---|---|---|---|---|
-| sg13g2_xor2_1 | A | rise | 1 | 7 | 10 | 2.64 |
-| sg13g2_xor2_1 | A | fall | 2 | 8 | 10 | 6.03, 4.14 |
-| sg13g2_xor2_1 | B | rise | 1 | 7 | 10 | 2.84 |
-| sg13g2_xor2_1 | B | fall | 2 | 8 | 10 | 5.81, 4.40 |
-| sg13g2_inv_1 | A | rise | 1 | 7 | 10 | 4.51 |
-| sg13g2_inv_1 | A | fall | 1 | 7 | 10 | 3.69 |
-| sg13g2_buf_1 | A | rise | 3 | 9 | 10 | 5.56, 5.47, 3.81 |
-| sg13g2_buf_1 | A | fall | 2 | 8 | 10 | 5.06, 4.31 |
-| sg13g2_nand2_1 | A | rise | 1 | 7 | 10 | 4.10 |
-| sg13g2_nand2_1 | A | fall | 1 | 7 | 10 | 2.93 |
-| sg13g2_nand2_1 | B | rise | 1 | 7 | 10 | 3.26 |
-| sg13g2_nand2_1 | B | fall | 1 | 7 | 10 | 2.96 |
-| sg13g2_nor2_1 | A | rise | 1 | 7 | 10 | 2.79 |
-| sg13g2_nor2_1 | A | fall | 1 | 7 | 10 | 3.26 |
-| sg13g2_nor2_1 | B | rise | 1 | 7 | 10 | 2.92 |
-| sg13g2_nor2_1 | B | fall | 1 | 7 | 10 | 3.80 |
+| sg13g2_xor2_1 | A | rise | 2 | 9 | 10 | 5.39, 4.57 |
+| sg13g2_xor2_1 | A | fall | 2 | 10 | 10 | 6.22, 3.80 |
+| sg13g2_xor2_1 | B | rise | 2 | 9 | 10 | 5.49, 4.63 |
+| sg13g2_xor2_1 | B | fall | 2 | 11 | 10 | 6.73, 3.70 |
+| sg13g2_inv_1 | A | rise | 3 | 13 | 11 | 7.85, 5.58, 4.67 |
+| sg13g2_inv_1 | A | fall | 3 | 12 | 11 | 8.13, 5.79, 4.80 |
+| sg13g2_buf_1 | A | rise | 1 | 7 | 10 | 3.57 |
+| sg13g2_buf_1 | A | fall | 1 | 7 | 10 | 3.86 |
+| sg13g2_nand2_1 | A | rise | 2 | 11 | 10 | 7.31, 4.91 |
+| sg13g2_nand2_1 | A | fall | 2 | 11 | 10 | 6.79, 4.56 |
+| sg13g2_nand2_1 | B | rise | 2 | 12 | 10 | 6.81, 4.59 |
+| sg13g2_nand2_1 | B | fall | 2 | 10 | 10 | 6.21, 4.33 |
+| sg13g2_nor2_1 | A | rise | 2 | 8 | 10 | 5.47, 4.77 |
+| sg13g2_nor2_1 | A | fall | 2 | 11 | 10 | 7.01, 4.69 |
+| sg13g2_nor2_1 | B | rise | 2 | 10 | 10 | 6.23, 4.87 |
+| sg13g2_nor2_1 | B | fall | 3 | 11 | 11 | 7.74, 5.23, 4.72 |
 
 ## Worst unseen-point error
 
@@ -41,26 +41,26 @@ Judged at the quarter, middle and three-quarter points of every grid interval in
 
 | Cell | Table | Slew (ns) | Load (pF) | Table (ps) | ngspice (ps) | Error (%) | Error (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | cell_fall | 0.7981 | 0.0024 | 106.01 | 110.07 | -3.69 | -4.06 |
-| sg13g2_inv_1 | cell_rise | 1.8071 | 0.0024 | 124.62 | 130.51 | -4.51 | -5.89 |
-| sg13g2_inv_1 | fall_transition | 0.7981 | 0.0024 | 100.27 | 102.88 | -2.54 | -2.61 |
-| sg13g2_inv_1 | rise_transition | 0.7981 | 0.0024 | 107.37 | 110.44 | -2.78 | -3.07 |
-| sg13g2_buf_1 | cell_fall | 0.7981 | 0.0024 | 174.81 | 179.25 | -2.48 | -4.44 |
-| sg13g2_buf_1 | cell_rise | 0.7981 | 0.0024 | 182.19 | 186.45 | -2.28 | -4.25 |
-| sg13g2_buf_1 | fall_transition | 1.4571 | 0.0052 | 62.60 | 65.43 | -4.31 | -2.82 |
-| sg13g2_buf_1 | rise_transition | 2.3320 | 0.0052 | 85.30 | 82.17 | +3.81 | +3.13 |
-| sg13g2_nand2_1 | cell_fall | 1.8071 | 0.0182 | 429.67 | 442.75 | -2.96 | -13.09 |
-| sg13g2_nand2_1 | cell_rise | 1.8071 | 0.0024 | 134.90 | 140.67 | -4.10 | -5.77 |
-| sg13g2_nand2_1 | fall_transition | 0.6435 | 0.0017 | 88.85 | 91.15 | -2.53 | -2.31 |
-| sg13g2_nand2_1 | rise_transition | 0.7981 | 0.0024 | 122.52 | 125.94 | -2.72 | -3.42 |
-| sg13g2_nor2_1 | cell_fall | 1.8071 | 0.0024 | 150.11 | 156.04 | -3.80 | -5.93 |
-| sg13g2_nor2_1 | cell_rise | 1.8071 | 0.0024 | 191.60 | 197.35 | -2.92 | -5.76 |
-| sg13g2_nor2_1 | fall_transition | 0.7981 | 0.0024 | 114.52 | 117.78 | -2.76 | -3.25 |
-| sg13g2_nor2_1 | rise_transition | 0.3525 | 0.0024 | 91.80 | 93.89 | -2.22 | -2.08 |
-| sg13g2_xor2_1 | cell_fall | 0.7981 | 0.0024 | 175.98 | 180.64 | -2.58 | -4.66 |
-| sg13g2_xor2_1 | cell_rise | 1.8071 | 0.0182 | 436.78 | 449.56 | -2.84 | -12.78 |
-| sg13g2_xor2_1 | fall_transition | 1.8946 | 0.0108 | 94.06 | 90.09 | +4.40 | +3.96 |
-| sg13g2_xor2_1 | rise_transition | 1.8071 | 0.0024 | 209.65 | 215.34 | -2.64 | -5.69 |
+| sg13g2_inv_1 | cell_fall | 1.4571 | 0.0723 | 783.86 | 816.15 | -3.96 | -32.29 |
+| sg13g2_inv_1 | cell_rise | 1.4571 | 0.0723 | 811.67 | 844.99 | -3.94 | -33.32 |
+| sg13g2_inv_1 | fall_transition | 0.6436 | 0.0182 | 224.50 | 235.83 | -4.80 | -11.33 |
+| sg13g2_inv_1 | rise_transition | 1.4571 | 0.0364 | 511.20 | 536.26 | -4.67 | -25.05 |
+| sg13g2_buf_1 | cell_fall | 0.1557 | 0.0024 | 111.65 | 115.66 | -3.47 | -4.01 |
+| sg13g2_buf_1 | cell_rise | 0.1557 | 0.0024 | 109.97 | 113.94 | -3.49 | -3.98 |
+| sg13g2_buf_1 | fall_transition | 0.7981 | 0.0024 | 43.84 | 45.60 | -3.86 | -1.76 |
+| sg13g2_buf_1 | rise_transition | 0.3525 | 0.0024 | 37.38 | 38.77 | -3.57 | -1.39 |
+| sg13g2_nand2_1 | cell_fall | 0.1557 | 0.0024 | 91.58 | 95.73 | -4.33 | -4.14 |
+| sg13g2_nand2_1 | cell_rise | 0.0688 | 0.0024 | 50.53 | 52.82 | -4.33 | -2.29 |
+| sg13g2_nand2_1 | fall_transition | 0.8754 | 0.0182 | 321.69 | 337.06 | -4.56 | -15.36 |
+| sg13g2_nand2_1 | rise_transition | 0.1707 | 0.0024 | 62.07 | 65.27 | -4.91 | -3.20 |
+| sg13g2_nor2_1 | cell_fall | 0.0688 | 0.0017 | 45.34 | 47.26 | -4.05 | -1.92 |
+| sg13g2_nor2_1 | cell_rise | 0.1557 | 0.0024 | 90.05 | 94.58 | -4.79 | -4.53 |
+| sg13g2_nor2_1 | fall_transition | 1.4571 | 0.0364 | 475.14 | 498.66 | -4.72 | -23.52 |
+| sg13g2_nor2_1 | rise_transition | 0.1557 | 0.0024 | 74.67 | 78.49 | -4.87 | -3.82 |
+| sg13g2_xor2_1 | cell_fall | 0.1557 | 0.0024 | 103.60 | 107.58 | -3.70 | -3.98 |
+| sg13g2_xor2_1 | cell_rise | 0.7981 | 0.0364 | 530.48 | 551.79 | -3.86 | -21.31 |
+| sg13g2_xor2_1 | fall_transition | 1.4571 | 0.0364 | 512.39 | 532.65 | -3.80 | -20.26 |
+| sg13g2_xor2_1 | rise_transition | 0.7981 | 0.0182 | 305.13 | 319.96 | -4.63 | -14.83 |
 
 ## Pin capacitance
 
@@ -68,14 +68,14 @@ rise_capacitance and fall_capacitance are the lumped values that give an inv_1 d
 
 | Cell | Pin | Rise by delay (fF) | Fall by delay (fF) | Charge over swing (fF) | Ratio |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 2.710 | 2.617 | 3.749 | 1.41 |
-| sg13g2_buf_1 | A | 1.982 | 1.921 | 2.799 | 1.43 |
-| sg13g2_nand2_1 | A | 2.688 | 2.578 | 3.748 | 1.42 |
-| sg13g2_nand2_1 | B | 2.659 | 2.620 | 3.693 | 1.40 |
-| sg13g2_nor2_1 | A | 2.714 | 2.558 | 3.576 | 1.36 |
-| sg13g2_nor2_1 | B | 2.634 | 2.551 | 3.749 | 1.45 |
-| sg13g2_xor2_1 | A | 4.967 | 4.811 | 5.812 | 1.19 |
-| sg13g2_xor2_1 | B | 4.849 | 4.176 | 4.995 | 1.11 |
+| sg13g2_inv_1 | A | 2.729 | 2.636 | 3.749 | 1.40 |
+| sg13g2_buf_1 | A | 2.009 | 1.940 | 2.798 | 1.42 |
+| sg13g2_nand2_1 | A | 2.707 | 2.602 | 3.749 | 1.41 |
+| sg13g2_nand2_1 | B | 2.682 | 2.637 | 3.693 | 1.39 |
+| sg13g2_nor2_1 | A | 2.731 | 2.580 | 3.577 | 1.35 |
+| sg13g2_nor2_1 | B | 2.660 | 2.576 | 3.749 | 1.43 |
+| sg13g2_xor2_1 | A | 4.984 | 4.828 | 5.807 | 1.18 |
+| sg13g2_xor2_1 | B | 4.875 | 4.211 | 4.972 | 1.09 |
 
 ## One stage
 
@@ -83,11 +83,11 @@ An inv_1 driving four inv_1, each of which drives four more, with the driver wav
 
 | Figure | ngspice (ps) | report_dcalc (ps) | Error (ps) | Error (%) | Within |
 |---|---|---|---|---|---|
-| delay_rise | 89.07 | 88.12 | -0.95 | -1.1 | yes |
-| delay_fall | 80.20 | 79.42 | -0.78 | -1.0 | yes |
-| slew_rise | 85.02 | 74.96 | -10.06 | -11.8 | reported |
-| slew_fall | 65.48 | 59.98 | -5.50 | -8.4 | reported |
+| delay_rise | 94.60 | 94.06 | -0.54 | -0.6 | yes |
+| delay_fall | 87.58 | 87.00 | -0.58 | -0.7 | yes |
+| slew_rise | 72.20 | 66.01 | -6.19 | -8.6 | reported |
+| slew_fall | 55.59 | 53.03 | -2.56 | -4.6 | reported |
 
 ## Against the kit
 
-signoff's reference check puts the median error of our delay and slew tables against the kit's typ tables at 2.70% (at most 25%).
+signoff's reference check puts the median error of our delay and slew tables against the kit's typ tables at 3.48% (at most 25%).
