@@ -301,11 +301,11 @@ def test_one_stage_delay_miss_needs_its_pending_row(tmp_path):
     with pytest.raises(onestage.OneStageError, match="brief:delays:one_stage/typ/rise is not in"):
         onestage.check_pending(rows, "typ", pending)
     pending.write_text("brief:delays:one_stage/typ/rise   off by -12.0%\n")
-    with pytest.raises(onestage.OneStageError, match="must carry the measured error, -10.2%"):
+    with pytest.raises(onestage.OneStageError, match="must carry the measured figure, -10.2%"):
         onestage.check_pending(rows, "typ", pending)
     pending.write_text("brief:delays:one_stage/typ/rise   off by -10.2%\n")
     onestage.check_pending(rows, "typ", pending)
-    with pytest.raises(onestage.OneStageError, match="is pending but the delay is within"):
+    with pytest.raises(onestage.OneStageError, match="one_stage/typ/rise is pending but its figure is met"):
         onestage.check_pending(one_stage_rows(88.12), "typ", pending)
 
 

@@ -298,7 +298,7 @@ def test_second_level_miss_needs_its_row_with_the_largest_difference(tmp_path, v
     key = "brief:second_level:inv_chain/typ"
     with pytest.raises(SystemExit, match="is not in"):
         report.check_second_level(pairs, write_pending(tmp_path, []))
-    with pytest.raises(SystemExit, match="must carry the largest difference"):
+    with pytest.raises(SystemExit, match="must carry the measured figure, [+-]0.44 fC"):
         report.check_second_level(pairs, write_pending(tmp_path, [f"{key}  off by 0.37 fC"]))
     report.check_second_level(pairs, write_pending(tmp_path, [f"{key}  off by {figure}"]))
 
@@ -307,7 +307,7 @@ def test_second_level_row_without_a_miss_fails(tmp_path):
     pairs = report.second_level_pairs(*second_level_tables(tmp_path, [45.75, 51.0, 42.0, 46.0],
                                                            [45.70, 51.0, 42.0, 46.0]))
     report.check_second_level(pairs, write_pending(tmp_path, []))
-    with pytest.raises(SystemExit, match="every pair is within"):
+    with pytest.raises(SystemExit, match="is pending but its figure is met"):
         report.check_second_level(pairs, write_pending(
             tmp_path, ["brief:second_level:inv_chain/typ  off by +0.05 fC"]))
 

@@ -1,7 +1,9 @@
 """Exported path decks: parse, rebuild as a path subcircuit, and write run decks."""
 
 import argparse
+import csv
 import dataclasses
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -196,8 +198,6 @@ class Load:
 
 def read_loads(path):
     """loads.csv of flow/paths.tcl, by load gate; a garbled or inconsistent row fails."""
-    import csv
-    import math
     path = Path(path)
     if not path.is_file():
         raise DeckError(f"{path}: no table of second-level loads")

@@ -63,6 +63,25 @@ def corner(name):
     return CORNERS[name]
 
 
+def pending_rows(path):
+    """Rows of signoff/pending by key; a missing file has none."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    return {line.split()[0]: line for line in path.read_text().splitlines() if line.strip()}
+
+
+def listing_problem(key, missed, figure, rows, pending):
+    """A miss needs its row carrying the figure, and a row needs its miss; None when both hold."""
+    if not missed:
+        return f"{key} is pending but its figure is met" if key in rows else None
+    if key not in rows:
+        return f"missed by {figure}, but {key} is not in {pending}"
+    if figure not in rows[key]:
+        return f"{key} must carry the measured figure, {figure}"
+    return None
+
+
 def screen_paths(table=ROOT / "flow" / "screen_paths.csv"):
     with open(table, newline="") as handle:
         rows = list(csv.DictReader(handle))

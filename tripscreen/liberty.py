@@ -699,8 +699,7 @@ def gate(out, corner_name, pending):
             raise CharacterizationError(f"no {out / needed}: the library was not characterized")
     import json
     summary = json.loads((out / "summary.json").read_text())
-    rows = pending.read_text().splitlines() if pending.is_file() else []
-    listed = {line.split()[0] for line in rows if line.strip()}
+    listed = kit.pending_rows(pending)
     problems = []
     with open(out / "left_out.csv", newline="") as handle:
         left_out = {row["cell"]: row for row in csv.DictReader(handle)}

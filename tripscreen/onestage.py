@@ -98,21 +98,15 @@ def pending_key(corner_name, figure):
 
 def check_pending(rows, corner_name, pending):
     """A delay beyond the stage bound is a listed miss whose row carries its error."""
-    pending = Path(pending)
-    listed = {line.split()[0]: line for line in pending.read_text().splitlines()
-              if line.strip()} if pending.is_file() else {}
+    listed = kit.pending_rows(pending)
     problems = []
     for row in rows:
         if row["within"] == "":
             continue
-        key = pending_key(corner_name, row["figure"])
-        figure = f"{row['error_pct']:+.1f}%"
-        if row["within"] and key in listed:
-            problems.append(f"{key} is pending but the delay is within its bound")
-        elif not row["within"] and key not in listed:
-            problems.append(f"{row['figure']} misses by {figure}, but {key} is not in {pending}")
-        elif not row["within"] and figure not in listed[key]:
-            problems.append(f"{key} must carry the measured error, {figure}")
+        problem = kit.listing_problem(pending_key(corner_name, row["figure"]), not row["within"],
+                                      f"{row['error_pct']:+.1f}%", listed, pending)
+        if problem:
+            problems.append(f"{row['figure']}: {problem}")
     if problems:
         raise OneStageError("; ".join(problems))
 

@@ -105,20 +105,12 @@ def second_level_pairs(lumped_csv, real_csv, path="inv_chain"):
 
 def check_second_level(pairs, pending, path="inv_chain", corner="typ"):
     """A pair beyond one bracket is a listed miss whose row carries the largest difference."""
-    key = SECOND_LEVEL_KEY.format(path=path, corner=corner)
-    rows = {line.split()[0]: line for line in Path(pending).read_text().splitlines()
-            if line.strip()} if Path(pending).is_file() else {}
     worst = max(pairs, key=lambda pair: abs(pair["difference_fc"]))
-    if worst["within"]:
-        if key in rows:
-            raise SystemExit(f"error: {key} is pending but every pair is within {BRACKET_FC} fC")
-        return
-    figure = f"{worst['difference_fc']:+.2f} fC"
-    if key not in rows:
-        raise SystemExit(f"error: the second level misses by {figure}, but {key} is not in "
-                         f"{pending}")
-    if figure not in rows[key]:
-        raise SystemExit(f"error: {key} must carry the largest difference, {figure}")
+    problem = kit.listing_problem(SECOND_LEVEL_KEY.format(path=path, corner=corner),
+                                  not worst["within"], f"{worst['difference_fc']:+.2f} fC",
+                                  kit.pending_rows(pending), pending)
+    if problem:
+        raise SystemExit(f"error: second level: {problem}")
 
 
 def second_level_lines(pairs, path="inv_chain"):
@@ -262,8 +254,8 @@ def probe_lines(folder, path, corner_name, values):
                   f"the struck node's extreme moves only from {float(struck[0]['extreme_v']):.2f} V "
                   f"to {float(struck[1]['extreme_v']):.2f} V and its time past half from "
                   f"{float(struck[0]['past_half_ps']):.0f} ps to "
-                  f"{float(struck[1]['past_half_ps']):.0f} ps, so the output reaches half its "
-                  "supply only at that charge."]
+                  f"{float(struck[1]['past_half_ps']):.0f} ps, and the output still stays short "
+                  f"of half its supply there ({float(at[(below, output)]['extreme_v']):.4f} V)."]
     return lines
 
 
