@@ -1,6 +1,6 @@
 # Screen at typ
 
-Made by `make study` at commit 80466e2, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
+Made by `make study at 80466e2, with this text written again by python -m tripscreen.report screen` at commit 1e94c35, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
 
 The same estimates are also given for ln(Qcrit). The soft-error rate depends on Qcrit through an exponential, so it responds to relative changes of Qcrit. An ln effect of +0.10 means that the geometric mean Qcrit of the high trials is exp(0.10) = 1.105 times that of the low trials.
 
@@ -147,7 +147,7 @@ t28 was run again at the path median (63.9434 fC) and 0.2 fC below and above its
 | nn_stage3_Y | 1.080 | 0.730 V, 0 ps | 0.275 V, 221 ps | 0.274 V, 221 ps |
 | nn_stage4_Y | 0.000 | 0.007 V, 0 ps | 0.540 V, 0 ps | 0.540 V, 3 ps |
 
-At the median charge the struck node reaches -0.91 V and stays past half for 248 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.73 V and the output 0.007 V. From the median to 1399.72 fC the charge grows 21.9 times, while the struck node's extreme moves only from -0.91 V to -1.24 V and its time past half from 248 ps to 346 ps, so the output reaches half its supply only at that charge.
+At the median charge the struck node reaches -0.91 V and stays past half for 248 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.73 V and the output 0.007 V. From the median to 1399.72 fC the charge grows 21.9 times, while the struck node's extreme moves only from -0.91 V to -1.24 V and its time past half from 248 ps to 346 ps, and the output still stays short of half its supply there (0.5400 V).
 
 Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NMOS, 0.4410 V PMOS).
 
