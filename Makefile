@@ -51,16 +51,25 @@ build/paths/kit_cells.sp: flow/kit_cells.awk | $(PYTHON)
 	mkdir -p build/paths
 	spice=$$($(PYTHON) -m tripscreen.kit cell-spice) && awk -f $< "$$spice" > $@
 
+# The export pass writes the decks and the loads; the kit's record is then taken again
+# with the side inputs held as the decks tie them.
 build/paths/%/screen_paths.sp: $(SYNTH)/screen_top.spef flow/paths.tcl flow/screen_paths.tcl \
-		flow/screen_top.sdc flow/screen_paths.csv build/paths/kit_cells.sp tripscreen/deck.py
+		flow/held_arcs.tcl flow/screen_top.sdc flow/screen_paths.csv build/paths/kit_cells.sp \
+		tripscreen/deck.py
 	mkdir -p $(@D)
 	$(PYTHON) -m tripscreen.kit lib-line $* > $(@D)/model.sp
 	CORNER=$* LIBERTY=$$($(PYTHON) -m tripscreen.kit liberty $*) \
 	  NETLIST=$(SYNTH)/screen_top.v SPEF=$(SYNTH)/screen_top.spef SDC=flow/screen_top.sdc \
 	  CELL_SPICE=build/paths/kit_cells.sp MODEL_FILE=$(abspath $(@D))/model.sp \
-	  OUT_DIR=$(@D) DCALC_NAME=dcalc_kit.txt EXPORT=1 \
+	  OUT_DIR=$(@D) DCALC_NAME=dcalc_export.txt EXPORT=1 \
 	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/sta.log
 	! grep -E '^(Warning|Error)' $(@D)/sta.log
+	$(PYTHON) -m tripscreen.deck --paths $(@D) --case --out $(@D)/case.tcl
+	CORNER=$* LIBERTY=$$($(PYTHON) -m tripscreen.kit liberty $*) \
+	  NETLIST=$(SYNTH)/screen_top.v SPEF=$(SYNTH)/screen_top.spef SDC=flow/screen_top.sdc \
+	  OUT_DIR=$(@D) DCALC_NAME=dcalc_kit.txt EXPORT=0 CASE_FILE=$(@D)/case.tcl \
+	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/sta_kit.log
+	! grep -E '^(Warning|Error)' $(@D)/sta_kit.log
 	$(PYTHON) -m tripscreen.deck --paths $(@D) --out $@
 
 # the same paths with each load gate's own gates in place of its lumped load
@@ -113,7 +122,6 @@ build/lib/%/characterized.pickle: $(LIB_SOURCES) | $(PYTHON)
 # second timing pass, with our Liberty and the side inputs held as the decks tie them
 build/paths/%/stages.done: build/paths/%/screen_paths.sp build/lib/%/characterized.pickle \
 		tripscreen/stages.py
-	$(PYTHON) -m tripscreen.deck --paths $(@D) --case --out $(@D)/case.tcl
 	CORNER=$* LIBERTY=$(abspath build/lib/$*/trip_screen_$*.lib) \
 	  NETLIST=$(SYNTH)/screen_top.v SPEF=$(SYNTH)/screen_top.spef SDC=flow/screen_top.sdc \
 	  OUT_DIR=$(@D) DCALC_NAME=dcalc_own.txt EXPORT=0 CASE_FILE=$(@D)/case.tcl \

@@ -387,6 +387,8 @@ def test_lumped_load_is_the_mean_of_both_edges_in_either_order(tmp_path, exporte
     seconds = [line for line in built if line.startswith("csecond_")]
     assert len(seconds) == 9
     assert "csecond_inv_n1_load0 inv_n1_load0_Y 0 1.250000e-14" in seconds
+    # the table's total holds the load net's wire, which is not placed a second time
+    assert not any(line.startswith("cwire_") for line in built)
 
 
 def test_real_second_level_places_each_gate_and_the_wire(exported):

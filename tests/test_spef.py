@@ -17,6 +17,11 @@ KIT_WIRE_FF = 1e3 * (10 * KIT_WIDTH_UM * KIT_AREA_PF + 2 * 10 * KIT_EDGE_PF)
 CASE_WIRE_FF = 0.5
 CASE_METAL2_FF = 0.845
 
+# RPERSQ times the squares of the 10 um route: 0.135 ohm * 10 / 0.16 for the kit's
+# Metal1 (62.5 squares) and 0.10 ohm * 10 / 0.20 for the case's
+KIT_WIRE_OHM = 8.4375
+CASE_WIRE_OHM = 5.0
+
 NAND_INV_NETS = {"a": "a", "b": "b", "n1": "u_nand:Y", "n1_load_y": "u_load:Y", "y": "u_inv:Y"}
 
 
@@ -61,6 +66,21 @@ def test_case_length(case_lef):
     assert spef.wire_capacitance(case_lef, length_um=25.0) == pytest.approx(2.5 * CASE_WIRE_FF)
 
 
+def test_kit_metal1_resistance_against_lef_numbers(kit_lef):
+    assert spef.wire_resistance(kit_lef["tech"]) == pytest.approx(KIT_WIRE_OHM, abs=1e-9)
+
+
+def test_case_resistance(case_lef):
+    assert spef.wire_resistance(case_lef) == pytest.approx(CASE_WIRE_OHM, abs=1e-9)
+    assert spef.wire_resistance(case_lef, length_um=25.0) == pytest.approx(2.5 * CASE_WIRE_OHM)
+
+
+def test_missing_sheet_resistance(tmp_path, case_lef):
+    lef = rewrite(case_lef, tmp_path / "tech.lef", "  RESISTANCE RPERSQ 0.10 ;\n")
+    with pytest.raises(spef.SpefError, match="no Metal1 RPERSQ"):
+        spef.wire_resistance(lef)
+
+
 def test_missing_layer(tmp_path, case_lef):
     text = case_lef.read_text()
     block = re.search(r"^LAYER Metal1$.*?^END Metal1$\n", text, re.S | re.M).group(0)
@@ -85,13 +105,15 @@ def test_missing_area_capacitance(tmp_path, case_lef):
 # netlist and SPEF
 
 def read_spef(path):
-    """Net name to (total, CONN lines, CAP lines) for every *D_NET."""
+    """Net name to (total, CONN lines, CAP lines, RES lines) for every *D_NET."""
     nets = {}
     sections = re.findall(r"^\*D_NET (\S+) (\S+)\n(.*?)^\*END$", path.read_text(), re.S | re.M)
     for net, total, body in sections:
         assert net not in nets, f"second *D_NET for {net}"
-        connections, caps = body.split("*CAP\n")
-        nets[net] = (float(total), connections.split("\n")[1:-1], caps.strip().split("\n"))
+        connections, rest = body.split("*CAP\n")
+        caps, _, resistors = rest.partition("*RES\n")
+        nets[net] = (float(total), connections.split("\n")[1:-1], caps.strip().split("\n"),
+                     resistors.strip().split("\n") if resistors.strip() else [])
     return nets
 
 
@@ -109,7 +131,8 @@ def test_spef_nets(tmp_path, cases, kit_lef):
     netlist = spef.read_netlist(cases / "nand_inv.v")
     capacitance = spef.wire_capacitance(kit_lef["tech"])
     out = tmp_path / "nand_inv.spef"
-    spef.write_spef(netlist, spef.pin_directions(kit_lef["cells"]), capacitance, out)
+    spef.write_spef(netlist, spef.pin_directions(kit_lef["cells"]), capacitance, KIT_WIRE_OHM,
+                    out)
 
     text = out.read_text()
     assert text.startswith('*SPEF "IEEE 1481-1998"\n')
@@ -119,7 +142,7 @@ def test_spef_nets(tmp_path, cases, kit_lef):
     nets = read_spef(out)
     assert set(nets) == set(NAND_INV_NETS)
     for net, driver in NAND_INV_NETS.items():
-        total, _, caps = nets[net]
+        total, _, caps, _ = nets[net]
         assert total == pytest.approx(0.687840, abs=1e-6)
         assert caps == [f"1 {driver} {capacitance:.6f}"]
 
@@ -127,11 +150,37 @@ def test_spef_nets(tmp_path, cases, kit_lef):
 def test_spef_connections(tmp_path, cases, kit_lef):
     netlist = spef.read_netlist(cases / "nand_inv.v")
     out = tmp_path / "nand_inv.spef"
-    spef.write_spef(netlist, spef.pin_directions(kit_lef["cells"]), 0.5, out)
+    spef.write_spef(netlist, spef.pin_directions(kit_lef["cells"]), 0.5, 5.0, out)
     nets = read_spef(out)
     assert nets["n1"][1] == ["*I u_nand:Y O", "*I u_inv:A I", "*I u_load:A I"]
     assert nets["y"][1] == ["*P y O", "*I u_inv:Y O"]
     assert nets["a"][1] == ["*P a I", "*I u_nand:A I"]
+
+
+def test_spef_resistor_star(tmp_path, cases, kit_lef):
+    """A branch from the driver, or the input port, to every other pin; none on an open output."""
+    netlist = spef.read_netlist(cases / "nand_inv.v")
+    out = tmp_path / "nand_inv.spef"
+    spef.write_spef(netlist, spef.pin_directions(kit_lef["cells"]), 0.5, KIT_WIRE_OHM, out)
+    nets = read_spef(out)
+    assert nets["n1"][3] == ["1 u_nand:Y u_inv:A 8.437500", "2 u_nand:Y u_load:A 8.437500"]
+    assert nets["a"][3] == ["1 a u_nand:A 8.437500"]
+    assert nets["y"][3] == ["1 u_inv:Y y 8.437500"]
+    assert nets["n1_load_y"][3] == []
+
+
+@pytest.mark.parametrize("ohms", [0.0, -1.0, float("nan")])
+def test_spef_resistance_must_be_positive(tmp_path, cases, kit_lef, ohms):
+    with pytest.raises(spef.SpefError, match="wire resistance must be positive"):
+        spef.write_spef(spef.read_netlist(cases / "nand_inv.v"),
+                        spef.pin_directions(kit_lef["cells"]), 0.5, ohms, tmp_path / "x.spef")
+
+
+def test_two_drivers_fail(tmp_path, cases, kit_lef):
+    netlist = rewrite(cases / "nand_inv.v", tmp_path / "nand_inv.v", ".Y(n1_load_y)", ".Y(n1)")
+    with pytest.raises(spef.SpefError, match="net n1 has two drivers"):
+        spef.write_spef(spef.read_netlist(netlist), spef.pin_directions(kit_lef["cells"]), 0.5,
+                        5.0, tmp_path / "nand_inv.spef")
 
 
 def test_assign_fails(tmp_path, cases):
@@ -152,7 +201,7 @@ def test_pin_unknown_to_lef_fails(tmp_path, cases, kit_lef):
     netlist = rewrite(cases / "nand_inv.v", tmp_path / "nand_inv.v", ".Y(n1_load_y)", ".Z(n1_load_y)")
     with pytest.raises(spef.SpefError, match="no direction for sg13g2_inv_1/Z"):
         spef.write_spef(spef.read_netlist(netlist), spef.pin_directions(kit_lef["cells"]), 0.5,
-                        tmp_path / "nand_inv.spef")
+                        5.0, tmp_path / "nand_inv.spef")
 
 
 def test_pin_without_direction_fails(tmp_path, cases):
@@ -172,7 +221,7 @@ def test_pin_without_direction_fails(tmp_path, cases):
     assert directions == {"sg13g2_nand2_1": {"A": "I", "Y": "O"},
                           "sg13g2_inv_1": {"A": "I", "Y": "O"}}
     with pytest.raises(spef.SpefError, match="no direction for sg13g2_nand2_1/B"):
-        spef.write_spef(spef.read_netlist(cases / "nand_inv.v"), directions, 0.5,
+        spef.write_spef(spef.read_netlist(cases / "nand_inv.v"), directions, 0.5, 5.0,
                         tmp_path / "nand_inv.spef")
 
 
@@ -180,7 +229,7 @@ def test_undriven_net_fails(tmp_path, cases, kit_lef):
     netlist = rewrite(cases / "nand_inv.v", tmp_path / "nand_inv.v", ".Y(n1)", ".Y()")
     with pytest.raises(spef.SpefError, match="net n1 has neither a driver nor a port"):
         spef.write_spef(spef.read_netlist(netlist), spef.pin_directions(kit_lef["cells"]), 0.5,
-                        tmp_path / "nand_inv.spef")
+                        5.0, tmp_path / "nand_inv.spef")
 
 
 def test_cell_lef_keeps_cells_after_property_definitions():

@@ -282,3 +282,46 @@ def test_missing_file(tmp_path):
         parse_dcalc(tmp_path / "dcalc_own.txt")
     with pytest.raises(StagesError, match="no such file"):
         path_arrival_ps(tmp_path / "dcalc_own.txt")
+
+
+# pi model of a net with resistance
+
+PI_LINE = "Pi model C2=0.00069 Rpi=0.00211 C1=0.01229, Ceff=0.01298"
+
+
+def with_pi(lines, pi_line=PI_LINE, load="0.01298"):
+    """The fixture with a pi model line in the first arc, its delay table looked up at `load`."""
+    arc = next(i for i, line in enumerate(lines) if " -> " in line)
+    out = lines[:arc + 1] + [pi_line] + lines[arc + 1:]
+    return [line.replace("total_output_net_capacitance = 0.01298",
+                         f"total_output_net_capacitance = {load}") for line in out]
+
+
+def test_pi_model_columns(tmp_path):
+    arcs = parse_lines(tmp_path, with_pi(fixture_lines()))
+    first = arcs.iloc[0]
+    assert (first["c2_ff"], first["rpi_ohm"], first["c1_ff"], first["ceff_ff"]) == \
+        pytest.approx((0.69, 2.11, 12.29, 12.98))
+    assert first["load_ff"] == pytest.approx(first["ceff_ff"])
+    # an arc of a net without resistance has no pi model
+    assert arcs.iloc[1][["c2_ff", "rpi_ohm", "c1_ff", "ceff_ff"]].isna().all()
+
+
+def test_pi_model_load_just_off_ceff_fails(tmp_path):
+    # the reader allows 0.01 fF between the index and Ceff, which print to 0.01 fF
+    parse_lines(tmp_path, with_pi(fixture_lines(), load="0.012989"))
+    with pytest.raises(StagesError, match="not at its Ceff"):
+        parse_lines(tmp_path, with_pi(fixture_lines(), load="0.012995"))
+
+
+def test_pi_model_after_delay_fails(tmp_path):
+    lines = fixture_lines()
+    delay = next(i for i, line in enumerate(lines) if line.startswith("Delay = "))
+    lines.insert(delay + 1, PI_LINE)
+    with pytest.raises(StagesError, match="pi model after the delay table"):
+        parse_lines(tmp_path, lines)
+
+
+def test_pi_model_garbled_fails(tmp_path):
+    with pytest.raises(StagesError, match="bad number"):
+        parse_lines(tmp_path, with_pi(fixture_lines(), PI_LINE.replace("Rpi=0.00211", "Rpi=2.1k")))

@@ -16,7 +16,8 @@ TEMPLATES = kit.ROOT / "templates"
 END_LOAD = 10e-15
 STRIKE_START = 100e-12
 
-# OpenSTA writes 1e-4 ohm for a net whose SPEF has no resistance. At that
+# The SPEF's 8.44 ohm branches stay resistors, because report_dcalc sees them too.
+# OpenSTA writes 1e-4 ohm for a net whose SPEF has no resistance, and at that
 # conductance PSP's operating point falls back to the transient op and leaves
 # nodes about 1 mV off the rail, so such a resistor is written as a 0 V source.
 SHORT_OHMS = 1e-3

@@ -1,4 +1,4 @@
-"""Lumped wire capacitance per net, written as SPEF for OpenSTA."""
+"""Wire parasitics per net, written as a SPEF star for OpenSTA."""
 
 import argparse
 import re
@@ -54,17 +54,29 @@ def _lef_number(block, pattern, what):
     return float(match.group(1))
 
 
-def wire_capacitance(tech_lef, layer=ROUTE_LAYER, length_um=ROUTE_LENGTH_UM):
-    """Area plus edge capacitance of a minimum-width route, in fF."""
+def _route_layer(tech_lef, layer):
     layers = _lef_blocks(Path(tech_lef).read_text(), "LAYER")
     if layer not in layers:
         raise SpefError(f"technology LEF has no layer {layer}")
     block = layers[layer]
     width = _lef_number(block, r"^\s*WIDTH\s+([0-9.eE+-]+)\s*;", f"{layer} WIDTH")
+    return block, width
+
+
+def wire_capacitance(tech_lef, layer=ROUTE_LAYER, length_um=ROUTE_LENGTH_UM):
+    """Area plus edge capacitance of a minimum-width route, in fF."""
+    block, width = _route_layer(tech_lef, layer)
     area = _lef_number(block, r"CAPACITANCE\s+CPERSQDIST\s+([0-9.eE+-]+)", f"{layer} CPERSQDIST")
     edge = _lef_number(block, r"EDGECAPACITANCE\s+([0-9.eE+-]+)", f"{layer} EDGECAPACITANCE")
     picofarad = length_um * width * area + 2.0 * length_um * edge
     return picofarad * 1e3
+
+
+def wire_resistance(tech_lef, layer=ROUTE_LAYER, length_um=ROUTE_LENGTH_UM):
+    """Sheet resistance times the squares of a minimum-width route, in ohm."""
+    block, width = _route_layer(tech_lef, layer)
+    sheet = _lef_number(block, r"RESISTANCE\s+RPERSQ\s+([0-9.eE+-]+)", f"{layer} RPERSQ")
+    return sheet * length_um / width
 
 
 def pin_directions(cell_lef):
@@ -120,7 +132,14 @@ def read_netlist(path):
 
 # SPEF
 
-def write_spef(netlist, directions, capacitance_ff, path):
+def write_spef(netlist, directions, capacitance_ff, resistance_ohm, path):
+    """Every net as a star: its capacitance at the driver, one resistor to each load pin.
+
+    OpenSTA counts a net whose *RES does not reach every pin as partially annotated,
+    and report_dcalc then drops its wire capacitance, so every pin gets a branch.
+    """
+    if not resistance_ohm > 0:
+        raise SpefError(f"wire resistance must be positive, not {resistance_ohm}")
     lines = [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{netlist.module}"',
@@ -143,23 +162,41 @@ def write_spef(netlist, directions, capacitance_ff, path):
     cells = {instance.name: instance.cell for instance in netlist.instances}
     for net, connections in sorted(netlist.nets().items()):
         lines += ["", f"*D_NET {net} {capacitance_ff:.6f}", "*CONN"]
-        node = None
+        driver, ports, pins = None, [], []
         for instance, pin in connections:
             if instance is None:
                 lines.append(f"*P {pin} {netlist.ports[pin]}")
-                node = node or pin
+                ports.append(pin)
                 continue
             cell = cells[instance]
             if cell not in directions or pin not in directions[cell]:
                 raise SpefError(f"cell LEF has no direction for {cell}/{pin}")
             lines.append(f"*I {instance}:{pin} {directions[cell][pin]}")
             if directions[cell][pin] == "O":
-                node = f"{instance}:{pin}"
-        if node is None:
+                if driver is not None:
+                    raise SpefError(f"net {net} has two drivers, {driver} and {instance}:{pin}")
+                driver = f"{instance}:{pin}"
+            else:
+                pins.append(f"{instance}:{pin}")
+
+        # an input port drives its net, an output port is one more load
+        inputs = [port for port in ports if netlist.ports[port] == "I"]
+        loads = pins + [port for port in ports if netlist.ports[port] != "I"]
+        if driver is None and inputs:
+            driver = inputs[0]
+            loads += inputs[1:]
+        elif inputs:
+            raise SpefError(f"net {net} is driven by {driver} and by input port {inputs[0]}")
+        if driver is None:
             raise SpefError(f"net {net} has neither a driver nor a port")
 
-        # lumped capacitor on the driver pin
-        lines += ["*CAP", f"1 {node} {capacitance_ff:.6f}", "*END"]
+        # an open output (a second-level fanout gate) has a capacitance and no branch
+        lines += ["*CAP", f"1 {driver} {capacitance_ff:.6f}"]
+        if loads:
+            lines.append("*RES")
+            lines += [f"{number} {driver} {load} {resistance_ohm:.6f}"
+                      for number, load in enumerate(loads, start=1)]
+        lines.append("*END")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -170,9 +207,15 @@ def main(argv=None):
     parser.add_argument("--cell-lef", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    capacitance = wire_capacitance(args.tech_lef)
-    write_spef(read_netlist(args.netlist), pin_directions(args.cell_lef), capacitance, args.out)
-    print(f"{args.out}: {capacitance:.4f} fF per net ({ROUTE_LENGTH_UM:g} um of {ROUTE_LAYER})")
+    try:
+        capacitance = wire_capacitance(args.tech_lef)
+        resistance = wire_resistance(args.tech_lef)
+        write_spef(read_netlist(args.netlist), pin_directions(args.cell_lef), capacitance,
+                   resistance, args.out)
+    except SpefError as error:
+        raise SystemExit(f"error: {error}") from None
+    print(f"{args.out}: {capacitance:.4f} fF and {resistance:.4f} ohm per branch "
+          f"({ROUTE_LENGTH_UM:g} um of {ROUTE_LAYER})")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ COLUMNS = [
     "path", "corner", "stage", "instance", "cell",
     "from_pin", "from_edge", "to_pin", "to_edge",
     "input_slew_ps", "load_ff", "delay_ps", "slew_ps", "sense",
+    "c2_ff", "rpi_ohm", "c1_ff", "ceff_ff",
 ]
 
 # stages.csv holds the arcs of both records, told apart by this column
@@ -20,6 +21,9 @@ MERGED_COLUMNS = ["library"] + COLUMNS
 # Liberty units of the kit (ns and pF).
 PS_PER_NS = 1e3
 FF_PER_PF = 1e3
+OHM_PER_KOHM = 1e3
+PI_NAMES = ("c2_ff", "rpi_ohm", "c1_ff", "ceff_ff")
+PI_SCALES = (FF_PER_PF, OHM_PER_KOHM, FF_PER_PF, FF_PER_PF)
 
 EDGES = {"^": "rise", "v": "fall"}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -45,6 +49,7 @@ _PATTERNS = [
     ("sense", re.compile(r"Arc sense: (\S+)")),
     ("type", re.compile(r"Arc type: (\S+)")),
     ("arc", re.compile(r"(\S+) ([\^v]) -> (\S+) ([\^v])")),
+    ("pi", re.compile(r"Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=(\S+)")),
     ("pvt", re.compile(r"P = (\S+) V = (\S+) T = (\S+)")),
     ("index", re.compile(r"(?:-------|\|)\s+(\w+) = (\S+)")),
     ("axis", re.compile(r"\|((?:\s+[^\s=]+)+)")),
@@ -151,6 +156,12 @@ class _Reader:
         for index in (INPUT_SLEW_INDEX, LOAD_INDEX):
             if index not in arc["indices"]:
                 self.fail_arc(f"has no {index} in its delay table")
+        pi = arc["pi"] or {name: float("nan") for name in PI_NAMES}
+
+        # on a net with resistance the delay table is looked up at Ceff
+        load = arc["indices"][LOAD_INDEX] * FF_PER_PF
+        if arc["pi"] and abs(load - pi["ceff_ff"]) > 0.01:
+            self.fail_arc(f"is looked up at {load:g} fF, not at its Ceff of {pi['ceff_ff']:g} fF")
 
         stage = self.stage
         self.rows.append({
@@ -164,10 +175,11 @@ class _Reader:
             "to_pin": arc["to_pin"],
             "to_edge": arc["to_edge"],
             "input_slew_ps": arc["indices"][INPUT_SLEW_INDEX] * PS_PER_NS,
-            "load_ff": arc["indices"][LOAD_INDEX] * FF_PER_PF,
+            "load_ff": load,
             "delay_ps": arc["delay"] * PS_PER_NS,
             "slew_ps": arc["slew"] * PS_PER_NS,
             "sense": arc["sense"],
+            **pi,
         })
         stage["arcs"] += 1
         self.arc = None
@@ -247,7 +259,15 @@ class _Reader:
             "delay": None,
             "slew": None,
             "sense": self.stage["sense"],
+            "pi": None,
         }
+
+    def on_pi(self, *values):
+        self.need_arc()
+        if self.arc["delay"] is not None or self.arc["pi"] is not None:
+            self.fail("pi model after the delay table or twice in one arc")
+        self.arc["pi"] = {name: self.number(text) * scale
+                          for name, text, scale in zip(PI_NAMES, values, PI_SCALES)}
 
     def on_pvt(self, process, voltage, temperature):
         self.need_arc()
