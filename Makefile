@@ -18,7 +18,7 @@ SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
 SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
-	screen-cold liberty-report report pending clean
+	screen-cold liberty-report delays-report report pending clean flows
 
 study: report
 
@@ -133,6 +133,27 @@ build/paths/%/stages.done: build/paths/%/screen_paths.sp build/lib/%/characteriz
 	done
 	touch $@
 
+# The timing flow before every net had a *RES section and before the held edges were
+# disabled, at fast, and each fault alone, so that the delays report shows each share.
+$(SYNTH)/screen_top_partial.spef: $(SYNTH)/screen_top.spef
+	awk '/^\*RES$$/ { skip = 1; next } /^\*END$$/ { skip = 0 } !skip' $< > $@
+
+FLOWS = as_on_main partial_held full_unheld
+build/flows/fast/as_on_main.done: FLOW_ENV = SPEF=$(SYNTH)/screen_top_partial.spef ANNOTATION=partial HOLD=0
+build/flows/fast/partial_held.done: FLOW_ENV = SPEF=$(SYNTH)/screen_top_partial.spef ANNOTATION=partial HOLD=1
+build/flows/fast/full_unheld.done: FLOW_ENV = SPEF=$(SYNTH)/screen_top.spef ANNOTATION=full HOLD=0
+
+build/flows/fast/%.done: build/paths/fast/stages.done $(SYNTH)/screen_top_partial.spef
+	mkdir -p $(@D)/$*
+	CORNER=fast LIBERTY=$(abspath build/lib/fast/trip_screen_fast.lib) \
+	  NETLIST=$(SYNTH)/screen_top.v SDC=flow/screen_top.sdc OUT_DIR=$(@D)/$* \
+	  DCALC_NAME=dcalc_own.txt EXPORT=0 CASE_FILE=build/paths/fast/case.tcl $(FLOW_ENV) \
+	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/$*.log
+	! grep -E '^(Warning|Error)' $(@D)/$*.log
+	touch $@
+
+flows: $(FLOWS:%=build/flows/fast/%.done)
+
 build/map/typ/checked: build/lib/typ/characterized.pickle tripscreen/mapping.py flow/map_own.tcl \
 		flow/time_own.tcl
 	$(PYTHON) -m tripscreen.mapping --lib build/lib/typ/trip_screen_typ.lib --out build/map/typ
@@ -147,7 +168,13 @@ build/lib/%/checked: build/lib/%/characterized.pickle build/paths/%/stages.done 
 	if [ $* = typ ]; then $(PYTHON) -m tripscreen.secondcalc --corner typ; fi
 	touch $@
 
-library: $(CORNERS:%=build/lib/%/checked)
+# the stage-delay proof: the whole-path gate, and the stages against their bound or their row
+build/delays/%.done: build/paths/%/stages.done build/lib/%/characterized.pickle \
+		tripscreen/delays.py templates/delay.sp signoff/pending
+	$(PYTHON) -m tripscreen.delays --corner $* --jobs $(JOBS)
+	touch $@
+
+library: $(CORNERS:%=build/lib/%/checked) $(CORNERS:%=build/delays/%.done)
 	$(PYTHON) -m pytest -q -m library tests
 
 # committed reports
@@ -164,7 +191,10 @@ liberty-report: library
 	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
 	  --sample-out doc/sample_inv_1_typ.lib
 
-report: corners screen screen-cold liberty-report build/qcrit/$(CORNER)_real.csv
+delays-report: library flows
+	$(PYTHON) -m tripscreen.report delays --command "$(MADE_BY)" --out reports/delays.md
+
+report: corners screen screen-cold liberty-report delays-report build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
 	  $(PYTHON) -m tripscreen.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
 	done

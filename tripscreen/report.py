@@ -440,7 +440,8 @@ def screen_report(corner_name, paths, command, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
     parser.add_argument("kind", nargs="?", default="qcrit",
-                        choices=["qcrit", "corners", "screen", "liberty", "liberty-corners"])
+                        choices=["qcrit", "corners", "screen", "liberty", "liberty-corners",
+                                 "delays"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -452,6 +453,8 @@ def main(argv=None):
         screen_report(args.corner, args.path or ["inv_chain"], args.command, args.out)
     elif args.kind == "corners":
         Path(args.out).write_text(corners_report(args.command))
+    elif args.kind == "delays":
+        Path(args.out).write_text(delays_report(args.command))
     elif args.kind == "liberty-corners":
         Path(args.out).write_text(liberty_corners_report(args.command))
     elif args.kind == "liberty":
@@ -585,6 +588,144 @@ def liberty_corners_report(command, corners=("slow", "fast"),
         text += "\n" + liberty_report(name, command, Path("build/lib") / name, report_json,
                                       level=2)
     return text
+
+
+# the timing flows at fast set beside the gate's: (label, folder of records, SPEF, held edges)
+FLOWS = (("as on main", "build/flows/fast/as_on_main", "*CAP only", "no"),
+         ("partial SPEF, held", "build/flows/fast/partial_held", "*CAP only", "yes"),
+         ("full SPEF, not held", "build/flows/fast/full_unheld", "star with *RES", "no"))
+
+
+def signed(value, places=1):
+    return f"{value:+.{places}f}"
+
+
+def delays_corner_lines(corner_name, rows):
+    """One corner of the delays report: the gate's figures, every stage, the listed stages."""
+    from . import delays
+    corner = kit.corner(corner_name)
+    stage_worst = delays.worst(delays.select(rows, "own", "real"))
+    path_worst = delays.worst(delays.select(rows, "own", "real", whole=True))
+    lines = [f"## {corner.name}", "",
+             f"Worst stage: {delays.figure(stage_worst)}", "",
+             f"Worst path: {delays.figure(path_worst)}", "",
+             f"The worst stage is {delays.place(stage_worst)} and the worst path "
+             f"{delays.place(path_worst)}, with {corner.section} models, {corner.vdd:.2f} V and "
+             f"{corner.temp:g} °C.", "",
+             "| Path | Edge | Stage | Cell | Arc | ngspice (ps) | Ours (ps) | Ours (%) | "
+             "Within | Kit (ps) | Kit (%) | Open outputs (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    kit_rows = {(row["path"], row["edge"], row["stage"]): row
+                for row in delays.select(rows, "kit", "real")
+                + delays.select(rows, "kit", "real", whole=True)}
+    open_rows = {(row["path"], row["edge"], row["stage"]): row
+                 for row in delays.select(rows, "own", "open")
+                 + delays.select(rows, "own", "open", whole=True)}
+    ours = delays.select(rows, "own", "real") + delays.select(rows, "own", "real", whole=True)
+    for row in ours:
+        key = (row["path"], row["edge"], row["stage"])
+        if key not in kit_rows or key not in open_rows:
+            raise SystemExit(f"error: {corner.name} {' '.join(map(str, key))} lacks its kit or "
+                             "open-output row")
+        arc = "" if row["stage"] == "path" else \
+            f"{row['from_edge']} to {row['to_edge']}, {row['sense']}"
+        verdict = "yes" if row["within"] else ("no, failed" if row["stage"] == "path"
+                                               else "no, listed")
+        lines.append(f"| {row['path']} | {row['edge']} | {row['stage']} | {row['cell']} | {arc} "
+                     f"| {row['spice_delay_ps']:.2f} | {row['dcalc_delay_ps']:.2f} | "
+                     f"{signed(row['error_pct'])} | {verdict} | "
+                     f"{kit_rows[key]['dcalc_delay_ps']:.2f} | "
+                     f"{signed(kit_rows[key]['error_pct'])} | "
+                     f"{signed(open_rows[key]['error_pct'])} |")
+
+    lines += ["", "The kit's Liberty on the same decks, reported and not judged:", "",
+              "| Stages | Worst (%) | Where |", "|---|---|---|"]
+    for title, chosen in (("ramp-driven (stage 1)", delays.select(rows, "kit", "real",
+                                                                   driven_by="source")),
+                          ("gate-driven", delays.select(rows, "kit", "real", driven_by="gate")),
+                          ("whole paths", delays.select(rows, "kit", "real", whole=True))):
+        row = delays.worst(chosen)
+        lines.append(f"| {title} | {delays.figure(row)} | {delays.place(row)} |")
+    open_stage = delays.worst(delays.select(rows, "own", "open"))
+    open_path = delays.worst(delays.select(rows, "own", "open", whole=True))
+    lines += ["", f"With each load gate's output open, as write_path_spice exports it, our "
+              f"Liberty's worst stage is {delays.figure(open_stage)} ({delays.place(open_stage)}) "
+              f"and its worst path {delays.figure(open_path)} ({delays.place(open_path)}), "
+              "outside the gate (brief:delays:open_output)."]
+
+    listed = delays.select(rows, "own", "lumped")
+    if listed:
+        lines += ["", "Each listed stage driven by its own input from the path deck, into its "
+                  "real receivers and into one capacitor of report_dcalc's load:", "",
+                  "| Stage | Ours (%) | Input edge, deck (ps) | Input edge, report_dcalc (ps) | "
+                  "Load (fF) | Delay, real (ps) | Delay, lumped (ps) | Edge into real (ps) | "
+                  "Edge into lumped (ps) | Edge, report_dcalc (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        real = {(row["path"], row["edge"], row["stage"]): row
+                for row in delays.select(rows, "own", "real")}
+        for lumped in listed:
+            row = real[(lumped["path"], lumped["edge"], lumped["stage"])]
+            lines.append(f"| {delays.place(row)} | {delays.figure(row)} | "
+                         f"{float(row['spice_input_slew_ps']):.1f} | "
+                         f"{float(row['dcalc_input_slew_ps']):.1f} | "
+                         f"{float(lumped['load_ff']):.2f} | {row['spice_delay_ps']:.2f} | "
+                         f"{lumped['spice_delay_ps']:.2f} | {float(row['spice_slew_ps']):.1f} | "
+                         f"{float(lumped['spice_slew_ps']):.1f} | "
+                         f"{float(row['dcalc_slew_ps']):.1f} |")
+    return lines
+
+
+def delays_report(command, out_dir=Path("build/delays"), paths_dir=Path("build/paths")):
+    from . import delays
+    lines = [
+        "# Stage delays against report_dcalc", "",
+        f"Made by `{command}` at commit {commit()}. Each delay deck is the path that "
+        "write_path_spice exported, with its 8.44 Ω wire branches, each load gate's own four "
+        "inv_1 and wire (the real second level), the 10 fF end load, side inputs tied as the "
+        "strike decks tie them, and our library's normalized_driver_waveform at the SDC's "
+        "96.6 ps on the path input, rising and falling. ngspice measures each stage from its "
+        "own input (50% to 50%) and the whole path. report_dcalc comes from the timing pass "
+        "with the side inputs held and their edges disabled, and each stage takes the arc whose "
+        "sense the held levels enable.", "",
+        "Every whole path of our Liberty must lie within 10% (an accuracy gate). A stage "
+        "beyond 5% or 2 ps, whichever is larger, is listed on signoff/pending with its figure "
+        "and cause. The kit's Liberty and the open-output decks are reported and not judged.",
+        ""]
+    corners = {}
+    for name in kit.CORNERS:
+        try:
+            corners[name] = delays.read_results(Path(out_dir) / f"{name}.csv")
+        except delays.DelaysError as error:
+            raise SystemExit(f"error: {error}") from None
+    for name, rows in corners.items():
+        lines += delays_corner_lines(name, rows) + [""]
+
+    lines += ["## Timing flows at fast", "",
+              "The same real decks at fast against report_dcalc from the timing flow as it was "
+              "before every net had a *RES section and before the held edges were disabled, "
+              "and with each fault mended alone (`make flows`). The flow as on main loses the "
+              "wire of every partly annotated net and takes each pin's slew over every arc "
+              "into it.", "",
+              "| Flow | SPEF | Held edges disabled | Liberty | Worst stage | "
+              "Worst path |", "|---|---|---|---|---|---|"]
+    try:
+        for label, folder, parasitics, held in FLOWS:
+            rows = delays.compare_flow("fast", Path(folder), "dcalc_own.txt", label, out_dir)
+            stage = delays.worst([row for row in rows if row["stage"] != "path"])
+            whole = delays.worst([row for row in rows if row["stage"] == "path"])
+            lines.append(f"| {label} | {parasitics} | {held} | ours | "
+                         f"{delays.figure(stage)} ({delays.place(stage)}) | "
+                         f"{delays.figure(whole)} ({delays.place(whole)}) |")
+    except delays.DelaysError as error:
+        raise SystemExit(f"error: {error}") from None
+    fast = corners["fast"]
+    for library, title in (("own", "ours"), ("kit", "kit")):
+        stage = delays.worst(delays.select(fast, library, "real"))
+        whole = delays.worst(delays.select(fast, library, "real", whole=True))
+        lines.append(f"| {'gate flow' if library == 'own' else 'gate flow, kit'} | star with "
+                     f"*RES | yes | {title} | {delays.figure(stage)} ({delays.place(stage)}) | "
+                     f"{delays.figure(whole)} ({delays.place(whole)}) |")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
