@@ -5,7 +5,8 @@ This table holds the faults found in the review of the plan (R1 to R9), in a
 second review made by reading the plan alone, with nothing simulated (S1 to S3),
 in the review of the Liberty design (L1 to L5), in the review of realistic
 fanout and the sign-off layout (F1 to F4 and F8; F5 to F7 come with the pad and
-HBT nodes), by two draws of one-token mutations of the code (M1 and
+HBT nodes), in the review of the timing flow, the step count and the code layout
+(G1, G2 and H1 to H5), by two draws of one-token mutations of the code (M1 and
 M2), and in the screen results (N1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
@@ -45,9 +46,11 @@ that covers it, or the pending key under which that check is still to be built.
      - Accuracy figures never go on the pending list. A stage or path miss
        fails CI, and a Liberty part that misses is dropped from the library and
        listed as ``trip-screen-lib:liberty:CELL/CORNER/present``.
-     - Not built yet, pending key ``brief:delays``. A copy with one stage of
-       its delays file put 20% off must fail ``make test`` with or without a
-       pending row.
+     - ``tests/test_delays.py::test_path_just_past_ten_percent_fails_with_or_without_a_row``
+       and ``::test_results_damaged_by_twenty_percent_on_one_stage_fail``: a
+       whole path past 10%, and a written results file with one stage put 20%
+       off, fail ``python -m tripscreen.delays`` with and without a pending
+       row. A single stage beyond its bound is a listed miss since review H2.
    * - R3
      - The flip decision depended on a crossing measure, which does not exist
        when the output stays where it was.
@@ -80,9 +83,13 @@ that covers it, or the pending key under which that check is still to be built.
      - Cells are characterized with a gate-shaped edge, which the library
        carries as ``normalized_driver_waveform``, and the delay deck drives the
        path input with the same edge.
-     - Not built yet, pending key ``brief:delays``. It includes the stage-delay
-       run of all three paths at all three corners and a case in
-       ``tests/cases`` where a table made with a ramp must miss stage 2.
+     - The stage-delay run of all three paths at all three corners in
+       ``make test`` (``python -m tripscreen.delays``, reports/delays.md), and
+       ``tests/test_delays.py::test_ramp_made_table_misses_stage_2_of_inv_chain``
+       on ``tests/cases/delays``, whose tables our characterizer made under a
+       straight ramp (``make_ramp_case.py``): stage 2 of inv_chain at typ
+       misses by −5.9% (rise) and −9.0% (fall), where our library's fall
+       stage is within its bound.
    * - R6
      - The median against the kit's Liberty on path stages passed only because
        of the ramp-driven first stages.
@@ -92,8 +99,10 @@ that covers it, or the pending key under which that check is still to be built.
      - Path stages are judged against our Liberty only. The kit median is
        judged by signoff's table-against-table check, and the kit's stage
        errors are reported without a limit.
-     - Not built yet, pending key ``brief:delays``. The delays report must list
-       the kit errors of ramp-driven and gate-driven stages separately.
+     - reports/delays.md gives the kit's errors of the ramp-driven first
+       stages and of the gate-driven stages apart at every corner (at typ
+       −7.5% and −15.8% worst), and ``tests/test_delays.py::test_kit_and_open_figures_are_not_judged``
+       holds that they are reported and never judged.
    * - R7
      - A single dcalc record was meant to serve two libraries.
      - The time step ran before characterize, so the comparison with our
@@ -103,8 +112,8 @@ that covers it, or the pending key under which that check is still to be built.
        ``dcalc_own.txt``, and the delays step depends on both.
      - ``tests/test_stages.py::test_missing_own_record_fails``. The make rule
        that writes stages.csv from both records lists our library of the
-       corner. The delays step that reads it is pending under
-       ``brief:delays``.
+       corner. ``python -m tripscreen.delays`` reads both records and fails
+       without one (``tests/test_delays.py::test_command_without_records_fails``).
    * - R8
      - The sixteenth contrast has no two-factor alias.
      - The effects step would report an empty or mislabelled sixteenth chain.
@@ -156,8 +165,9 @@ that covers it, or the pending key under which that check is still to be built.
      - high
      - The second timing pass and the delay decks run at all three corners,
        and the stage and path limits apply at each of them.
-     - Not built yet, pending key ``brief:delays``, whose row names all three
-       corners.
+     - ``make test`` runs the second timing pass and ``python -m
+       tripscreen.delays`` at typ, slow and fast, with the whole-path gate and
+       the stage rows at each.
    * - S3
      - Leakage and internal energy go into the Liberty with no check of their
        values.
@@ -213,8 +223,10 @@ that covers it, or the pending key under which that check is still to be built.
      - ``tripscreen.onestage`` in ``make test`` at every corner (inv_1 into
        four inv_1 that each drive four inv_1, report_dcalc with our Liberty
        against ngspice). The delay is held to the stage bound, and a miss
-       needs its row on signoff/pending (``tests/test_liberty.py``). The slew
-       is reported in reports/liberty_typ.md and reports/liberty_corners.md.
+       needs its row on signoff/pending (``tests/test_liberty.py``). In the
+       CI run of cb4e9fa the delays are −0.5% to −0.85% off and the slews
+       4.6% to 11.4% short at the three corners (reports/liberty_typ.md and
+       reports/liberty_corners.md).
    * - L3
      - Judging tables only at interval middles, with three passes, misses the
        worst point and runs out of passes.
@@ -292,6 +304,101 @@ that covers it, or the pending key under which that check is still to be built.
        (a row under the old key leaves the gate failing) and the gate tests
        beside it; the lock check of both ``signoff run`` calls in CI.
 
+   * - G1
+     - Our SPEF was only partly annotated, so report_dcalc dropped every wire
+       capacitance that the decks carry.
+     - The SPEF had *CAP and no *RES. report_parasitic_annotation gives 43
+       partially unannotated drivers for it (``make flows`` at fast), and
+       report_dcalc loaded each path net without its 0.69 fF of wire while
+       write_path_spice exported it into the deck.
+     - high
+     - ``tripscreen.spef`` writes every net as a star, a resistor from the
+       driver (or input port) to each load pin of 0.135 Ω per square over
+       62.5 squares of Metal1 (8.4375 Ω from the technology LEF's RPERSQ and
+       WIDTH and our 10 µm route), with the capacitance at the driver.
+       flow/paths.tcl, the only flow script that reads a SPEF, runs
+       report_parasitic_annotation after it and stops on any unannotated or
+       partially unannotated driver. stages.csv records the pi model's Ceff,
+       and the exported 8.44 Ω branches stay resistors in every deck.
+     - ``tests/test_spef.py`` (the resistance against the LEF's numbers for
+       the kit and a made-up layer, a LEF without RPERSQ, the star on every
+       net and none on an open output) and ``tests/test_paths_flow.py`` (the
+       committed SPEF without its *RES sections fails with the annotation
+       message, and loads.csv counts each load net's wire exactly once).
+   * - G2
+     - OpenSTA 3.1.0 ignores case analysis in delay calculation, so held side
+       inputs and disabled xor2_1 arcs set the slews.
+     - At fast report_slews gave 0.04:0.08 ns at xor_stage1/X falling with our
+       Liberty, from the B pin's arcs and the ``when B`` arc, where the
+       enabled arc gives 0.04.
+     - high
+     - ``disable_held_arcs`` in flow/held_arcs.tcl, called after the case
+       file in the kit's timing pass and in ours, puts set_disable_timing on
+       each edge from a held pin, each edge whose ``when`` is false at the
+       held levels and the default edge beside an enabled conditional one, one
+       edge at a time, because ``-from -to`` on an instance disables every arc
+       set between the pins. Thirteen edges go on the committed design.
+     - ``tests/test_held_arcs.py`` (report_slews at xor_stage1/X gives the
+       enabled arc's slew, nand2_1 loses only its side arc, a case pin that is
+       not an input of a path cell, a garbled level and a ``when`` that cannot
+       be evaluated fail). At fast the flow with both faults gave a worst
+       path of −8.1% and a worst stage of +23.1%, and the mended flow −5.9%
+       and −12.4% (reports/delays.md).
+   * - H1
+     - Nothing checked that mapping kept the fanout loads.
+     - Yosys removes every load gate whose outputs reach no port, and the
+       cell-sequence check still passes.
+     - medium
+     - flow/screen_paths.csv gives each path's load gates per net and gates
+       per load, and flow/paths.tcl counts both on the mapped netlist and
+       stops on a difference.
+     - ``tests/test_paths_flow.py::test_netlist_with_a_load_removed_fails`` and
+       ``::test_netlist_with_a_second_level_gate_removed_fails``.
+   * - H2
+     - Stage misses on signoff/pending read as accuracy figures on the list.
+     - With both faults mended every corner still kept stage rows.
+     - medium
+     - Not taken as proposed (a 10% class bound for stages), because under one
+       pin capacitance for every receiver a stage bound could only be met by
+       tuning that capacitance on the gate's own paths. The accuracy gates
+       stay the kit median, the unseen points of signoff's arcs check and whole
+       timed paths. A stage beyond 5% or 2 ps is a listed comparison with its
+       figure and cause.
+     - The rows ``brief:delays:PATH/CORNER/EDGE/STAGE`` and their figures in
+       reports/delays.md; ``tests/test_delays.py`` (a miss without its row
+       and a row without its miss fail).
+   * - H3
+     - A step count that follows the output edge can break the CI budget.
+     - Ten inv_1 points at fast, 2157 ps and 12.2 fF, took 0.48 s at 250 steps,
+       0.84 s at 1000 and 2.82 s at 4000 in one process.
+     - high
+     - The new stepping is timed on the CI sample before it is adopted, with a
+       cap on the steps of a point.
+     - Not built yet, pending key ``brief:liberty:steps``.
+   * - H4
+     - report_dcalc prints disabled arcs unmarked, and the unconditional xor2_1
+       SDF entry was rewritten on a misreading of write_sdf.
+     - report_dcalc prints every arc set between two pins, disabled ones
+       included and without their ``when``, so a stage picked by its edges
+       alone can take the default non_unate arc.
+     - medium
+     - The stage gate picks each stage's arc by the sense that the held levels
+       enable (xor2_1 with its side input at 0 is positive_unate), and a stage
+       whose enabled arc is missing is an error. The SDF check's statement of
+       what it holds the unconditional entry to is not written yet.
+     - ``tests/test_delays.py::test_enabled_arc_is_picked_by_sense_not_by_edges_alone``
+       and ``::test_only_the_disabled_sense_printed_fails``. The SDF part is
+       not built yet, pending key ``brief:sdf:unconditional``.
+   * - H5
+     - The three wings need imports between them as first laid out.
+     - ``python -m tripscreen.liberty`` kept in the base would import the
+       characterizer, and the one-stage measurement placed in the
+       characterizer needs the report_dcalc reader and the stage gate.
+     - medium
+     - Characterization runs as ``python -m tripscreen.charlib``, the Liberty
+       reader becomes tripscreen/libfile.py in the base, and the one-stage
+       measurement moves to timing.
+     - Not built yet, pending key ``brief:layout``.
    * - M2
      - Four lines had no unit test that fails when they change, and six more
        mutants ran only in the later parts of ``make test``.
@@ -380,12 +487,13 @@ that covers it, or the pending key under which that check is still to be built.
        made with it missed signoff's arcs check at two xor2_1 slew points
        (B to X at typ and fast, +6.4% and +5.9%, in the CI run of 9ec649c),
        so main keeps the waveform of an inv_1 into four inv_1.
-     - The one-stage measurement in ``make test`` (delay within 0.8% at every
-       corner, slew still 4.6% to 11.4% short, ``make liberty-report`` at
-       4f3d454). The stage and path gate is built
-       on the branch fanout and not merged, because its whole path of
-       nand_nor with a rising input misses 10% at fast; pending key
-       ``brief:delays``.
+     - The one-stage measurement in ``make test`` (delay within 0.85% at every
+       corner, slew 4.6% to 11.4% short, in the CI run of cb4e9fa). The stage
+       and path gate in ``make test`` runs the delay decks with the real second
+       level at every corner (whole paths −3.4%, −2.8% and −5.9% worst at typ,
+       slow and fast), and the open-output decks beside them, reported
+       outside the gate under ``brief:delays:open_output`` (worst stage
+       −20.7%, −18.2%, −24.1%, worst path −11.3%, −10.7%, −13.9%).
    * - F3
      - Real second-level gates in every deck would push CI past 60 minutes.
      - The four nominal inv_chain searches at typ took 346 s on one core with
@@ -408,5 +516,13 @@ that covers it, or the pending key under which that check is still to be built.
      - Whole paths stay an accuracy gate at 10%, and a stage beyond 5% or
        2 ps is a listed miss with its figure and the driver's edge into real
        and lumped loads.
-     - Built on the branch fanout with the stage-delay proof, pending key
-       ``brief:delays``.
+     - ``python -m tripscreen.delays`` in ``make test``. In the CI run of
+       cb4e9fa 17 of 66 stages of our Liberty lie beyond their bound (6 at
+       typ, 2 at slow, 9 at fast, worst −12.4% at fast), each listed as
+       ``brief:delays:PATH/CORNER/EDGE/STAGE`` with its figure and cause, and
+       every whole path is within 10%. Each listed stage driven by its own
+       input into one capacitor of report_dcalc's load keeps its delay within
+       1.7 ps, while its input edge in the deck is 2.6 ps to 41.7 ps longer
+       than report_dcalc's. At typ the nand2_1 of nand_nor stage 3 gives a
+       123.4 ps edge into its real receivers and 107.8 ps into the lumped
+       11.23 fF (reports/delays.md).

@@ -4,6 +4,8 @@ trip-screen measures the soft-error critical charge (Qcrit) of short timed paths
 
 We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform (an inv_1 into four inv_1), and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
 
+Every net of the mapped design carries a 10 µm Metal1 route from the technology LEF, written into the SPEF as a star: 0.69 fF at the driver and an 8.44 Ω branch to each load pin, so that OpenSTA counts every net as fully annotated (the flow stops on any driver that is not). Both timing passes hold the side inputs at the levels the decks tie them to and disable the timing edges that those levels switch off, because OpenSTA 3.1.0 ignores case analysis in delay calculation. The stage-delay proof then runs each path in ngspice with the real second level of fanout and our driver waveform at the input, and holds every whole path within 10% of report_dcalc with our Liberty at each corner. A single stage beyond 5% or 2 ps stands on signoff/pending with its figure and cause.
+
 The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. Effects of ln(Qcrit) are given beside them, because the soft-error rate follows Qcrit through an exponential. Lenth's pseudo standard error over the fifteen main effects, the empty column included, gives the margins that an effect must pass to stand out. A trial more than five times above or below its path's median is named with its levels, and its waveforms at the median and beside its Qcrit are probed stage by stage. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
 
 ## Running it
@@ -12,21 +14,21 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md and reports/liberty_corners.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the timing flows at fast set beside it, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-`make test` prints the wall time of each part. In the CI run of commit 4f3d454 (a clean clone, 2 cores, CI=true and an empty HOME) the parts took:
+`make test` prints the wall time of each part. In the CI run of commit cb4e9fa (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
 
 | Part | What it runs | Time |
 |---|---|---|
-| unit | every unit and ngspice test but those that need our library, the planted mutants included | 61 s |
-| sample | map, export at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 827 s |
-| library | characterization of the five cells at typ, slow and fast (2 workers; 253 s, 148 s and 164 s), accuracy gate, second timing pass, SDF round trip and one-stage measurement at each corner, second calculation and mapping at typ, library tests | 601 s |
-| signoff | `signoff run` on both configurations, faults included | 269 s |
+| unit | every unit, OpenSTA and ngspice test but those that need our library, the planted mutants included | 103 s |
+| sample | map, export and both kit timing passes at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1187 s |
+| library | characterization of the five cells at typ, slow and fast (2 workers; 395 s, 204 s and 266 s), accuracy gate, second timing pass, SDF round trip, one-stage measurement and the stage-delay proof at each corner (14 s to 15 s a corner), second calculation and mapping at typ, library tests | 967 s |
+| signoff | `signoff run` on both configurations, faults included | 452 s |
 
-The whole of `.ci/run` took 29 min 57 s, while a `make liberty-report` ran on the machine's other six cores during its first ten minutes. Times vary with the machine's load: the run of b31cd7c took 39 min 17 s beside a `make study` on the other cores, and the runs of fa7489d, 949dc6a and 0eb3cad took 38 min 19 s, 39 min 4 s and 44 min 52 s.
+The whole of `.ci/run` took 46 min 7 s, over the 45-minute target, while a `make study` ran on four of the machine's other cores and two helpers ran tests and ngspice on the rest, at a load average of 7 to 12 on 8 cores. The same parts took 61 s, 827 s, 601 s and 269 s (29 min 57 s in all) in the run of 4f3d454 beside a lighter load, and the stage-delay proof adds about 45 s to them, so the time of cb4e9fa is mostly the machine's load. Times vary with that load: the runs of b31cd7c, fa7489d, 949dc6a and 0eb3cad took 39 min 17 s, 38 min 19 s, 39 min 4 s and 44 min 52 s.
 
 | Command | What it does |
 |---|---|
@@ -41,6 +43,8 @@ The whole of `.ci/run` took 29 min 57 s, while a `make liberty-report` ran on th
 | `python -m tripscreen.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
 | `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, each unconditional xor2_1 entry set to the slower of its side states, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
 | `python -m tripscreen.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
+| `python -m tripscreen.delays --corner C --jobs N` | the stage-delay proof at one corner: delay decks of the three paths, both edges, real and open second level, against report_dcalc with both Liberty files; exits non-zero when a whole path misses 10% or a stage miss and its pending row disagree (`--check` judges the written build/delays/C.csv again without ngspice) |
+| `make flows` | report_dcalc at fast with our Liberty from the flow without *RES and without held edges, and with each fault mended alone, for reports/delays.md |
 | `python -m tripscreen.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
 | `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
 | `python -m tripscreen.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
@@ -60,19 +64,19 @@ pyproject.toml pins each Python package to a release series (`~=`), so that a ne
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are two. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, and signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
-The stage-delay proof (delay decks of the three paths against report_dcalc with our Liberty) is not on main. Its first build, with receivers whose outputs were open, missed at every corner because report_dcalc's output slew into such receivers was 26% to 31% short. It is built again on the branch fanout with the real second level in every delay deck, and there its whole-path gate still fails at fast (nand_nor, rising input, −10.4%), so it stays on that branch, listed under brief:delays. The one-stage measurement on main shows the remaining cause: into four inv_1 that each drive four inv_1, report_dcalc's delay is within 0.8% of ngspice at every corner, while its output slew is 4.6% to 11.4% short (reports/liberty_typ.md and reports/liberty_corners.md).
+In the CI run of cb4e9fa the worst whole paths of our Liberty were −3.4%, −2.8% and −5.9% at typ, slow and fast, and the worst stages −8.7%, −5.8% and −12.4%. Seventeen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | design/screen_top.v | the timed paths, one-gate modules kept apart for mapping |
-| flow/ | Yosys script, SDC, the OpenSTA path script and the table of screen paths |
-| tripscreen/ | SPEF writer, deck parser and builder, strike shapes, factor levels, Qcrit search, design matrix, screen, effects, paper comparison, replay, reports |
+| flow/ | Yosys script, SDC, the OpenSTA path script with its held-edge procedure, and the table of screen paths |
+| tripscreen/ | SPEF writer, deck parser and builder, strike shapes, factor levels, Qcrit search, design matrix, screen, effects, paper comparison, replay, characterizer, stage delays, reports |
 | tripscreen/data/ | the paper's Table 1 as CSV, generated by tools/extract_paper_table.py |
 | tools/ | the Table 1 extraction script, and the script that strips tables from a Liberty for the SDF test case |
 | doc/sample_inv_1_typ.lib | inv_1 from our typ Liberty, generated by `make liberty-report` |
-| templates/ | SPICE deck templates for the operating point, the strike and the vth measurement |
+| templates/ | SPICE deck templates for the operating point, the strike, the vth measurement, the table points of our Liberty and the delay decks |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | unit and ngspice tests, committed fixtures, test inputs and the planted faults |
 | reports/ | short committed reports, each naming the command and commit that made it |
