@@ -504,8 +504,9 @@ that covers it, or the pending key under which that check is still to be built.
        (``deck.path_subckt`` with the second level lumped), and only the delay
        decks carry the real gates.
      - The comparison in reports/qcrit_typ.md (``make study``). The four pairs
-       differ by +0.31 fC to +0.44 fC, beyond one bracket of 0.1 fC, so the
-       lumped load is a listed miss (``brief:second_level:inv_chain/typ``),
+       differ by +0.19 fC to +0.25 fC in ``make study`` at 982fd52 (+0.31 fC
+       to +0.44 fC before the wires had resistance), beyond one bracket of
+       0.1 fC, so the lumped load is a listed miss (``brief:second_level:inv_chain/typ``),
        and ``tests/test_report.py`` holds the pairing and that row.
    * - F8
      - Slow edges into switching receivers miss the stage bound even with
