@@ -18,7 +18,7 @@ SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
 SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
-	screen-cold liberty-report delays-report report pending clean flows
+	screen-cold liberty-report delays-report search-report report pending clean flows
 
 study: report
 
@@ -82,6 +82,9 @@ paths: build/paths/$(CORNER)/screen_paths.sp
 
 build/qcrit/%.csv: build/paths/%/screen_paths.sp tripscreen/*.py templates/*.sp
 	$(PYTHON) -m tripscreen qcrit --corner $* --jobs $(JOBS)
+
+# the nominal searches at slow and fast start from the typ value of each search
+build/qcrit/slow.csv build/qcrit/fast.csv: build/qcrit/typ.csv
 
 build/replay/%.csv: build/qcrit/%.csv
 	$(PYTHON) -m tripscreen replay --corner $*
@@ -191,10 +194,21 @@ liberty-report: library
 	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
 	  --sample-out doc/sample_inv_1_typ.lib
 
+# the screen's searches three ways: from 1 fC, from the nominal brackets, and warm in sessions
+BENCH_COMMAND = python -m tripscreen bench-search --path inv_chain --corner typ --jobs $(JOBS)
+
+build/bench/search_typ_inv_chain.csv: build/qcrit/typ.csv tripscreen/*.py templates/*.sp
+	$(PYTHON) -m tripscreen bench-search --path inv_chain --corner typ --jobs $(JOBS)
+
+search-report: build/bench/search_typ_inv_chain.csv
+	$(PYTHON) -m tripscreen.report search --corner typ --path inv_chain \
+	  --command "$(BENCH_COMMAND)" --out reports/search.md
+
 delays-report: library flows
 	$(PYTHON) -m tripscreen.report delays --command "$(MADE_BY)" --out reports/delays.md
 
-report: corners screen screen-cold liberty-report delays-report build/qcrit/$(CORNER)_real.csv
+report: corners screen screen-cold liberty-report delays-report search-report \
+		build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
 	  $(PYTHON) -m tripscreen.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
 	done

@@ -128,7 +128,7 @@ def test_failed_trial_with_missing_netlist(tmp_path, setups):
     broken = dataclasses.replace(setups["nmos"], netlist=str(missing),
                                  source=setups["nmos"].netlist)
     with pytest.raises(ngspice.SimulationError, match="exited with 1") as error:
-        study.find_qcrit(broken, "double", "nmos", worker, failed, start=3.0)
+        study.find_qcrit(broken, "double", "nmos", worker, failed, runner="fresh", start=3.0)
     assert error.value.folder == failed
     assert f"kept in {failed}" in str(error.value)
 
@@ -206,6 +206,7 @@ def test_clean_log(tmp_path):
     "Error: unknown subckt: xpath in out struck inv_chain",
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22",
     "ERROR: fatal error in ngspice, exit(1)",
+    "alterparm: no such command available in ngspice",
 ])
 def test_log_with_error(tmp_path, line):
     log = tmp_path / "strike.log"

@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 
 import numpy as np
@@ -54,8 +55,9 @@ def test_starts_come_from_the_nominal_brackets(tmp_path, monkeypatch):
     starts = screen.nominal_starts("inv_chain", TYP, "nominal")
     assert starts[("sqrt", "pmos")] == 49.125
     assert screen.nominal_starts("inv_chain", TYP, "cold") == {}
+    assert screen.nominal_starts("inv_chain", TYP, "warm") == starts
     with pytest.raises(screen.ScreenError):
-        screen.nominal_starts("inv_chain", TYP, "warm")
+        screen.nominal_starts("inv_chain", TYP, "hot")
 
 
 def test_a_missing_nominal_bracket_fails(tmp_path, monkeypatch):
@@ -85,7 +87,7 @@ def scripted_screen(tmp_path, monkeypatch, screen_netlist):
                         study.Setup(path, corner, str(screen_netlist), 0.0, False, 288e-12))
     failing = {"t05"}
 
-    def find_qcrit(setup, shape, transistor, folder, failed_dir, start=1.0):
+    def find_qcrit(setup, shape, transistor, folder, failed_dir, **search):
         levels = dict(setup.levels)
         if failed_dir.name in failing:
             failed_dir.mkdir(parents=True)
@@ -172,7 +174,7 @@ def test_screen_report_of_a_scripted_screen(tmp_path, scripted_screen, monkeypat
     write_qcrit(tmp_path / "build", [
         nominal_row("double", "nmos", 48.75), nominal_row("double", "pmos", 54.0),
         nominal_row("sqrt", "nmos", 44.8125), nominal_row("sqrt", "pmos", 49.125)])
-    screen.run("inv_chain", TYP, 2, start="nominal")
+    screen.run("inv_chain", TYP, 2, start="warm")
     screen.run("inv_chain", TYP, 2, start="cold")
     out = tmp_path / "reports" / "screen_typ.md"
     out.parent.mkdir()
@@ -183,6 +185,141 @@ def test_screen_report_of_a_scripted_screen(tmp_path, scripted_screen, monkeypat
     assert "| all_high (t32) | 44.115 |" in text
     assert "No trial is more than 5 times above or below the median." in text
     assert (out.parent / "screen_typ_inv_chain_normal.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# warm brackets of the fold-over half
+
+NOMINAL = {("double", "nmos"): nominal_row("double", "nmos", 45.5625),
+           ("sqrt", "pmos"): nominal_row("sqrt", "pmos", 46.5625)}
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 52.5), (52.5, 40.0)])
+def test_fold_guess_follows_its_mirror(first, second):
+    # nominal Qcrit 45.625 (double, NMOS) and 46.625 (sqrt, PMOS), so 2 b0 = 92.25 fC
+    own, other = NOMINAL[("double", "nmos")], NOMINAL[("sqrt", "pmos")]
+    guesses = [screen.fold_start({"qcrit_fc": f"{value:.4f}"}, own, other)[1]["guess"]
+               for value in (first, second)]
+    assert guesses == [pytest.approx(92.25 - first), pytest.approx(92.25 - second)]
+    assert screen.fold_start({"qcrit_fc": f"{first:.4f}"}, other, own)[1]["guess"] == \
+        pytest.approx(92.25 - first)
+
+
+def test_fold_guess_uses_both_nominals():
+    assert screen.fold_guess(40.0, 45.0, 60.0) == 65.0
+    assert screen.fold_guess(40.0, 60.0, 45.0) == 65.0
+    assert screen.fold_guess(60.0, 45.0, 40.0) == 25.0
+
+
+# guesses of 0.0078125 fC and 0.015625 fC lie either side of the floor and are exact in binary
+@pytest.mark.parametrize("mirror_fc, kind", [(92.25 - 0.0078125, "nominal"),
+                                             (92.25 - 0.015625, "fold"),
+                                             (417.25, "nominal")])
+def test_a_guess_at_or_below_the_floor_starts_at_the_nominal_bracket(mirror_fc, kind):
+    own, other = NOMINAL[("double", "nmos")], NOMINAL[("sqrt", "pmos")]
+    found, arguments = screen.fold_start({"qcrit_fc": repr(mirror_fc)}, own, other)
+    assert found == kind
+    if kind == "nominal":
+        assert arguments == {"start": 45.5625}
+    else:
+        assert arguments["guess"] > qcrit.FLOOR
+
+
+@pytest.fixture
+def searched_screen(tmp_path, monkeypatch, screen_netlist):
+    """Screen whose searches run qcrit.search on a scripted threshold and record their calls."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(screen, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(study, "measure_vth", lambda corner, folder: {"nmos": 0.45, "pmos": 0.44})
+    monkeypatch.setattr(study, "make_setup", lambda path, corner, transistor, folder, signoff=False:
+                        study.Setup(path, corner, str(screen_netlist), 0.0, False, 288e-12))
+    write_qcrit(tmp_path / "build", [
+        nominal_row("double", "nmos", 39.9375), nominal_row("double", "pmos", 41.9375),
+        nominal_row("sqrt", "nmos", 38.0), nominal_row("sqrt", "pmos", 40.5)])
+    calls = tmp_path / "calls"
+    calls.mkdir()
+
+    def find_qcrit(setup, shape, transistor, folder, failed_dir, **search):
+        levels = dict(setup.levels)
+        (calls / f"{failed_dir.name}.json").write_text(json.dumps(search))
+        search.pop("runner", None)
+        value = scripted_qcrit(levels)
+        result = qcrit.search(lambda charge: charge >= value, **search)
+        return result, [0.5] * result.runs
+
+    monkeypatch.setattr(study, "find_qcrit", find_qcrit)
+    return lambda: {item.stem: json.loads(item.read_text()) for item in calls.iterdir()}
+
+
+def test_warm_screen_places_each_fold_at_its_mirror(tmp_path, searched_screen):
+    named = screen.trials(design_matrix.design())
+    bases = {transistor: study.make_setup("inv_chain", TYP, transistor, tmp_path)
+             for transistor in study.TRANSISTORS}
+    results = screen.search_trials("inv_chain", TYP, "warm", 2, bases, {"nmos": 0.45,
+                                   "pmos": 0.44}, tmp_path / "failed")
+    assert [row["trial"] for row in results] == [name for name, _ in named]
+    nominal = {("double", "nmos"): 40.0, ("double", "pmos"): 42.0, ("sqrt", "nmos"): 38.0625,
+               ("sqrt", "pmos"): 40.5625}
+    for mirror, fold in zip(results[:16], results[16:]):
+        assert mirror["start"] == "nominal" and fold["start"] == "fold"
+        expected = (nominal[(fold["shape"], fold["transistor"])]
+                    + nominal[(mirror["shape"], mirror["transistor"])]
+                    - float(mirror["qcrit_fc"]))
+        assert float(fold["start_fc"]) == pytest.approx(expected, abs=1e-4)
+        call = searched_screen()[fold["trial"]]
+        assert call == {"guess": pytest.approx(expected),
+                        "half_width": pytest.approx(screen.FOLD_HALF_WIDTH * expected)}
+    for row, (_, levels) in zip(results, named):
+        value = scripted_qcrit(levels)
+        assert value <= float(row["qcrit_fc"]) <= value + 0.1
+    # the first half's values are unequal, so a fold placed at the wrong mirror would show
+    assert len({row["qcrit_fc"] for row in results[:16]}) == 16
+
+
+def test_warm_screen_passes_the_runner(tmp_path, searched_screen):
+    bases = {transistor: study.make_setup("inv_chain", TYP, transistor, tmp_path)
+             for transistor in study.TRANSISTORS}
+    screen.search_trials("inv_chain", TYP, "warm", 2, bases, {"nmos": 0.45, "pmos": 0.44},
+                         tmp_path / "failed", runner="fresh")
+    calls = searched_screen()
+    assert len(calls) == 32 and {call["runner"] for call in calls.values()} == {"fresh"}
+
+
+def test_warm_screen_writes_the_start_of_each_trial(tmp_path, searched_screen, monkeypatch):
+    def strike(setup, pulse, transistor, folder, check_charge=True):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "strike.log").write_text("")
+        return pulse.charge * 1e15 >= scripted_qcrit(dict(setup.levels)), \
+            {"charge": pulse.charge, "charge_error": 0.001}
+
+    monkeypatch.setattr(study, "strike", strike)
+    out, summary = screen.run("inv_chain", TYP, 2, start="warm")
+    assert out == tmp_path / "build" / "screen" / "typ" / "inv_chain"
+    rows = list(csv.DictReader(open(out / "trials.csv")))
+    assert [row["start"] for row in rows] == ["nominal"] * 16 + ["fold"] * 16
+    assert summary["start"] == "warm" and summary["replay_misses"] == 0
+
+
+def test_a_failed_first_half_trial_stops_the_fold_over_half(tmp_path, searched_screen,
+                                                             monkeypatch):
+    searched = study.find_qcrit
+
+    def find_qcrit(setup, shape, transistor, folder, failed_dir, **search):
+        if failed_dir.name == "t05":
+            raise ngspice.SimulationError("scripted failure", failed_dir)
+        return searched(setup, shape, transistor, folder, failed_dir, **search)
+
+    monkeypatch.setattr(study, "find_qcrit", find_qcrit)
+    with pytest.raises(screen.ScreenError, match=r"1 of 32 trials failed \(the 16 fold-over "
+                       r"trials were not run\).*t05"):
+        screen.run("inv_chain", TYP, 2, start="warm")
+    assert max(searched_screen()) == "t16"
+
+
+def test_a_warm_screen_without_the_nominal_table_fails(tmp_path, searched_screen):
+    (tmp_path / "build" / "qcrit" / "typ.csv").unlink()
+    with pytest.raises(study.StrikeError, match="no Qcrit table"):
+        screen.run("inv_chain", TYP, 2, start="warm")
+    assert searched_screen() == {}
 
 
 # effects of a finished screen

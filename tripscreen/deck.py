@@ -15,6 +15,8 @@ from . import kit
 TEMPLATES = kit.ROOT / "templates"
 END_LOAD = 10e-15
 STRIKE_START = 100e-12
+# the strike parameter of session decks
+CHARGE_PARAM = "charge_factor"
 
 # The SPEF's 8.44 ohm branches stay resistors, because report_dcalc sees them too.
 # OpenSTA writes 1e-4 ohm for a net whose SPEF has no resistance, and at that
@@ -545,18 +547,44 @@ def level_deck(path, corner, netlist, input_level, signoff=False):
                   netlist=netlist, input_level=f"{input_level:g}", end_load=f"{END_LOAD:g}")
 
 
+def split_charge(pulse, start):
+    """The pulse expression's leading factor, and the expression with {CHARGE_PARAM} in its place.
+
+    The factor is the charge for the double exponential and 2Q / (tau sqrt(pi)) for the
+    other shape. We check that no other number depends on the charge, so that a session
+    which alters the parameter runs the circuit of the fresh deck of that charge.
+    """
+    parts = []
+    for charge in (pulse.charge, 2 * pulse.charge):
+        expression = dataclasses.replace(pulse, charge=charge).expression(start)
+        guard, _, body = expression.partition(" ? ")
+        match = re.match(rf"({_NUMBER})([*/].*)$", body)
+        if not match:
+            raise DeckError(f"strike expression has no leading factor: {expression}")
+        parts.append((match.group(1), f"{guard} ? {{{CHARGE_PARAM}}}{match.group(2)}"))
+    if parts[0][1] != parts[1][1] or parts[0][0] == parts[1][0]:
+        raise DeckError(f"the charge of a {pulse.shape} pulse is not its leading factor alone")
+    return parts[0]
+
+
 def strike_deck(path, corner, netlist, pulse, transistor, input_level, output_high,
                 path_delay, signoff=False, vdd=None, temp=None, end_load=END_LOAD,
-                alters=(), readbacks=()):
+                alters=(), readbacks=(), charge_param=False):
+    """A strike run deck; with charge_param the charge is a .param that a session alters."""
     start = STRIKE_START
     stop = start + 10 * pulse.tau_fall + 4 * path_delay
     max_step = pulse.tau_rise / 5
+    if charge_param:
+        factor, expression = split_charge(pulse, start)
+        strike = f".param {CHARGE_PARAM}={factor}\n" + strike_lines(transistor, expression)
+    else:
+        strike = strike_lines(transistor, pulse.expression(start))
     return render(
         "strike.sp", path=path, corner=corner.name, shape=pulse.shape, transistor=transistor,
         charge_fc=f"{pulse.charge * 1e15:.4f}",
         header=model_header(corner, signoff, vdd, temp), netlist=netlist,
         input_level=f"{input_level:.6g}", end_load=f"{end_load:.6e}",
-        strike=strike_lines(transistor, pulse.expression(start)),
+        strike=strike,
         alters="\n".join(alters), readbacks="\n".join(readbacks),
         step=f"{max_step:.4e}", stop=f"{stop:.4e}", max_step=f"{max_step:.4e}",
         extreme="min" if output_high else "max", start=f"{start:.4e}",

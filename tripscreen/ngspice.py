@@ -11,8 +11,9 @@ from . import kit
 # A failed run is an error; this bound only stops a hung process.
 HUNG_SECONDS = 900
 
+# An unknown control command only prints a line, and the run goes on without it.
 _ERROR = re.compile(r"\berror\b|fatal|aborted|singular matrix|timestep too small|"
-                    r"no such vector|failed", re.I)
+                    r"no such vector|no such command|failed", re.I)
 _VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 _PRINTED = re.compile(r"^(v\([^)]+\))\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

@@ -1,4 +1,4 @@
-"""Qcrit search: doubling bracket, then bisection, driven by a flip callable."""
+"""Qcrit search: a bracket from a cold or warm start, then bisection, driven by a flip callable."""
 
 from __future__ import annotations
 
@@ -15,6 +15,9 @@ __all__ = [
     "SearchResult",
     "search",
 ]
+
+# smallest charge a search runs (fC)
+FLOOR = 0.01
 
 
 class QcritError(Exception):
@@ -95,15 +98,58 @@ def _limit(name: str, value: int) -> int:
     return int(value)
 
 
+def _warm(run, guess, half_width, max_doublings, floor):
+    """Bracket of a warm start: (charge that held, charge that flipped)."""
+    below = max(guess - half_width, floor)
+    step = half_width
+    doublings = 0
+    if run(below):
+        # guess too high
+        high = below
+        while high > floor:
+            if doublings == max_doublings:
+                break
+            doublings += 1
+            step *= 2.0
+            charge = max(guess - step, floor)
+            if not run(charge):
+                return charge, high
+            high = charge
+        raise UpsetAtEveryCharge(high)
+
+    above = guess + half_width
+    if run(above):
+        return below, above
+
+    # guess too low
+    low = above
+    while doublings < max_doublings:
+        doublings += 1
+        step *= 2.0
+        charge = guess + step
+        if run(charge):
+            return low, charge
+        low = charge
+    raise NoUpset(low)
+
+
 def search(
     flip: Callable[[float], bool],
-    start: float = 1.0,
+    start: float | None = None,
     width: float = 0.1,
     max_doublings: int = 12,
     max_bisections: int = 20,
-    floor: float = 0.01,
+    floor: float = FLOOR,
+    guess: float | None = None,
+    half_width: float | None = None,
 ) -> SearchResult:
     """Find the critical charge (fC) at which ``flip`` first returns True.
+
+    A cold search starts at ``start`` (1 fC unless given). A warm search
+    places its first bracket at ``guess`` plus and minus ``half_width`` (fC),
+    proves it with one run on each side and widens by doubling the distance
+    from the guess when it does not hold; each widening counts against
+    ``max_doublings``.
 
     Raises NoUpset, UpsetAtEveryCharge or SearchLimit (all QcritError) when
     no bracket or no narrow enough bracket is found within the limits, and
@@ -112,11 +158,21 @@ def search(
     """
     if not callable(flip):
         raise ValueError(f"flip must be callable, got {flip!r}")
-    start = _positive("start", start)
     width = _positive("width", width)
     floor = _positive("floor", floor)
     max_doublings = _limit("max_doublings", max_doublings)
     max_bisections = _limit("max_bisections", max_bisections)
+    if guess is None:
+        start = _positive("start", 1.0 if start is None else start)
+    else:
+        if start is not None:
+            raise ValueError("give a start or a guess, not both")
+        guess = _positive("guess", guess)
+        if half_width is None:
+            raise ValueError("a guess needs a half_width")
+        half_width = _positive("half_width", half_width)
+        if guess <= floor:
+            raise ValueError(f"guess {guess:g} fC is not above the floor of {floor:g} fC")
 
     history: list[tuple[float, bool]] = []
 
@@ -125,7 +181,9 @@ def search(
         history.append((charge, flipped))
         return flipped
 
-    if not run(start):
+    if guess is not None:
+        low, high = _warm(run, guess, half_width, max_doublings, floor)
+    elif not run(start):
         # Upwards: start * 2, start * 4, ... at most max_doublings times.
         low = start
         for _ in range(max_doublings):

@@ -8,7 +8,7 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from . import effects, factors, kit, paper, screen
+from . import effects, factors, kit, paper, qcrit, screen
 
 
 def commit():
@@ -353,13 +353,16 @@ def screen_section(corner, path, folder, cold_folder, plot):
               if row["bound"] == "ratio"]
     difference = max(abs(warm_trials[name] - cold_trials[name]) for name in warm_trials)
     lines += [
-        "", "Each search started from the low end of the nominal bracket of its pulse shape "
-        "and struck transistor. The same 32 searches from a cold start at 1 fC:", "",
+        "", "The first 16 searches started from the low end of the nominal bracket of their "
+        "pulse shape and struck transistor, and each fold-over trial from the linear "
+        "prediction of its mirror trial, each in one ngspice session. A warm bracket is proved "
+        "by a run below that holds and one above that flips, and widened by doubling when it "
+        "does not hold. The same 32 searches from a cold start at 1 fC:", "",
         "| Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | "
         "Replay misses | Largest charge error |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for name, item in (("nominal bracket", warm), ("cold (1 fC)", cold)):
+    for name, item in (("warm brackets", warm), ("cold (1 fC)", cold)):
         lines.append(f"| {name} | {item['jobs']} | {item['runs_per_qcrit']:.1f} | {item['runs']} "
                      f"| {item['search_seconds']:.0f} | {item['replay_runs']} | "
                      f"{item['replay_misses']} | {item['charge_error_pct']:.3f}% |")
@@ -441,7 +444,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
     parser.add_argument("kind", nargs="?", default="qcrit",
                         choices=["qcrit", "corners", "screen", "liberty", "liberty-corners",
-                                 "delays"])
+                                 "delays", "search"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -449,7 +452,10 @@ def main(argv=None):
                         help="with qcrit: the inv_chain searches with real second-level gates")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.kind == "screen":
+    if args.kind == "search":
+        Path(args.out).write_text(search_report(args.corner, (args.path or ["inv_chain"])[0],
+                                                args.command))
+    elif args.kind == "screen":
         screen_report(args.corner, args.path or ["inv_chain"], args.command, args.out)
     elif args.kind == "corners":
         Path(args.out).write_text(corners_report(args.command))
@@ -725,6 +731,135 @@ def delays_report(command, out_dir=Path("build/delays"), paths_dir=Path("build/p
         lines.append(f"| {'gate flow' if library == 'own' else 'gate flow, kit'} | star with "
                      f"*RES | yes | {title} | {delays.figure(stage)} ({delays.place(stage)}) | "
                      f"{delays.figure(whole)} ({delays.place(whole)}) |")
+    return "\n".join(lines) + "\n"
+
+
+# first half-widths of the replayed fold-over searches, as fractions of the guess
+HALF_WIDTHS = (0.02, 0.05, 0.1, 0.2)
+SEARCH_WAYS = {"cold": "from 1 fC", "nominal": "from the nominal bracket",
+               "warm": "warm brackets"}
+
+
+def fold_runs(trials, half_width):
+    """Runs per fold-over Qcrit of the warm searches, replayed on the cold Qcrit values.
+
+    Each replay searches a scripted response that flips at and above the trial's cold Qcrit,
+    from the guess the bench used, so the counts follow from measured values alone.
+    """
+    runs = []
+    for row in trials:
+        threshold = float(row["cold_qcrit_fc"])
+        flip = lambda charge, threshold=threshold: charge >= threshold
+        start = float(row["warm_start_fc"])
+        if row["warm_start"] == "fold":
+            found = qcrit.search(flip, guess=start, half_width=half_width * start)
+        else:
+            found = qcrit.search(flip, start=start)
+        runs.append(found.runs)
+    return sum(runs) / len(runs)
+
+
+def search_report(corner_name, path, command, bench_dir=Path("build/bench")):
+    """reports/search.md: the bench of the three starts on one path."""
+    corner = kit.corner(corner_name)
+    name = f"search_{corner.name}_{path}"
+    rows = {row["start"]: row for row in read(Path(bench_dir) / f"{name}.csv")}
+    trials = read(Path(bench_dir) / f"{name}_trials.csv")
+    if list(rows) != [start for start, _ in screen.BENCH_WAYS]:
+        raise SystemExit(f"error: {bench_dir}/{name}.csv needs the starts "
+                         f"{', '.join(start for start, _ in screen.BENCH_WAYS)}, got "
+                         f"{', '.join(rows)}")
+    half = len(trials) // 2
+    if len(trials) != 32 or any(row["warm_start"] != "nominal" for row in trials[:half]):
+        raise SystemExit(f"error: {bench_dir}/{name}_trials.csv does not hold the 32 trials "
+                         f"of a warm screen")
+    try:
+        values = {row["trial"]: [float(row[f"{start}_qcrit_fc"]) for start in rows]
+                  for row in trials}
+        half_width = float(rows["warm"]["half_width"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"error: {bench_dir}/{name}: {error}") from None
+    spread = {trial: max(found) - min(found) for trial, found in values.items()}
+    widest = max(spread, key=spread.get)
+
+    lines = [
+        "# Qcrit search with warm brackets",
+        "",
+        f"Made by `{command}` at commit {commit()}, with {corner.section} models, "
+        f"{corner.vdd:.2f} V and {corner.temp:g} °C. The bench searches the 32 trials of the "
+        f"{path} screen three times in one run, on the same trial netlists and "
+        f"{rows['cold']['workers']} workers, and replays none of them.",
+        "",
+        "A cold search doubles from 1 fC until the output flips and then bisects. A search "
+        "from the nominal bracket doubles from the low end of the nominal Qcrit of its pulse "
+        "shape and struck transistor, as the screen has done so far. A warm search places its "
+        "first bracket at a guess plus and minus a half-width, proves it with one run below "
+        "that must hold and one above that must flip, and doubles the distance from the guess "
+        "until both do. Every search ends with a bracket of at most 0.1 fC and reports its "
+        "upper end.",
+        "",
+        "In the warm screen the first 16 trials start from the nominal bracket, and each "
+        "fold-over trial from its mirror, the trial with every column negated. A linear "
+        "response gives Q(−x) = 2 b0 − Q(x), and we take 2 b0 as the nominal Qcrit of the "
+        "fold's own shape and transistor plus that of its mirror's, because the fold negates "
+        f"J and N too. The first half-width is {100 * half_width:g}% of the guess.",
+        "",
+        "| Start | Runner | Runs per Qcrit | Seconds per run (median) | "
+        "Wall time per Qcrit (s) | Largest difference from the other starts (fC) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for start, row in rows.items():
+        try:
+            per_run = statistics.median(float(item[f"{start}_seconds_per_run"])
+                                        for item in trials)
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"error: {bench_dir}/{name}_trials.csv: {error}") from None
+        lines.append(f"| {SEARCH_WAYS[start]} | {row['runner']} | {row['runs_per_qcrit']} | "
+                     f"{per_run:.2f} | {row['seconds_per_qcrit']} | "
+                     f"{row['largest_difference_fc']} |")
+    lines += ["", f"The wall time of a start is that of its whole run on "
+              f"{rows['cold']['workers']} workers divided by its 32 trials, and the time per run "
+              "is the median over the trials of each search's mean."]
+    lines += ["", f"The three starts give Qcrit values at most {spread[widest]:.4f} fC apart "
+              f"({widest}), within one bracket of {screen.BENCH_LIMIT_FC:g} fC."
+              if spread[widest] <= screen.BENCH_LIMIT_FC else
+              f"The three starts give Qcrit values up to {spread[widest]:.4f} fC apart "
+              f"({widest}), more than one bracket of {screen.BENCH_LIMIT_FC:g} fC."]
+
+    # the fold-over half
+    folds = trials[half:]
+    guessed = [row for row in folds if row["warm_start"] == "fold"]
+    misses = {row["trial"]: float(row["warm_qcrit_fc"]) - float(row["warm_start_fc"])
+              for row in guessed}
+    held = sum(1 for row in guessed
+               if abs(misses[row["trial"]]) <= half_width * float(row["warm_start_fc"]))
+    measured = sum(int(row["warm_runs"]) for row in folds) / len(folds)
+    nominal = sum(int(row["nominal_runs"]) for row in folds) / len(folds)
+    lines += ["", "## Fold-over trials", ""]
+    if misses:
+        worst = max(misses, key=lambda trial: abs(misses[trial]))
+        fallbacks = len(folds) - len(guessed)
+        lines.append(
+            f"Of the 16 fold-over guesses, {held} lay within the first half-width of the "
+            f"Qcrit found, {len(misses) - held} needed a wider bracket and "
+            f"{fallbacks or 'none'} fell back to the nominal bracket because the guess "
+            f"was at or below the {qcrit.FLOOR:g} fC floor. The guess missed by "
+            f"{statistics.median(abs(miss) for miss in misses.values()):.2f} fC at the median "
+            f"and by {misses[worst]:+.2f} fC at most ({worst}). The fold-over half took "
+            f"{measured:.2f} runs per Qcrit warm against {nominal:.2f} from the nominal "
+            "bracket.")
+    else:
+        lines.append(f"Every fold-over guess was at or below the {qcrit.FLOOR:g} fC floor, so "
+                     "each fold-over trial started from the nominal bracket.")
+    lines += ["", "Replaying the warm search of the fold-over trials on scripted responses "
+              "that flip at and above each trial's cold Qcrit, from the guesses of this run, "
+              "gives the runs at other first half-widths:", "",
+              "| First half-width (share of the guess) | Runs per fold-over Qcrit |",
+              "|---|---|"]
+    lines += [f"| {100 * width:g}% | {fold_runs(folds, width):.2f} |" for width in HALF_WIDTHS]
+    lines += ["", f"At the bench's {100 * half_width:g}% the replay gives "
+              f"{fold_runs(folds, half_width):.2f} runs per fold-over Qcrit, against "
+              f"{measured:.2f} measured."]
     return "\n".join(lines) + "\n"
 
 

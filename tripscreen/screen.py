@@ -11,16 +11,19 @@ from pathlib import Path
 
 import pandas
 
-from . import design_matrix, effects, factors, kit, paper, pool, replay, study
+from . import design_matrix, effects, factors, kit, paper, pool, qcrit, replay, study
 
 BUILD = study.BUILD
-START_MODES = ("nominal", "cold")
+START_MODES = ("nominal", "cold", "warm")
+FOLDERS = {"warm": "screen", "nominal": "screen-nominal", "cold": "screen-cold"}
+# first half-width of a fold-over bracket, as a fraction of its guess
+FOLD_HALF_WIDTH = 0.05
 # collection efficiencies Qs (fC) for the SER ratio of the Qcrit bounds
 COLLECTION_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
 PAPER_CELLS = {"inv_chain": ("INV",), "nand_nor": ("NAND2", "NOR2"), "xor_path": ("XOR2",)}
 
-TRIAL_FIELDS = ["trial", *factors.COLUMNS, "shape", "transistor", "start_fc", "qcrit_fc",
-                "low_fc", "high_fc", "runs", "seconds_per_run", "below_flipped",
+TRIAL_FIELDS = ["trial", *factors.COLUMNS, "shape", "transistor", "start", "start_fc",
+                "qcrit_fc", "low_fc", "high_fc", "runs", "seconds_per_run", "below_flipped",
                 "above_flipped", "replay_miss", "charge_error_pct"]
 REPLAY_FIELDS = ["trial", "side", "charge_fc", "flipped", "injected_fc", "charge_error_pct",
                  "miss", "log_warning"]
@@ -56,20 +59,54 @@ def bounds_of(named):
     return found
 
 
+def screen_folder(start, corner_name, path):
+    if start not in FOLDERS:
+        raise ScreenError(f"start must be one of {', '.join(START_MODES)}, not '{start}'")
+    return BUILD / FOLDERS[start] / corner_name / path
+
+
+def nominal_rows(path, corner):
+    """The nominal search of each pulse shape and struck transistor of the path."""
+    table = BUILD / "qcrit" / f"{corner.name}.csv"
+    rows = {(row["shape"], row["transistor"]): row for row in replay.read_qcrit(table)
+            if row["path"] == path}
+    missing = [key for key in ((s, t) for s in study.SHAPES for t in study.TRANSISTORS)
+               if key not in rows]
+    if missing:
+        raise ScreenError(f"{table}: no nominal bracket of {path} for {missing}")
+    return rows
+
+
 def nominal_starts(path, corner, mode):
     """Each search starts at the low end of the nominal bracket, or cold at 1 fC."""
     if mode == "cold":
         return {}
-    if mode != "nominal":
+    if mode not in START_MODES:
         raise ScreenError(f"start must be one of {', '.join(START_MODES)}, not '{mode}'")
-    table = BUILD / "qcrit" / f"{corner.name}.csv"
-    rows = [row for row in replay.read_qcrit(table) if row["path"] == path]
-    starts = {(row["shape"], row["transistor"]): float(row["low_fc"]) for row in rows}
-    missing = [key for key in ((s, t) for s in study.SHAPES for t in study.TRANSISTORS)
-               if key not in starts]
-    if missing:
-        raise ScreenError(f"{table}: no nominal bracket of {path} for {missing}")
-    return starts
+    return {key: float(row["low_fc"]) for key, row in nominal_rows(path, corner).items()}
+
+
+def fold_guess(mirror_fc, own_nominal_fc, mirror_nominal_fc):
+    """Expected Qcrit of a fold-over trial, from the trial it negates.
+
+    A linear response gives Q(-x) = 2 b0 - Q(x), and since the fold negates J and N too, we
+    take 2 b0 as the nominal Qcrit of the fold's own shape and transistor plus that of its
+    mirror's, which also keeps their J by N interaction.
+    """
+    return own_nominal_fc + mirror_nominal_fc - mirror_fc
+
+
+def fold_start(mirror, own_nominal, mirror_nominal, half_width=FOLD_HALF_WIDTH):
+    """Search arguments of a fold-over trial, and how it starts.
+
+    A guess at or below the search floor falls back to the nominal start of the fold's own
+    shape and transistor, as in a nominal screen.
+    """
+    guess = fold_guess(float(mirror["qcrit_fc"]), float(own_nominal["qcrit_fc"]),
+                       float(mirror_nominal["qcrit_fc"]))
+    if guess <= qcrit.FLOOR:
+        return "nominal", {"start": float(own_nominal["low_fc"])}
+    return "fold", {"guess": guess, "half_width": half_width * guess}
 
 
 def trial_setup(base, levels, vth, folder):
@@ -84,17 +121,64 @@ def trial_setup(base, levels, vth, folder):
 
 
 def _search(task, folder):
-    name, levels, base, vth, start, failed = task
+    name, levels, base, vth, kind, arguments, failed, runner = task
     setup = trial_setup(base, levels, vth, folder)
-    result, timings = study.find_qcrit(setup, factors.shape(levels), factors.transistor(levels),
-                                       folder, Path(failed) / name, start=start)
+    shape, transistor = factors.shape(levels), factors.transistor(levels)
+    # runner is passed only when asked for, so that study.find_qcrit's default stands
+    if runner is not None:
+        arguments = {**arguments, "runner": runner}
+    result, timings = study.find_qcrit(setup=setup, shape=shape, transistor=transistor,
+                                       folder=folder, failed_dir=Path(failed) / name,
+                                       **arguments)
+    start_fc = arguments["guess"] if kind == "fold" else arguments["start"]
     return {
         "trial": name, **{letter: levels[letter] for letter in factors.COLUMNS},
-        "shape": factors.shape(levels), "transistor": factors.transistor(levels),
-        "start_fc": f"{start:.4f}", "qcrit_fc": f"{result.qcrit:.4f}",
-        "low_fc": f"{result.low:.4f}", "high_fc": f"{result.high:.4f}", "runs": result.runs,
+        "shape": shape, "transistor": transistor, "start": kind, "start_fc": f"{start_fc:.4f}",
+        "qcrit_fc": f"{result.qcrit:.4f}", "low_fc": f"{result.low:.4f}",
+        "high_fc": f"{result.high:.4f}", "runs": result.runs,
         "seconds_per_run": f"{sum(timings) / len(timings):.3f}",
     }
+
+
+def search_trials(path, corner, start, jobs, bases, vth, failed, runner=None,
+                  half_width=FOLD_HALF_WIDTH):
+    """One search per trial, results in design order.
+
+    A warm screen searches the first half from the nominal brackets and then each fold-over
+    trial from its mirror's Qcrit. When a trial of the first half fails, the fold-over half
+    is not run and only the first half's results come back.
+    """
+    named = trials(design_matrix.require(design_matrix.design()))
+    starts = nominal_starts(path, corner, start)
+
+    def task(name, levels, kind, arguments):
+        return (name, levels, bases[factors.transistor(levels)], vth, kind, arguments,
+                str(failed), runner)
+
+    def first(levels):
+        if start == "cold":
+            return "cold", {"start": 1.0}
+        return "nominal", {"start": starts[(factors.shape(levels), factors.transistor(levels))]}
+
+    label = lambda item: f"{path} {item[0]}"
+    if start != "warm":
+        return pool.run(_search, [task(name, levels, *first(levels)) for name, levels in named],
+                        jobs, label=label)
+
+    half = design_matrix.RUNS
+    nominal = nominal_rows(path, corner)
+    results = pool.run(_search, [task(name, levels, *first(levels))
+                                 for name, levels in named[:half]], jobs, label=label)
+    if pool.errors(results):
+        return results
+    folds = []
+    for (name, levels), (_, mirror_levels), mirror in zip(named[half:], named[:half], results):
+        if any(levels[letter] != -mirror_levels[letter] for letter in factors.COLUMNS):
+            raise ScreenError(f"{name} is not the fold of {mirror['trial']}")
+        own = nominal[(factors.shape(levels), factors.transistor(levels))]
+        other = nominal[(mirror["shape"], mirror["transistor"])]
+        folds.append(task(name, levels, *fold_start(mirror, own, other, half_width)))
+    return results + pool.run(_search, folds, jobs, label=label)
 
 
 def _replay(task, folder):
@@ -206,13 +290,12 @@ def analyse(path, corner_name, out):
             "median_fc": median, "outliers": outliers}
 
 
-def run(path, corner, jobs, start="nominal", out=None):
+def run(path, corner, jobs, start="warm", out=None, runner=None):
     """Every trial and bound searched, replayed, and only then the effects."""
     matrix = design_matrix.design()
     design_matrix.require(matrix)
     spec = kit.screen_path(path)
-    out = Path(out or BUILD / ("screen" if start == "nominal" else "screen-cold")
-               / corner.name / path)
+    out = Path(out or screen_folder(start, corner.name, path))
     out.mkdir(parents=True, exist_ok=True)
     for stale in OUTPUTS:
         (out / stale).unlink(missing_ok=True)
@@ -223,22 +306,19 @@ def run(path, corner, jobs, start="nominal", out=None):
     vth = study.measure_vth(corner, setup_folder)
     bases = {transistor: study.make_setup(spec.name, corner, transistor, setup_folder)
              for transistor in study.TRANSISTORS}
-    starts = nominal_starts(spec.name, corner, start)
 
     # searches
     named = trials(matrix)
-    tasks = []
-    for name, levels in named:
-        key = (factors.shape(levels), factors.transistor(levels))
-        tasks.append((name, levels, bases[key[1]], vth, starts.get(key, 1.0), out / "failed"))
     began = time.perf_counter()
-    results = pool.run(_search, tasks, jobs, label=lambda task: f"{path} {task[0]}")
+    results = search_trials(spec.name, corner, start, jobs, bases, vth, out / "failed", runner)
     search_seconds = time.perf_counter() - began
     failed = pool.errors(results)
     if failed:
         (out / "errors.txt").write_text("\n".join(failed) + "\n")
-        raise ScreenError(f"{len(failed)} of {len(tasks)} trials failed, so no effects are "
-                          f"reported: " + "; ".join(failed))
+        skipped = "" if len(results) == len(named) else \
+            f" (the {len(named) - len(results)} fold-over trials were not run)"
+        raise ScreenError(f"{len(failed)} of {len(named)} trials failed{skipped}, so no effects "
+                          f"are reported: " + "; ".join(failed))
 
     # replays
     replay_root = out / "replay_runs"
@@ -285,3 +365,73 @@ def run(path, corner, jobs, start="nominal", out=None):
     }
     (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     return out, summary
+
+
+BENCH_WAYS = (("cold", "fresh"), ("nominal", "fresh"), ("warm", "session"))
+BENCH_FIELDS = ["start", "runner", "half_width", "workers", "trials", "runs",
+                "runs_per_qcrit", "seconds", "seconds_per_qcrit", "largest_difference_fc"]
+# the bench fails when two starts give Qcrit values further apart than one bracket
+BENCH_LIMIT_FC = 0.1
+
+
+def bench(path, corner, jobs, warm_runner="session", half_width=FOLD_HALF_WIDTH, out=None):
+    """The screen's 32 searches from a cold start, the nominal brackets and warm brackets.
+
+    Every way runs on the same trial netlists and workers, one after the other, and no
+    replays are run. Returns the table's path, its rows and the largest difference in fC.
+    """
+    spec = kit.screen_path(path)
+    out = Path(out or BUILD / "bench")
+    name = f"search_{corner.name}_{spec.name}"
+    table, trial_table = out / f"{name}.csv", out / f"{name}_trials.csv"
+    for stale in (table, trial_table):
+        stale.unlink(missing_ok=True)
+    shutil.rmtree(out / name, ignore_errors=True)
+
+    setup_folder = BUILD / "runs" / f"{os.getpid()}-setup"
+    vth = study.measure_vth(corner, setup_folder)
+    bases = {transistor: study.make_setup(spec.name, corner, transistor, setup_folder)
+             for transistor in study.TRANSISTORS}
+
+    # the three ways
+    ways = [(start, warm_runner if start == "warm" else runner) for start, runner in BENCH_WAYS]
+    found, rows = {}, []
+    for start, runner in ways:
+        began = time.perf_counter()
+        results = search_trials(spec.name, corner, start, jobs, bases, vth,
+                                out / name / start / "failed", runner, half_width)
+        seconds = time.perf_counter() - began
+        failed = pool.errors(results)
+        if failed:
+            raise ScreenError(f"{start} searches of {spec.name}: {len(failed)} failed: "
+                              + "; ".join(failed))
+        found[start] = results
+        runs = sum(int(row["runs"]) for row in results)
+        rows.append({"start": start, "runner": runner,
+                     "half_width": f"{half_width:g}" if start == "warm" else "",
+                     "workers": jobs, "trials": len(results), "runs": runs,
+                     "runs_per_qcrit": f"{runs / len(results):.2f}",
+                     "seconds": f"{seconds:.1f}",
+                     "seconds_per_qcrit": f"{seconds / len(results):.2f}"})
+
+    # differences between the ways
+    values = {start: {row["trial"]: float(row["qcrit_fc"]) for row in results}
+              for start, results in found.items()}
+    for row in rows:
+        mine = values[row["start"]]
+        largest = max(abs(value - values[other][trial]) for other in values
+                      if other != row["start"] for trial, value in mine.items())
+        row["largest_difference_fc"] = f"{largest:.4f}"
+    largest = max(float(row["largest_difference_fc"]) for row in rows)
+
+    trial_rows = []
+    for index, (trial, _) in enumerate(trials(design_matrix.design())):
+        item = {"trial": trial, "shape": found["cold"][index]["shape"],
+                "transistor": found["cold"][index]["transistor"]}
+        for start, results in found.items():
+            for field in ("start", "start_fc", "qcrit_fc", "runs", "seconds_per_run"):
+                item[f"{start}_{field}"] = results[index][field]
+        trial_rows.append(item)
+    replay.write_table(rows, BENCH_FIELDS, table)
+    replay.write_table(trial_rows, list(trial_rows[0]), trial_table)
+    return table, rows, largest

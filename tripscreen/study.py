@@ -1,16 +1,18 @@
 """Nominal Qcrit of the screen paths at one corner."""
 
+import contextlib
 import os
 import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck, factors, kit, ngspice, qcrit
+from . import deck, factors, kit, ngspice, qcrit, session
 from .strike import Pulse
 
 BUILD = Path("build")
 SHAPES = ("double", "sqrt")
+RUNNERS = ("session", "fresh")
 TRANSISTORS = ("nmos", "pmos")
 # the specification's charge_error limit (at most 1%)
 CHARGE_TOLERANCE = 0.01
@@ -97,7 +99,7 @@ def netlist_text(path, depth=0):
     return "\n".join(lines)
 
 
-def strike_text(setup, pulse, transistor):
+def strike_text(setup, pulse, transistor, charge_param=False):
     """The strike deck of one run, with the read-back checks it must pass."""
     levels = factors.levels_of(dict(setup.levels) or nominal_levels(pulse.shape, transistor))
     if (factors.shape(levels), factors.transistor(levels)) != (pulse.shape, transistor):
@@ -115,16 +117,22 @@ def strike_text(setup, pulse, transistor):
         setup.output_high, setup.path_delay, setup.signoff,
         vdd=vdd if own else None, temp=factors.temperature(levels, corner) if own else None,
         end_load=factors.end_load(levels), alters=factors.alters(source, setup.path, levels, vth),
-        readbacks=factors.readback_lines(checks))
+        readbacks=factors.readback_lines(checks), charge_param=charge_param)
     return text, checks, levels
 
 
-def strike(setup, pulse, transistor, folder, check_charge=True):
-    """One strike run: True when the output crossed half the trial's supply."""
-    text, checks, levels = strike_text(setup, pulse, transistor)
+def strike(setup, pulse, transistor, folder, check_charge=True, live=None):
+    """One strike run: True when the output crossed half the trial's supply.
+
+    A fresh ngspice process runs the deck, or the live session when one is given.
+    """
+    text, checks, levels = strike_text(setup, pulse, transistor, charge_param=live is not None)
     corner = setup.corner
     vdd = factors.vdd(levels, corner)
-    values = ngspice.run(text, folder, "strike")
+    if live is None:
+        values = ngspice.run(text, folder, "strike")
+    else:
+        values = live.run(text, "strike")
     for key in ("out_extreme", "charge", "struck_start", "strike_peak", "temperature"):
         if key not in values:
             raise ngspice.SimulationError(f"{folder}: measure {key} missing", Path(folder))
@@ -175,23 +183,33 @@ def make_pulse(setup, shape, charge):
     return Pulse(shape, charge)
 
 
-def find_qcrit(setup, shape, transistor, folder, failed_dir, start=1.0):
-    """Qcrit search for one shape and strike type; a failed run keeps its files."""
+def find_qcrit(setup, shape, transistor, folder, failed_dir, runner="session", **search):
+    """Qcrit search for one shape and strike type; a failed run keeps its files.
+
+    The session runner loads the deck once and only alters the charge between runs, the
+    fresh runner starts ngspice for every run. Any failed run ends the search, and with it
+    the session, so the worker's next search starts a new one.
+    """
+    if runner not in RUNNERS:
+        raise StrikeError(f"runner must be one of {', '.join(RUNNERS)}, not '{runner}'")
     timings = []
 
-    def flip(charge_fc):
-        began = time.perf_counter()
-        try:
-            flipped, _ = strike(setup, make_pulse(setup, shape, charge_fc * 1e-15), transistor,
-                                folder)
-        except ngspice.SimulationError as error:
-            kept = keep_failed(folder, failed_dir)
-            raise ngspice.SimulationError(f"{error} (deck and log kept in {kept})", kept) \
-                from None
-        timings.append(time.perf_counter() - began)
-        return flipped
+    runs = session.Session(folder) if runner == "session" else contextlib.nullcontext()
+    with runs as live:
 
-    result = qcrit.search(flip, start=start)
+        def flip(charge_fc):
+            began = time.perf_counter()
+            try:
+                flipped, _ = strike(setup, make_pulse(setup, shape, charge_fc * 1e-15),
+                                    transistor, folder, live=live)
+            except ngspice.SimulationError as error:
+                kept = keep_failed(folder, failed_dir)
+                raise ngspice.SimulationError(f"{error} (deck and log kept in {kept})", kept) \
+                    from None
+            timings.append(time.perf_counter() - began)
+            return flipped
+
+        result = qcrit.search(flip, **search)
     return result, timings
 
 

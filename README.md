@@ -14,10 +14,10 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ started from the nominal brackets and again from a cold start, a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the timing flows at fast set beside it, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the timing flows at fast set beside it, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials and 64 replays, started from the nominal brackets). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials with warm brackets, and 64 replays). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit cb4e9fa (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
 
@@ -33,7 +33,8 @@ The whole of `.ci/run` took 46 min 7 s, over the 45-minute target, while a `make
 | Command | What it does |
 |---|---|
 | `python -m tripscreen matrix` | prints the 32-trial design and its checks, and exits non-zero when one fails |
-| `python -m tripscreen screen --path inv_chain --corner typ --jobs N` | the 32 trials of one path and their replays, then effects, Lenth's margins, normal plot, paper comparison and bounds in build/screen/CORNER/PATH/ |
+| `python -m tripscreen screen --path inv_chain --corner typ --jobs N` | the 32 trials of one path and their replays, then effects, Lenth's margins, normal plot, paper comparison and bounds in build/screen/CORNER/PATH/ (`--start cold` from 1 fC into build/screen-cold, `--start nominal` from the nominal brackets into build/screen-nominal) |
+| `python -m tripscreen bench-search --path inv_chain --corner typ --jobs N` | the screen's 32 searches from 1 fC and from the nominal brackets in fresh processes, and warm in sessions, side by side without replays, into build/bench/; exits non-zero when two ways differ by more than 0.1 fC |
 | `python -m tripscreen effects --path nand_nor --corner typ` | the effects, margins, plot, comparison and bounds again from a finished screen's trials.csv, with no ngspice run |
 | `python -m tripscreen.probe --path nand_nor --corner typ --outliers` | every trial more than five times from the path's median, run at the median and 0.2 fC below and above its Qcrit, with each stage output's extreme and time past half in build/screen/CORNER/PATH/probe/TRIAL.csv |
 | `python -m tripscreen qcrit --corner typ` | nominal Qcrit of every path, both pulse shapes and both struck transistors |
@@ -48,6 +49,12 @@ The whole of `.ci/run` took 46 min 7 s, over the 45-minute target, while a `make
 | `python -m tripscreen.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
 | `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
 | `python -m tripscreen.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
+
+## Qcrit searches
+
+Each Qcrit search runs in one ngspice session. The worker starts a child process in its run folder (`python -m tripscreen.session`), which loads libngspice, the ngspice 45 shared library beside the ngspice binary, through a thin ctypes binding of ngSpice_Init, ngSpice_Circ and ngSpice_Command. The deck is loaded once, and each later run sends `alterparam` with the new charge, `reset` and the deck's control lines again, so that column F's `alter` commands follow every reset. We wrote the binding rather than take one from the registry because the four calls are all we use, and a child process per session keeps libngspice's global state out of the worker: a failed, crashed or hung run ends that process, and the worker's next search starts clean. The session reads the kit's .spiceinit with `set num_threads=1`, and it fails when it did not. A replay stays a fresh deck in a fresh process.
+
+A search starts cold at 1 fC, or warm from a guess with a bracket around it. The nominal searches at slow and fast start from the typ value of the same path, shape and transistor (a first half-width of 15% of it). In the screen, the first 16 trials start from the low end of the nominal bracket, and each fold-over trial from the linear prediction of its mirror, its own nominal Qcrit plus its mirror's nominal Qcrit less the mirror's Qcrit (a first half-width of 5%). A warm bracket is proved by a run below that holds and one above that flips, and widened by doubling when it does not hold, so a wrong guess costs runs and never changes a value.
 
 ## Tools the project needs
 
