@@ -788,7 +788,9 @@ def search_report(corner_name, path, command, bench_dir=Path("build/bench")):
         f"Made by `{command}` at commit {commit()}, with {corner.section} models, "
         f"{corner.vdd:.2f} V and {corner.temp:g} °C. The bench searches the 32 trials of the "
         f"{path} screen three times in one run, on the same trial netlists and "
-        f"{rows['cold']['workers']} workers, and replays none of them.",
+        f"{rows['cold']['workers']} workers, and replays none of them. The three searches of "
+        "each trial are queued side by side, the first half before the fold-over half, so "
+        "that a change in the machine's load falls on all three alike.",
         "",
         "A cold search doubles from 1 fC until the output flips and then bisects. A search "
         "from the nominal bracket doubles from the low end of the nominal Qcrit of its pulse "
@@ -817,9 +819,9 @@ def search_report(corner_name, path, command, bench_dir=Path("build/bench")):
         lines.append(f"| {SEARCH_WAYS[start]} | {row['runner']} | {row['runs_per_qcrit']} | "
                      f"{per_run:.2f} | {row['seconds_per_qcrit']} | "
                      f"{row['largest_difference_fc']} |")
-    lines += ["", f"The wall time of a start is that of its whole run on "
-              f"{rows['cold']['workers']} workers divided by its 32 trials, and the time per run "
-              "is the median over the trials of each search's mean."]
+    lines += ["", "The wall time per Qcrit is the time each search took on its worker, from "
+              "its first run to its last and a session's start included, averaged over the 32 "
+              "trials. The time per run is the median over the trials of each search's mean."]
     lines += ["", f"The three starts give Qcrit values at most {spread[widest]:.4f} fC apart "
               f"({widest}), within one bracket of {screen.BENCH_LIMIT_FC:g} fC."
               if spread[widest] <= screen.BENCH_LIMIT_FC else

@@ -127,11 +127,15 @@ def _search(task, folder):
     # runner is passed only when asked for, so that study.find_qcrit's default stands
     if runner is not None:
         arguments = {**arguments, "runner": runner}
+    began = time.perf_counter()
     result, timings = study.find_qcrit(setup=setup, shape=shape, transistor=transistor,
                                        folder=folder, failed_dir=Path(failed) / name,
                                        **arguments)
+    elapsed = time.perf_counter() - began
     start_fc = arguments["guess"] if kind == "fold" else arguments["start"]
     return {
+        # the whole search on its worker, a session's start included (not written to trials.csv)
+        "search_seconds": elapsed,
         "trial": name, **{letter: levels[letter] for letter in factors.COLUMNS},
         "shape": shape, "transistor": transistor, "start": kind, "start_fc": f"{start_fc:.4f}",
         "qcrit_fc": f"{result.qcrit:.4f}", "low_fc": f"{result.low:.4f}",
@@ -342,7 +346,8 @@ def run(path, corner, jobs, start="warm", out=None, runner=None):
         row["replay_miss"] = mine["below"]["miss"] + mine["above"]["miss"]
         row["charge_error_pct"] = max(mine["below"]["charge_error_pct"],
                                       mine["above"]["charge_error_pct"], key=float)
-    replay.write_table(results, TRIAL_FIELDS, out / "trials.csv")
+    replay.write_table([{key: row[key] for key in TRIAL_FIELDS} for row in results],
+                       TRIAL_FIELDS, out / "trials.csv")
     misses = [row["trial"] for row in results if row["replay_miss"]]
     charge_error = max(float(item["charge_error_pct"]) for item in replays)
     if misses:
@@ -377,8 +382,10 @@ BENCH_LIMIT_FC = 0.1
 def bench(path, corner, jobs, warm_runner="session", half_width=FOLD_HALF_WIDTH, out=None):
     """The screen's 32 searches from a cold start, the nominal brackets and warm brackets.
 
-    Every way runs on the same trial netlists and workers, one after the other, and no
-    replays are run. Returns the table's path, its rows and the largest difference in fC.
+    The three ways of each trial are queued side by side on the same workers, first half
+    before fold-over half, so that a change in the machine's load falls on all three alike.
+    Each search is timed on its worker from its first run (a session's start included), and
+    no replays are run. Returns the table's path, its rows and the largest difference in fC.
     """
     spec = kit.screen_path(path)
     out = Path(out or BUILD / "bench")
@@ -392,21 +399,61 @@ def bench(path, corner, jobs, warm_runner="session", half_width=FOLD_HALF_WIDTH,
     vth = study.measure_vth(corner, setup_folder)
     bases = {transistor: study.make_setup(spec.name, corner, transistor, setup_folder)
              for transistor in study.TRANSISTORS}
-
-    # the three ways
+    named = trials(design_matrix.require(design_matrix.design()))
+    half = design_matrix.RUNS
+    starts = nominal_starts(spec.name, corner, "nominal")
+    nominal = nominal_rows(spec.name, corner)
     ways = [(start, warm_runner if start == "warm" else runner) for start, runner in BENCH_WAYS]
-    found, rows = {}, []
-    for start, runner in ways:
-        began = time.perf_counter()
-        results = search_trials(spec.name, corner, start, jobs, bases, vth,
-                                out / name / start / "failed", runner, half_width)
-        seconds = time.perf_counter() - began
+
+    def task(way, trial, levels, kind, arguments):
+        start, runner = way
+        return (trial, levels, bases[factors.transistor(levels)], vth, kind, arguments,
+                str(out / name / start / "failed"), runner)
+
+    def first(way, levels):
+        if way[0] == "cold":
+            return "cold", {"start": 1.0}
+        return "nominal", {"start": starts[(factors.shape(levels), factors.transistor(levels))]}
+
+    def run_phase(tasks):
+        results = pool.run(_search, tasks, jobs, label=lambda item: f"{spec.name} {item[0]} "
+                           f"{item[6].split('/')[-2]}")
         failed = pool.errors(results)
         if failed:
-            raise ScreenError(f"{start} searches of {spec.name}: {len(failed)} failed: "
+            raise ScreenError(f"searches of {spec.name}: {len(failed)} failed: "
                               + "; ".join(failed))
-        found[start] = results
+        return results
+
+    # first half, the three ways of each trial side by side
+    found = {way[0]: [] for way in ways}
+    results = run_phase([task(way, trial, levels, *first(way, levels))
+                         for trial, levels in named[:half] for way in ways])
+    for index, result in enumerate(results):
+        found[ways[index % len(ways)][0]].append(result)
+
+    # fold-over half, the warm way guessing from its own first half
+    tasks = []
+    for index, (trial, levels) in enumerate(named[half:]):
+        mirror_name, mirror_levels = named[index]
+        if any(levels[letter] != -mirror_levels[letter] for letter in factors.COLUMNS):
+            raise ScreenError(f"{trial} is not the fold of {mirror_name}")
+        for way in ways:
+            if way[0] == "warm":
+                mirror = found["warm"][index]
+                own = nominal[(factors.shape(levels), factors.transistor(levels))]
+                other = nominal[(mirror["shape"], mirror["transistor"])]
+                tasks.append(task(way, trial, levels, *fold_start(mirror, own, other,
+                                                                  half_width)))
+            else:
+                tasks.append(task(way, trial, levels, *first(way, levels)))
+    for index, result in enumerate(run_phase(tasks)):
+        found[ways[index % len(ways)][0]].append(result)
+
+    rows = []
+    for start, runner in ways:
+        results = found[start]
         runs = sum(int(row["runs"]) for row in results)
+        seconds = sum(row["search_seconds"] for row in results)
         rows.append({"start": start, "runner": runner,
                      "half_width": f"{half_width:g}" if start == "warm" else "",
                      "workers": jobs, "trials": len(results), "runs": runs,
@@ -425,12 +472,15 @@ def bench(path, corner, jobs, warm_runner="session", half_width=FOLD_HALF_WIDTH,
     largest = max(float(row["largest_difference_fc"]) for row in rows)
 
     trial_rows = []
-    for index, (trial, _) in enumerate(trials(design_matrix.design())):
+    for index, (trial, _) in enumerate(named):
         item = {"trial": trial, "shape": found["cold"][index]["shape"],
                 "transistor": found["cold"][index]["transistor"]}
         for start, results in found.items():
+            if results[index]["trial"] != trial:
+                raise ScreenError(f"{start} search {results[index]['trial']} out of place")
             for field in ("start", "start_fc", "qcrit_fc", "runs", "seconds_per_run"):
                 item[f"{start}_{field}"] = results[index][field]
+            item[f"{start}_search_seconds"] = f"{results[index]['search_seconds']:.3f}"
         trial_rows.append(item)
     replay.write_table(rows, BENCH_FIELDS, table)
     replay.write_table(trial_rows, list(trial_rows[0]), trial_table)
