@@ -19,16 +19,16 @@ On a fresh machine, from the repository root:
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials with warm brackets, and 64 replays). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-`make test` prints the wall time of each part. In the CI run of commit cb4e9fa (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
+`make test` prints the wall time of each part. In the CI run of commit 558a168 (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
 
 | Part | What it runs | Time |
 |---|---|---|
-| unit | every unit, OpenSTA and ngspice test but those that need our library, the planted mutants included | 103 s |
-| sample | map, export and both kit timing passes at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen | 1187 s |
-| library | characterization of the five cells at typ, slow and fast (2 workers; 395 s, 204 s and 266 s), accuracy gate, second timing pass, SDF round trip, one-stage measurement and the stage-delay proof at each corner (14 s to 15 s a corner), second calculation and mapping at typ, library tests | 967 s |
-| signoff | `signoff run` on both configurations, faults included | 452 s |
+| unit | every unit, OpenSTA and ngspice test but those that need our library, the planted mutants included (the session against fresh processes at ten charges alone takes 32 s) | 152 s |
+| sample | map, export and both kit timing passes at three corners, nominal Qcrit (typ 195 s from 1 fC, slow 189 s and fast 109 s from the typ values) and replay at three corners, design matrix, inv_chain screen with warm brackets in sessions (9.5 runs per Qcrit, 224 s) | 903 s |
+| library | characterization of the five cells at typ, slow and fast (2 workers), accuracy gate, second timing pass, SDF round trip, one-stage measurement and the stage-delay proof at each corner, second calculation and mapping at typ, library tests | 767 s |
+| signoff | `signoff run` on both configurations, faults included | 300 s |
 
-The whole of `.ci/run` took 46 min 7 s, over the 45-minute target, while a `make study` ran on four of the machine's other cores and two helpers ran tests and ngspice on the rest, at a load average of 7 to 12 on 8 cores. The same parts took 61 s, 827 s, 601 s and 269 s (29 min 57 s in all) in the run of 4f3d454 beside a lighter load, and the stage-delay proof adds about 45 s to them, so the time of cb4e9fa is mostly the machine's load. Times vary with that load: the runs of b31cd7c, fa7489d, 949dc6a and 0eb3cad took 39 min 17 s, 38 min 19 s, 39 min 4 s and 44 min 52 s.
+The whole of `.ci/run` took 36 min 21 s, while a characterization ran on two to four of the machine's other cores. That is over the 30-minute target of the session work: a strike run of today's decks (the lumped second level, the 8.44 Ω branches and a window of 10 τf plus four path delays) takes about 1.3 s to 1.8 s on one core, of which a session saves about 0.2 s, and the searches from 1 fC at typ, the replays and the parts after the sample did not change. The run of cb4e9fa, before sessions and warm brackets, took 46 min 7 s at a heavier load (unit 103 s, sample 1187 s, library 967 s, signoff 452 s).
 
 | Command | What it does |
 |---|---|
