@@ -2,8 +2,11 @@
 
 PYTHON   ?= .venv/bin/python
 CORNER   ?= typ
-JOBS     ?= $(shell nproc)
+# nproc honours OMP_NUM_THREADS, which this file exports as 1
+JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 STA      ?= sta
+# what the inv_1 that gives the library's driver waveform drives (tripscreen.liberty.WAVEFORMS)
+WAVEFORM ?= fanout4
 YOSYS    ?= yosys
 
 CORNERS  = typ slow fast
@@ -120,7 +123,12 @@ LIB_SOURCES = tripscreen/liberty.py tripscreen/libwrite.py tripscreen/nldm.py te
 
 # the library file has the corner in its name twice, so the rule names its pickle
 build/lib/%/characterized.pickle: $(LIB_SOURCES) | $(PYTHON)
-	$(PYTHON) -m tripscreen.liberty --corner $* --jobs $(JOBS)
+	$(PYTHON) -m tripscreen.liberty --corner $* --jobs $(JOBS) --waveform $(WAVEFORM)
+
+# the stepping of a table point against 4000 uniform steps: the points of the old row and the
+# largest input slew over every arc edge at typ
+build/lib/steps.csv: $(LIB_SOURCES) | $(PYTHON)
+	$(PYTHON) -m tripscreen.liberty --corner typ --step-check --jobs $(JOBS)
 
 # second timing pass, with our Liberty and the side inputs held as the decks tie them
 build/paths/%/stages.done: build/paths/%/screen_paths.sp build/lib/%/characterized.pickle \
@@ -185,7 +193,7 @@ library: $(CORNERS:%=build/lib/%/checked) $(CORNERS:%=build/delays/%.done)
 # each report names the make goal that wrote it
 MADE_BY = make $(or $(MAKECMDGOALS),study)
 
-liberty-report: library
+liberty-report: library build/lib/steps.csv
 	signoff run signoff/trip-screen-lib.toml --only reference
 	$(PYTHON) -m tripscreen.report liberty --corner typ --command "$(MADE_BY)" \
 	  --out reports/liberty_typ.md

@@ -6,8 +6,8 @@ second review made by reading the plan alone, with nothing simulated (S1 to S3),
 in the review of the Liberty design (L1 to L5), in the review of realistic
 fanout and the sign-off layout (F1 to F4 and F8; F5 to F7 come with the pad and
 HBT nodes), in the review of the timing flow, the step count and the code layout
-(G1, G2 and H1 to H5), by two draws of one-token mutations of the code (M1 and
-M2), and in the screen results (N1).
+(G1, G2 and H1 to H5), by three draws of one-token mutations of the code (M1 to
+M3), and in the screen results (N1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
 
@@ -374,7 +374,21 @@ that covers it, or the pending key under which that check is still to be built.
      - high
      - The new stepping is timed on the CI sample before it is adopted, with a
        cap on the steps of a point.
-     - Not built yet, pending key ``brief:liberty:steps``.
+     - Built. A point's largest step is a hundredth of its window, and
+       breakpoints sit on the output edge that the last grid of its table
+       predicts (a point outside every grid is first run to find it), with a
+       cap of 500 time points. Timed with ``make library JOBS=2`` on two cores
+       by taskset, beside the 250-step code on two other cores of the same
+       machine: the characterization of the three corners took 998 s against
+       821 s. The two points of the row came within 0.03% in delay and 0.10%
+       in slew of 4000 uniform steps, and the worst of 202 points of the
+       largest-slew sweep at typ within 0.14%
+       (``python -m tripscreen.liberty --corner typ --step-check``,
+       reports/liberty_typ.md). The stage figures of signoff/pending moved by
+       up to 0.4 points with it, and two stages crossed their bound
+       (inv_chain typ fall 3 and xor_path fast fall 3, both −5.1%). Tests:
+       ``tests/test_liberty.py::test_points_of_the_step_row_within_the_limit_of_a_uniform_run``
+       and the stepping tests beside it.
    * - H4
      - report_dcalc prints disabled arcs unmarked, and the unconditional xor2_1
        SDF entry was rewritten on a misreading of write_sdf.
@@ -384,11 +398,24 @@ that covers it, or the pending key under which that check is still to be built.
      - medium
      - The stage gate picks each stage's arc by the sense that the held levels
        enable (xor2_1 with its side input at 0 is positive_unate), and a stage
-       whose enabled arc is missing is an error. The SDF check's statement of
-       what it holds the unconditional entry to is not written yet.
+       whose enabled arc is missing is an error. The SDF check holds the
+       unconditional entry to the slower side state's report_dcalc delay and
+       says so in its report and in sdf_check.csv.
      - ``tests/test_delays.py::test_enabled_arc_is_picked_by_sense_not_by_edges_alone``
-       and ``::test_only_the_disabled_sense_printed_fails``. The SDF part is
-       not built yet, pending key ``brief:sdf:unconditional``.
+       and ``::test_only_the_disabled_sense_printed_fails``. ``tripscreen.sdf.compare``
+       holds each unconditional entry beside COND entries to the report_dcalc
+       delay of its slower side state, names that state in the ``held_to``
+       column of sdf_check.csv, and says so in the command's report.
+       ``tests/cases/sdf/grid_cell_case.py`` cuts xor2_1 from our fast Liberty
+       and times it at 96.6 ps into 16.1 fF and 22.2 fF, each side of the
+       crossing at 20.0 fF in the grid cell from 12.2 fF to 24.3 fF. There
+       write_sdf writes 116.6 ps and 129.2 ps for A to X falling, where the
+       slower states give 114.75 ps (!B) and 127.42 ps (B) (the case cut from
+       the fast library characterized with the stepping of row H3).
+       ``tests/test_sdf.py::test_rewrite_and_check_agree_where_the_slower_state_changes_inside_a_cell``
+       holds the rewrite and the check to the same value there, and
+       ``::test_write_sdf_own_entry_fails_where_the_slower_state_changes_inside_a_cell``
+       and ``::test_grid_cell_entry_at_the_faster_state_fails`` must fail.
    * - H5
      - The three wings need imports between them as first laid out.
      - ``python -m tripscreen.liberty`` kept in the base would import the
@@ -444,6 +471,42 @@ that covers it, or the pending key under which that check is still to be built.
        ``tests/test_mutants.py`` applies each of the five surviving mutants,
        kept as patches in ``tests/faults/``, to a copy of the project and
        checks that its test fails there.
+   * - M3
+     - Five lines had no unit test that fails when they change.
+     - A draw of 24 one-token mutations of ``tripscreen/*.py`` (seed
+       26122003), reported with the request for these repairs and not run
+       again here, killed 17 of 24 under the unit tests and left seven alive.
+       Five change behaviour: the rows of the written driver waveform divided
+       by their slew instead of scaled by it, the waveform's extrapolated end
+       divided by the last time step, ``--path`` of the ``effects`` subcommand
+       made optional, the level held on the other input of a NAND in the
+       second calculation's delay deck set to 2, and signoff's header refusing
+       a new supply and temperature only when both are given.
+     - medium
+     - A test for each of the five: the driver waveform written by
+       ``liberty.write_library`` spans each row's own slew from 20% to 80%
+       within 0.5% at both rows, the end of a four-point edge against a hand
+       extrapolation, the ``effects`` subcommand without ``--path`` exits with
+       argparse's message, the side levels of a NAND and a NOR output function
+       against a hand-written table, and a strike deck with the supply alone
+       and one with the temperature alone carry the new value, while under
+       signoff's header each is refused. The other two need no unit test:
+
+       * effects.py ``frozen=False`` on ``Margins``: equivalent in behaviour,
+         because no code assigns to or hashes a ``Margins``.
+       * onestage.py ``kit.ROOT * "flow"`` in the path of flow/one_stage.tcl:
+         killed by ``python -m tripscreen.onestage``, the one-stage measurement
+         in ``make test``, which stops with a TypeError before OpenSTA runs.
+         It was run once here, in a copy of the project with the typ library
+         of build/lib, where the unmutated copy passed.
+     - ``tests/test_liberty.py::test_written_driver_waveform_spans_each_row_slew``,
+       ``::test_waveform_end_against_a_hand_extrapolation``,
+       ``tests/test_commands.py::test_effects_without_a_path_exits_with_a_message``,
+       ``tests/test_secondcalc.py::test_delay_holds_the_other_input_at_its_non_controlling_level``
+       and ``tests/test_deck.py::test_supply_or_temperature_alone_reaches_the_deck``.
+       ``tests/test_mutants.py`` applies each of the five mutants, kept as
+       patches in ``tests/faults/``, to a copy of the project and checks that
+       its test fails there.
    * - N1
      - One trial carried the whole nand_nor screen.
      - Trial t28 (an NMOS strike with the square-root pulse, at 1.08 V, with

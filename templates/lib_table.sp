@@ -9,6 +9,9 @@ vin in_pin 0 pwl(${pwl})
 xdut ${ports} ${cell}
 cload ${output} 0 {cload}
 
+* breakpoints only, moved onto the output edge of each point by alter
+vbreak breaks 0 pwl(0 0 1 0)
+
 .control
 ${points}
 .endc

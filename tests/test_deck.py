@@ -341,6 +341,27 @@ def test_signoff_header(tmp_path, monkeypatch):
     assert deck.model_header(kit.corner("typ"), signoff=True) == f'.include "{header}"'
 
 
+def test_supply_or_temperature_alone_reaches_the_deck(tmp_path, monkeypatch, exported):
+    typ = kit.corner("typ")
+    delay = study.path_delay(exported)
+
+    def header(**changed):
+        text = deck.strike_deck("inv_chain", typ, "screen_paths.sp", Pulse("double", 10e-15),
+                                "nmos", 0.0, False, delay, **changed)
+        return [line for line in text.splitlines() if line.startswith((".temp", ".param vdd"))]
+
+    assert header(vdd=1.08) == [".temp 25", ".param vdd=1.08"]
+    assert header(temp=125.0) == [".temp 125", ".param vdd=1.2"]
+
+    # signoff's header sets both itself, so either one alone must be refused
+    signoff = tmp_path / "header.sp"
+    signoff.write_text(".temp 25\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(signoff))
+    for changed in ({"vdd": 1.08}, {"temp": 125.0}):
+        with pytest.raises(deck.DeckError, match="sets the supply and temperature itself"):
+            header(signoff=True, **changed)
+
+
 def test_blank_lines_after_end_are_accepted(tmp_path, exported):
     path = tmp_path / "path.sp"
     path.write_text((exported / "path.sp").read_text() + "\n\n")

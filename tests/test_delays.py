@@ -613,3 +613,51 @@ def test_deck_source_is_our_driver_waveform_at_the_sdc_slew(tmp_path):
     low, high = (delays.crossing(waves[:, 0], waves[:, 1], level * TYP.vdd, "rise")
                  for level in (0.2, 0.8))
     assert (high - low) * 1e9 == pytest.approx(delays.input_slew_ns(), abs=0.5e-3)
+
+
+def listed_pair(deck_edge=60.0, dcalc_edge=50.0):
+    """A real stage 5.0% under its ngspice delay and its lumped-load run, as results rows."""
+    real = {"corner": "typ", "path": "inv_chain", "edge": "rise", "stage": 3,
+            "library": "own", "deck": "real", "judged": "listed", "within": False,
+            "error_pct": -7.5, "spice_delay_ps": 80.0, "dcalc_delay_ps": 74.0,
+            "spice_input_slew_ps": str(deck_edge), "dcalc_input_slew_ps": str(dcalc_edge),
+            "spice_slew_ps": "70.0", "load_ff": "", "driven_by": "gate"}
+    lumped = dict(real, deck="lumped", spice_delay_ps=79.5, spice_slew_ps="61.0",
+                  load_ff="11.5")
+    return [real, lumped]
+
+
+def test_pending_row_of_a_listed_stage_by_hand():
+    assert delays.pending_lines(listed_pair()) == [
+        "brief:delays:inv_chain/typ/rise/3   -7.5%: ngspice 80.00 ps, report_dcalc 74.00 ps "
+        "(our Liberty); report_dcalc times it at a 50.0 ps input edge where the deck's is "
+        "60.0 ps, because from stage 2 on a driver's edge into switching receivers is longer "
+        "than into their pin capacitance (review F8) and each short edge shortens the next; "
+        "driven by its own input into the lumped 11.50 fF it takes 79.50 ps with a 61.0 ps "
+        "edge, against 70.0 ps into the real receivers"]
+
+
+@pytest.mark.parametrize("dcalc_edge, short", [(53.99, True), (54.01, False), (66.0, False)])
+def test_pending_row_names_the_short_edge_just_past_its_share(dcalc_edge, short):
+    line, = delays.pending_lines(listed_pair(60.0, dcalc_edge))
+    assert ("review F8" in line) == short
+    assert ("the table itself is off" in line) == (not short)
+
+
+def test_pending_rows_leave_met_stages_out():
+    rows = listed_pair()
+    rows[0]["within"] = True
+    assert delays.pending_lines(rows) == []
+
+
+def test_pending_row_without_its_lumped_run_fails():
+    with pytest.raises(delays.DelaysError, match="one lumped-load run"):
+        delays.pending_lines(listed_pair()[:1])
+
+
+@pytest.mark.parametrize("field", ["spice_input_slew_ps", "spice_slew_ps"])
+def test_pending_row_with_a_garbled_edge_fails(field):
+    rows = listed_pair()
+    rows[0][field] = "n/a"
+    with pytest.raises(delays.DelaysError, match="not a number"):
+        delays.pending_lines(rows)

@@ -1,6 +1,10 @@
+import dataclasses
+import json
+
 import pytest
 
-from tripscreen import kit, liberty, nldm
+from test_libwrite import SMALL, library_from_case
+from tripscreen import kit, liberty, libwrite, nldm
 
 TYP = kit.corner("typ")
 LEVELS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
@@ -49,6 +53,31 @@ def test_falling_edge_mirrors_the_rising_one():
 def test_waveform_that_is_not_monotonic_fails(times):
     with pytest.raises(liberty.CharacterizationError, match="not monotonic"):
         liberty.normalize(LEVELS, times)
+
+
+def test_waveform_end_against_a_hand_extrapolation():
+    # 10% a unit before 20% puts 0 V at -1, and 10% in the last 2 units puts the rail at 8
+    levels, shape = liberty.normalize((0.1, 0.2, 0.8, 0.9), (0.0, 1.0, 4.0, 6.0))
+    assert levels == (0.0, 0.1, 0.2, 0.8, 0.9, 1.0)
+    assert shape == pytest.approx((0.0, 1 / 3, 2 / 3, 5 / 3, 7 / 3, 3.0), rel=1e-12)
+
+
+def test_written_driver_waveform_spans_each_row_slew(tmp_path, monkeypatch):
+    # no cell is characterized here, so the writer gets the small case's cells
+    cells = library_from_case(json.loads(SMALL.read_text())).cells
+    write = libwrite.write_liberty
+    monkeypatch.setattr(libwrite, "write_liberty", lambda library, path, comment=None:
+                        write(dataclasses.replace(library, cells=cells), path, comment))
+    data = {"corner": TYP, "cells": (), "waveform": liberty.normalize(LEVELS, TIMES),
+            "logic": {}, "results": [], "areas": {}, "jobs": 1, "ngspice_processes": 0,
+            "seconds": 0.0}
+    path, _ = liberty.write_library(data, tmp_path)
+
+    wave = libwrite.read_liberty_values(path)["normalized_driver_waveform"]
+    assert wave["index_1"] == list(liberty.FIRST_WAVE_SLEWS_NS)
+    low, high = wave["index_2"].index(0.2), wave["index_2"].index(0.8)
+    for slew, row in zip(wave["index_1"], wave["values"], strict=True):
+        assert row[high] - row[low] == pytest.approx(slew, rel=0.005)
 
 
 def test_waveform_without_the_slew_levels_fails():
@@ -128,7 +157,302 @@ def test_table_window_covers_the_whole_input_edge():
     waveform = ((0.0, 0.2, 0.8, 1.0), (0.0, 0.4, 1.4, 5.0))
     stop, step = liberty.point_window(0.1e-9, 0.01e-12, waveform)
     assert stop == pytest.approx(liberty.EDGE_START + 0.5e-9 + 1e-9 + 80e3 * 0.01e-12, rel=1e-12)
-    assert step == pytest.approx(stop / 250, rel=1e-12)
+    assert step == pytest.approx(stop / liberty.WINDOW_STEPS, rel=1e-12)
+
+
+# breakpoints on the output edge
+
+def test_edge_region_covers_the_approach_and_the_edge():
+    # a 100 ps edge from 1 ns: approach from 4 spans before, edge 0.75 of a span either side
+    assert liberty.edge_region(1.0e-9, 1.1e-9) == pytest.approx((0.6e-9, 0.925e-9, 1.175e-9),
+                                                                rel=1e-12)
+    # the output cannot move before the input edge starts
+    approach, start, _ = liberty.edge_region(0.06e-9, 0.1e-9)
+    assert approach == start == liberty.EDGE_START / 2
+
+
+@pytest.mark.parametrize("first, second", [(1.1e-9, 1.0e-9), (1e-9, 1e-9), (0.0, 1e-9),
+                                           (float("nan"), 1e-9)])
+def test_edge_region_of_no_edge_fails(first, second):
+    with pytest.raises(liberty.CharacterizationError, match="no edge"):
+        liberty.edge_region(first, second)
+
+
+def test_breakpoints_over_the_approach_and_the_edge():
+    times = liberty.breakpoints((0.2e-9, 1e-9, 2e-9), 5e-9)
+    assert len(times) == liberty.APPROACH_BREAKS + liberty.EDGE_BREAKS
+    assert times[0] == 0.2e-9 and times[-1] == pytest.approx(2e-9, rel=1e-12)
+    approach, edge = times[:liberty.APPROACH_BREAKS], times[liberty.APPROACH_BREAKS:]
+    assert approach[-1] < 1e-9 == edge[0]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_breakpoints_without_an_approach_or_a_region():
+    assert liberty.breakpoints((0.05e-9, 0.05e-9, 1e-9), 5e-9)[0] == 0.05e-9
+    assert len(liberty.breakpoints((0.05e-9, 0.05e-9, 1e-9), 5e-9)) == liberty.EDGE_BREAKS
+    assert liberty.breakpoints(None, 5e-9) == [10e-9]
+
+
+def resolved_case(span_breaks):
+    # edge breakpoints 0.1 ns apart from 1 ns on
+    region = (0.5e-9, 1e-9, 1e-9 + (liberty.EDGE_BREAKS - 1) * 0.1e-9)
+    return region, 1.5e-9, 1.5e-9 + span_breaks * 0.1e-9
+
+
+@pytest.mark.parametrize("extra, resolved", [(0.001, True), (-0.001, False)])
+def test_edge_needs_its_least_count_of_breakpoints(extra, resolved):
+    assert liberty.edge_resolved(*resolved_case(liberty.EDGE_MIN_BREAKS + extra)) is resolved
+
+
+@pytest.mark.parametrize("shift", [(-0.001e-9, 0.0), (0.0, 0.001e-9)])
+def test_edge_with_a_crossing_outside_the_edge_breakpoints_is_not_resolved(shift):
+    # a crossing among the approach breakpoints does not count
+    region, _, _ = resolved_case(10)
+    _, start, end = region
+    assert liberty.edge_resolved(region, start, end)
+    assert not liberty.edge_resolved(region, start + shift[0], end + shift[1])
+
+
+def test_edge_without_breakpoints_is_not_resolved():
+    assert not liberty.edge_resolved(None, 1e-9, 2e-9)
+
+
+def test_point_moves_the_breakpoints_and_measures_both_crossings():
+    waveform = ((0.0, 0.2, 0.8, 1.0), (0.0, 0.4, 1.4, 5.0))
+    cell = liberty.CellNetlist("sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), ("A",), "Y")
+    lines = liberty.table_lines(cell, TYP, 3, 0.1e-9, 0.01e-12, False, True, waveform,
+                                region=(0.2e-9, 1e-9, 1.28e-9))
+    moved = next(line for line in lines if line.startswith("alter @vbreak[pwl]"))
+    assert moved.split()[3:8] == ["[", "0", "0", "2.000000e-10", "0"]
+    assert "1.280000e-09 0 ]" in moved
+    assert len(moved.split()) == 7 + 2 * (liberty.APPROACH_BREAKS + liberty.EDGE_BREAKS)
+    # a falling output crosses 80% first
+    assert "meas tran first when v(Y)=0.96 fall=1" in lines
+    assert "meas tran second when v(Y)=0.24 fall=1" in lines
+    stop, step = liberty.point_window(0.1e-9, 0.01e-12, waveform)
+    assert f"tran {step:.4e} {stop:.4e} 0 {step:.4e}" in lines
+    reference = liberty.table_lines(cell, TYP, 3, 0.1e-9, 0.01e-12, False, True, waveform,
+                                    steps=4000)
+    assert f"tran {stop / 4000:.4e} {stop:.4e} 0 {stop / 4000:.4e}" in reference
+
+
+# runs of a table point until its edge is resolved
+
+INV = liberty.CellNetlist("sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), ("A",), "Y")
+
+
+def scripted_runs(monkeypatch, edges, steps=300):
+    """Each run measures the next (first, second) of its point, and records its regions."""
+    seen = []
+
+    def process(cell, pin, state, input_rising, output_rising, points, regions, corner,
+                waveform, folder):
+        seen.append(list(regions))
+        rows = []
+        for point in points:
+            first, second = edges[point].pop(0)
+            rows.append([40e-12, second - first, (first + second) / 2, -1e-15, 5e-9, first,
+                         second, steps])
+        return rows, "table"
+
+    monkeypatch.setattr(liberty, "table_process", process)
+    return seen
+
+
+def run_points(points, expected=None):
+    return liberty.simulate_points(INV, "A", (), True, "negative_unate", points, TYP, None,
+                                   "unused", expected=expected)
+
+
+def test_point_without_an_expected_edge_runs_again_on_its_own_edge(monkeypatch):
+    seen = scripted_runs(monkeypatch, {(2.5, 0.001): [(2.0e-9, 2.1e-9), (2.01e-9, 2.1e-9)]})
+    result = run_points([(2.5, 0.001)])
+    assert seen == [[None], [liberty.edge_region(2.0e-9, 2.1e-9)]]
+    assert result.runs == [2] and result.edges == [(2.01e-9, 2.1e-9)]
+    assert result.transitions == [pytest.approx(0.09e-9 * 1e9)]
+
+
+def test_point_on_its_expected_edge_runs_once(monkeypatch):
+    seen = scripted_runs(monkeypatch, {(2.5, 0.001): [(2.0e-9, 2.1e-9)]})
+    result = run_points([(2.5, 0.001)], [(1.99e-9, 2.11e-9)])
+    assert seen == [[liberty.edge_region(1.99e-9, 2.11e-9)]] and result.runs == [1]
+
+
+def test_point_whose_edge_keeps_moving_fails(monkeypatch):
+    # each run finds the edge a span past the breakpoints of the run before
+    edges = [(1e-9 * (1 + number), 1e-9 * (1 + number) + 0.1e-9)
+             for number in range(liberty.EDGE_RUNS)]
+    scripted_runs(monkeypatch, {(2.5, 0.001): edges})
+    with pytest.raises(liberty.CharacterizationError,
+                       match=f"not resolved in {liberty.EDGE_RUNS} runs"):
+        run_points([(2.5, 0.001)])
+
+
+def test_point_resolved_on_its_last_run_counts(monkeypatch):
+    edges = [(1e-9, 1.1e-9), (1.5e-9, 1.6e-9), (1.5e-9, 1.6e-9)]
+    scripted_runs(monkeypatch, {(2.5, 0.001): edges[:liberty.EDGE_RUNS]})
+    assert run_points([(2.5, 0.001)]).runs == [liberty.EDGE_RUNS]
+
+
+@pytest.mark.parametrize("steps, passes", [(liberty.STEP_CAP, True),
+                                           (liberty.STEP_CAP + 1, False)])
+def test_point_past_the_step_cap_fails(monkeypatch, steps, passes):
+    scripted_runs(monkeypatch, {(2.5, 0.001): [(2.0e-9, 2.1e-9)]}, steps)
+    if passes:
+        run_points([(2.5, 0.001)], [(2.0e-9, 2.1e-9)])
+    else:
+        with pytest.raises(liberty.CharacterizationError, match="more than the cap"):
+            run_points([(2.5, 0.001)], [(2.0e-9, 2.1e-9)])
+
+
+# expected edges from the last grid
+
+def test_expected_edge_from_a_full_grid():
+    edges = {(0.1, 0.001): (1.0, 2.0), (0.1, 0.003): (1.0, 4.0),
+             (0.3, 0.001): (3.0, 4.0), (0.3, 0.003): (3.0, 6.0)}
+    tables = liberty.edge_tables(edges)
+    assert liberty.expected_edge(tables, (0.2, 0.002)) == pytest.approx((2.0, 4.0))
+    assert liberty.expected_edge(tables, (0.4, 0.002)) is None
+    assert liberty.expected_edge(None, (0.2, 0.002)) is None
+
+
+def test_points_that_are_no_full_grid_give_no_tables():
+    edges = {(0.1, 0.001): (1.0, 2.0), (0.1, 0.003): (1.0, 4.0), (0.3, 0.001): (3.0, 4.0)}
+    assert liberty.edge_tables(edges) is None
+    assert liberty.edge_tables({(0.1, 0.001): (1.0, 2.0)}) is None
+
+
+def test_expected_edge_that_is_no_edge_is_none():
+    edges = {(0.1, 0.001): (2.0, 1.0), (0.1, 0.003): (2.0, 1.0),
+             (0.3, 0.001): (2.0, 1.0), (0.3, 0.003): (2.0, 1.0)}
+    assert liberty.expected_edge(liberty.edge_tables(edges), (0.2, 0.002)) is None
+
+
+def test_unit_reads_each_expected_edge_from_its_first_grid(monkeypatch):
+    # delay and edge linear in slew and load, so the first pass meets every unseen point
+    calls = []
+
+    def simulate(cell, pin, state, input_rising, sense, points, corner, waveform, folder,
+                 leakage=None, expected=None):
+        calls.append(list(expected))
+        edges = [(1e-9 + slew * 1e-9 + load * 1e-9, 2e-9 + slew * 1e-9 + 2 * load * 1e-9)
+                 for slew, load in points]
+        return liberty.TableRun(False, [slew + load for slew, load in points],
+                                [0.5 * slew + load for slew, load in points],
+                                [(1.0, 0.1)] * len(points), edges, [300] * len(points),
+                                [1] * len(points), 1)
+
+    monkeypatch.setattr(liberty, "simulate_points", simulate)
+    unit = liberty.Unit("sg13g2_inv_1", "A", False, (((), "negative_unate"),))
+    result = liberty.characterize_unit((unit, "typ", None, None), "unused")
+    assert len(result["history"]) == 1 and len(calls) == 2
+    grid, judged = calls
+    assert len(grid) == len(nldm.FIRST_SLEWS_NS) * len(nldm.FIRST_LOADS_PF)
+    assert all(edge is None for edge in grid)
+    points = nldm.judgement_points(nldm.FIRST_SLEWS_NS, nldm.FIRST_LOADS_PF)
+    assert judged == [pytest.approx(
+        (1e-9 + point.x * 1e-9 + point.y * 1e-9, 2e-9 + point.x * 1e-9 + 2 * point.y * 1e-9))
+        for point in points]
+    assert result["points"] == len(grid) + len(judged) and result["most_steps"] == 300
+
+
+# step check against a uniform step
+
+def step_row(kind, error_delay, error_slew, slew=2.507, load=0.001, cell="sg13g2_inv_1"):
+    row = {field: 1.0 for field in liberty.STEP_FIELDS}
+    row.update({"corner": "typ", "pin": "A", "state": "none", "input": "rise", "output": "fall"})
+    row.update({"set": kind, "cell": cell, "slew_ns": slew, "load_pf": load,
+                "delay_error_pct": error_delay, "slew_error_pct": error_slew})
+    return row
+
+
+def step_rows(sweep):
+    return [step_row("row", 0.1, -0.2), step_row("row", 0.0, 0.3)] + sweep
+
+
+@pytest.mark.parametrize("error, passes", [(0.5, True), (0.5001, False), (-0.5001, False)])
+def test_step_check_just_inside_and_past_the_limit(error, passes):
+    sweep = [step_row("sweep", 0.0, 0.0, load=load) for load in (0.001, 0.002, 0.003)]
+    for rows in (step_rows(sweep[:2] + [step_row("sweep", 0.1, error, load=0.004)]),
+                 [step_row("row", error, 0.0), step_row("row", 0.0, 0.0)] + sweep):
+        _, missed = liberty.step_verdict(rows)
+        assert (missed == []) is passes
+
+
+def test_step_check_takes_the_worst_sweep_points_in_either_order():
+    sweep = [step_row("sweep", 0.1, 0.2, load=0.001), step_row("sweep", -0.4, 0.0, load=0.002),
+             step_row("sweep", 0.0, 0.3, load=0.003), step_row("sweep", 0.05, 0.1, load=0.004)]
+    for order in (sweep, sweep[::-1]):
+        checked, _ = liberty.step_verdict(step_rows(order))
+        assert [row["load_pf"] for row in checked[2:]] == [0.002, 0.003, 0.001]
+
+
+def test_step_check_takes_the_lower_load_on_equal_errors():
+    sweep = [step_row("sweep", 0.2, 0.0, load=0.003), step_row("sweep", 0.0, -0.2, load=0.002),
+             step_row("sweep", 0.2, 0.1, load=0.001)]
+    for order in (sweep, sweep[::-1]):
+        checked, _ = liberty.step_verdict(step_rows(order))
+        assert [row["load_pf"] for row in checked[2:]] == [0.001, 0.002, 0.003]
+
+
+@pytest.mark.parametrize("garble", ["nan", "", "abc", None])
+def test_step_check_with_a_garbled_error_fails(garble):
+    sweep = [step_row("sweep", 0.0, 0.0, load=load) for load in (0.001, 0.002, 0.003)]
+    sweep[1]["slew_error_pct"] = garble
+    with pytest.raises(liberty.CharacterizationError, match="slew_error_pct"):
+        liberty.step_verdict(step_rows(sweep))
+
+
+def test_step_check_without_its_points_fails(tmp_path):
+    sweep = [step_row("sweep", 0.0, 0.0, load=load) for load in (0.001, 0.002, 0.003)]
+    with pytest.raises(liberty.CharacterizationError, match="1 row points"):
+        liberty.step_verdict(step_rows(sweep)[1:])
+    with pytest.raises(liberty.CharacterizationError, match="2 sweep points"):
+        liberty.step_verdict(step_rows(sweep[:2]))
+    row = step_rows(sweep)[0]
+    del row["reference_slew_ps"]
+    with pytest.raises(liberty.CharacterizationError, match="without reference_slew_ps"):
+        liberty.step_verdict([row])
+    with pytest.raises(liberty.CharacterizationError, match="no .*steps.csv"):
+        liberty.read_step_rows(tmp_path / "steps.csv")
+
+
+def test_step_check_reads_back_what_it_wrote(tmp_path):
+    sweep = [step_row("sweep", 0.0, 0.1 * number, load=0.001 * number) for number in (1, 2, 3)]
+    liberty.write_rows(tmp_path / "steps.csv", step_rows(sweep), list(liberty.STEP_FIELDS))
+    checked, missed = liberty.step_verdict(liberty.read_step_rows(tmp_path / "steps.csv"))
+    assert len(checked) == 5 and missed == []
+    assert float(checked[2]["slew_error_pct"]) == pytest.approx(0.3)
+
+
+def test_step_section_of_the_report(tmp_path):
+    from tripscreen import report
+    sweep = [step_row("sweep", 0.0, 0.1 * number, load=0.001 * number) for number in (1, 2, 3)]
+    liberty.write_rows(tmp_path / "steps.csv", step_rows(sweep), list(liberty.STEP_FIELDS))
+    lines = report.step_lines(tmp_path / "steps.csv")
+    assert sum(line.startswith("| steps row |") for line in lines) == 2
+    assert sum(line.startswith("| largest slew |") for line in lines) == 3
+    assert any("Every one of them is within." in line for line in lines)
+    sweep[0]["slew_error_pct"] = 0.6
+    liberty.write_rows(tmp_path / "steps.csv", step_rows(sweep), list(liberty.STEP_FIELDS))
+    assert any("1 of them misses." in line for line in report.step_lines(tmp_path / "steps.csv"))
+    with pytest.raises(SystemExit, match="no .*missing.csv"):
+        report.step_lines(tmp_path / "missing.csv")
+
+
+# driver waveform conditions
+
+def test_driver_waveform_loads_of_one_and_two_levels():
+    assert liberty.wave_loads(1) == [f"xload{number} load{number} out vdd 0 sg13g2_inv_1"
+                                     for number in range(1, 5)]
+    deep = liberty.wave_loads(2)
+    assert len(deep) == 20
+    assert "xload3_2 load3_2 load3 vdd 0 sg13g2_inv_1" in deep
+
+
+def test_unknown_driver_waveform_condition_fails(tmp_path):
+    with pytest.raises(liberty.CharacterizationError, match="no driver waveform condition"):
+        liberty.driver_waveform(TYP, tmp_path, "fanout3")
 
 
 # leakage of a table window
@@ -324,3 +648,11 @@ def test_characterization_pickle_loads_outside_its_command():
         data = pickle.load(handle)
     units = [result["unit"] for result in data["results"] if "unit" in result]
     assert units and all(type(unit).__module__ == "tripscreen.liberty" for unit in units)
+
+
+@pytest.mark.library
+def test_points_of_the_step_row_within_the_limit_of_a_uniform_run(tmp_path):
+    rows = liberty.step_check("typ", 2, tmp_path, cells=())
+    assert len(rows) == len(liberty.STEP_POINTS)
+    for row in rows:
+        assert liberty.step_error(row) <= liberty.STEP_LIMIT_PCT, row

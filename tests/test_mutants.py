@@ -27,6 +27,16 @@ MUTANTS = [
      "tests/test_libwrite.py::test_reader_takes_each_index_from_its_template"),
     ("mutant_window_second_last_point.patch",
      "tests/test_liberty.py::test_table_window_covers_the_whole_input_edge"),
+    ("mutant_waveform_rows_divide_by_slew.patch",
+     "tests/test_liberty.py::test_written_driver_waveform_spans_each_row_slew"),
+    ("mutant_waveform_end_divides.patch",
+     "tests/test_liberty.py::test_waveform_end_against_a_hand_extrapolation"),
+    ("mutant_effects_path_optional.patch",
+     "tests/test_commands.py::test_effects_without_a_path_exits_with_a_message"),
+    ("mutant_side_level_two.patch",
+     "tests/test_secondcalc.py::test_delay_holds_the_other_input_at_its_non_controlling_level"),
+    ("mutant_signoff_header_needs_both.patch",
+     "tests/test_deck.py::test_supply_or_temperature_alone_reaches_the_deck"),
 ]
 
 

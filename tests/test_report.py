@@ -316,3 +316,52 @@ def test_second_level_without_the_real_searches_fails(tmp_path):
     lumped, real = second_level_tables(tmp_path, [45.75, 51.0, 42.0, 46.0], [45.7, 51.0, 42.0])
     with pytest.raises(SystemExit, match="do not hold the same inv_chain searches"):
         report.second_level_pairs(lumped, real)
+
+
+def path_figures(*errors):
+    return {name: {"path": {"error_pct": error}} for name, error in zip(("typ", "slow", "fast"),
+                                                                         errors)}
+
+
+@pytest.mark.parametrize("first, second, best", [
+    ((-3.5, -2.8, -6.0), (-6.8, 5.2, -7.9), "a"),
+    ((-6.8, 5.2, -7.9), (-3.5, -2.8, -6.0), "b"),
+    ((1.0, 2.0, -6.1), (6.0, 1.0, 1.0), "b"),
+    ((6.0, 1.0, 1.0), (1.0, 2.0, -6.1), "a"),
+])
+def test_waveform_with_the_least_largest_path_error_in_either_order(first, second, best):
+    chosen, largest = report.least_path_error({"a": path_figures(*first),
+                                               "b": path_figures(*second)})
+    assert chosen == best
+    assert largest[best] == min(largest.values())
+
+
+def test_equal_path_errors_keep_the_first_waveform():
+    assert report.least_path_error({"a": path_figures(1, 2, 3),
+                                    "b": path_figures(3, 2, 1)})[0] == "a"
+
+
+def test_no_waveform_runs_fail():
+    with pytest.raises(SystemExit, match="no waveform runs"):
+        report.least_path_error({})
+
+
+def test_arcs_check_of_a_run_without_signoff_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no .*report.json"):
+        report.arcs_check(tmp_path)
+
+
+def test_arcs_check_of_a_report_without_the_check_fails(tmp_path):
+    path = tmp_path / "build" / "signoff" / "trip-screen-lib" / "report.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"checks": {"logic": {"status": "pass", "items": []}}}))
+    with pytest.raises(SystemExit, match="no arcs check"):
+        report.arcs_check(tmp_path)
+    path.write_text("{garbled")
+    with pytest.raises(json.JSONDecodeError):
+        report.arcs_check(tmp_path)
+
+
+def test_waveform_report_needs_a_run_of_each_waveform(tmp_path):
+    with pytest.raises(SystemExit, match="one run of each"):
+        report.waveform_report({"fanout4": tmp_path})

@@ -7,7 +7,7 @@ from decimal import Decimal
 
 import pytest
 
-from tripscreen import kit, sdf, stages
+from tripscreen import kit, nldm, sdf, stages
 from tripscreen.sdf import SdfError
 
 CASE = kit.ROOT / "tests" / "cases" / "sdf"
@@ -15,6 +15,13 @@ SDF = CASE / "screen_top_typ.sdf"
 WRITTEN = CASE / "written_typ.sdf"
 DCALC = CASE / "dcalc_typ.txt"
 LIB = CASE / "arcs_typ.lib"
+
+# xor2_1 at fast into a load each side of the change of slower side state (grid_cell_case.py)
+GRID_LIB = CASE / "xor2_fast.lib"
+GRID_WRITTEN = CASE / "grid_cell_written_fast.sdf"
+GRID_DCALC = CASE / "grid_cell_dcalc_fast.txt"
+GRID_SDC = CASE / "grid_cell_fast.sdc"
+GRID_DESIGN = "xor_grid_cell"
 
 # inv_chain stage 1 and xor_path stage 2 of the committed case
 INV = "_09_"
@@ -323,6 +330,30 @@ def test_unconditional_min_is_the_fastest_cond_min(tmp_path, low, passes):
             check(path)
 
 
+def test_check_rows_name_what_each_entry_is_held_to(tmp_path):
+    comparison = check(SDF)
+    held = {(row["from_pin"], row["edge"]): row["held_to"] for row in comparison.rows
+            if row["instance"] == XOR and row["cond"] == ""}
+    # at xor_path stage 2 the !B and !A states are the slower on both edges
+    assert held == {("A", "rise"): "slower side state B==1'b0",
+                    ("A", "fall"): "slower side state B==1'b0",
+                    ("B", "rise"): "slower side state A==1'b0",
+                    ("B", "fall"): "slower side state A==1'b0"}
+    assert sum(row["held_to"] != "arc" for row in comparison.rows) == 8
+    sdf.write_check(comparison.rows, tmp_path / "check.csv")
+    assert "slower side state B==1'b0" in (tmp_path / "check.csv").read_text()
+
+
+def test_report_line_says_what_the_unconditional_entry_is_held_to(monkeypatch, capsys):
+    monkeypatch.setattr(sdf, "run", lambda corner, lib, netlist, out: (check(SDF), 48))
+    assert sdf.main(["--corner", "typ"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == ("typ: 8 values of unconditional entries beside COND entries are held to "
+                        "the slower side state's report_dcalc delay, which a reader without COND "
+                        "support must get, not to write_sdf's default arc at the last input "
+                        "edge's slew")
+
+
 def test_side_states_too_close_fail():
     arcs = stages.parse_dcalc(DCALC)
     library = sdf.liberty_arcs(LIB)
@@ -338,6 +369,100 @@ def test_side_states_too_close_fail():
     problems, _ = sdf.side_state_problems(arcs, library, 0.055)
     assert problems == [f"{XOR} A->X {edge}: side states differ by 0.0000 ps, too little to "
                         "catch a swapped COND" for edge in ("rise", "fall")]
+
+
+# the slower side state changes inside a grid cell
+
+def grid_tool():
+    spec = importlib.util.spec_from_file_location("grid_cell_case", CASE / "grid_cell_case.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def grid_fall(lines, instance, cond=None):
+    """Falling min and max of one A to X entry, in ns as written."""
+    line = lines[iopath_index(lines, instance, "A", cond)]
+    return re.search(r"\(([\d.]+)::([\d.]+)\)\)*$", line).groups()
+
+
+def test_grid_cell_loads_lie_each_side_of_the_change_in_one_cell():
+    tool = grid_tool()
+    tables = tool.side_tables(GRID_LIB)
+    first, second, change = tool.crossing(tables)
+    below, above = tool.loads(tables)
+    assert first < below < change < above < second
+    assert second == tables[None].index_2[tables[None].index_2.index(first) + 1]
+    assert f"set_load {below} [get_ports x_below]" in GRID_SDC.read_text()
+    assert f"set_load {above} [get_ports x_above]" in GRID_SDC.read_text()
+
+    lines = GRID_WRITTEN.read_text().splitlines()
+    for instance, load, slower in (("below", below, "!B"), ("above", above, "B")):
+        delays = {when: 1000 * nldm.bilinear(table, tool.SLEW_NS, load)
+                  for when, table in tables.items()}
+        faster = "B" if slower == "!B" else "!B"
+        assert delays[slower] > delays[faster]
+        # write_sdf's own falling value is the default arc, above either side state
+        written = 1000 * float(grid_fall(lines, instance)[1])
+        assert abs(written - delays[None]) <= 0.05 + 1e-9
+        assert delays[None] - delays[slower] > 1.5
+
+
+def test_rewrite_and_check_agree_where_the_slower_state_changes_inside_a_cell(tmp_path):
+    path = tmp_path / "grid_cell.sdf"
+    shutil.copy(GRID_WRITTEN, path)
+    assert sdf.slower_defaults(path) == 4
+    comparison = sdf.check(path, GRID_DCALC, GRID_LIB, GRID_DESIGN)
+
+    lines = path.read_text().splitlines()
+    rows = {(row["instance"], row["from_pin"], row["edge"]): row for row in comparison.rows
+            if row["cond"] == ""}
+    for instance, cond in (("below", "B==1'b0"), ("above", "B==1'b1")):
+        row = rows[(instance, "A", "fall")]
+        assert row["held_to"] == f"slower side state {cond}"
+        assert grid_fall(lines, instance)[1] == grid_fall(lines, instance, cond)[1]
+        assert row["sdf_ps"] == pytest.approx(1000 * float(grid_fall(lines, instance)[1]))
+        assert row["difference_ps"] <= row["tolerance_ps"] + sdf.FLOAT_SLACK_PS
+
+
+@pytest.mark.parametrize("instance, faster", [("below", "B==1'b1"), ("above", "B==1'b0")])
+def test_grid_cell_entry_at_the_faster_state_fails(tmp_path, instance, faster):
+    path = tmp_path / "grid_cell.sdf"
+    shutil.copy(GRID_WRITTEN, path)
+    sdf.slower_defaults(path)
+    lines = path.read_text().splitlines()
+    index = iopath_index(lines, instance, "A")
+    low, _ = grid_fall(lines, instance)
+    value = grid_fall(lines, instance, faster)[1]
+    lines[index] = set_edge(lines[index], "fall", low, value)
+    with pytest.raises(SdfError, match=rf"1 problems.*\n.*{instance} A->X fall: SDF "
+                                       rf"{1000 * float(value):.4f} ps"):
+        sdf.check(write_sdf(tmp_path, lines), GRID_DCALC, GRID_LIB, GRID_DESIGN)
+
+
+def test_write_sdf_own_entry_fails_where_the_slower_state_changes_inside_a_cell():
+    with pytest.raises(SdfError) as error:
+        sdf.check(GRID_WRITTEN, GRID_DCALC, GRID_LIB, GRID_DESIGN)
+    for instance, written, slower in (("below", "116.6000", "114.7500"),
+                                      ("above", "129.2000", "127.4200")):
+        assert any(line.endswith(f"{instance} A->X fall: SDF {written} ps, report_dcalc "
+                                 f"{slower} ps, {float(written) - float(slower):.4f} ps apart "
+                                 "(tolerance 0.0550 ps)") for line in error.value.lines)
+
+
+def test_grid_cell_case_without_its_design_name_fails():
+    with pytest.raises(SdfError, match="DESIGN xor_grid_cell, expected screen_top"):
+        sdf.check(GRID_WRITTEN, GRID_DCALC, GRID_LIB)
+
+
+def test_grid_cell_case_is_what_its_generator_writes(tmp_path):
+    tool = grid_tool()
+    lib = tmp_path / tool.NAMES["lib"]
+    shutil.copy(GRID_LIB, lib)
+    tool.run(lib, tmp_path)
+    for key in ("netlist", "sdc", "sdf", "dcalc"):
+        name = tool.NAMES[key]
+        assert (tmp_path / name).read_text() == (CASE / name).read_text(), name
 
 
 # OpenSTA logs

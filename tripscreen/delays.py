@@ -652,6 +652,49 @@ def listed_report(rows):
     return lines
 
 
+# an input edge that report_dcalc takes this much shorter than the deck's names review F8
+SHORT_EDGE_SHARE = 0.10
+KEY_WIDTH = 36
+
+
+def pending_lines(rows):
+    """signoff/pending rows of the listed stage misses: figure, cause and the driver's edge
+    into the lumped load, in the order of the results."""
+    lines = []
+    for real in select(rows, "own", "real"):
+        if real["judged"] != "listed" or real["within"]:
+            continue
+        lumped = [row for row in select(rows, "own", "lumped")
+                  if (row["path"], row["edge"], row["stage"])
+                  == (real["path"], real["edge"], real["stage"])]
+        if len(lumped) != 1:
+            raise DelaysError(f"{place(real)}: a listed stage needs one lumped-load run, "
+                              f"found {len(lumped)}")
+        lumped = lumped[0]
+        try:
+            deck_edge, dcalc_edge, real_slew, lumped_slew, load = (
+                float(value) for value in (real["spice_input_slew_ps"],
+                                           real["dcalc_input_slew_ps"], real["spice_slew_ps"],
+                                           lumped["spice_slew_ps"], lumped["load_ff"]))
+        except ValueError:
+            raise DelaysError(f"{place(real)}: an edge or load is not a number") from None
+        if deck_edge - dcalc_edge > SHORT_EDGE_SHARE * deck_edge:
+            cause = (f"report_dcalc times it at a {dcalc_edge:.1f} ps input edge where the "
+                     f"deck's is {deck_edge:.1f} ps, because from stage 2 on a driver's edge into "
+                     "switching receivers is longer than into their pin capacitance (review F8) "
+                     "and each short edge shortens the next")
+        else:
+            cause = (f"the input edge is {deck_edge:.1f} ps in the deck and {dcalc_edge:.1f} ps "
+                     "in report_dcalc, so the table itself is off for an edge of this shape")
+        lines.append(
+            f"{stage_key(real):<{KEY_WIDTH}}{figure(real)}: ngspice {real['spice_delay_ps']:.2f} "
+            f"ps, report_dcalc {real['dcalc_delay_ps']:.2f} ps (our Liberty); {cause}; driven "
+            f"by its own input into the lumped {load:.2f} fF it takes "
+            f"{lumped['spice_delay_ps']:.2f} ps with a {lumped_slew:.1f} ps edge, "
+            f"against {real_slew:.1f} ps into the real receivers")
+    return lines
+
+
 def write_rows(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, COLUMNS)
@@ -811,6 +854,9 @@ def main(argv=None):
     parser.add_argument("--pending", default=str(kit.ROOT / "signoff" / "pending"))
     parser.add_argument("--check", action="store_true",
                         help="judge the written results again without running ngspice")
+    parser.add_argument("--rows", action="store_true",
+                        help="print the signoff/pending rows of the written results' listed "
+                             "stages")
     args = parser.parse_args(argv)
     began = time.perf_counter()
     try:
@@ -818,6 +864,10 @@ def main(argv=None):
         paths_dir = Path(args.paths or BUILD / "paths" / corner.name)
         lib = Path(args.lib or BUILD / "lib" / corner.name / f"trip_screen_{corner.name}.lib")
         out = Path(args.out or BUILD / "delays")
+        if args.rows:
+            for line in pending_lines(read_results(out / f"{corner.name}.csv")):
+                print(line)
+            return 0
         if args.check:
             failures, problems = check_results(out, corner.name, args.pending)
             return verdict(failures, problems)

@@ -2,6 +2,7 @@
 
 import dataclasses
 import itertools
+import math
 import os
 import pickle
 import re
@@ -22,10 +23,31 @@ EDGE_START = 0.1e-9
 WAVE_LEVELS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
 # input slew of the inv_1 whose output gives the driver waveform (the SDC's input transition)
 WAVE_INPUT_SLEW = 0.0966e-9
+# what the inv_1 that gives the driver waveform drives: its description and levels of fanout four
+WAVEFORMS = {
+    "fanout4": ("an inv_1 into four inv_1", 1),
+    "fanout4x4": ("an inv_1 into four inv_1 that each drive four inv_1", 2),
+}
+DEFAULT_WAVEFORM = "fanout4"
 # slews at which the library carries the driver waveform (one shape scaled by the slew)
 FIRST_WAVE_SLEWS_NS = (0.0186, 2.507)
 # lumped capacitors that the pin capacitance is read between (F)
 PIN_SWEEP = tuple(0.5e-15 * 1.25 ** step for step in range(16))
+
+# table point stepping
+# We place breakpoints on the expected output edge and keep a coarse step over the window,
+# because ngspice's largest step holds for the whole run and a slow input's window is many
+# output edges long. The approach breakpoints cover the output's slow start before 20%, which
+# sets the delay of a slow input.
+WINDOW_STEPS = 100
+APPROACH_SPANS = 4
+APPROACH_BREAKS = 8
+EDGE_MARGIN = 0.75
+EDGE_BREAKS = 29
+EDGE_MIN_BREAKS = 8
+EDGE_RUNS = 3
+STEP_CAP = 500
+REFERENCE_STEPS = 4000
 
 _ECHO = re.compile(r"^point (\d+)((?:\s+[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)+)\s*$")
 
@@ -134,14 +156,36 @@ def arcs(cell, table):
 
 # driver waveform
 
-def driver_waveform(corner, folder):
-    """Rising output of an inv_1 into four inv_1, as times per unit of 20% to 80% span."""
+def wave_loads(levels):
+    """Instances of an inv_1 tree on net out: four inv_1 on out, and four more on each of
+    them per further level."""
+    nets, lines = ["out"], []
+    for _ in range(levels):
+        driven = []
+        for net in nets:
+            for number in range(1, 5):
+                name = f"load{number}" if net == "out" else f"{net}_{number}"
+                lines.append(f"x{name} {name} {net} vdd 0 sg13g2_inv_1")
+                driven.append(name)
+        nets = driven
+    return lines
+
+
+def driver_waveform(corner, folder, condition=DEFAULT_WAVEFORM):
+    """Rising output of an inv_1 into its load condition, as times per unit of 20% to 80%
+    span."""
+    if condition not in WAVEFORMS:
+        raise CharacterizationError(f"no driver waveform condition {condition!r} (one of "
+                                    f"{', '.join(WAVEFORMS)})")
+    described, levels = WAVEFORMS[condition]
     start = EDGE_START
     end = start + WAVE_INPUT_SLEW / 0.6
     measures = [f"meas tran level{index} when v(out)={level * corner.vdd:.6g} rise=1"
                 for index, level in enumerate(WAVE_LEVELS)]
-    text = deck.render("lib_wave.sp", corner=corner.name, header=header(corner),
-                       cells=cell_spice(), start=f"{start:.6e}", end=f"{end:.6e}",
+    text = deck.render("lib_wave.sp", condition=described, corner=corner.name,
+                       header=header(corner), cells=cell_spice(),
+                       loads="\n".join(wave_loads(levels)), start=f"{start:.6e}",
+                       end=f"{end:.6e}",
                        step="0.5p", stop=f"{start + 2e-9:.6e}", measures="\n".join(measures))
     values, _ = run(text, folder, "driver_waveform")
     times = []
@@ -188,30 +232,82 @@ def point_window(slew, load, waveform):
     # the output settles within 1 ns plus 80 kohm times the load after the input edge
     stop = EDGE_START + edge + 1e-9 + 80e3 * load
     # 250 steps hold delay within 0.12%, slew within 0.5% and energy within 0.07 fJ of
-    # 4000 steps (every point of the inv_1 A falling and xor2_1 A falling tables at typ)
-    return stop, stop / 250
+    # 4000 steps on the inv_1 A and xor2_1 A falling tables at typ, but leave a slow input's
+    # output edge only four of them, so the edge gets breakpoints of its own
+    return stop, stop / WINDOW_STEPS
+
+
+# breakpoints on the output edge
+
+def edge_region(first, second):
+    """Breakpoint spans of an output edge expected to cross 20% and 80% (in time order) at
+    first and second (s): the approach from APPROACH_SPANS 20% to 80% spans before the edge,
+    and the edge itself with EDGE_MARGIN of a span either side."""
+    if not 0 < first < second:
+        raise CharacterizationError(f"output crossings at {first!r} s and {second!r} s "
+                                    f"are no edge")
+    span = second - first
+    # the output cannot move before the input edge starts
+    floor = EDGE_START / 2
+    return (max(first - APPROACH_SPANS * span, floor), max(first - EDGE_MARGIN * span, floor),
+            second + EDGE_MARGIN * span)
+
+
+def breakpoints(region, stop):
+    """APPROACH_BREAKS times over the approach and EDGE_BREAKS over the edge, or one past the
+    stop time when there is no region."""
+    if region is None:
+        return [2 * stop]
+    approach, start, end = region
+    times = [approach + number * (start - approach) / APPROACH_BREAKS
+             for number in range(APPROACH_BREAKS)] if start > approach else []
+    return times + [start + number * (end - start) / (EDGE_BREAKS - 1)
+                    for number in range(EDGE_BREAKS)]
+
+
+def edge_resolved(region, first, second):
+    """Both crossings among the edge breakpoints, with at least EDGE_MIN_BREAKS intervals
+    between them."""
+    if region is None:
+        return False
+    _, start, end = region
+    interval = (end - start) / (EDGE_BREAKS - 1)
+    return start <= first < second <= end and second - first >= EDGE_MIN_BREAKS * interval
 
 
 def table_lines(cell, corner, index, slew, load, output_rising, input_rising, waveform,
-                new_slew=True):
-    """One point; the input edge is rebuilt (alterparam and reset) only when the slew changes."""
+                new_slew=True, region=None, steps=None):
+    """One point; the input edge is rebuilt (alterparam and reset) only when the slew changes.
+
+    region places the breakpoints on the output edge; steps sets a uniform step of the window
+    instead, for a reference run.
+    """
     stop, step = point_window(slew, load, waveform)
+    if steps is not None:
+        step = stop / steps
     half = corner.vdd / 2
     into = "rise" if input_rising else "fall"
     out = "rise" if output_rising else "fall"
     low, high = 0.2 * corner.vdd, 0.8 * corner.vdd
     first, second = (low, high) if output_rising else (high, low)
     edge = [f"alterparam slew={slew:.6e}", "reset"] if new_slew else []
+    ticks = " ".join(f"{time:.6e} 0" for time in breakpoints(region, stop))
     return edge + [
         f"alter cload={load:.6e}",
+        f"alter @vbreak[pwl] = [ 0 0 {ticks} ]",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         f"meas tran delay trig v(in_pin) val={half:.6g} {into}=1 "
         f"targ v({cell.output}) val={half:.6g} {out}=1",
         f"meas tran transition trig v({cell.output}) val={first:.6g} {out}=1 "
         f"targ v({cell.output}) val={second:.6g} {out}=1",
         f"meas tran middle when v({cell.output})={half:.6g} {out}=1",
+        f"meas tran first when v({cell.output})={first:.6g} {out}=1",
+        f"meas tran second when v({cell.output})={second:.6g} {out}=1",
         f"meas tran charge integ i(vdd) from=0 to={stop:.4e}",
-        f"echo point {index} $&delay $&transition $&middle $&charge {stop:.6e}",
+        "let steps = length(time)",
+        f"echo point {index} $&delay $&transition $&middle $&charge {stop:.6e} $&first "
+        f"$&second $&steps",
+        "destroy all",
     ]
 
 
@@ -230,15 +326,21 @@ def parse_points(log, count, what):
     return [found[index] for index in range(count)]
 
 
-def simulate_table(cell, pin, state, input_rising, sense, points, corner, waveform, folder,
-                   leakage=None):
-    """Delay, transition and supply energy at each (slew ns, load pF) point of one arc edge.
+@dataclass
+class TableRun:
+    output_rising: bool
+    delays: list            # ns
+    transitions: list       # ns
+    energies: list          # (supplied, leakage) pJ
+    edges: list             # measured (first, second) crossing times, s
+    steps: list             # ngspice time points of the counted run of each point
+    runs: list              # runs of each point until its edge was resolved
+    processes: int
 
-    leakage maps the input vector before and after the edge to its leakage power (W), from
-    the operating points. The supply current at rest inside a transient rings with the
-    trapezoidal rule, so it is not used for the leakage part of the energy.
-    """
-    output_rising = input_rising == (sense == "positive_unate")
+
+def table_process(cell, pin, state, input_rising, output_rising, points, regions, corner,
+                  waveform, folder, steps=None):
+    """One ngspice process over the points, sorted by slew so that each slew resets once."""
     ties = "\n".join(f"v{other} {other} 0 {corner.vdd * level:g}" for other, level in state)
     ports = " ".join("in_pin" if port == pin else SUPPLY_PORTS.get(port, port)
                      for port in cell.ports)
@@ -247,7 +349,8 @@ def simulate_table(cell, pin, state, input_rising, sense, points, corner, wavefo
     for index in sorted(range(len(points)), key=lambda index: points[index]):
         slew_ns, load_pf = points[index]
         lines += table_lines(cell, corner, index, slew_ns * 1e-9, load_pf * 1e-12, output_rising,
-                             input_rising, waveform, new_slew=slew_ns != previous)
+                             input_rising, waveform, new_slew=slew_ns != previous,
+                             region=regions[index], steps=steps)
         previous = slew_ns
     edge = "rising" if input_rising else "falling"
     text = deck.render("lib_table.sp", cell=cell.name, pin=pin, input_edge=edge,
@@ -257,21 +360,86 @@ def simulate_table(cell, pin, state, input_rising, sense, points, corner, wavefo
                        output=cell.output, points="\n".join(lines))
     name = f"table_{cell.name}_{pin}_{edge}"
     _, log = run(text, folder, name)
-    rows = parse_points(log, len(points), name)
+    return parse_points(log, len(points), name), name
+
+
+def simulate_points(cell, pin, state, input_rising, sense, points, corner, waveform, folder,
+                    leakage=None, expected=None):
+    """Delay, transition and supply energy at each (slew ns, load pF) point of one arc edge.
+
+    expected gives the output's 20% and 80% crossing times (s) where earlier points predict
+    them, and None where nothing does. A point counts only when its measured edge lies inside
+    its breakpoints with EDGE_MIN_BREAKS intervals between the crossings; any other point is run
+    again with the breakpoints on the edge it measured, and fails after EDGE_RUNS runs.
+
+    leakage maps the input vector before and after the edge to its leakage power (W), from
+    the operating points. The supply current at rest inside a transient rings with the
+    trapezoidal rule, so it is not used for the leakage part of the energy.
+    """
+    output_rising = input_rising == (sense == "positive_unate")
+    expected = expected or [None] * len(points)
+    regions = [None if edge is None else edge_region(*edge) for edge in expected]
+    rows, runs = [None] * len(points), [0] * len(points)
+    waiting = list(range(len(points)))
+    processes = 0
+    while waiting:
+        found, name = table_process(cell, pin, state, input_rising, output_rising,
+                                    [points[index] for index in waiting],
+                                    [regions[index] for index in waiting], corner, waveform,
+                                    folder)
+        processes += 1
+        again = []
+        for index, row in zip(waiting, found):
+            runs[index] += 1
+            first, second, steps = row[5:8]
+            if steps > STEP_CAP:
+                raise CharacterizationError(
+                    f"{name}: {points[index]} took {steps:.0f} time points, more than the cap "
+                    f"of {STEP_CAP}")
+            if edge_resolved(regions[index], first, second):
+                rows[index] = row
+            elif runs[index] == EDGE_RUNS:
+                raise CharacterizationError(
+                    f"{name}: output edge at {points[index]} not resolved in {EDGE_RUNS} runs "
+                    f"(crossings at {first:.4e} s and {second:.4e} s)")
+            else:
+                regions[index] = edge_region(first, second)
+                again.append(index)
+        waiting = again
+
     before, after = rest_leakage(cell, pin, state, input_rising, leakage)
-    delays, transitions, energies = [], [], []
+    result = TableRun(output_rising, [], [], [], [], [], runs, processes)
     for (slew_ns, load_pf), row in zip(points, rows):
-        delay, transition, middle, charge, stop = row
+        delay, transition, middle, charge, stop, first, second, steps = row
         if delay <= 0 or transition <= 0:
             raise CharacterizationError(f"{name}: delay {delay:.3e} s or transition "
                                         f"{transition:.3e} s at {slew_ns} ns, {load_pf} pF")
         # supply energy of the whole window and its leakage part (pJ)
         supplied = -charge * corner.vdd * 1e12
-        leakage = window_leakage(before, after, middle, stop)
-        delays.append(delay * 1e9)
-        transitions.append(transition * 1e9)
-        energies.append((supplied, leakage))
-    return output_rising, delays, transitions, energies
+        result.delays.append(delay * 1e9)
+        result.transitions.append(transition * 1e9)
+        result.energies.append((supplied, window_leakage(before, after, middle, stop)))
+        result.edges.append((first, second))
+        result.steps.append(int(steps))
+    return result
+
+
+def simulate_table(cell, pin, state, input_rising, sense, points, corner, waveform, folder,
+                   leakage=None):
+    """simulate_points with no expected edge, as (output_rising, delays, transitions,
+    energies)."""
+    result = simulate_points(cell, pin, state, input_rising, sense, points, corner, waveform,
+                             folder, leakage)
+    return result.output_rising, result.delays, result.transitions, result.energies
+
+
+def reference_points(cell, pin, state, input_rising, sense, points, corner, waveform, folder,
+                     steps=REFERENCE_STEPS):
+    """Delay and transition (ns) with a uniform step of the window, and no breakpoints."""
+    output_rising = input_rising == (sense == "positive_unate")
+    rows, _ = table_process(cell, pin, state, input_rising, output_rising, points,
+                            [None] * len(points), corner, waveform, folder, steps=steps)
+    return [(row[0] * 1e9, row[1] * 1e9) for row in rows]
 
 
 def rest_leakage(cell, pin, state, input_rising, leakage):
@@ -384,6 +552,31 @@ def state_key(state):
     return "&".join(f"{pin}={level}" for pin, level in state) or "none"
 
 
+def edge_tables(edges):
+    """Tables of the 20% and 80% crossing times (s) over a full grid of (slew, load) points,
+    or None when the points are no full grid."""
+    from . import nldm
+    slews = sorted({slew for slew, _ in edges})
+    loads = sorted({load for _, load in edges})
+    if len(slews) < 2 or len(loads) < 2 or len(edges) != len(slews) * len(loads):
+        return None
+    return tuple(nldm.Table(slews, loads, [[edges[(slew, load)][part] for load in loads]
+                                           for slew in slews]) for part in (0, 1))
+
+
+def expected_edge(tables, point):
+    """Crossing times of a point read from the last grid, or None outside it."""
+    from . import nldm
+    if tables is None:
+        return None
+    slew, load = point
+    index_1, index_2 = tables[0].index_1, tables[0].index_2
+    if not (index_1[0] <= slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
+        return None
+    first, second = (nldm.bilinear(table, slew, load) for table in tables)
+    return (first, second) if 0 < first < second else None
+
+
 def characterize_unit(task, folder):
     """Grid, judgement and refinement of every table of one unit, in the worker's folder."""
     unit, corner_name, waveform, leakage = task
@@ -391,25 +584,38 @@ def characterize_unit(task, folder):
     corner = kit.corner(corner_name)
     cell = kit_cell(unit.cell)
     energies = {}
-    processes = [0]
+    counts = {"processes": 0, "points": 0, "runs": 0, "most_steps": 0}
 
     done = {}
+    edges = {}
+    grids = {}
 
     def simulate(points):
-        """Points seen in an earlier pass (the old grid) are not run again."""
+        """Points seen in an earlier pass (the old grid) are not run again. Each point's
+        breakpoints come from the last full grid of its table; the first grid has none."""
         values = {}
+        unique = list(dict.fromkeys(points))
         for state, sense in unit.states:
             key = state_key(state)
-            fresh = [point for point in dict.fromkeys(points) if (key, point) not in done]
+            fresh = [point for point in unique if (key, point) not in done]
             if fresh:
                 input_rising = unit.output_rising == (sense == "positive_unate")
-                _, delays, transitions, energy = simulate_table(
+                grid = grids.get(key)
+                result = simulate_points(
                     cell, unit.pin, state, input_rising, sense, fresh, corner, waveform, folder,
-                    leakage)
-                processes[0] += 1
-                for point, delay, transition, value in zip(fresh, delays, transitions, energy):
+                    leakage, [expected_edge(grid and grid[1], point) for point in fresh])
+                counts["processes"] += result.processes
+                counts["points"] += len(fresh)
+                counts["runs"] += sum(result.runs)
+                counts["most_steps"] = max(counts["most_steps"], *result.steps)
+                for point, delay, transition, value, edge in zip(
+                        fresh, result.delays, result.transitions, result.energies, result.edges):
                     done[(key, point)] = (delay, transition)
                     energies[(key, point)] = value
+                    edges[(key, point)] = edge
+            tables = edge_tables({point: edges[(key, point)] for point in unique})
+            if tables and len(unique) > grids.get(key, (0, None))[0]:
+                grids[key] = (len(unique), tables)
             values[f"{key}|delay"] = [done[(key, point)][0] for point in points]
             values[f"{key}|transition"] = [done[(key, point)][1] for point in points]
         return values
@@ -425,7 +631,7 @@ def characterize_unit(task, folder):
                 grid.index_1, grid.index_2,
                 [[energies[(key, (x, y))][part] for y in grid.index_2] for x in grid.index_1])
     return {"unit": unit, "tables": tables, "energy": energy, "history": history,
-            "worst": worst, "processes": processes[0]}
+            "worst": worst, **counts}
 
 
 def characterize_pins(task, folder):
@@ -555,7 +761,7 @@ def task_label(task):
     return f"{task[0]} {task[1]} {task[2] if task[0] == 'pin' else ''}".strip()
 
 
-def characterize(corner, jobs, out, cells=CELLS):
+def characterize(corner, jobs, out, cells=CELLS, condition=DEFAULT_WAVEFORM):
     """Every table, pin and state of the cells at one corner, then the library."""
     import json
     import time
@@ -565,7 +771,7 @@ def characterize(corner, jobs, out, cells=CELLS):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     setup = pool.BUILD / "runs" / f"{os.getpid()}-setup"
-    waveform = driver_waveform(corner, setup)
+    waveform = driver_waveform(corner, setup, condition)
 
     logic_results = pool.run(characterize_task, [("logic", name, corner.name) for name in cells],
                              jobs, task_label)
@@ -592,7 +798,8 @@ def characterize(corner, jobs, out, cells=CELLS):
 
     lef = kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     data = {
-        "corner": corner, "cells": tuple(cells), "waveform": waveform, "logic": logic_by_cell,
+        "corner": corner, "cells": tuple(cells), "waveform": waveform,
+        "waveform_condition": condition, "logic": logic_by_cell,
         "results": results, "areas": libwrite.lef_areas(lef, cells), "jobs": jobs,
         "ngspice_processes": 1 + len(logic_results) + sum(result.get("processes", 1)
                                                           for result in results),
@@ -636,8 +843,10 @@ def write_library(data, out, sample=None, sample_out=None):
                                 tuple(tuple(time * slew for time in shape)
                                       for slew in FIRST_WAVE_SLEWS_NS)))
     path = out / f"trip_screen_{corner.name}.lib"
+    condition = data.get("waveform_condition", DEFAULT_WAVEFORM)
     comment = (f"generated by tripscreen.liberty from ngspice runs of the kit's cell netlists "
-               f"at {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C)")
+               f"at {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C), "
+               f"driven by the output of {WAVEFORMS[condition][0]}")
     libwrite.write_liberty(library, path, comment=comment)
     if sample:
         chosen = tuple(model for model in models if model.name == sample)
@@ -654,12 +863,13 @@ def write_library(data, out, sample=None, sample_out=None):
                                       for name, entry in left_out.items()],
                ["cell", "error_pct", "error_ps", "slew_ns", "load_pf"])
     summary = {
-        "corner": corner.name, "jobs": data["jobs"], "cells": list(cells),
+        "corner": corner.name, "waveform": condition, "jobs": data["jobs"], "cells": list(cells),
         "written": [model.name for model in models], "left_out": sorted(left_out),
         "ngspice_processes": data["ngspice_processes"], "seconds": data["seconds"],
         "units": [{"cell": result["unit"].cell, "pin": result["unit"].pin,
                    "output": "rise" if result["unit"].output_rising else "fall",
-                   "processes": result["processes"],
+                   "processes": result["processes"], "points": result.get("points"),
+                   "runs": result.get("runs"), "most_steps": result.get("most_steps"),
                    "passes": [{key: entry[key] for key in ("pass", "index_1_size",
                                                           "index_2_size", "judgement_points",
                                                           "misses", "worst_pct")}
@@ -679,6 +889,117 @@ def write_rows(path, rows, fields=None):
         writer = csv.DictWriter(handle, fields)
         writer.writeheader()
         writer.writerows(rows)
+
+
+# step check: our stepping against a uniform step of the window
+
+# the two points of brief:liberty:steps, as (corner, cell, pin, side state, sense,
+# input rising, slew ns, load pF)
+STEP_POINTS = (
+    ("fast", "sg13g2_xor2_1", "B", (("A", 0),), "positive_unate", True, 2.157, 0.0122),
+    ("typ", "sg13g2_xor2_1", "B", (("A", 0),), "positive_unate", False, 1.632, 0.0052),
+)
+STEP_LIMIT_PCT = 0.5
+STEP_WORST = 3
+STEP_CHECK = "steps.csv"
+STEP_NUMBERS = ("slew_ns", "load_pf", "delay_ps", "reference_delay_ps", "delay_error_pct",
+                "slew_ps", "reference_slew_ps", "slew_error_pct", "runs", "steps")
+STEP_FIELDS = ("set", "corner", "cell", "pin", "state", "input", "output") + STEP_NUMBERS
+
+
+def step_task(task, folder):
+    """One arc edge at its points, with our stepping and with REFERENCE_STEPS uniform steps."""
+    kind, corner_name, cell_name, pin, state, sense, input_rising, points, waveform = task
+    from . import nldm
+    corner = kit.corner(corner_name)
+    cell = kit_cell(cell_name)
+    ours = simulate_points(cell, pin, state, input_rising, sense, points, corner, waveform,
+                           folder)
+    reference = reference_points(cell, pin, state, input_rising, sense, points, corner,
+                                 waveform, folder)
+    rows = []
+    for index, ((slew_ns, load_pf), (delay, transition)) in enumerate(zip(points, reference)):
+        rows.append({
+            "set": kind, "corner": corner_name, "cell": cell_name, "pin": pin,
+            "state": when(cell, state) or "none", "input": "rise" if input_rising else "fall",
+            "output": "rise" if ours.output_rising else "fall", "slew_ns": slew_ns,
+            "load_pf": load_pf, "delay_ps": ours.delays[index] * 1e3,
+            "reference_delay_ps": delay * 1e3,
+            "delay_error_pct": nldm.error_pct(ours.delays[index], delay),
+            "slew_ps": ours.transitions[index] * 1e3, "reference_slew_ps": transition * 1e3,
+            "slew_error_pct": nldm.error_pct(ours.transitions[index], transition),
+            "runs": ours.runs[index], "steps": ours.steps[index]})
+    return rows
+
+
+def step_check(corner_name, jobs, folder, cells=CELLS):
+    """The points of the row, and a sweep of the largest first slew over the first loads on
+    every arc edge of every cell at one corner."""
+    from . import nldm, pool
+    folder = Path(folder)
+    waveforms = {}
+
+    def waveform(name):
+        if name not in waveforms:
+            waveforms[name] = driver_waveform(kit.corner(name), folder / f"waveform_{name}")
+        return waveforms[name]
+
+    tasks = [("row", corner, name, pin, state, sense, rising, ((slew, load),), waveform(corner))
+             for corner, name, pin, state, sense, rising, slew, load in STEP_POINTS]
+    sweep = tuple((nldm.FIRST_SLEWS_NS[-1], load) for load in nldm.FIRST_LOADS_PF)
+    corner = kit.corner(corner_name)
+    for name in cells:
+        cell = kit_cell(name)
+        table, _ = logic(cell, corner, folder / "logic")
+        for pin, state, sense in arcs(cell, table):
+            tasks += [("sweep", corner_name, name, pin, state, sense, rising, sweep,
+                       waveform(corner_name)) for rising in (True, False)]
+    results = pool.run(step_task, tasks, jobs,
+                       lambda task: f"{task[2]} {task[3]} {'rise' if task[6] else 'fall'}")
+    failed = pool.errors(results)
+    if failed:
+        raise CharacterizationError("; ".join(failed))
+    return [row for rows in results for row in rows]
+
+
+def step_error(row):
+    return max(abs(float(row["delay_error_pct"])), abs(float(row["slew_error_pct"])))
+
+
+def step_verdict(rows):
+    """The points of the row and the worst STEP_WORST of the sweep, and those of them past
+    STEP_LIMIT_PCT in delay or slew."""
+    for row in rows:
+        for field in STEP_FIELDS:
+            if field not in row:
+                raise CharacterizationError(f"step check row without {field}: {row}")
+        for field in STEP_NUMBERS:
+            try:
+                value = float(row[field])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise CharacterizationError(f"step check row with {field} {row[field]!r}")
+    points = [row for row in rows if row["set"] == "row"]
+    sweep = [row for row in rows if row["set"] == "sweep"]
+    if len(points) != len(STEP_POINTS) or len(sweep) < STEP_WORST:
+        raise CharacterizationError(f"step check has {len(points)} row points and {len(sweep)} "
+                                    f"sweep points, not {len(STEP_POINTS)} and at least "
+                                    f"{STEP_WORST}")
+    # on equal errors the lower slew and load come first, whatever the order of the rows
+    sweep.sort(key=lambda row: (-step_error(row), float(row["slew_ns"]), float(row["load_pf"]),
+                                row["cell"], row["pin"], row["state"], row["input"]))
+    checked = points + sweep[:STEP_WORST]
+    return checked, [row for row in checked if step_error(row) > STEP_LIMIT_PCT]
+
+
+def read_step_rows(path):
+    import csv
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizationError(f"no {path}: run python -m tripscreen.liberty --step-check")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
 
 
 # signoff applies a pending row only under the name of the configuration that judges it
@@ -730,14 +1051,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--cell", action="append", choices=CELLS)
     parser.add_argument("--out")
+    parser.add_argument("--waveform", choices=WAVEFORMS, default=DEFAULT_WAVEFORM,
+                        help="load of the inv_1 whose output gives the driver waveform")
     parser.add_argument("--write-only", action="store_true",
                         help="write the library again from the saved characterization")
     parser.add_argument("--sample", choices=CELLS, help="with --write-only: also one cell alone")
     parser.add_argument("--sample-out")
     parser.add_argument("--gate", action="store_true",
                         help="check a characterized library against signoff/pending")
+    parser.add_argument("--step-check", action="store_true",
+                        help="the points of brief:liberty:steps and a sweep of the largest slew "
+                             "against a uniform step, into build/lib/steps.csv")
     args = parser.parse_args(argv)
-    from . import libwrite, nldm
+    from . import libwrite, nldm, pool
     try:
         corner = kit.corner(args.corner)
         out = args.out or f"build/lib/{corner.name}"
@@ -747,12 +1073,29 @@ def main(argv=None):
                                               args.sample_out)
             print(f"{path}: written again from {Path(out) / CHARACTERIZED}")
             return 0
+        if args.step_check:
+            rows = step_check(corner.name, args.jobs,
+                              pool.BUILD / "runs" / f"{os.getpid()}-steps")
+            path = Path(args.out or "build/lib") / STEP_CHECK
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write_rows(path, rows, list(STEP_FIELDS))
+            checked, missed = step_verdict(read_step_rows(path))
+            for row in checked:
+                print(f"{row['set']:5} {row['corner']:4} {row['cell']} {row['pin']} "
+                      f"{row['state']} {row['output']} {float(row['slew_ns']):.4f} ns "
+                      f"{1000 * float(row['load_pf']):.1f} fF: delay "
+                      f"{float(row['delay_error_pct']):+.3f}%, slew "
+                      f"{float(row['slew_error_pct']):+.3f}%")
+            print(f"{path}: {len(rows)} points, {len(missed)} of the checked past "
+                  f"{STEP_LIMIT_PCT}%")
+            return 1 if missed else 0
         if args.gate:
             summary = gate(out, corner.name, kit.ROOT / "signoff" / "pending")
             print(f"{out}: {len(summary['written'])} cells met every unseen point; left out "
                   f"and pending: {', '.join(summary['left_out']) or 'none'}")
             return 0
-        path, summary = characterize(corner, args.jobs, out, tuple(args.cell or CELLS))
+        path, summary = characterize(corner, args.jobs, out, tuple(args.cell or CELLS),
+                                     args.waveform)
     except (CharacterizationError, ngspice.SimulationError, kit.KitError, deck.DeckError,
             libwrite.LibertyError, nldm.TableError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -444,15 +444,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
     parser.add_argument("kind", nargs="?", default="qcrit",
                         choices=["qcrit", "corners", "screen", "liberty", "liberty-corners",
-                                 "delays", "search"])
+                                 "delays", "search", "waveforms"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
     parser.add_argument("--second-level", type=Path,
                         help="with qcrit: the inv_chain searches with real second-level gates")
+    parser.add_argument("--run", action="append", default=[],
+                        help="with waveforms: CONDITION=FOLDER, a clone whose library was "
+                             "characterized with that driver waveform")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.kind == "search":
+    if args.kind == "waveforms":
+        runs = {}
+        for entry in args.run:
+            condition, _, folder = entry.partition("=")
+            if not folder:
+                raise SystemExit(f"error: --run {entry!r} is not CONDITION=FOLDER")
+            runs[condition] = Path(folder)
+        Path(args.out).write_text(waveform_report(runs))
+    elif args.kind == "search":
         Path(args.out).write_text(search_report(args.corner, (args.path or ["inv_chain"])[0],
                                                 args.command))
     elif args.kind == "screen":
@@ -464,9 +475,11 @@ def main(argv=None):
     elif args.kind == "liberty-corners":
         Path(args.out).write_text(liberty_corners_report(args.command))
     elif args.kind == "liberty":
-        Path(args.out).write_text(liberty_report(
-            args.corner, args.command, Path("build/lib") / args.corner,
-            Path("build/signoff/trip-screen-lib/report.json")))
+        text = liberty_report(args.corner, args.command, Path("build/lib") / args.corner,
+                              Path("build/signoff/trip-screen-lib/report.json"))
+        if args.corner == "typ":
+            text += "\n" + "\n".join(step_lines(Path("build/lib") / "steps.csv")) + "\n"
+        Path(args.out).write_text(text)
     else:
         text = qcrit_report(args.corner, Path("build/qcrit") / f"{args.corner}.csv",
                             Path("build/replay") / f"{args.corner}.csv", args.command)
@@ -497,6 +510,7 @@ def kit_median(report_json, corner_name):
 
 
 def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stage=True):
+    from . import liberty
     corner = kit.corner(corner_name)
     lib_dir = Path(lib_dir)
     summary = json.loads((lib_dir / "summary.json").read_text())
@@ -508,7 +522,9 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
         f"Made by `{command}` at commit {commit()}, with {corner.section} models, "
         f"{corner.vdd:.2f} V and {corner.temp:g} °C. Every value comes from ngspice runs of the "
         "kit's cell netlists with our own decks, driven by the gate-shaped edge that the library "
-        "carries as normalized_driver_waveform. The characterization ran "
+        "carries as normalized_driver_waveform, the output of "
+        f"{liberty.WAVEFORMS[summary.get('waveform', liberty.DEFAULT_WAVEFORM)][0]}. "
+        "The characterization ran "
         f"{summary['ngspice_processes']} ngspice processes in {summary['seconds']:.0f} s on "
         f"{summary['jobs']} workers.",
         "",
@@ -581,6 +597,184 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
               f"{kit_median(report_json, corner.name):.2f}% (at most 25%)."]
     return "\n".join(lines) + "\n"
 
+
+
+def step_lines(path=Path("build/lib/steps.csv"), level=2):
+    """Section on the time step of a table point, from python -m tripscreen.liberty
+    --step-check."""
+    from . import liberty, nldm
+    try:
+        rows = liberty.read_step_rows(path)
+        checked, missed = liberty.step_verdict(rows)
+    except liberty.CharacterizationError as error:
+        raise SystemExit(f"error: {error}") from None
+    sweep = sum(row["set"] == "sweep" for row in rows)
+    lines = [
+        f"{'#' * level} Time step", "",
+        f"A table point runs with a largest step of 1/{liberty.WINDOW_STEPS} of its window, "
+        "and with breakpoints on its output edge, where ngspice must land. "
+        f"{liberty.EDGE_BREAKS} of them span the edge from {liberty.EDGE_MARGIN:g} of a 20% to "
+        "80% span before the 20% crossing to as much after the 80% crossing, and "
+        f"{liberty.APPROACH_BREAKS} more cover the {liberty.APPROACH_SPANS:g} spans before "
+        "that, where the output starts to move. The edge of a point is read from the last "
+        "grid of its table, and a point outside every grid is first run without breakpoints "
+        "to find it. A point counts only when both crossings lie among the edge breakpoints "
+        f"with at least {liberty.EDGE_MIN_BREAKS} intervals between them. Any other point is "
+        f"run again on the edge it measured, and it fails after {liberty.EDGE_RUNS} runs, as "
+        f"does a point that takes more than {liberty.STEP_CAP} time steps.", "",
+        f"The points below are held against a uniform step of 1/{liberty.REFERENCE_STEPS} "
+        "of the window, within "
+        f"{liberty.STEP_LIMIT_PCT:g}% in delay and in slew: the two xor2_1 points where 250 "
+        f"uniform steps were found off, and the worst {liberty.STEP_WORST} of {sweep} points at "
+        f"the largest input slew ({1000 * nldm.FIRST_SLEWS_NS[-1]:.0f} ps) and the first loads, "
+        "over every arc edge of every cell at typ. "
+        + (f"{len(missed)} of them {'misses' if len(missed) == 1 else 'miss'}." if missed
+           else "Every one of them is within."), "",
+        "| Point | Corner | Cell | Pin | Side | Output | Slew (ps) | Load (fF) | Delay (ps) | "
+        f"Delay at {liberty.REFERENCE_STEPS} (ps) | Error (%) | Slew (ps) | "
+        f"Slew at {liberty.REFERENCE_STEPS} (ps) | Error (%) | Runs |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in checked:
+        lines.append(
+            f"| {'steps row' if row['set'] == 'row' else 'largest slew'} | {row['corner']} | "
+            f"{row['cell']} | {row['pin']} | {row['state']} | {row['output']} | "
+            f"{1000 * float(row['slew_ns']):.0f} | {1000 * float(row['load_pf']):.1f} | "
+            f"{float(row['delay_ps']):.2f} | {float(row['reference_delay_ps']):.2f} | "
+            f"{float(row['delay_error_pct']):+.3f} | {float(row['slew_ps']):.2f} | "
+            f"{float(row['reference_slew_ps']):.2f} | {float(row['slew_error_pct']):+.3f} | "
+            f"{row['runs']} |")
+    return lines
+
+
+def folder_commit(folder):
+    """The commit of a run's clone, and whether its sources were changed."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True, cwd=folder).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True,
+                               cwd=folder).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise SystemExit(f"error: {folder} is no git clone") from None
+    return f"{head} with uncommitted changes" if dirty else head
+
+
+def arcs_check(folder):
+    """signoff's arcs check of a run: status, items passed and items in all."""
+    path = Path(folder) / "build" / "signoff" / "trip-screen-lib" / "report.json"
+    if not path.is_file():
+        raise SystemExit(f"error: no {path}; run signoff run signoff/trip-screen-lib.toml "
+                         "--only arcs there")
+    checks = json.loads(path.read_text()).get("checks", {})
+    if "arcs" not in checks or not checks["arcs"].get("items"):
+        raise SystemExit(f"error: {path} has no arcs check")
+    items = checks["arcs"]["items"]
+    return (checks["arcs"]["status"], sum(item["status"] == "pass" for item in items),
+            len(items))
+
+
+def waveform_figures(folder):
+    """Worst whole path and worst stage of our Liberty on the real decks at each corner, the
+    listed stages, and the characterization's time, of one run."""
+    from . import delays
+    figures = {}
+    for name in kit.CORNERS:
+        try:
+            rows = delays.read_results(Path(folder) / "build" / "delays" / f"{name}.csv")
+        except delays.DelaysError as error:
+            raise SystemExit(f"error: {error}") from None
+        stages = delays.select(rows, "own", "real")
+        summary = json.loads((Path(folder) / "build" / "lib" / name / "summary.json")
+                             .read_text())
+        figures[name] = {
+            "path": delays.worst(delays.select(rows, "own", "real", whole=True)),
+            "stage": delays.worst(stages),
+            "listed": sum(1 for row in stages
+                          if row["judged"] == "listed" and not row["within"]),
+            "failures": delays.gate_failures(rows),
+            "seconds": summary["seconds"], "jobs": summary["jobs"],
+            "condition": summary.get("waveform")}
+    return figures
+
+
+def least_path_error(figures):
+    """The condition whose largest whole-path error over the corners is the least; the first
+    of equal ones."""
+    if not figures:
+        raise SystemExit("error: no waveform runs to compare")
+    largest = {condition: max(abs(corner["path"]["error_pct"]) for corner in runs.values())
+               for condition, runs in figures.items()}
+    best = None
+    for condition, value in largest.items():
+        if best is None or value < largest[best]:
+            best = condition
+    return best, largest
+
+
+def waveform_report(runs):
+    from . import delays, liberty
+    if set(runs) != set(liberty.WAVEFORMS):
+        raise SystemExit(f"error: the report needs one run of each of "
+                         f"{', '.join(liberty.WAVEFORMS)}")
+    figures, checks = {}, {}
+    for condition, folder in runs.items():
+        figures[condition] = waveform_figures(folder)
+        for name, entry in figures[condition].items():
+            if entry["condition"] != condition:
+                raise SystemExit(f"error: {folder}'s {name} library was characterized with "
+                                 f"{entry['condition']}, not {condition}")
+        checks[condition] = arcs_check(folder)
+    passed = {condition for condition, check in checks.items() if check[0] == "pass"}
+    best, largest = least_path_error({condition: figures[condition] for condition in passed
+                                      if not any(entry["failures"] for entry in
+                                                 figures[condition].values())})
+    lines = [
+        "# Driver waveform: an inv_1 into four inv_1, or into four that each drive four", "",
+        "Each library carries one gate-shaped edge as normalized_driver_waveform, and signoff's "
+        "arcs check and our delay decks drive the cells with it. Each waveform below was run in "
+        "a clean clone with `make library WAVEFORM=CONDITION JOBS=2` (its characterization, "
+        "unseen points, SDF round trip and one stage at three corners), then "
+        "`python -m tripscreen.delays --corner CORNER` at each corner, which measures the whole "
+        "paths whatever the listed stages of signoff/pending say, and "
+        "`signoff run signoff/trip-screen-lib.toml --only arcs`. Written by "
+        f"`python -m tripscreen.report waveforms` at commit {commit()}.", "",
+        "| Waveform | Clone at | Arcs check | Characterization at three corners |",
+        "|---|---|---|---|"]
+    for condition, folder in runs.items():
+        status, good, count = checks[condition]
+        seconds = sum(entry["seconds"] for entry in figures[condition].values())
+        jobs = {entry["jobs"] for entry in figures[condition].values()}
+        lines.append(f"| {liberty.WAVEFORMS[condition][0]} | {folder_commit(folder)} | "
+                     f"{status}, {good} of {count} items | {seconds:.0f} s on "
+                     f"{' or '.join(str(value) for value in sorted(jobs))} workers |")
+    lines += ["", "Our Liberty against ngspice on the real second level, worst of the six edges "
+              "of each corner (whole paths are the accuracy gate, at most 10%; stages beyond 5% "
+              "or 2 ps are listed):", "",
+              "| Waveform | Corner | Worst path (%) | Where | Worst stage (%) | Where | "
+              "Stages beyond 5% or 2 ps |", "|---|---|---|---|---|---|---|"]
+    for condition in runs:
+        for name, entry in figures[condition].items():
+            lines.append(f"| {liberty.WAVEFORMS[condition][0]} | {name} | "
+                         f"{entry['path']['error_pct']:+.1f} | {delays.place(entry['path'])} | "
+                         f"{entry['stage']['error_pct']:+.1f} | {delays.place(entry['stage'])} | "
+                         f"{entry['listed']} |")
+    lines += [""]
+    if best is None:
+        lines.append("Neither waveform passed both the arcs check and the whole-path gate.")
+    else:
+        others = ", ".join(f"{largest[condition]:.1f}% with {liberty.WAVEFORMS[condition][0]}"
+                           for condition in largest if condition != best)
+        lines.append(
+            f"Both pass the arcs check. The whole-path gate decides: the largest path error "
+            f"over the three corners is {largest[best]:.1f}% with "
+            f"{liberty.WAVEFORMS[best][0]}" + (f", against {others}" if others else "")
+            + f", so the library keeps {liberty.WAVEFORMS[best][0]} "
+            f"(`WAVEFORM={best}`, the Makefile's default "
+            + ("too)." if best == liberty.DEFAULT_WAVEFORM else "NOT; change it).")
+            if passed == set(runs) else
+            f"Only {liberty.WAVEFORMS[best][0]} passes the arcs check and the gate.")
+    return "\n".join(lines) + "\n"
 
 
 def liberty_corners_report(command, corners=("slow", "fast"),

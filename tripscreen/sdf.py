@@ -31,7 +31,7 @@ DCALC_NAME = "dcalc.txt"
 WRITE_LOG = "write.log"
 READ_LOG = "read.log"
 CHECK_NAME = "sdf_check.csv"
-CHECK_COLUMNS = ["instance", "cell", "from_pin", "to_pin", "cond", "edge",
+CHECK_COLUMNS = ["instance", "cell", "from_pin", "to_pin", "cond", "edge", "held_to",
                  "sdf_ps", "dcalc_ps", "difference_ps", "tolerance_ps", "within"]
 
 EDGES = ("rise", "fall")
@@ -311,10 +311,13 @@ def _fields(triple):
 def slower_defaults(path):
     """Give each unconditional IOPATH with COND siblings the slowest max and fastest min of them.
 
-    write_sdf fills the unconditional entry from the last arc of the default non_unate set
-    that ends on each edge, so a reader without COND support would get whatever side state
-    and input edge came last (176.26 ps at xor_path stage 2 at typ, where one side state
-    gives 191.86 ps). Returns the number of entries rewritten.
+    write_sdf fills the unconditional entry from the default non_unate arc, evaluated at the
+    input slew of the last from-edge that ends on each output edge. Our default arc holds
+    the slower side state only at the grid points, so its value is neither state's where
+    the input edges differ in slew (176.26 ps at xor_path stage 2 at typ, where the slower
+    state gives 191.86 ps) or where the slower state changes inside a grid cell (116.9 ps
+    for xor2_1 A to X falling at fast, 96.6 ps and 16.2 fF, where it gives 115.0 ps).
+    Returns the number of entries rewritten.
     """
     path = Path(path)
     sdf = read_sdf(path)
@@ -524,14 +527,21 @@ class Comparison:
         return max(self.rows, key=lambda row: row["difference_ps"])
 
 
-def compare(sdf_path, dcalc_path, lib):
-    """Every IOPATH of every path cell against report_dcalc of the same arc."""
+def compare(sdf_path, dcalc_path, lib, design=DESIGN):
+    """Every IOPATH of every path cell against report_dcalc of the same arc.
+
+    An unconditional entry beside COND entries (xor2_1) is held on each edge to the
+    report_dcalc delay of its slower side state, because a reader without COND support
+    applies that entry to every state. It is not held to write_sdf's own value, the
+    default arc at the input slew of the last from-edge, which slower_defaults replaces
+    before the read-back.
+    """
     sdf = read_sdf(sdf_path)
     arcs, dcalc_bound = read_dcalc(dcalc_path)
     library = liberty_arcs(lib)
     problems = []
-    if sdf.header["DESIGN"] != DESIGN:
-        problems.append(f"{sdf_path}: DESIGN {sdf.header['DESIGN']}, expected {DESIGN}")
+    if sdf.header["DESIGN"] != design:
+        problems.append(f"{sdf_path}: DESIGN {sdf.header['DESIGN']}, expected {design}")
 
     instances = dict(arcs.drop_duplicates("instance")[["instance", "cell"]].values.tolist())
     for instance, cell in instances.items():
@@ -566,6 +576,12 @@ def compare(sdf_path, dcalc_path, lib):
                 problems.append(f"{where}: the {arc['sense']} arc set or a side state has no "
                                 f"{edge} arc")
                 continue
+            held_to = "arc"
+            if written.sense != arc["sense"]:
+                held_to = "slower side state " + next(
+                    other["sdf_cond"] for other in library[(iopath.cell, iopath.from_pin,
+                                                            iopath.to_pin)]
+                    if other["when"] and other["sense"] == written.sense)
             # report_dcalc -max is the reference, so only the max field is compared
             value = getattr(iopath, edge)
             tolerance = value.bound_ps + dcalc_bound
@@ -573,7 +589,7 @@ def compare(sdf_path, dcalc_path, lib):
             within = difference <= tolerance + FLOAT_SLACK_PS
             rows.append({"instance": iopath.instance, "cell": iopath.cell,
                          "from_pin": iopath.from_pin, "to_pin": iopath.to_pin,
-                         "cond": iopath.cond or "", "edge": edge,
+                         "cond": iopath.cond or "", "edge": edge, "held_to": held_to,
                          "sdf_ps": value.max_ps, "dcalc_ps": written.delay_ps,
                          "difference_ps": difference, "tolerance_ps": tolerance,
                          "within": within})
@@ -597,8 +613,8 @@ def compare(sdf_path, dcalc_path, lib):
     return Comparison(rows, problems, len(instances), side_pairs)
 
 
-def check(sdf_path, dcalc_path, lib):
-    comparison = compare(sdf_path, dcalc_path, lib)
+def check(sdf_path, dcalc_path, lib, design=DESIGN):
+    comparison = compare(sdf_path, dcalc_path, lib, design)
     if comparison.problems:
         raise SdfError(f"{len(comparison.problems)} problems in the SDF round trip",
                        comparison.problems)
@@ -729,6 +745,10 @@ def main(argv=None):
           f"path cells match report_dcalc, largest difference {largest['difference_ps']:.3f} ps "
           f"(tolerance {largest['tolerance_ps']:.3f} ps), {annotated} cell arcs annotated "
           f"on read-back, in {out}")
+    held = sum(row["held_to"] != "arc" for row in comparison.rows)
+    print(f"{args.corner}: {held} values of unconditional entries beside COND entries are held "
+          "to the slower side state's report_dcalc delay, which a reader without COND support "
+          "must get, not to write_sdf's default arc at the last input edge's slew")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds each path and exports it as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Every net of a path drives the next stage and three inv_1 loads, and every load drives four inv_1 of its own, as a gate in a real netlist would. write_path_spice exports each load with its output open, so flow/paths.tcl lists what each load drives (loads.csv), and the strike, replay and signoff bench decks place a capacitor of that net's total load, as OpenSTA reports it with the kit's Liberty, on each load's output. Qcrit is the least charge that drives the path output across half the supply. Every reported Qcrit is replayed in a fresh run 0.2 fC below and above, and the replay at each corner runs again under `signoff` with its own model header.
 
-We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform (an inv_1 into four inv_1), and refined until every unseen point lies within 5% or 2 ps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
+We also characterize the cells of the paths (and buf_1, which Yosys needs for mapping) into a Liberty library of our own at typ, slow and fast. Delay and slew tables are NLDM over input slew and load, driven by a gate-shaped edge that the library carries as normalized_driver_waveform (an inv_1 into four inv_1), and refined until every unseen point lies within 5% or 2 ps. The time step of a table point follows its output edge: the point runs with a largest step of a hundredth of its window and with breakpoints on the edge that the last grid of its table predicts (or that a first run finds), is run again when its edge falls outside them, and fails past 500 time points; reports/liberty_typ.md holds points against 4000 uniform steps. Pin capacitance is the lumped value with the same delay as the real pin. `signoff` judges the library at all three corners. OpenSTA times the paths a second time with our library of each corner, and writes an SDF of the mapped design that a second OpenSTA run reads back and that we hold against report_dcalc.
 
 Every net of the mapped design carries a 10 µm Metal1 route from the technology LEF, written into the SPEF as a star: 0.69 fF at the driver and an 8.44 Ω branch to each load pin, so that OpenSTA counts every net as fully annotated (the flow stops on any driver that is not). Both timing passes hold the side inputs at the levels the decks tie them to and disable the timing edges that those levels switch off, because OpenSTA 3.1.0 ignores case analysis in delay calculation. The stage-delay proof then runs each path in ngspice with the real second level of fanout and our driver waveform at the input, and holds every whole path within 10% of report_dcalc with our Liberty at each corner. A single stage beyond 5% or 2 ps stands on signoff/pending with its figure and cause.
 
@@ -14,7 +14,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the timing flows at fast set beside it, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials with warm brackets, and 64 replays). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
@@ -39,12 +39,14 @@ The whole of `.ci/run` took 36 min 21 s, while a characterization ran on two to 
 | `python -m tripscreen.probe --path nand_nor --corner typ --outliers` | every trial more than five times from the path's median, run at the median and 0.2 fC below and above its Qcrit, with each stage output's extreme and time past half in build/screen/CORNER/PATH/probe/TRIAL.csv |
 | `python -m tripscreen qcrit --corner typ` | nominal Qcrit of every path, both pulse shapes and both struck transistors |
 | `python -m tripscreen qcrit --corner typ --path inv_chain --second-level real` | the same searches with the real second-level gates in place of the lumped load (build/qcrit/typ_real.csv), which reports/qcrit_typ.md sets beside the lumped ones |
-| `python -m tripscreen.liberty --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast) |
+| `python -m tripscreen.liberty --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast); `--waveform fanout4x4` takes the driver waveform from an inv_1 into four inv_1 that each drive four (the Makefile's `WAVEFORM`) |
+| `python -m tripscreen.liberty --corner typ --step-check --jobs N` | the two xor2_1 points of the old step row and the largest input slew at the first ten loads of every arc edge at typ, with our stepping and with 4000 uniform steps, into build/lib/steps.csv; exits non-zero when a row point or one of the worst three of the sweep is off by more than 0.5% |
 | `python -m tripscreen.liberty --corner C --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
 | `python -m tripscreen.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
 | `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, each unconditional xor2_1 entry set to the slower of its side states, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
 | `python -m tripscreen.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
-| `python -m tripscreen.delays --corner C --jobs N` | the stage-delay proof at one corner: delay decks of the three paths, both edges, real and open second level, against report_dcalc with both Liberty files; exits non-zero when a whole path misses 10% or a stage miss and its pending row disagree (`--check` judges the written build/delays/C.csv again without ngspice) |
+| `python -m tripscreen.delays --corner C --jobs N` | the stage-delay proof at one corner: delay decks of the three paths, both edges, real and open second level, against report_dcalc with both Liberty files; exits non-zero when a whole path misses 10% or a stage miss and its pending row disagree (`--check` judges the written build/delays/C.csv again without ngspice, `--rows` prints the signoff/pending rows of its listed stages) |
+| `python -m tripscreen.report waveforms --run fanout4=DIR --run fanout4x4=DIR --out reports/waveforms.md` | the two driver waveforms side by side, from two clones that each ran `make library WAVEFORM=…`, the delays at each corner and signoff's arcs check |
 | `make flows` | report_dcalc at fast with our Liberty from the flow without *RES and without held edges, and with each fault mended alone, for reports/delays.md |
 | `python -m tripscreen.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
 | `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
