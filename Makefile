@@ -5,7 +5,7 @@ CORNER   ?= typ
 # nproc honours OMP_NUM_THREADS, which this file exports as 1
 JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 STA      ?= sta
-# what the inv_1 that gives the library's driver waveform drives (tripscreen.liberty.WAVEFORMS)
+# what the inv_1 that gives the library's driver waveform drives (tripscreen.charlib.liberty.WAVEFORMS)
 WAVEFORM ?= fanout4
 YOSYS    ?= yosys
 
@@ -83,7 +83,10 @@ paths: build/paths/$(CORNER)/screen_paths.sp
 
 # strike, search and replay
 
-build/qcrit/%.csv: build/paths/%/screen_paths.sp tripscreen/*.py templates/*.sp
+# the base and the qcrit wing
+QCRIT_SOURCES = tripscreen/*.py tripscreen/qcrit/*.py
+
+build/qcrit/%.csv: build/paths/%/screen_paths.sp $(QCRIT_SOURCES) templates/*.sp
 	$(PYTHON) -m tripscreen qcrit --corner $* --jobs $(JOBS)
 
 # the nominal searches at slow and fast start from the typ value of each search
@@ -105,7 +108,7 @@ corners: $(CORNERS:%=build/replay/%.csv)
 matrix: | $(PYTHON)
 	$(PYTHON) -m tripscreen matrix
 
-SCREEN_INPUTS = build/qcrit/$(CORNER).csv tripscreen/*.py templates/*.sp
+SCREEN_INPUTS = build/qcrit/$(CORNER).csv $(QCRIT_SOURCES) templates/*.sp
 
 build/screen/$(CORNER)/%/summary.json: $(SCREEN_INPUTS)
 	$(PYTHON) -m tripscreen screen --path $* --corner $(CORNER) --jobs $(JOBS)
@@ -119,27 +122,28 @@ screen-cold: $(SCREENS:%=build/screen-cold/$(CORNER)/%/summary.json)
 # our Liberty at each corner, its accuracy gate, the second timing pass, the SDF round trip
 # and the one-stage measurement; at typ also the second calculation and the mapping
 
-LIB_SOURCES = tripscreen/liberty.py tripscreen/libwrite.py tripscreen/nldm.py templates/lib_*.sp
+LIB_SOURCES = tripscreen/charlib/liberty.py tripscreen/charlib/libwrite.py tripscreen/charlib/nldm.py \
+	tripscreen/libfile.py tripscreen/kit.py templates/lib_*.sp
 
 # the library file has the corner in its name twice, so the rule names its pickle
 build/lib/%/characterized.pickle: $(LIB_SOURCES) | $(PYTHON)
-	$(PYTHON) -m tripscreen.liberty --corner $* --jobs $(JOBS) --waveform $(WAVEFORM)
+	$(PYTHON) -m tripscreen.charlib --corner $* --jobs $(JOBS) --waveform $(WAVEFORM)
 
 # the stepping of a table point against 4000 uniform steps: the points of the old row and the
 # largest input slew over every arc edge at typ
 build/lib/steps.csv: $(LIB_SOURCES) | $(PYTHON)
-	$(PYTHON) -m tripscreen.liberty --corner typ --step-check --jobs $(JOBS)
+	$(PYTHON) -m tripscreen.charlib --corner typ --step-check --jobs $(JOBS)
 
 # second timing pass, with our Liberty and the side inputs held as the decks tie them
 build/paths/%/stages.done: build/paths/%/screen_paths.sp build/lib/%/characterized.pickle \
-		tripscreen/stages.py
+		tripscreen/timing/stages.py
 	CORNER=$* LIBERTY=$(abspath build/lib/$*/trip_screen_$*.lib) \
 	  NETLIST=$(SYNTH)/screen_top.v SPEF=$(SYNTH)/screen_top.spef SDC=flow/screen_top.sdc \
 	  OUT_DIR=$(@D) DCALC_NAME=dcalc_own.txt EXPORT=0 CASE_FILE=$(@D)/case.tcl \
 	  $(STA) -no_init -no_splash -exit flow/paths.tcl | tee $(@D)/sta_own.log
 	! grep -E '^(Warning|Error)' $(@D)/sta_own.log
 	for path in $(SCREENS); do \
-	  $(PYTHON) -m tripscreen.stages --kit $(@D)/$$path/dcalc_kit.txt \
+	  $(PYTHON) -m tripscreen.timing.stages --kit $(@D)/$$path/dcalc_kit.txt \
 	    --own $(@D)/$$path/dcalc_own.txt --out $(@D)/$$path/stages.csv || exit 1; \
 	done
 	touch $@
@@ -165,24 +169,24 @@ build/flows/fast/%.done: build/paths/fast/stages.done $(SYNTH)/screen_top_partia
 
 flows: $(FLOWS:%=build/flows/fast/%.done)
 
-build/map/typ/checked: build/lib/typ/characterized.pickle tripscreen/mapping.py flow/map_own.tcl \
+build/map/typ/checked: build/lib/typ/characterized.pickle tripscreen/timing/mapping.py flow/map_own.tcl \
 		flow/time_own.tcl
-	$(PYTHON) -m tripscreen.mapping --lib build/lib/typ/trip_screen_typ.lib --out build/map/typ
+	$(PYTHON) -m tripscreen.timing.mapping --lib build/lib/typ/trip_screen_typ.lib --out build/map/typ
 	touch $@
 
 build/lib/%/checked: build/lib/%/characterized.pickle build/paths/%/stages.done \
-		build/map/typ/checked tripscreen/onestage.py tripscreen/secondcalc.py tripscreen/sdf.py \
+		build/map/typ/checked tripscreen/timing/onestage.py tripscreen/charlib/secondcalc.py tripscreen/timing/sdf.py \
 		flow/one_stage.tcl flow/one_stage.v flow/sdf_write.tcl flow/sdf_read.tcl flow/screen_paths.tcl
-	$(PYTHON) -m tripscreen.liberty --corner $* --gate
-	$(PYTHON) -m tripscreen.sdf --corner $*
-	$(PYTHON) -m tripscreen.onestage --corner $*
-	if [ $* = typ ]; then $(PYTHON) -m tripscreen.secondcalc --corner typ; fi
+	$(PYTHON) -m tripscreen.charlib --corner $* --gate
+	$(PYTHON) -m tripscreen.timing.sdf --corner $*
+	$(PYTHON) -m tripscreen.timing.onestage --corner $*
+	if [ $* = typ ]; then $(PYTHON) -m tripscreen.charlib.secondcalc --corner typ; fi
 	touch $@
 
 # the stage-delay proof: the whole-path gate, and the stages against their bound or their row
 build/delays/%.done: build/paths/%/stages.done build/lib/%/characterized.pickle \
-		tripscreen/delays.py templates/delay.sp signoff/pending
-	$(PYTHON) -m tripscreen.delays --corner $* --jobs $(JOBS)
+		tripscreen/timing/delays.py templates/delay.sp signoff/pending
+	$(PYTHON) -m tripscreen.timing.delays --corner $* --jobs $(JOBS)
 	touch $@
 
 library: $(CORNERS:%=build/lib/%/checked) $(CORNERS:%=build/delays/%.done)
@@ -199,13 +203,13 @@ liberty-report: library build/lib/steps.csv
 	  --out reports/liberty_typ.md
 	$(PYTHON) -m tripscreen.report liberty-corners --command "$(MADE_BY)" \
 	  --out reports/liberty_corners.md
-	$(PYTHON) -m tripscreen.liberty --corner typ --write-only --sample sg13g2_inv_1 \
+	$(PYTHON) -m tripscreen.charlib --corner typ --write-only --sample sg13g2_inv_1 \
 	  --sample-out doc/sample_inv_1_typ.lib
 
 # the screen's searches three ways: from 1 fC, from the nominal brackets, and warm in sessions
 BENCH_COMMAND = python -m tripscreen bench-search --path inv_chain --corner typ --jobs $(JOBS)
 
-build/bench/search_typ_inv_chain.csv: build/qcrit/typ.csv tripscreen/*.py templates/*.sp
+build/bench/search_typ_inv_chain.csv: build/qcrit/typ.csv $(QCRIT_SOURCES) templates/*.sp
 	$(PYTHON) -m tripscreen bench-search --path inv_chain --corner typ --jobs $(JOBS)
 
 search-report: build/bench/search_typ_inv_chain.csv
@@ -218,7 +222,7 @@ delays-report: library flows
 report: corners screen screen-cold liberty-report delays-report search-report \
 		build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
-	  $(PYTHON) -m tripscreen.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
+	  $(PYTHON) -m tripscreen.qcrit.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
 	done
 	$(PYTHON) -m tripscreen.report qcrit --corner $(CORNER) --command "$(MADE_BY)" \
 	  --second-level build/qcrit/$(CORNER)_real.csv --out reports/qcrit_$(CORNER).md

@@ -49,7 +49,7 @@ that covers it, or the pending key under which that check is still to be built.
      - ``tests/test_delays.py::test_path_just_past_ten_percent_fails_with_or_without_a_row``
        and ``::test_results_damaged_by_twenty_percent_on_one_stage_fail``: a
        whole path past 10%, and a written results file with one stage put 20%
-       off, fail ``python -m tripscreen.delays`` with and without a pending
+       off, fail ``python -m tripscreen.timing.delays`` with and without a pending
        row. A single stage beyond its bound is a listed miss since review H2.
    * - R3
      - The flip decision depended on a crossing measure, which does not exist
@@ -84,7 +84,7 @@ that covers it, or the pending key under which that check is still to be built.
        carries as ``normalized_driver_waveform``, and the delay deck drives the
        path input with the same edge.
      - The stage-delay run of all three paths at all three corners in
-       ``make test`` (``python -m tripscreen.delays``, reports/delays.md), and
+       ``make test`` (``python -m tripscreen.timing.delays``, reports/delays.md), and
        ``tests/test_delays.py::test_ramp_made_table_misses_stage_2_of_inv_chain``
        on ``tests/cases/delays``, whose tables our characterizer made under a
        straight ramp (``make_ramp_case.py``): stage 2 of inv_chain at typ
@@ -112,7 +112,7 @@ that covers it, or the pending key under which that check is still to be built.
        ``dcalc_own.txt``, and the delays step depends on both.
      - ``tests/test_stages.py::test_missing_own_record_fails``. The make rule
        that writes stages.csv from both records lists our library of the
-       corner. ``python -m tripscreen.delays`` reads both records and fails
+       corner. ``python -m tripscreen.timing.delays`` reads both records and fails
        without one (``tests/test_delays.py::test_command_without_records_fails``).
    * - R8
      - The sixteenth contrast has no two-factor alias.
@@ -166,7 +166,7 @@ that covers it, or the pending key under which that check is still to be built.
      - The second timing pass and the delay decks run at all three corners,
        and the stage and path limits apply at each of them.
      - ``make test`` runs the second timing pass and ``python -m
-       tripscreen.delays`` at typ, slow and fast, with the whole-path gate and
+       tripscreen.timing.delays`` at typ, slow and fast, with the whole-path gate and
        the stage rows at each.
    * - S3
      - Leakage and internal energy go into the Liberty with no check of their
@@ -207,7 +207,7 @@ that covers it, or the pending key under which that check is still to be built.
      - buf_1 is characterized with the path cells. Yosys maps with our
        Liberty alone, and only Yosys's own warnings are counted, not ABC's
        echoed "The network is combinational".
-     - ``tripscreen.mapping`` in ``make test`` maps design/screen_top.v and
+     - ``tripscreen.timing.mapping`` in ``make test`` maps design/screen_top.v and
        tests/cases/mix_top.v with our typ library, proves equivalence with
        Yosys and times the result in OpenSTA; ``tests/test_mapping.py``.
    * - L2
@@ -220,7 +220,7 @@ that covers it, or the pending key under which that check is still to be built.
        with the pin's cell loaded by four inv_1. signoff's charge comparison
        is set aside by ``[models] differs`` with the measured figures, and our
        one-stage measurement stands in.
-     - ``tripscreen.onestage`` in ``make test`` at every corner (inv_1 into
+     - ``tripscreen.timing.onestage`` in ``make test`` at every corner (inv_1 into
        four inv_1 that each drive four inv_1, report_dcalc with our Liberty
        against ngspice). The delay is held to the stage bound, and a miss
        needs its row on signoff/pending (``tests/test_liberty.py``). In the
@@ -237,7 +237,7 @@ that covers it, or the pending key under which that check is still to be built.
        points of every interval in both axes, refinement along the axis with
        the larger one-axis error, at most five passes, fresh points each pass.
      - ``tests/test_nldm.py`` on scripted tables; build/lib/typ/unseen.csv and
-       the accuracy gate (``python -m tripscreen.liberty --gate``) in
+       the accuracy gate (``python -m tripscreen.charlib --gate``) in
        ``make test``.
    * - L4
      - Conditional xor2_1 arcs without sdf_cond make the SDF silently wrong.
@@ -250,7 +250,7 @@ that covers it, or the pending key under which that check is still to be built.
        lists that default arc after the conditional ones, and the entry for
        A to X rise at xor_path stage 2 at typ still carried 176.26 ps, from
        the A falling arc at its own input slew, where the slower side state
-       gives 191.86 ps. ``tripscreen.sdf.slower_defaults`` therefore gives each
+       gives 191.86 ps. ``tripscreen.timing.sdf.slower_defaults`` therefore gives each
        unconditional entry beside COND entries the slowest max and fastest
        min of them before the read-back, so a reader without COND support
        gets the slower side state.
@@ -258,7 +258,7 @@ that covers it, or the pending key under which that check is still to be built.
        entry. ``tests/test_sdf.py`` holds every unconditional entry to the
        larger of its side states' report_dcalc values (both orders), fails an
        entry equal to the smaller one, and checks the rewrite on write_sdf's
-       own output. ``python -m tripscreen.sdf`` in ``make test`` writes the SDF of
+       own output. ``python -m tripscreen.timing.sdf`` in ``make test`` writes the SDF of
        the mapped screen_top at each corner, reads it back, and holds every
        IOPATH of the path cells, COND entries included, against report_dcalc.
        ``tests/test_sdf.py`` has the garbled SDF, the swapped rise and fall and
@@ -296,7 +296,7 @@ that covers it, or the pending key under which that check is still to be built.
        Liberty file fails "not in the lib of corner typ" and the paths file
        fails because nothing fails under the row.
      - high
-     - ``tripscreen.liberty.pending_key`` gives a dropped cell the key
+     - ``tripscreen.charlib.liberty.pending_key`` gives a dropped cell the key
        ``trip-screen-lib:liberty:CELL/CORNER/present``, and the accuracy gate
        takes only that key. ``signoff/trip-screen-lib.limits.toml`` was copied
        from the lock with ``rsync -rl --exclude pending``.
@@ -383,7 +383,7 @@ that covers it, or the pending key under which that check is still to be built.
        821 s. The two points of the row came within 0.03% in delay and 0.10%
        in slew of 4000 uniform steps, and the worst of 202 points of the
        largest-slew sweep at typ within 0.14%
-       (``python -m tripscreen.liberty --corner typ --step-check``,
+       (``python -m tripscreen.charlib --corner typ --step-check``,
        reports/liberty_typ.md). The stage figures of signoff/pending moved by
        up to 0.4 points with it, and two stages crossed their bound
        (inv_chain typ fall 3 and xor_path fast fall 3, both −5.1%). Tests:
@@ -402,7 +402,7 @@ that covers it, or the pending key under which that check is still to be built.
        unconditional entry to the slower side state's report_dcalc delay and
        says so in its report and in sdf_check.csv.
      - ``tests/test_delays.py::test_enabled_arc_is_picked_by_sense_not_by_edges_alone``
-       and ``::test_only_the_disabled_sense_printed_fails``. ``tripscreen.sdf.compare``
+       and ``::test_only_the_disabled_sense_printed_fails``. ``tripscreen.timing.sdf.compare``
        holds each unconditional entry beside COND entries to the report_dcalc
        delay of its slower side state, names that state in the ``held_to``
        column of sdf_check.csv, and says so in the command's report.
@@ -425,7 +425,14 @@ that covers it, or the pending key under which that check is still to be built.
      - Characterization runs as ``python -m tripscreen.charlib``, the Liberty
        reader becomes tripscreen/libfile.py in the base, and the one-stage
        measurement moves to timing.
-     - Not built yet, pending key ``brief:layout``.
+     - Built in a commit of its own, with no change of behaviour: the unit
+       tests passed before and after it. Four pieces that two wings need moved
+       into the base: the Liberty reader and the driver edge of a library
+       (``edge_source``, from the second calculation) into libfile.py, the
+       kit's cell netlist and the CSV row writer into kit.py, and the header
+       of a report_dcalc record, which the Qcrit study reads for the path's
+       arrival, into records.py. ``tests/test_layout.py`` holds that no wing
+       imports another and that the base imports no wing.
    * - M2
      - Four lines had no unit test that fails when they change, and six more
        mutants ran only in the later parts of ``make test``.
@@ -495,7 +502,7 @@ that covers it, or the pending key under which that check is still to be built.
        * effects.py ``frozen=False`` on ``Margins``: equivalent in behaviour,
          because no code assigns to or hashes a ``Margins``.
        * onestage.py ``kit.ROOT * "flow"`` in the path of flow/one_stage.tcl:
-         killed by ``python -m tripscreen.onestage``, the one-stage measurement
+         killed by ``python -m tripscreen.timing.onestage``, the one-stage measurement
          in ``make test``, which stops with a TypeError before OpenSTA runs.
          It was run once here, in a copy of the project with the typ library
          of build/lib, where the unmutated copy passed.
@@ -529,7 +536,7 @@ that covers it, or the pending key under which that check is still to be built.
        five times from the median with its levels and its probe. No Qcrit
        effect of nand_nor stands out of its margin (PSE 121.6 fC), while on
        ln(Qcrit) column N does.
-     - ``python -m tripscreen.probe --path nand_nor --corner typ
+     - ``python -m tripscreen.qcrit.probe --path nand_nor --corner typ
        --outliers`` in ``make study`` at 80466e2, which made
        reports/screen_typ.md; ``tests/test_effects.py`` holds Lenth's
        margins, the ln(Qcrit) effects and the outlier rule against hand
@@ -580,7 +587,7 @@ that covers it, or the pending key under which that check is still to be built.
      - Whole paths stay an accuracy gate at 10%, and a stage beyond 5% or
        2 ps is a listed miss with its figure and the driver's edge into real
        and lumped loads.
-     - ``python -m tripscreen.delays`` in ``make test``. In the CI run of
+     - ``python -m tripscreen.timing.delays`` in ``make test``. In the CI run of
        cb4e9fa 17 of 66 stages of our Liberty lie beyond their bound (6 at
        typ, 2 at slow, 9 at fast, worst −12.4% at fast), each listed as
        ``brief:delays:PATH/CORNER/EDGE/STAGE`` with its figure and cause, and

@@ -3,9 +3,10 @@ import json
 
 import pytest
 
-from tripscreen import kit, qcrit, report, screen, study
+from tripscreen import kit, report
+from tripscreen.qcrit import qcrit, screen, study
 from tripscreen.__main__ import main
-from tripscreen.replay import QCRIT_FIELDS
+from tripscreen.qcrit.replay import QCRIT_FIELDS
 
 TYP = kit.corner("typ")
 PATHS = ("inv_chain", "nand_nor")

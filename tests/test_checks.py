@@ -2,8 +2,9 @@ import pickle
 
 import pytest
 
-from tripscreen import kit, ngspice, qcrit, replay, study
-from tripscreen.strike import Pulse
+from tripscreen import kit, ngspice
+from tripscreen.qcrit import qcrit, replay, study
+from tripscreen.qcrit.strike import Pulse
 
 CORNER = kit.corner("typ")
 NETLIST = None

@@ -6,8 +6,9 @@ import re
 import pytest
 
 from conftest import FIXTURES, copy_exported
-from tripscreen import deck, kit, study
-from tripscreen.strike import Pulse
+from tripscreen import deck, kit
+from tripscreen.qcrit import study
+from tripscreen.qcrit.strike import Pulse
 
 KINDS = {"title", "comment", "include", "tran", "print", "source", "instance", "subckt",
          "end", "gate", "supply", "ground", "tie", "resistor", "capacitor", "ends"}

@@ -7,8 +7,9 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from tripscreen import deck, delays, kit, libwrite, stages
-from tripscreen.delays import DelaysError
+from tripscreen import deck, kit, libfile
+from tripscreen.timing import delays, stages
+from tripscreen.timing.delays import DelaysError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "delays"
@@ -605,7 +606,7 @@ def test_deck_source_is_our_driver_waveform_at_the_sdc_slew(tmp_path):
     lib = ROOT / "build" / "lib" / "typ" / "trip_screen_typ.lib"
     if not lib.is_file():
         pytest.fail(f"{lib} not found: the library was not characterized (make library)")
-    values = libwrite.read_liberty_values(lib)
+    values = libfile.read_liberty_values(lib)
     task, _ = delays.path_deck(FIXTURES / "inv_chain_typ", kit.screen_path("inv_chain"), TYP,
                                values, "rise", "open")
     result = delays.run_deck(task, tmp_path)

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from conftest import apply_patch
-from tripscreen import design_matrix
-from tripscreen.design_matrix import COLUMNS, DesignError
+from tripscreen.qcrit import design_matrix
+from tripscreen.qcrit.design_matrix import COLUMNS, DesignError
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "unfolded_column.patch"
@@ -120,11 +120,12 @@ def test_main_fails_on_an_unfolded_column(monkeypatch, capsys):
 
 
 def test_unfolded_column_patch_makes_the_module_fail(tmp_path):
-    target = tmp_path / "tripscreen"
-    target.mkdir()
-    shutil.copy(ROOT / "tripscreen" / "design_matrix.py", target / "design_matrix.py")
+    target = tmp_path / "tripscreen" / "qcrit"
+    target.mkdir(parents=True)
+    shutil.copy(ROOT / "tripscreen" / "qcrit" / "design_matrix.py", target / "design_matrix.py")
     apply_patch(PATCH, tmp_path)
-    assert (target / "design_matrix.py").read_text() != (ROOT / "tripscreen" / "design_matrix.py").read_text()
+    assert ((target / "design_matrix.py").read_text()
+            != (ROOT / "tripscreen" / "qcrit" / "design_matrix.py").read_text())
 
     run = subprocess.run([sys.executable, str(target / "design_matrix.py")],
                          capture_output=True, text=True)

@@ -8,9 +8,9 @@ import pandas as pd
 import pytest
 from scipy.stats import t as scipy_t
 
-from tripscreen import design_matrix, effects
-from tripscreen.design_matrix import COLUMNS
-from tripscreen.effects import EffectsError
+from tripscreen.qcrit import design_matrix, effects
+from tripscreen.qcrit.design_matrix import COLUMNS
+from tripscreen.qcrit.effects import EffectsError
 
 MATRIX = design_matrix.design()
 

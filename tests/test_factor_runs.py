@@ -3,8 +3,9 @@ import re
 
 import pytest
 
-from tripscreen import deck, factors, kit, ngspice, screen, study
-from tripscreen.strike import Pulse
+from tripscreen import deck, kit, ngspice
+from tripscreen.qcrit import factors, screen, study
+from tripscreen.qcrit.strike import Pulse
 
 pytestmark = pytest.mark.ngspice
 

@@ -3,8 +3,9 @@ import difflib
 
 import pytest
 
-from tripscreen import factors, kit, ngspice, study
-from tripscreen.strike import fwhm_double, fwhm_sqrt
+from tripscreen.qcrit import factors, study
+from tripscreen import kit, ngspice
+from tripscreen.qcrit.strike import fwhm_double, fwhm_sqrt
 
 TYP = kit.corner("typ")
 VTH = {"nmos": 0.45, "pmos": 0.44}

@@ -8,7 +8,6 @@ import subprocess
 import pytest
 
 from tripscreen import kit
-
 from conftest import CASES, FIXTURES, ROOT
 
 DESIGN = FIXTURES / "screen_top_typ"

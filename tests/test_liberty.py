@@ -4,7 +4,8 @@ import json
 import pytest
 
 from test_libwrite import SMALL, library_from_case
-from tripscreen import kit, liberty, libwrite, nldm
+from tripscreen import kit, libfile
+from tripscreen.charlib import liberty, libwrite, nldm
 
 TYP = kit.corner("typ")
 LEVELS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
@@ -73,7 +74,7 @@ def test_written_driver_waveform_spans_each_row_slew(tmp_path, monkeypatch):
             "seconds": 0.0}
     path, _ = liberty.write_library(data, tmp_path)
 
-    wave = libwrite.read_liberty_values(path)["normalized_driver_waveform"]
+    wave = libfile.read_liberty_values(path)["normalized_driver_waveform"]
     assert wave["index_1"] == list(liberty.FIRST_WAVE_SLEWS_NS)
     low, high = wave["index_2"].index(0.2), wave["index_2"].index(0.8)
     for slew, row in zip(wave["index_1"], wave["values"], strict=True):
@@ -565,7 +566,8 @@ def test_gate_without_a_characterized_library_fails(tmp_path):
 
 # second calculation and the one-stage bound
 
-from tripscreen import onestage, secondcalc  # noqa: E402
+from tripscreen.charlib import secondcalc  # noqa: E402
+from tripscreen.timing import onestage  # noqa: E402
 
 
 @pytest.mark.parametrize("ours, passes", [(10.99, True), (11.01, False), (9.01, True),
@@ -643,11 +645,11 @@ def test_characterization_pickle_loads_outside_its_command():
     import pickle
     path = kit.ROOT / "build" / "lib" / "typ" / liberty.CHARACTERIZED
     if not path.is_file():
-        pytest.fail(f"{path} not found (python -m tripscreen.liberty --corner typ)")
+        pytest.fail(f"{path} not found (python -m tripscreen.charlib.liberty --corner typ)")
     with open(path, "rb") as handle:
         data = pickle.load(handle)
     units = [result["unit"] for result in data["results"] if "unit" in result]
-    assert units and all(type(unit).__module__ == "tripscreen.liberty" for unit in units)
+    assert units and all(type(unit).__module__ == "tripscreen.charlib.liberty" for unit in units)
 
 
 @pytest.mark.library

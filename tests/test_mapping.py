@@ -2,8 +2,9 @@ from collections import Counter
 
 import pytest
 
-from tripscreen import kit, mapping
-from tripscreen.mapping import MappingError
+from tripscreen import kit
+from tripscreen.timing import mapping
+from tripscreen.timing.mapping import MappingError
 
 OUR_LIBRARY = kit.ROOT / "build" / "lib" / "typ" / "trip_screen_typ.lib"
 CELLS = {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xor2_1"}
@@ -215,7 +216,7 @@ def test_sta_log_without_the_path_fails(tmp_path):
 def test_mix_top_maps_onto_our_library_and_is_proven(tmp_path):
     if not OUR_LIBRARY.is_file():
         pytest.fail(f"{OUR_LIBRARY} not found: the library was not characterized "
-                    "(python -m tripscreen.liberty --corner typ)")
+                    "(python -m tripscreen.charlib.liberty --corner typ)")
     design = mapping.DESIGNS["mix_top"]
     mapped = mapping.prove(mapping.map_design(design, OUR_LIBRARY, tmp_path), OUR_LIBRARY)
     assert set(mapped.cells) <= mapping.library_cells(OUR_LIBRARY)

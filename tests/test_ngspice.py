@@ -6,8 +6,9 @@ import re
 import pytest
 from scipy.integrate import quad
 
-from tripscreen import deck, kit, ngspice, study
-from tripscreen.strike import Pulse
+from tripscreen import deck, kit, ngspice
+from tripscreen.qcrit import study
+from tripscreen.qcrit.strike import Pulse
 
 pytestmark = pytest.mark.ngspice
 

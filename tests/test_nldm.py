@@ -1,11 +1,11 @@
-"""Tests of the NLDM tables and refinement in tripscreen.nldm, with scripted simulations."""
+"""Tests of the NLDM tables and refinement in tripscreen.charlib.nldm, with scripted simulations."""
 
 import math
 
 import pytest
 
-from tripscreen import nldm
-from tripscreen.nldm import (
+from tripscreen.charlib import nldm
+from tripscreen.charlib.nldm import (
     FIRST_LOADS_PF,
     FIRST_SLEWS_NS,
     MAX_PASSES,

@@ -7,13 +7,13 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from tripscreen import paper
-from tripscreen.paper import LETTERS, PaperError
+from tripscreen.qcrit import paper
+from tripscreen.qcrit.paper import LETTERS, PaperError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TOOL = ROOT / "tools" / "extract_paper_table.py"
-COMMITTED = ROOT / "tripscreen" / "data" / "paper_rankings.csv"
+COMMITTED = ROOT / "tripscreen" / "qcrit" / "data" / "paper_rankings.csv"
 
 # ranks made up for tests/cases/paper_table_small.md
 SMALL_INV_22 = [2, 5, 9, 14, 1, 7, 3, 12, 6, 10, 4, 15, 8, 11, 13]

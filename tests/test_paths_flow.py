@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from tripscreen import kit, spef
-from tripscreen.stages import parse_dcalc
+from tripscreen.timing.stages import parse_dcalc
 
 from conftest import FIXTURES, ROOT
 

@@ -1,12 +1,13 @@
-"""Tests of the trial probe in tripscreen.probe, on scripted waveforms and the committed export."""
+"""Tests of the trial probe in tripscreen.qcrit.probe, on scripted waveforms and the committed export."""
 
 import math
 
 import numpy as np
 import pytest
 
-from tripscreen import kit, probe
-from tripscreen.probe import ProbeError
+from tripscreen import kit
+from tripscreen.qcrit import probe
+from tripscreen.qcrit.probe import ProbeError
 
 
 # time past half

@@ -1,10 +1,10 @@
-"""Tests of the Qcrit search in tripscreen.qcrit, with scripted flips."""
+"""Tests of the Qcrit search in tripscreen.qcrit.qcrit, with scripted flips."""
 
 import math
 
 import pytest
 
-from tripscreen.qcrit import (
+from tripscreen.qcrit.qcrit import (
     FLOOR,
     NoUpset,
     QcritError,

@@ -5,10 +5,11 @@ import shutil
 
 import pytest
 
-from tripscreen import report, study
+from tripscreen import report
+from tripscreen.qcrit import study
 from tripscreen.__main__ import main
-from tripscreen.replay import QCRIT_FIELDS as CSV_FIELDS, read_qcrit
-from tripscreen.replay import FIELDS as REPLAY_FIELDS, write_table
+from tripscreen.qcrit.replay import QCRIT_FIELDS as CSV_FIELDS, read_qcrit
+from tripscreen.qcrit.replay import FIELDS as REPLAY_FIELDS, write_table
 
 ROW = {"path": "inv_chain", "corner": "typ", "shape": "double", "transistor": "nmos",
        "input_level": "0", "output_high": "0", "qcrit_fc": "48.8125", "low_fc": "48.7500",
@@ -161,7 +162,7 @@ def test_screen_report_gives_what_the_probe_of_the_outlier_shows(tmp_path, cases
     screen_build(tmp_path, cases)
     text = screen_text(tmp_path)
     assert "t28 was run again at the path median (62.8 fC) and 0.2 fC below and above its " \
-        "Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`" in text
+        "Qcrit by `python -m tripscreen.qcrit.probe --path nand_nor --corner typ --outliers`" in text
     assert "| Node | Rest (V) | 62.8 fC | 417.05 fC | 417.45 fC |" in text
     assert "| struck | 1.080 | -0.900 V, 250 ps | -1.100 V, 330 ps | -1.101 V, 330 ps |" in text
     assert ("At the median charge the struck node reaches -0.90 V and stays past half for "
@@ -199,7 +200,7 @@ def test_screen_report_without_the_probe_of_an_outlier_fails(tmp_path, cases, mo
     monkeypatch.chdir(tmp_path)
     screen_build(tmp_path, cases)
     (tmp_path / "build" / "screen" / "typ" / "nand_nor" / "probe" / "t28.csv").unlink()
-    with pytest.raises(SystemExit, match="python -m tripscreen.probe --path nand_nor --corner "
+    with pytest.raises(SystemExit, match="python -m tripscreen.qcrit.probe --path nand_nor --corner "
                                          "typ --outliers"):
         screen_text(tmp_path)
 

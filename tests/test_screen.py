@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from tripscreen import design_matrix, effects, kit, ngspice, qcrit, screen, study
+from tripscreen.qcrit import design_matrix, effects, qcrit, screen, study
+from tripscreen import kit, ngspice
 from tripscreen.__main__ import main
 
 TYP = kit.corner("typ")
@@ -35,7 +36,7 @@ def write_qcrit(folder, rows):
     table = folder / "qcrit" / "typ.csv"
     table.parent.mkdir(parents=True)
     with open(table, "w", newline="") as handle:
-        from tripscreen.replay import QCRIT_FIELDS
+        from tripscreen.qcrit.replay import QCRIT_FIELDS
         writer = csv.DictWriter(handle, QCRIT_FIELDS)
         writer.writeheader()
         writer.writerows(rows)

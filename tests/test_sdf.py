@@ -1,4 +1,4 @@
-"""Tests of the SDF round trip in tripscreen.sdf."""
+"""Tests of the SDF round trip in tripscreen.timing.sdf."""
 
 import importlib.util
 import re
@@ -7,8 +7,10 @@ from decimal import Decimal
 
 import pytest
 
-from tripscreen import kit, nldm, sdf, stages
-from tripscreen.sdf import SdfError
+from tripscreen import kit
+from tripscreen.charlib import nldm
+from tripscreen.timing import sdf, stages
+from tripscreen.timing.sdf import SdfError
 
 CASE = kit.ROOT / "tests" / "cases" / "sdf"
 SDF = CASE / "screen_top_typ.sdf"
@@ -527,8 +529,8 @@ def test_command_line_failure_exits_1(tmp_path, capsys):
 # real runs, after the library is characterized and mapped (make library)
 
 def need_library():
-    for path, command in ((OUR_LIBRARY, "python -m tripscreen.liberty --corner typ"),
-                          (MAPPED, "python -m tripscreen.mapping --lib "
+    for path, command in ((OUR_LIBRARY, "python -m tripscreen.charlib.liberty --corner typ"),
+                          (MAPPED, "python -m tripscreen.timing.mapping --lib "
                                    "build/lib/typ/trip_screen_typ.lib --out build/map/typ")):
         if not path.is_file():
             pytest.fail(f"{path} not found ({command})")

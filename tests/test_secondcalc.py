@@ -1,8 +1,9 @@
-"""Tests of the second calculation's delay decks in tripscreen.secondcalc."""
+"""Tests of the second calculation's delay decks in tripscreen.charlib.secondcalc."""
 
 import pytest
 
-from tripscreen import kit, secondcalc
+from tripscreen import kit
+from tripscreen.charlib import secondcalc
 
 # output function of each cell and the level held on its other input
 HELD = {

@@ -7,8 +7,9 @@ import re
 
 import pytest
 
-from tripscreen import deck, factors, kit, ngspice, screen, session, study
-from tripscreen.strike import Pulse
+from tripscreen import deck, kit, ngspice
+from tripscreen.qcrit import factors, screen, session, study
+from tripscreen.qcrit.strike import Pulse
 
 TYP = kit.corner("typ")
 # inv_chain, double exponential, NMOS strike: fresh runs put Qcrit at 45.625 fC

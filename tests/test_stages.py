@@ -1,4 +1,4 @@
-"""Tests of the report_dcalc reader in tripscreen.stages."""
+"""Tests of the report_dcalc reader in tripscreen.timing.stages."""
 
 import subprocess
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from tripscreen.stages import (COLUMNS, MERGED_COLUMNS, StagesError, main, merge, parse_dcalc,
+from tripscreen.timing.stages import (COLUMNS, MERGED_COLUMNS, StagesError, main, merge, parse_dcalc,
                                path_arrival_ps)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,7 +169,7 @@ def test_arc_without_sense_fails(tmp_path):
 
 def test_module_entry_point_fails_cleanly(tmp_path):
     result = subprocess.run(
-        [sys.executable, "-m", "tripscreen.stages", "--kit", str(tmp_path / "absent.txt"),
+        [sys.executable, "-m", "tripscreen.timing.stages", "--kit", str(tmp_path / "absent.txt"),
          "--own", str(own_copy(tmp_path)), "--out", str(tmp_path / "stages.csv")],
         cwd=ROOT, capture_output=True, text=True,
     )

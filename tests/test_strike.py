@@ -1,4 +1,4 @@
-"""Tests of the strike-current shapes in tripscreen.strike."""
+"""Tests of the strike-current shapes in tripscreen.qcrit.strike."""
 
 import math
 import re
@@ -8,7 +8,7 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import minimize_scalar
 
-from tripscreen.strike import (
+from tripscreen.qcrit.strike import (
     Pulse,
     double_exponential,
     fwhm_double,

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import deck, design_matrix, effects, factors, kit, ngspice, paper, pool, qcrit, replay, \
-    screen, study
+from . import deck, kit, ngspice, pool
+from .qcrit import design_matrix, effects, factors, paper, qcrit, replay, screen, study
 
 BUILD = study.BUILD
 WARM_FROM = "typ"

@@ -149,3 +149,16 @@ if __name__ == "__main__":
         main()
     except KitError as error:
         raise SystemExit(f"error: {error}")
+
+
+def cell_spice():
+    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def write_rows(path, rows, fields=None):
+    import csv
+    fields = fields or (list(rows[0]) if rows else [])
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fields)
+        writer.writeheader()
+        writer.writerows(rows)

@@ -8,7 +8,8 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from . import effects, factors, kit, paper, qcrit, screen
+from . import kit
+from .qcrit import effects, factors, paper, qcrit, screen
 
 
 def commit():
@@ -212,7 +213,7 @@ def probe_lines(folder, path, corner_name, values):
     for item in found:
         table = folder / "probe" / f"{item['trial']}.csv"
         if not table.is_file():
-            raise SystemExit(f"error: no {table}; run python -m tripscreen.probe --path {path} "
+            raise SystemExit(f"error: no {table}; run python -m tripscreen.qcrit.probe --path {path} "
                              f"--corner {corner_name} --outliers")
         rows = read(table)
         charges = list(dict.fromkeys(row["charge_fc"] for row in rows))
@@ -226,7 +227,7 @@ def probe_lines(folder, path, corner_name, values):
             raise SystemExit(f"error: {table}: the runs beside Qcrit do not hold and flip")
 
         lines += ["", f"{item['trial']} was run again at the path median ({median} fC) and "
-                  f"0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path {path} "
+                  f"0.2 fC below and above its Qcrit by `python -m tripscreen.qcrit.probe --path {path} "
                   f"--corner {corner_name} --outliers`, which keeps the waveforms of each run. "
                   "For each stage output the table gives its extreme after the strike and the "
                   "time it spent past half the trial's supply.", "",
@@ -510,7 +511,7 @@ def kit_median(report_json, corner_name):
 
 
 def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stage=True):
-    from . import liberty
+    from .charlib import liberty
     corner = kit.corner(corner_name)
     lib_dir = Path(lib_dir)
     summary = json.loads((lib_dir / "summary.json").read_text())
@@ -536,8 +537,8 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
         "| Cell | Function | Area (µm²) | Arcs (related pin, sense, when) |",
         "|---|---|---|---|",
     ]
-    from . import libwrite
-    written = libwrite.read_liberty_values(lib_dir / f"trip_screen_{corner.name}.lib")
+    from . import libfile
+    written = libfile.read_liberty_values(lib_dir / f"trip_screen_{corner.name}.lib")
     for name, cell in written["cells"].items():
         output = next(pin for pin in cell["pins"].values() if pin["direction"] == "output")
         arcs = "; ".join(f"{arc['related_pin']} {arc['timing_sense']}"
@@ -600,9 +601,9 @@ def liberty_report(corner_name, command, lib_dir, report_json, level=1, one_stag
 
 
 def step_lines(path=Path("build/lib/steps.csv"), level=2):
-    """Section on the time step of a table point, from python -m tripscreen.liberty
+    """Section on the time step of a table point, from python -m tripscreen.charlib
     --step-check."""
-    from . import liberty, nldm
+    from .charlib import liberty, nldm
     try:
         rows = liberty.read_step_rows(path)
         checked, missed = liberty.step_verdict(rows)
@@ -677,7 +678,7 @@ def arcs_check(folder):
 def waveform_figures(folder):
     """Worst whole path and worst stage of our Liberty on the real decks at each corner, the
     listed stages, and the characterization's time, of one run."""
-    from . import delays
+    from .timing import delays
     figures = {}
     for name in kit.CORNERS:
         try:
@@ -713,7 +714,8 @@ def least_path_error(figures):
 
 
 def waveform_report(runs):
-    from . import delays, liberty
+    from .timing import delays
+    from .charlib import liberty
     if set(runs) != set(liberty.WAVEFORMS):
         raise SystemExit(f"error: the report needs one run of each of "
                          f"{', '.join(liberty.WAVEFORMS)}")
@@ -735,7 +737,7 @@ def waveform_report(runs):
         "arcs check and our delay decks drive the cells with it. Each waveform below was run in "
         "a clean clone with `make library WAVEFORM=CONDITION JOBS=2` (its characterization, "
         "unseen points, SDF round trip and one stage at three corners), then "
-        "`python -m tripscreen.delays --corner CORNER` at each corner, which measures the whole "
+        "`python -m tripscreen.timing.delays --corner CORNER` at each corner, which measures the whole "
         "paths whatever the listed stages of signoff/pending say, and "
         "`signoff run signoff/trip-screen-lib.toml --only arcs`. Written by "
         f"`python -m tripscreen.report waveforms` at commit {commit()}.", "",
@@ -802,7 +804,7 @@ def signed(value, places=1):
 
 def delays_corner_lines(corner_name, rows):
     """One corner of the delays report: the gate's figures, every stage, the listed stages."""
-    from . import delays
+    from .timing import delays
     corner = kit.corner(corner_name)
     stage_worst = delays.worst(delays.select(rows, "own", "real"))
     path_worst = delays.worst(delays.select(rows, "own", "real", whole=True))
@@ -876,7 +878,7 @@ def delays_corner_lines(corner_name, rows):
 
 
 def delays_report(command, out_dir=Path("build/delays"), paths_dir=Path("build/paths")):
-    from . import delays
+    from .timing import delays
     lines = [
         "# Stage delays against report_dcalc", "",
         f"Made by `{command}` at commit {commit()}. Each delay deck is the path that "

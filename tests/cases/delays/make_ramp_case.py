@@ -14,7 +14,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from tripscreen import delays, kit, liberty, libwrite, stages
+from tripscreen import kit, libfile
+from tripscreen.charlib import liberty
+from tripscreen.timing import delays, stages
 
 HERE = Path(__file__).resolve().parent
 PATH = "inv_chain"
@@ -53,7 +55,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     corner = kit.corner(CORNER)
-    values = libwrite.read_liberty_values(args.lib)
+    values = libfile.read_liberty_values(args.lib)
     measured, _, _, _ = delays.measure(corner, args.paths, values, args.jobs, modes=("real",),
                                        path_names=[PATH])
     own = stages.parse_dcalc(Path(args.paths) / PATH / delays.RECORDS["own"])

@@ -8,7 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tripscreen import libwrite, nldm, sdf
+from tripscreen import libfile
+from tripscreen.charlib import nldm
+from tripscreen.timing import sdf
 
 TOOL = "tests/cases/sdf/grid_cell_case.py"
 HERE = Path(__file__).resolve().parent
@@ -74,7 +76,7 @@ def cut(text, source):
 
 def side_tables(lib, edge="cell_fall"):
     """The A to X table of each side state and of the default arc, keyed by its when."""
-    pin = libwrite.read_liberty_values(lib)["cells"][CELL]["pins"]["X"]
+    pin = libfile.read_liberty_values(lib)["cells"][CELL]["pins"]["X"]
     tables = {}
     for arc in pin["timing"]:
         if arc["related_pin"] == "A":

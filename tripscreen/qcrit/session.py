@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import deck, kit, ngspice
+from .. import deck, kit, ngspice
 
 LIBRARY = "libngspice.so"
 # Output that libngspice writes past its callbacks, and the child's own errors.
@@ -115,7 +115,7 @@ class Session:
                                                           env.get("PYTHONPATH")]))
         with open(self.folder / STRAY, "w") as stray:
             self.process = subprocess.Popen(
-                [sys.executable, "-m", "tripscreen.session", str(self.library.resolve())],
+                [sys.executable, "-m", "tripscreen.qcrit.session", str(self.library.resolve())],
                 cwd=self.folder, env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                 stderr=stray)
         try:

@@ -13,9 +13,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import deck, kit, libwrite, ngspice, pool, stages
+from .. import deck, kit, libfile, ngspice, pool
+from ..libfile import edge_source
+from . import stages
 from .onestage import bound_ps
-from .secondcalc import edge_source
 
 BUILD = Path("build")
 SDC = kit.ROOT / "flow" / "screen_top.sdc"
@@ -845,7 +846,7 @@ def measure_lumped(corner, paths_dir, misses, inputs, jobs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.delays")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.timing.delays")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--paths", help="folder of the timed paths (build/paths/CORNER)")
@@ -874,7 +875,7 @@ def main(argv=None):
         if not lib.is_file():
             raise DelaysError(f"no library {lib}")
         records = {library: read_records(paths_dir, name) for library, name in RECORDS.items()}
-        values = libwrite.read_liberty_values(lib)
+        values = libfile.read_liberty_values(lib)
 
         measured, inputs, seconds, count = measure(corner, paths_dir, values, args.jobs)
         rows = compare([row for row in measured if row["deck"] == "real"], records["own"],
@@ -904,7 +905,7 @@ def main(argv=None):
               f"in all on {args.jobs} workers")
 
         failures, problems = check_results(out, corner.name, args.pending)
-    except (DelaysError, deck.DeckError, ngspice.SimulationError, libwrite.LibertyError,
+    except (DelaysError, deck.DeckError, ngspice.SimulationError, libfile.LibertyError,
             stages.StagesError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

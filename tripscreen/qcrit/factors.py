@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from .deck import END_LOAD, FANOUT_SUFFIX, SECOND_PREFIX, WIRE_PREFIX
+from ..deck import END_LOAD, FANOUT_SUFFIX, SECOND_PREFIX, WIRE_PREFIX
 from .design_matrix import COLUMNS
 from .strike import BASE_TAU_FALL, BASE_TAU_RISE, Pulse, tau_equal_width
 

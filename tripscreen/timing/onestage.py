@@ -7,8 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import deck, kit, libwrite, liberty, ngspice, stages
-from .secondcalc import edge_source
+from .. import deck, kit, libfile, ngspice
+from ..libfile import edge_source
+from . import stages
 
 SLEW_NS = 0.0966
 FALL_START = 0.6e-9
@@ -33,7 +34,7 @@ def spice(values, corner, folder):
     for time, volts in zip(later[::2], later[1::2]):
         points += [f"{float(time) + FALL_START:.6e}", volts]
     text = deck.render("one_stage.sp", corner=corner.name, header=deck.model_header(corner),
-                       cells=liberty.cell_spice(), source="pwl(" + " ".join(points) + ")",
+                       cells=kit.cell_spice(), source="pwl(" + " ".join(points) + ")",
                        stop=f"{2 * FALL_START:.4e}", half=f"{corner.vdd / 2:g}",
                        low=f"{0.2 * corner.vdd:g}", high=f"{0.8 * corner.vdd:g}")
     found = ngspice.run(text, folder, "one_stage")
@@ -71,7 +72,7 @@ def dcalc(lib, corner, folder):
 def measure(lib, corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    values = libwrite.read_liberty_values(lib)
+    values = libfile.read_liberty_values(lib)
     simulated = spice(values, corner, folder)
     timed = dcalc(lib, corner, folder)
     return compare(simulated, timed)
@@ -112,7 +113,7 @@ def check_pending(rows, corner_name, pending):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.onestage")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.timing.onestage")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--lib")
     parser.add_argument("--out")
@@ -124,7 +125,7 @@ def main(argv=None):
         if not lib.is_file():
             raise OneStageError(f"no library {lib}")
         rows = measure(lib, corner, Path("build/runs/one_stage") / corner.name)
-        liberty.write_rows(out, rows)
+        kit.write_rows(out, rows)
         for row in rows:
             verdict = "reported" if row["within"] == "" else \
                 f"{'within' if row['within'] else 'OUTSIDE'} {row['bound_ps']:.2f} ps"
@@ -132,7 +133,7 @@ def main(argv=None):
                   f"{row['dcalc_ps']:.2f} ps, error {row['error_ps']:+.2f} ps "
                   f"({row['error_pct']:+.1f}%), {verdict}")
         check_pending(rows, corner.name, kit.ROOT / "signoff" / "pending")
-    except (OneStageError, ngspice.SimulationError, libwrite.LibertyError,
+    except (OneStageError, ngspice.SimulationError, libfile.LibertyError,
             stages.StagesError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ def replay(rows, corner, root, make_setup=study.make_setup, signoff=False, jobs=
     """
     tasks = [(index, row, corner, str(root), signoff) for index, row in enumerate(rows)]
     if jobs > 1:
-        from . import pool
+        from .. import pool
         results = pool.run(_replay_task, tasks, jobs,
                            label=lambda task: f"replay {task[1]['path']} {task[1]['shape']} "
                                               f"{task[1]['transistor']}")

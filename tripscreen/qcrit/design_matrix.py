@@ -168,7 +168,7 @@ def table(matrix):
 
 def main(argv=None):
     if argv:
-        print("usage: python -m tripscreen.design_matrix (takes no arguments)", file=sys.stderr)
+        print("usage: python -m tripscreen.qcrit.design_matrix (takes no arguments)", file=sys.stderr)
         return 2
     try:
         matrix = design()

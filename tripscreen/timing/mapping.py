@@ -9,7 +9,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 FLOW = kit.ROOT / "flow"
 
@@ -343,7 +343,7 @@ def run(liberty, out):
 
 def main(argv=None):
     import argparse
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.mapping")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.timing.mapping")
     parser.add_argument("--lib", required=True, help="our Liberty, such as "
                         "build/lib/typ/trip_screen_typ.lib")
     parser.add_argument("--out", required=True, help="run folder, such as build/map/typ")

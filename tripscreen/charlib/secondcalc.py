@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import deck, kit, libwrite, liberty, ngspice, nldm
+from .. import deck, kit, libfile, ngspice
+from ..libfile import edge_source
+from . import liberty, nldm
 
 # the specification's 10% for leakage and energy, and 5% or 2 ps for a delay
 ENERGY_SHARE = 0.10
@@ -47,18 +49,6 @@ def leakage(values, corner, folder):
         spice_nw = -found["supply"] * corner.vdd * 1e9
         rows.append(("leakage", when, liberty_nw, spice_nw))
     return rows
-
-
-def edge_source(values, corner, slew_ns, rising):
-    """The library's own driver waveform, scaled to the slew, as a plain PWL."""
-    wave = values["normalized_driver_waveform"]
-    slews, voltages, times = wave["index_1"], wave["index_2"], wave["values"]
-    shape = [time / slews[0] for time in times[0]]
-    points = ["0", f"{0 if rising else corner.vdd:g}"]
-    for voltage, time in zip(voltages, shape):
-        level = voltage if rising else 1 - voltage
-        points += [f"{liberty.EDGE_START + time * slew_ns * 1e-9:.6e}", f"{level * corner.vdd:.6g}"]
-    return "pwl(" + " ".join(points) + ")"
 
 
 def transient(values, corner, cell, state, input_rising, output_rising, load_pf, folder, name):
@@ -148,7 +138,7 @@ def judge(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.secondcalc")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.charlib.secondcalc")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--lib")
     args = parser.parse_args(argv)
@@ -158,12 +148,12 @@ def main(argv=None):
     try:
         if not path.is_file():
             raise SecondCalculationError(f"no library {path}")
-        values = libwrite.read_liberty_values(path)
+        values = libfile.read_liberty_values(path)
         leaks = leakage(values, corner, folder)
         rows = leaks + energy(values, corner, folder,
                               {when: spice for _, when, _, spice in leaks}) \
             + delays(values, corner, folder)
-    except (SecondCalculationError, ngspice.SimulationError, libwrite.LibertyError,
+    except (SecondCalculationError, ngspice.SimulationError, libfile.LibertyError,
             liberty.CharacterizationError, nldm.TableError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

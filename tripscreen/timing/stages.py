@@ -6,6 +6,10 @@ from pathlib import Path
 
 import pandas as pd
 
+from ..records import (_HEADER, _NUMBER, HEADER_FORMAT, StagesError, _header,  # noqa: F401
+
+                       _number, _read_lines, path_arrival_ps)
+
 COLUMNS = [
     "path", "corner", "stage", "instance", "cell",
     "from_pin", "from_edge", "to_pin", "to_edge",
@@ -29,15 +33,7 @@ EDGES = {"^": "rise", "v": "fall"}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 INPUT_SLEW_INDEX = "input_net_transition"
 LOAD_INDEX = "total_output_net_capacitance"
-HEADER_FORMAT = "path NAME corner CORNER arrival_ps NUMBER"
 
-
-class StagesError(Exception):
-    pass
-
-
-_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-_HEADER = re.compile(r"path (\S+) corner (\S+) arrival_ps (\S+)")
 
 # line patterns, tried in order
 _PATTERNS = [
@@ -62,32 +58,6 @@ _PATTERNS = [
     ("driver", re.compile(r"Driver waveform slew = (\S+)")),
     ("dots", re.compile(r"\.+")),
 ]
-
-
-def _read_lines(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise StagesError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise StagesError(f"{path}: cannot read, {error}") from None
-    if not text.strip():
-        raise StagesError(f"{path}: file is empty")
-    return [line.rstrip() for line in text.splitlines()]
-
-
-def _number(path, line_number, line, text):
-    if not _NUMBER.fullmatch(text):
-        raise StagesError(f"{path}:{line_number}: bad number '{text}': '{line}'")
-    return float(text)
-
-
-def _header(path, line):
-    match = _HEADER.fullmatch(line)
-    if not match:
-        raise StagesError(f"{path}:1: first line must read '{HEADER_FORMAT}': '{line}'")
-    name, corner, arrival = match.groups()
-    return {"path": name, "corner": corner, "arrival_ps": _number(path, 1, line, arrival)}
 
 
 class _Reader:
@@ -339,11 +309,6 @@ def parse_dcalc(path):
     return pd.DataFrame(_read(path).rows, columns=COLUMNS)
 
 
-def path_arrival_ps(path):
-    lines = _read_lines(path)
-    return _header(path, lines[0])["arrival_ps"]
-
-
 def merge(kit_record, own_record):
     """Arcs of the kit's and our Liberty's records of one path; both must be there (R7)."""
     tables = []
@@ -363,7 +328,7 @@ def merge(kit_record, own_record):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.stages")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.timing.stages")
     parser.add_argument("--kit", required=True, help="dcalc_kit.txt of one path")
     parser.add_argument("--own", required=True, help="dcalc_own.txt of the same path")
     parser.add_argument("--out", required=True, help="CSV with one row per arc and record")

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pandas
 
-from . import design_matrix, effects, factors, kit, paper, pool, qcrit, replay, study
+from .. import kit, pool
+from . import design_matrix, effects, factors, paper, qcrit, replay, study
 
 BUILD = study.BUILD
 START_MODES = ("nominal", "cold", "warm")

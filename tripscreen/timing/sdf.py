@@ -10,7 +10,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, libwrite, stages
+from .. import kit, libfile
+from . import stages
 
 FLOW = kit.ROOT / "flow"
 DESIGN = "screen_top"
@@ -387,8 +388,8 @@ def liberty_arcs(lib):
     if not Path(lib).is_file():
         raise SdfError(f"{lib}: no such file")
     try:
-        cells = libwrite.read_liberty_values(lib)["cells"]
-    except libwrite.LibertyError as error:
+        cells = libfile.read_liberty_values(lib)["cells"]
+    except libfile.LibertyError as error:
         raise SdfError(f"{lib}: {error}") from None
     arcs = {}
     for cell_name, cell in cells.items():
@@ -724,7 +725,7 @@ def run(corner, lib, netlist, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.sdf")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.timing.sdf")
     parser.add_argument("--corner", required=True, choices=sorted(kit.CORNERS))
     parser.add_argument("--lib", help="our Liberty (build/lib/CORNER/trip_screen_CORNER.lib)")
     parser.add_argument("--netlist", help="mapped screen_top "

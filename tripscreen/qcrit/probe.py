@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, design_matrix, effects, factors, kit, ngspice, replay, screen, study
+from .. import deck, kit, ngspice
+from . import design_matrix, effects, factors, replay, screen, study
 
 FIELDS = ["trial", "charge_fc", "node", "rest_v", "extreme_v", "extreme_ps", "past_half_ps",
           "flipped"]
@@ -154,7 +155,7 @@ def probe_outliers(path, corner, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tripscreen.probe")
+    parser = argparse.ArgumentParser(prog="python -m tripscreen.qcrit.probe")
     parser.add_argument("--path", required=True, choices=sorted(kit.screen_paths()))
     parser.add_argument("--corner", default="typ", choices=sorted(kit.CORNERS))
     parser.add_argument("--trial")

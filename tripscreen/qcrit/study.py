@@ -7,7 +7,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck, factors, kit, ngspice, qcrit, session
+from .. import deck, kit, ngspice
+from . import factors, qcrit, session
 from .strike import Pulse
 
 BUILD = Path("build")
@@ -214,8 +215,8 @@ def find_qcrit(setup, shape, transistor, folder, failed_dir, runner="session", *
 
 
 def path_delay(path_dir):
-    from . import stages
-    return stages.path_arrival_ps(Path(path_dir) / "dcalc_kit.txt") * 1e-12
+    from .. import records
+    return records.path_arrival_ps(Path(path_dir) / "dcalc_kit.txt") * 1e-12
 
 
 def make_setup(path, corner, transistor, folder, signoff=False, netlist=None):

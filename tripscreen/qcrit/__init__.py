@@ -1,0 +1,1 @@
+"""The Qcrit method: strikes, searches, the screen and its analysis."""

@@ -36,25 +36,29 @@ The whole of `.ci/run` took 36 min 21 s, while a characterization ran on two to 
 | `python -m tripscreen screen --path inv_chain --corner typ --jobs N` | the 32 trials of one path and their replays, then effects, Lenth's margins, normal plot, paper comparison and bounds in build/screen/CORNER/PATH/ (`--start cold` from 1 fC into build/screen-cold, `--start nominal` from the nominal brackets into build/screen-nominal) |
 | `python -m tripscreen bench-search --path inv_chain --corner typ --jobs N` | the screen's 32 searches from 1 fC and from the nominal brackets in fresh processes, and warm in sessions, side by side without replays, into build/bench/; exits non-zero when two ways differ by more than 0.1 fC |
 | `python -m tripscreen effects --path nand_nor --corner typ` | the effects, margins, plot, comparison and bounds again from a finished screen's trials.csv, with no ngspice run |
-| `python -m tripscreen.probe --path nand_nor --corner typ --outliers` | every trial more than five times from the path's median, run at the median and 0.2 fC below and above its Qcrit, with each stage output's extreme and time past half in build/screen/CORNER/PATH/probe/TRIAL.csv |
+| `python -m tripscreen.qcrit.probe --path nand_nor --corner typ --outliers` | every trial more than five times from the path's median, run at the median and 0.2 fC below and above its Qcrit, with each stage output's extreme and time past half in build/screen/CORNER/PATH/probe/TRIAL.csv |
 | `python -m tripscreen qcrit --corner typ` | nominal Qcrit of every path, both pulse shapes and both struck transistors |
 | `python -m tripscreen qcrit --corner typ --path inv_chain --second-level real` | the same searches with the real second-level gates in place of the lumped load (build/qcrit/typ_real.csv), which reports/qcrit_typ.md sets beside the lumped ones |
-| `python -m tripscreen.liberty --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast); `--waveform fanout4x4` takes the driver waveform from an inv_1 into four inv_1 that each drive four (the Makefile's `WAVEFORM`) |
-| `python -m tripscreen.liberty --corner typ --step-check --jobs N` | the two xor2_1 points of the old step row and the largest input slew at the first ten loads of every arc edge at typ, with our stepping and with 4000 uniform steps, into build/lib/steps.csv; exits non-zero when a row point or one of the worst three of the sweep is off by more than 0.5% |
-| `python -m tripscreen.liberty --corner C --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
-| `python -m tripscreen.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
-| `python -m tripscreen.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, each unconditional xor2_1 entry set to the slower of its side states, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
-| `python -m tripscreen.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
-| `python -m tripscreen.delays --corner C --jobs N` | the stage-delay proof at one corner: delay decks of the three paths, both edges, real and open second level, against report_dcalc with both Liberty files; exits non-zero when a whole path misses 10% or a stage miss and its pending row disagree (`--check` judges the written build/delays/C.csv again without ngspice, `--rows` prints the signoff/pending rows of its listed stages) |
+| `python -m tripscreen.charlib --corner C --jobs N` | characterizes inv_1, buf_1, nand2_1, nor2_1 and xor2_1 into build/lib/C/trip_screen_C.lib (C is typ, slow or fast); `--waveform fanout4x4` takes the driver waveform from an inv_1 into four inv_1 that each drive four (the Makefile's `WAVEFORM`) |
+| `python -m tripscreen.charlib --corner typ --step-check --jobs N` | the two xor2_1 points of the old step row and the largest input slew at the first ten loads of every arc edge at typ, with our stepping and with 4000 uniform steps, into build/lib/steps.csv; exits non-zero when a row point or one of the worst three of the sweep is off by more than 0.5% |
+| `python -m tripscreen.charlib --corner C --gate` | the accuracy gate: every written cell met every unseen point, and a cell left out stands in signoff/pending |
+| `python -m tripscreen.timing.stages --kit K --own O --out F` | the arcs of both report_dcalc records of one path (dcalc_kit.txt and dcalc_own.txt) as one stages.csv |
+| `python -m tripscreen.timing.sdf --corner C` | SDF of the mapped screen_top with our Liberty of the corner, each unconditional xor2_1 entry set to the slower of its side states, read back, every path-cell IOPATH against report_dcalc, in build/sdf/C |
+| `python -m tripscreen.charlib.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
+| `python -m tripscreen.timing.delays --corner C --jobs N` | the stage-delay proof at one corner: delay decks of the three paths, both edges, real and open second level, against report_dcalc with both Liberty files; exits non-zero when a whole path misses 10% or a stage miss and its pending row disagree (`--check` judges the written build/delays/C.csv again without ngspice, `--rows` prints the signoff/pending rows of its listed stages) |
 | `python -m tripscreen.report waveforms --run fanout4=DIR --run fanout4x4=DIR --out reports/waveforms.md` | the two driver waveforms side by side, from two clones that each ran `make library WAVEFORM=…`, the delays at each corner and signoff's arcs check |
 | `make flows` | report_dcalc at fast with our Liberty from the flow without *RES and without held edges, and with each fault mended alone, for reports/delays.md |
-| `python -m tripscreen.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
+| `python -m tripscreen.timing.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
 | `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
-| `python -m tripscreen.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
+| `python -m tripscreen.timing.mapping --lib LIB --out DIR` | Yosys maps the designs with our Liberty alone, proves equivalence, and OpenSTA times the result |
+
+## Code layout
+
+The package is a base with three wings over it, as the plan's Code layout gives. The base, tripscreen/, holds the kit and its corners (kit.py, which also names the kit's cell netlist), one ngspice run (ngspice.py), the worker pool, the deck templates' renderer and the exported-deck parser (deck.py), the header of a report_dcalc record (records.py), the SPEF writer and the Liberty reader with the driver edge that a library carries (libfile.py). tripscreen/qcrit/ holds the Qcrit method (strike shapes, the search in qcrit.py, sessions, factor levels, design matrix, screen, effects, paper comparison, replay, probes), tripscreen/charlib/ the characterizer (`python -m tripscreen.charlib`, its Liberty writer and second calculation) and tripscreen/timing/ timing with our Liberty (report_dcalc records, delay decks and their gate, the one stage, the SDF round trip, mapping). report.py and the command line (`python -m tripscreen`) sit on top and use the wings. tests/test_layout.py holds that no wing imports another and that the base imports no wing.
 
 ## Qcrit searches
 
-Each Qcrit search runs in one ngspice session. The worker starts a child process in its run folder (`python -m tripscreen.session`), which loads libngspice, the ngspice 45 shared library beside the ngspice binary, through a thin ctypes binding of ngSpice_Init, ngSpice_Circ and ngSpice_Command. The deck is loaded once, and each later run sends `alterparam` with the new charge, `reset` and the deck's control lines again, so that column F's `alter` commands follow every reset. We wrote the binding rather than take one from the registry because the four calls are all we use, and a child process per session keeps libngspice's global state out of the worker: a failed, crashed or hung run ends that process, and the worker's next search starts clean. The session reads the kit's .spiceinit with `set num_threads=1`, and it fails when it did not. A replay stays a fresh deck in a fresh process.
+Each Qcrit search runs in one ngspice session. The worker starts a child process in its run folder (`python -m tripscreen.qcrit.session`), which loads libngspice, the ngspice 45 shared library beside the ngspice binary, through a thin ctypes binding of ngSpice_Init, ngSpice_Circ and ngSpice_Command. The deck is loaded once, and each later run sends `alterparam` with the new charge, `reset` and the deck's control lines again, so that column F's `alter` commands follow every reset. We wrote the binding rather than take one from the registry because the four calls are all we use, and a child process per session keeps libngspice's global state out of the worker: a failed, crashed or hung run ends that process, and the worker's next search starts clean. The session reads the kit's .spiceinit with `set num_threads=1`, and it fails when it did not. A replay stays a fresh deck in a fresh process.
 
 A search starts cold at 1 fC, or warm from a guess with a bracket around it. The nominal searches at slow and fast start from the typ value of the same path, shape and transistor (a first half-width of 15% of it). In the screen, the first 16 trials start from the low end of the nominal bracket, and each fold-over trial from the linear prediction of its mirror, its own nominal Qcrit plus its mirror's nominal Qcrit less the mirror's Qcrit (a first half-width of 5%). A warm bracket is proved by a run below that holds and one above that flips, and widened by doubling when it does not hold, so a wrong guess costs runs and never changes a value.
 
