@@ -18,9 +18,10 @@ export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
 SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
-SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml
+SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml signoff/trip-screen-io.toml
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
+	pads pads-sample pads-report \
 	screen-cold liberty-report delays-report search-report report pending clean flows
 
 study: report
@@ -102,6 +103,40 @@ build/qcrit/%_real.csv: build/paths/%/screen_paths_real.sp build/qcrit/%.csv
 qcrit: build/qcrit/$(CORNER).csv
 replay: build/replay/$(CORNER).csv
 corners: $(CORNERS:%=build/replay/%.csv)
+
+# pad nodes: the run-time copy of the kit's pad netlist, probe, strike map, Qcrit and replay
+
+PAD_SOURCES = tripscreen/qcrit/pads.py tripscreen/qcrit/data/pad_nodes.csv templates/pad_*.sp
+# which pad nodes and shapes are searched: all of them, or the CI sample
+PAD_SELECTION ?= all
+PAD_ARGS_all =
+PAD_ARGS_sample = --node sg13g2_IOPadIn/padres_n/0 --node sg13g2_IOPadIn/padres_n/1 \
+	--node sg13g2_IOPadOut4mA/ngate/1 --shape double
+
+build/pads/pad_cells.sp: $(PAD_SOURCES) | $(PYTHON)
+	$(PYTHON) -m tripscreen.qcrit.pads cells
+
+build/pads/selection-$(PAD_SELECTION):
+	mkdir -p $(@D)
+	rm -f build/pads/selection-*
+	touch $@
+
+build/pads/%/probe.csv: build/pads/pad_cells.sp
+	$(PYTHON) -m tripscreen.qcrit.pads probe --corner $* --jobs $(JOBS)
+
+build/pads/%/map.csv: build/pads/pad_cells.sp
+	$(PYTHON) -m tripscreen.qcrit.pads map --corner $* --jobs $(JOBS)
+
+build/pads/%/qcrit.csv: build/pads/%/map.csv build/pads/selection-$(PAD_SELECTION)
+	$(PYTHON) -m tripscreen.qcrit.pads qcrit --corner $* --jobs $(JOBS) $(PAD_ARGS_$(PAD_SELECTION))
+
+build/pads/%/replay.csv: build/pads/%/qcrit.csv
+	$(PYTHON) -m tripscreen.qcrit.pads replay --corner $* --jobs $(JOBS)
+
+pads: $(CORNERS:%=build/pads/%/replay.csv)
+
+pads-sample:
+	$(MAKE) --no-print-directory pads PAD_SELECTION=sample
 
 # design matrix and screens
 
@@ -216,10 +251,13 @@ search-report: build/bench/search_typ_inv_chain.csv
 	$(PYTHON) -m tripscreen.report search --corner typ --path inv_chain \
 	  --command "$(BENCH_COMMAND)" --out reports/search.md
 
+pads-report: $(CORNERS:%=build/pads/%/probe.csv) pads
+	$(PYTHON) -m tripscreen.report pads --command "$(MADE_BY)" --out reports/qcrit_pads.md
+
 delays-report: library flows
 	$(PYTHON) -m tripscreen.report delays --command "$(MADE_BY)" --out reports/delays.md
 
-report: corners screen screen-cold liberty-report delays-report search-report \
+report: corners screen screen-cold liberty-report delays-report search-report pads-report \
 		build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
 	  $(PYTHON) -m tripscreen.qcrit.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
@@ -236,10 +274,11 @@ report: corners screen screen-cold liberty-report delays-report search-report \
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not library" tests
 
-# fixed sample: nominal Qcrit of every path at every corner, and the inv_chain screen at typ
-sample: corners matrix build/screen/typ/inv_chain/summary.json
+# fixed sample: nominal Qcrit of every path at every corner, the inv_chain screen at typ, and
+# the pad sample (padres_n at both pad levels and the output pad's ngate, double-exponential)
+sample: corners matrix build/screen/typ/inv_chain/summary.json pads-sample
 
-# one configuration judges the screen paths, the other our Liberty; both run whole
+# one configuration judges the screen paths, one our Liberty and one the pad nodes; each runs whole
 signoff: sample library
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \

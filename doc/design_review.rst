@@ -381,7 +381,7 @@ that covers it, or the pending key under which that check is still to be built.
        by taskset, beside the 250-step code on two other cores of the same
        machine: the characterization of the three corners took 998 s against
        821 s. The two points of the row came within 0.03% in delay and 0.10%
-       in slew of 4000 uniform steps, and the worst of 202 points of the
+       in slew of 4000 uniform steps, and the worst of 200 points of the
        largest-slew sweep at typ within 0.14%
        (``python -m tripscreen.charlib --corner typ --step-check``,
        reports/liberty_typ.md). The stage figures of signoff/pending moved by

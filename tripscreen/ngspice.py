@@ -41,8 +41,9 @@ def environment():
     return env
 
 
-def run(deck_text, folder, name="deck"):
-    """Write NAME.sp, run it, and return the measured and printed values."""
+def run(deck_text, folder, name="deck", seconds=HUNG_SECONDS):
+    """Write NAME.sp, run it, and return the measured and printed values; a run that takes
+    longer than seconds is ended and fails."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = prepare(folder)
@@ -51,9 +52,9 @@ def run(deck_text, folder, name="deck"):
     deck.write_text(deck_text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
-                                capture_output=True, text=True, timeout=HUNG_SECONDS)
+                                capture_output=True, text=True, timeout=seconds)
     except subprocess.TimeoutExpired:
-        log.write_text(f"ngspice hung for more than {HUNG_SECONDS} s\n")
+        log.write_text(f"ngspice hung for more than {seconds} s\n")
         raise SimulationError(f"{deck}: ngspice hung", folder) from None
     log.write_text(result.stdout + result.stderr)
     return parse_log(log, result.returncode)

@@ -445,7 +445,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
     parser.add_argument("kind", nargs="?", default="qcrit",
                         choices=["qcrit", "corners", "screen", "liberty", "liberty-corners",
-                                 "delays", "search", "waveforms"])
+                                 "delays", "search", "waveforms", "pads"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -456,7 +456,9 @@ def main(argv=None):
                              "characterized with that driver waveform")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.kind == "waveforms":
+    if args.kind == "pads":
+        Path(args.out).write_text(pads_report(args.command))
+    elif args.kind == "waveforms":
         runs = {}
         for entry in args.run:
             condition, _, folder = entry.partition("=")
@@ -646,6 +648,76 @@ def step_lines(path=Path("build/lib/steps.csv"), level=2):
             f"{float(row['reference_slew_ps']):.2f} | {float(row['slew_error_pct']):+.3f} | "
             f"{row['runs']} |")
     return lines
+
+
+def pads_report(command, root=Path("build/pads")):
+    from .qcrit import pads
+    tables = {}
+    for name in pads.PAD_CORNERS:
+        try:
+            tables[name] = {
+                "probe": pads.read_rows(root / name / "probe.csv", pads.PROBE_FIELDS),
+                "map": pads.read_rows(root / name / "map.csv", pads.MAP_FIELDS),
+                "qcrit": pads.read_rows(root / name / "qcrit.csv", pads.RESULT_FIELDS),
+                "replay": pads.read_rows(root / name / "replay.csv", pads.REPLAY_FIELDS)}
+        except pads.PadError as error:
+            raise SystemExit(f"error: {error}") from None
+    lines = [
+        "# Qcrit at sg13g2_io pad nodes", "",
+        f"Made by `{command}` at commit {commit()}. Each run is a fresh ngspice deck of "
+        "sg13g2_IOPadIn (pad held through 50 Ω, p2c into four inv_1) or sg13g2_IOPadOut4mA "
+        "(c2p from an inv_1, pad into 1 pF) with the kit's thick-oxide, diode and resistor "
+        "models at the corner. The decks run a copy of the kit's pad netlist in which four "
+        "dantenna diodes are left out (doc/pads.rst). A node is judged at half of its judged "
+        "output's own rail, and each deck reads back both supplies, the temperature and the "
+        "rest levels of the judged output and the struck node before the strike.", "",
+        "## Probe", "",
+        "One edge with no strike and one strike at the map charge per pad, with the run-time "
+        f"copy and with the kit's netlist unchanged, each with a time-out of {pads.PROBE_SECONDS} s.",
+        "", "| Corner | Pad | Run | Netlist | Outcome | Time (s) | Time points | Extreme (V) |",
+        "|---|---|---|---|---|---|---|---|"]
+    for name, table in tables.items():
+        for row in table["probe"]:
+            lines.append(f"| {name} | {row['pad']} | {row['run']} | {row['netlist']} | "
+                         f"{row['outcome']} | {row['seconds']} | {row['points'] or '-'} | "
+                         f"{row['extreme_v'] or '-'} |")
+    lines += ["", "## Strike map", "",
+              f"Every candidate node and state struck with {pads.MAP_CHARGE_FC:g} fC, the "
+              "search's ceiling. Only the nodes and states that upset here are searched.", "",
+              "| Corner | Pad | Node | State | Pull | Shape | Extreme (V) | Threshold (V) | "
+              "Upset |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, table in tables.items():
+        for row in table["map"]:
+            lines.append(f"| {name} | {row['pad']} | {row['node']} | {row['state']} | "
+                         f"{row['pull']} | {row['shape']} | {row['extreme_v']} | "
+                         f"{row['threshold_v']} | {'yes' if row['upset'] == '1' else 'no'} |")
+    lines += ["", "## Nominal Qcrit", "",
+              "The state is the pad level for sg13g2_IOPadIn and the c2p level for "
+              "sg13g2_IOPadOut4mA. A node that cannot upset is reported as no upset with the "
+              "extreme its judged output reached.", "",
+              "| Corner | Pad | Node | State | Shape | Qcrit (fC) | Runs | Replay below / above |",
+              "|---|---|---|---|---|---|---|---|"]
+    for name, table in tables.items():
+        replays = {(row["pad"], row["node"], row["state"], row["shape"], row["side"]): row
+                   for row in table["replay"]}
+        for row in table["qcrit"]:
+            if row["result"] == "qcrit":
+                key = (row["pad"], row["node"], row["state"], row["shape"])
+                sides = [replays.get(key + (side,)) for side in ("below", "above")]
+                if None in sides:
+                    raise SystemExit(f"error: {name} {' '.join(key)} has no replay")
+                replay = " / ".join(("flip" if side["flipped"] == "1" else "hold")
+                                    + (" MISS" if side["miss"] == "1" else "") for side in sides)
+                lines.append(f"| {name} | {row['pad']} | {row['node']} | {row['state']} | "
+                             f"{row['shape']} | {row['qcrit_fc']} | {row['runs']} | {replay} |")
+            else:
+                lines.append(f"| {name} | {row['pad']} | {row['node']} | {row['state']} | "
+                             f"{row['shape']} | no upset (extreme {row['extreme_v']} V against "
+                             f"{row['threshold_v']} V) | - | - |")
+    misses = sum(int(row["miss"]) for table in tables.values() for row in table["replay"])
+    lines += ["", f"Every reported Qcrit was replayed 0.2 fC below and above in fresh decks, with "
+              f"{misses} {'miss' if misses == 1 else 'misses'}."]
+    return "\n".join(lines) + "\n"
 
 
 def folder_commit(folder):

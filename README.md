@@ -14,10 +14,10 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, and the inv_chain screen at typ (32 trials with warm brackets, and 64 replays). After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the pad strike map with the double-exponential Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, with their replays. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit 558a168 (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
 
@@ -47,6 +47,11 @@ The whole of `.ci/run` took 36 min 21 s, while a characterization ran on two to 
 | `python -m tripscreen.charlib.secondcalc --corner typ` | leakage, internal energy and one delay a cell against separate decks |
 | `python -m tripscreen.timing.delays --corner C --jobs N` | the stage-delay proof at one corner: delay decks of the three paths, both edges, real and open second level, against report_dcalc with both Liberty files; exits non-zero when a whole path misses 10% or a stage miss and its pending row disagree (`--check` judges the written build/delays/C.csv again without ngspice, `--rows` prints the signoff/pending rows of its listed stages) |
 | `python -m tripscreen.report waveforms --run fanout4=DIR --run fanout4x4=DIR --out reports/waveforms.md` | the two driver waveforms side by side, from two clones that each ran `make library WAVEFORM=…`, the delays at each corner and signoff's arcs check |
+| `python -m tripscreen.qcrit.pads cells` | the run-time copy of the kit's sg13g2_io netlist, with four dantenna diodes left out and each net of the node table checked against it, in build/pads/pad_cells.sp |
+| `python -m tripscreen.qcrit.pads probe --corner C` | one edge and one strike of each pad, with the run-time copy and with the kit's netlist, each with a time-out of 120 s, in build/pads/C/probe.csv |
+| `python -m tripscreen.qcrit.pads map --corner C` | every candidate node of tripscreen/qcrit/data/pad_nodes.csv at its state, struck with 4096 fC, with the extreme of the judged output, in build/pads/C/map.csv |
+| `python -m tripscreen.qcrit.pads qcrit --corner C [--node PAD/NODE/STATE] [--shape S]` | the Qcrit search of every node and state that upset in the map, and "no upset" with the map's extreme for the others, in build/pads/C/qcrit.csv |
+| `python -m tripscreen.qcrit.pads replay --corner C` | each pad Qcrit 0.2 fC below and above in fresh decks (`--signoff` for signoff's pad_replay bench) |
 | `make flows` | report_dcalc at fast with our Liberty from the flow without *RES and without held edges, and with each fault mended alone, for reports/delays.md |
 | `python -m tripscreen.timing.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
 | `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
@@ -75,7 +80,7 @@ A search starts cold at 1 fC, or warm from a guess with a bracket around it. The
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are two. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, and signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are three. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, and signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
 In the CI run of cb4e9fa the worst whole paths of our Liberty were −3.4%, −2.8% and −5.9% at typ, slow and fast, and the worst stages −8.7%, −5.8% and −12.4%. Seventeen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
 

@@ -1,6 +1,6 @@
 # Screen at typ
 
-Made by `make study` at commit 982fd52, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
+Made by `make study` at commit 3971e6d, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
 
 The same estimates are also given for ln(Qcrit). The soft-error rate depends on Qcrit through an exponential, so it responds to relative changes of Qcrit. An ln effect of +0.10 means that the geometric mean Qcrit of the high trials is exp(0.10) = 1.105 times that of the low trials.
 
@@ -38,7 +38,7 @@ Spearman's rank correlation between the paths:
 
 ## inv_chain
 
-Trial Qcrit ranges from 34.5278 fC (t16) to 66.1030 fC (t12), with a median of 44.4622 fC.
+Trial Qcrit ranges from 34.5278 fC (t16) to 66.1030 fC (t12), with a median of 44.4656 fC.
 
 No trial is more than 5 times above or below the median.
 
@@ -46,49 +46,49 @@ Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NM
 
 | Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | Paper avg rank (INV) |
 |---|---|---|---|---|---|
-| A | channel length | -1.415 | -0.0284 | 9 | 8.5 |
-| B | channel width | +4.413 | +0.0954 | 3 | 3 |
-| C | Wp/Wn | +2.041 | +0.0465 | 7 | 8 |
-| D | diffusion length | +0.384 | +0.0062 | 12 | 11.6 |
-| E | supply | +14.582 (SME) | +0.3094 (SME) | 1 | 1.6 |
-| F | threshold voltage | -1.674 | -0.0282 | 8 | 5.4 |
-| G | Cpi | +0.107 | +0.0051 | 15 | 9 |
-| H | end load | +0.648 | +0.0107 | 11 | 14.9 |
-| I | fanout | +4.184 | +0.0850 | 5 | 6.1 |
-| J | pulse shape | -4.245 | -0.0901 | 4 | 5.1 |
+| A | channel length | -1.411 | -0.0283 | 9 | 8.5 |
+| B | channel width | +4.430 | +0.0958 | 3 | 3 |
+| C | Wp/Wn | +2.043 | +0.0465 | 7 | 8 |
+| D | diffusion length | +0.385 | +0.0062 | 12 | 11.6 |
+| E | supply | +14.590 (SME) | +0.3097 (SME) | 1 | 1.6 |
+| F | threshold voltage | -1.678 | -0.0284 | 8 | 5.4 |
+| G | Cpi | +0.106 | +0.0051 | 15 | 9 |
+| H | end load | +0.640 | +0.0106 | 11 | 14.9 |
+| I | fanout | +4.180 | +0.0849 | 5 | 6.1 |
+| J | pulse shape | -4.234 | -0.0899 | 4 | 5.1 |
 | K | temperature | -1.213 | -0.0213 | 10 | 9.6 |
-| L | track establishment time | +0.304 | +0.0028 | 13 | 13.6 |
-| M | collection time | +2.785 | +0.0560 | 6 | 8.5 |
-| N | struck transistor | +4.855 | +0.1032 | 2 | 1.8 |
-| O | none | +0.202 | +0.0055 | 14 | 13.3 |
+| L | track establishment time | +0.309 | +0.0029 | 13 | 13.6 |
+| M | collection time | +2.792 | +0.0562 | 6 | 8.5 |
+| N | struck transistor | +4.861 | +0.1033 | 2 | 1.8 |
+| O | none | +0.215 | +0.0057 | 14 | 13.3 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 2.317 | 5.956 | 12.092 | E | E |
-| ln(Qcrit) | 0.0424 | 0.1091 | 0.2214 | E | E |
+| Qcrit (fC) | 2.316 | 5.954 | 12.087 | E | E |
+| ln(Qcrit) | 0.0425 | 0.1092 | 0.2217 | E | E |
 
 Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -0.253 | -BM -CJ -DE -FK -GI -HN -LO |
-| 2fi:B | +2.214 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -0.934 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | +0.854 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | +0.357 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -1.004 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:A | -0.257 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +2.197 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -0.936 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | +0.853 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +0.348 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -1.000 | -AK -BE -CG -DM -HO -IJ -LN |
 | 2fi:G | -1.206 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | -2.843 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | -0.304 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | -0.157 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:H | -2.836 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -0.300 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -0.168 | -AC -BH -DL -EO -FI -GK -MN |
 | 2fi:K | -0.821 | -AF -BD -CI -EM -GJ -HL -NO |
-| 2fi:L | +0.059 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +1.077 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +0.388 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +1.297 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | +0.190 |  |
+| 2fi:L | +0.055 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +1.069 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +0.382 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +1.285 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | +0.206 |  |
 
 Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
 
@@ -108,94 +108,94 @@ Qcrit bounds (every column high, every column low) and the SER ratio of equation
 
 | Bound | Qcrit (fC) |
 |---|---|
-| all_high (t32) | 60.2948 |
+| all_high (t32) | 60.3377 |
 | all_low (t16) | 34.5278 |
 
 | Qs (fC) | SER ratio |
 |---|---|
-| 2 | 3.938e+05 |
-| 5 | 173 |
-| 10 | 13.15 |
-| 20 | 3.627 |
-| 50 | 1.674 |
+| 2 | 4.023e+05 |
+| 5 | 174.5 |
+| 10 | 13.21 |
+| 20 | 3.635 |
+| 50 | 1.676 |
 
-Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
+The first 16 searches started from the low end of the nominal bracket of their pulse shape and struck transistor, and each fold-over trial from the linear prediction of its mirror trial, each in one ngspice session. A warm bracket is proved by a run below that holds and one above that flips, and widened by doubling when it does not hold. The same 32 searches from a cold start at 1 fC:
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 4 | 10.4 | 334 | 152 | 64 | 0 | 0.066% |
-| cold (1 fC) | 4 | 16.1 | 514 | 243 | 64 | 0 | 0.066% |
+| warm brackets | 6 | 9.5 | 303 | 88 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 16.1 | 514 | 178 | 64 | 0 | 0.066% |
 
-The two starts give Qcrit values at most 0.0540 fC apart, within one bracket of 0.1 fC.
+The two starts give Qcrit values at most 0.0526 fC apart, within one bracket of 0.1 fC.
 
 ## nand_nor
 
-Trial Qcrit ranges from 27.0823 fC (t18) to 1372.9961 fC (t28), with a median of 63.4270 fC.
+Trial Qcrit ranges from 27.0617 fC (t18) to 1372.9928 fC (t28), with a median of 63.4131 fC.
 
-One trial is more than 5 times above or below the median of 63.4270 fC:
+One trial is more than 5 times above or below the median of 63.4131 fC:
 
 | Trial | Qcrit (fC) | Times the median | A | B | C | D | E | F | G | H | I | J | K | L | M | N | O |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| t28 | 1372.9961 | 21.6 | + | − | + | − | − | + | + | − | + | + | + | − | − | − | − |
+| t28 | 1372.9928 | 21.7 | + | − | + | − | − | + | + | − | + | + | + | − | − | − | − |
 
-t28 was run again at the path median (63.427 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
+t28 was run again at the path median (63.4131 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
 
-| Node | Rest (V) | 63.427 fC | 1372.8 fC | 1373.2 fC |
+| Node | Rest (V) | 63.4131 fC | 1372.79 fC | 1373.19 fC |
 |---|---|---|---|---|
 | struck | 1.080 | -0.914 V, 248 ps | -1.236 V, 345 ps | -1.236 V, 345 ps |
 | nn_stage2_Y | 0.000 | 0.836 V, 204 ps | 0.963 V, 342 ps | 0.963 V, 342 ps |
 | nn_stage3_Y | 1.080 | 0.729 V, 0 ps | 0.274 V, 220 ps | 0.274 V, 220 ps |
 | nn_stage4_Y | 0.000 | 0.007 V, 0 ps | 0.540 V, 0 ps | 0.540 V, 3 ps |
 
-At the median charge the struck node reaches -0.91 V and stays past half for 248 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.73 V and the output 0.007 V. From the median to 1372.8 fC the charge grows 21.6 times, while the struck node's extreme moves only from -0.91 V to -1.24 V and its time past half from 248 ps to 345 ps, and the output still stays short of half its supply there (0.5400 V).
+At the median charge the struck node reaches -0.91 V and stays past half for 248 ps, but the upset fades along the path: nn_stage3_Y reaches only 0.73 V and the output 0.007 V. From the median to 1372.79 fC the charge grows 21.6 times, while the struck node's extreme moves only from -0.91 V to -1.24 V and its time past half from 248 ps to 345 ps, and the output still stays short of half its supply there (0.5400 V).
 
 Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NMOS, 0.4410 V PMOS).
 
 | Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | Paper avg rank (NAND2) |
 |---|---|---|---|---|---|
-| A | channel length | +87.735 | +0.1915 | 6 | 8.5 |
-| B | channel width | -83.041 | -0.1432 | 7 | 3 |
-| C | Wp/Wn | +70.181 | +0.1283 | 11 | 8 |
-| D | diffusion length | -64.665 | -0.0593 | 13 | 11.6 |
-| E | supply | -88.286 | -0.0854 | 5 | 1.6 |
-| F | threshold voltage | +91.189 | +0.2667 | 4 | 5.4 |
-| G | Cpi | +61.455 | +0.0631 | 14 | 9 |
-| H | end load | -52.158 | +0.0231 | 15 | 14.9 |
-| I | fanout | +94.403 | +0.2735 | 3 | 6.1 |
-| J | pulse shape | +99.733 | +0.2782 | 2 | 5.1 |
-| K | temperature | +79.189 | +0.1342 | 8 | 9.6 |
-| L | track establishment time | -77.346 | -0.1193 | 9 | 13.6 |
-| M | collection time | -74.037 | -0.1279 | 10 | 8.5 |
-| N | struck transistor | -177.917 | -1.4246 (SME) | 1 | 1.8 |
-| O | none | -65.613 | -0.0703 | 12 | 13.3 |
+| A | channel length | +87.732 | +0.1915 | 6 | 8.5 |
+| B | channel width | -83.046 | -0.1433 | 7 | 3 |
+| C | Wp/Wn | +70.187 | +0.1284 | 11 | 8 |
+| D | diffusion length | -64.674 | -0.0594 | 13 | 11.6 |
+| E | supply | -88.283 | -0.0853 | 5 | 1.6 |
+| F | threshold voltage | +91.201 | +0.2668 | 4 | 5.4 |
+| G | Cpi | +61.455 | +0.0632 | 14 | 9 |
+| H | end load | -52.157 | +0.0231 | 15 | 14.9 |
+| I | fanout | +94.402 | +0.2734 | 3 | 6.1 |
+| J | pulse shape | +99.739 | +0.2784 | 2 | 5.1 |
+| K | temperature | +79.179 | +0.1341 | 8 | 9.6 |
+| L | track establishment time | -77.350 | -0.1192 | 9 | 13.6 |
+| M | collection time | -74.031 | -0.1277 | 10 | 8.5 |
+| N | struck transistor | -177.917 | -1.4247 (SME) | 1 | 1.8 |
+| O | none | -65.607 | -0.0704 | 12 | 13.3 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 118.783 | 305.342 | 619.888 | none | none |
-| ln(Qcrit) | 0.1922 | 0.4940 | 1.0030 | N | N |
+| Qcrit (fC) | 118.769 | 305.306 | 619.814 | none | none |
+| ln(Qcrit) | 0.1921 | 0.4939 | 1.0027 | N | N |
 
 Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -52.646 | -BM -CJ -DE -FK -GI -HN -LO |
-| 2fi:B | +69.529 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -86.802 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | +91.490 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | +61.578 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -78.051 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:A | -52.642 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | +69.534 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -86.808 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | +91.499 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +61.575 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -78.063 | -AK -BE -CG -DM -HO -IJ -LN |
 | 2fi:G | -99.946 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | +86.839 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | -65.220 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | -75.963 | -AC -BH -DL -EO -FI -GK -MN |
-| 2fi:K | -66.238 | -AF -BD -CI -EM -GJ -HL -NO |
-| 2fi:L | +92.112 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +103.260 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +59.429 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +80.796 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | -59.110 |  |
+| 2fi:H | +86.838 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -65.219 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -75.970 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -66.229 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | +92.117 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +103.254 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +59.428 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +80.791 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | -59.094 |  |
 
 Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
 
@@ -225,23 +225,23 @@ Qcrit bounds (every column high, every column low) and the SER ratio of equation
 
 | Bound | Qcrit (fC) |
 |---|---|
-| all_high (t32) | 44.9011 |
+| all_high (t32) | 44.8918 |
 | all_low (t16) | 84.9686 |
 
 | Qs (fC) | SER ratio |
 |---|---|
-| 2 | 5.018e+08 |
-| 5 | 3021 |
-| 10 | 54.97 |
-| 20 | 7.414 |
+| 2 | 5.042e+08 |
+| 5 | 3027 |
+| 10 | 55.02 |
+| 20 | 7.417 |
 | 50 | 2.229 |
 
-Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
+The first 16 searches started from the low end of the nominal bracket of their pulse shape and struck transistor, and each fold-over trial from the linear prediction of its mirror trial, each in one ngspice session. A warm bracket is proved by a run below that holds and one above that flips, and widened by doubling when it does not hold. The same 32 searches from a cold start at 1 fC:
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 4 | 11.5 | 368 | 236 | 64 | 0 | 0.066% |
-| cold (1 fC) | 4 | 17.4 | 558 | 409 | 64 | 0 | 0.066% |
+| warm brackets | 6 | 11.6 | 370 | 241 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 17.4 | 558 | 323 | 64 | 0 | 0.066% |
 
 The two starts give Qcrit values at most 0.0541 fC apart, within one bracket of 0.1 fC.
 
@@ -255,49 +255,49 @@ Threshold shift of column F: 10% of the vth that PSP reports at typ (0.4583 V NM
 
 | Column | Parameter | Effect (fC) | ln(Qcrit) effect | Rank | Paper avg rank (XOR2) |
 |---|---|---|---|---|---|
-| A | channel length | +2.409 | +0.0398 | 6 | 8.5 |
+| A | channel length | +2.411 | +0.0397 | 6 | 8.5 |
 | B | channel width | +4.850 (ME) | +0.1085 (ME) | 3 | 3 |
-| C | Wp/Wn | +0.030 | +0.0248 | 14 | 8 |
-| D | diffusion length | +0.612 | +0.0099 | 10 | 11.6 |
-| E | supply | +11.571 (SME) | +0.2517 (SME) | 2 | 1.6 |
-| F | threshold voltage | -0.389 | -0.0007 | 12 | 5.4 |
-| G | Cpi | +0.023 | +0.0021 | 15 | 9 |
-| H | end load | +0.967 | +0.0158 | 9 | 14.9 |
-| I | fanout | +3.027 | +0.0639 | 4 | 6.1 |
-| J | pulse shape | -2.664 | -0.0574 | 5 | 5.1 |
-| K | temperature | -1.426 | -0.0229 | 7 | 9.6 |
-| L | track establishment time | +0.546 | +0.0064 | 11 | 13.6 |
-| M | collection time | +1.398 | +0.0312 | 8 | 8.5 |
-| N | struck transistor | +30.189 (SME) | +0.6831 (SME) | 1 | 1.8 |
-| O | none | +0.346 | +0.0056 | 13 | 13.3 |
+| C | Wp/Wn | +0.027 | +0.0247 | 14 | 8 |
+| D | diffusion length | +0.607 | +0.0099 | 10 | 11.6 |
+| E | supply | +11.566 (SME) | +0.2516 (SME) | 2 | 1.6 |
+| F | threshold voltage | -0.401 | -0.0010 | 12 | 5.4 |
+| G | Cpi | +0.016 | +0.0020 | 15 | 9 |
+| H | end load | +0.976 | +0.0160 | 9 | 14.9 |
+| I | fanout | +3.021 | +0.0638 | 4 | 6.1 |
+| J | pulse shape | -2.662 | -0.0573 | 5 | 5.1 |
+| K | temperature | -1.418 | -0.0227 | 7 | 9.6 |
+| L | track establishment time | +0.545 | +0.0065 | 11 | 13.6 |
+| M | collection time | +1.394 | +0.0311 | 8 | 8.5 |
+| N | struck transistor | +30.194 (SME) | +0.6833 (SME) | 1 | 1.8 |
+| O | none | +0.353 | +0.0057 | 13 | 13.3 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 1.450 | 3.728 | 7.568 | B E N | E N |
-| ln(Qcrit) | 0.0290 | 0.0745 | 0.1512 | B E N | E N |
+| Qcrit (fC) | 1.463 | 3.762 | 7.637 | B E N | E N |
+| ln(Qcrit) | 0.0290 | 0.0746 | 0.1514 | B E N | E N |
 
 Two-factor alias chains (each estimated once, with its seven pairs) and the fold contrast, which carries three-factor terms only:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -0.764 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:A | -0.766 | -BM -CJ -DE -FK -GI -HN -LO |
 | 2fi:B | +3.089 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -1.330 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | -0.826 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | +0.173 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -1.087 | -AK -BE -CG -DM -HO -IJ -LN |
-| 2fi:G | -3.678 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | -2.699 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | -0.346 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | -0.237 | -AC -BH -DL -EO -FI -GK -MN |
-| 2fi:K | -0.727 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:C | -1.327 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | -0.821 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | +0.179 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -1.075 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | -3.671 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | -2.708 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | -0.340 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | -0.239 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -0.735 | -AF -BD -CI -EM -GJ -HL -NO |
 | 2fi:L | -0.153 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +0.945 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +0.070 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +1.438 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | +0.093 |  |
+| 2fi:M | +0.949 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +0.065 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +1.431 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | +0.094 |  |
 
 Column A's low level puts l at 117 nm, below the 0.13 µm lower end of the length range stated in the model card. Of the 64 replay logs, 32 were at that length, and 0 of all of them hold a warning.
 
@@ -317,22 +317,22 @@ Qcrit bounds (every column high, every column low) and the SER ratio of equation
 
 | Bound | Qcrit (fC) |
 |---|---|
-| all_high (t32) | 74.7146 |
+| all_high (t32) | 74.7027 |
 | all_low (t16) | 23.3174 |
 
 | Qs (fC) | SER ratio |
 |---|---|
-| 2 | 1.448e+11 |
-| 5 | 2.913e+04 |
-| 10 | 170.7 |
+| 2 | 1.439e+11 |
+| 5 | 2.906e+04 |
+| 10 | 170.5 |
 | 20 | 13.06 |
 | 50 | 2.795 |
 
-Each search started from the low end of the nominal bracket of its pulse shape and struck transistor. The same 32 searches from a cold start at 1 fC:
+The first 16 searches started from the low end of the nominal bracket of their pulse shape and struck transistor, and each fold-over trial from the linear prediction of its mirror trial, each in one ngspice session. A warm bracket is proved by a run below that holds and one above that flips, and widened by doubling when it does not hold. The same 32 searches from a cold start at 1 fC:
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| nominal bracket | 4 | 10.9 | 350 | 236 | 64 | 0 | 0.066% |
-| cold (1 fC) | 4 | 15.8 | 504 | 457 | 64 | 0 | 0.066% |
+| warm brackets | 6 | 10.1 | 323 | 226 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 15.8 | 504 | 287 | 64 | 0 | 0.066% |
 
-The two starts give Qcrit values at most 0.0576 fC apart, within one bracket of 0.1 fC.
+The two starts give Qcrit values at most 0.0665 fC apart, within one bracket of 0.1 fC.
