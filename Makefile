@@ -18,10 +18,11 @@ export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
 SCREENS  ?= $(shell tail -n +2 flow/screen_paths.csv | cut -d, -f1)
-SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml signoff/trip-screen-io.toml
+SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml signoff/trip-screen-io.toml \
+	signoff/trip-screen-hbt.toml
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
-	pads pads-sample pads-report \
+	pads pads-sample pads-report hbt hbt-sample hbt-report \
 	screen-cold liberty-report delays-report search-report report pending clean flows
 
 study: report
@@ -137,6 +138,32 @@ pads: $(CORNERS:%=build/pads/%/replay.csv)
 
 pads-sample:
 	$(MAKE) --no-print-directory pads PAD_SELECTION=sample
+
+# HBT nodes: operating point, Qcrit and replay of the CML chain's first-stage collectors
+
+HBT_SOURCES = tripscreen/qcrit/hbt.py design/cml_chain.sp templates/hbt_*.sp
+HBT_SELECTION ?= all
+HBT_ARGS_all =
+HBT_ARGS_sample = --collector q_inp
+
+build/hbt/selection-$(HBT_SELECTION):
+	mkdir -p $(@D)
+	rm -f build/hbt/selection-*
+	touch $@
+
+build/hbt/%/op.csv: $(HBT_SOURCES) | $(PYTHON)
+	$(PYTHON) -m tripscreen.qcrit.hbt op --corner $*
+
+build/hbt/%/qcrit.csv: $(HBT_SOURCES) build/hbt/selection-$(HBT_SELECTION) | $(PYTHON)
+	$(PYTHON) -m tripscreen.qcrit.hbt qcrit --corner $* --jobs $(JOBS) $(HBT_ARGS_$(HBT_SELECTION))
+
+build/hbt/%/replay.csv: build/hbt/%/qcrit.csv
+	$(PYTHON) -m tripscreen.qcrit.hbt replay --corner $* --jobs $(JOBS)
+
+hbt: $(CORNERS:%=build/hbt/%/replay.csv)
+
+hbt-sample:
+	$(MAKE) --no-print-directory hbt HBT_SELECTION=sample
 
 # design matrix and screens
 
@@ -254,10 +281,13 @@ search-report: build/bench/search_typ_inv_chain.csv
 pads-report: $(CORNERS:%=build/pads/%/probe.csv) pads
 	$(PYTHON) -m tripscreen.report pads --command "$(MADE_BY)" --out reports/qcrit_pads.md
 
+hbt-report: $(CORNERS:%=build/hbt/%/op.csv) hbt
+	$(PYTHON) -m tripscreen.report hbt --command "$(MADE_BY)" --out reports/qcrit_hbt.md
+
 delays-report: library flows
 	$(PYTHON) -m tripscreen.report delays --command "$(MADE_BY)" --out reports/delays.md
 
-report: corners screen screen-cold liberty-report delays-report search-report pads-report \
+report: corners screen screen-cold liberty-report delays-report search-report pads-report hbt-report \
 		build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
 	  $(PYTHON) -m tripscreen.qcrit.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
@@ -276,9 +306,11 @@ unit: | $(PYTHON)
 
 # fixed sample: nominal Qcrit of every path at every corner, the inv_chain screen at typ, and
 # the pad sample (padres_n at both pad levels and the output pad's ngate, double-exponential)
-sample: corners matrix build/screen/typ/inv_chain/summary.json pads-sample
+# and the CML chain's q_inp collector with both shapes
+sample: corners matrix build/screen/typ/inv_chain/summary.json pads-sample hbt-sample
 
-# one configuration judges the screen paths, one our Liberty and one the pad nodes; each runs whole
+# one configuration judges the screen paths, one our Liberty, one the pad nodes and one the
+# CML chain; each runs whole
 signoff: sample library
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \

@@ -228,3 +228,23 @@ def test_run_folder_holds_one_thread(tmp_path):
     lines = (folder / ".spiceinit").read_text().splitlines()
     assert lines[-1] == "set num_threads=1"
     assert any(line.startswith("osdi") for line in lines)
+
+
+GMIN_FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                 "Note: Starting true gmin stepping"]
+
+
+def test_dynamic_gmin_failure_recovered_by_true_gmin_stepping_passes(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("\n".join(GMIN_FALLBACK + ["Note: True gmin stepping completed",
+                                              "x = 1.5"]) + "\n")
+    assert ngspice.parse_log(log) == {"x": 1.5}
+
+
+@pytest.mark.parametrize("after", [["Warning: True gmin stepping failed"],
+                                   ["Note: Starting source stepping"], []])
+def test_dynamic_gmin_failure_without_true_gmin_completing_fails(tmp_path, after):
+    log = tmp_path / "deck.log"
+    log.write_text("\n".join(GMIN_FALLBACK + after + ["x = 1.5"]) + "\n")
+    with pytest.raises(ngspice.SimulationError, match="failed"):
+        ngspice.parse_log(log)

@@ -18,6 +18,19 @@ _VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]
 _PRINTED = re.compile(r"^(v\([^)]+\))\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
+def _recovered(line, later):
+    """ngspice tries dynamic gmin stepping first for the operating point and falls back to
+    true gmin stepping; only the fallback's completion makes that warning harmless."""
+    if line.strip() != "Warning: Dynamic gmin stepping failed":
+        return False
+    for after in later:
+        if after.strip() == "Note: True gmin stepping completed":
+            return True
+        if _ERROR.search(after):
+            return False
+    return False
+
+
 class SimulationError(Exception):
     def __init__(self, message, folder=None):
         super().__init__(message)
@@ -65,8 +78,9 @@ def parse_log(log, returncode=0):
     text = log.read_text()
     if returncode != 0:
         raise SimulationError(f"{log}: ngspice exited with {returncode}", log.parent)
-    for line in text.splitlines():
-        if _ERROR.search(line):
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if _ERROR.search(line) and not _recovered(line, lines[number + 1:]):
             raise SimulationError(f"{log}: {line.strip()}", log.parent)
     values = {}
     for line in text.splitlines():

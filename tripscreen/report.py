@@ -445,7 +445,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
     parser.add_argument("kind", nargs="?", default="qcrit",
                         choices=["qcrit", "corners", "screen", "liberty", "liberty-corners",
-                                 "delays", "search", "waveforms", "pads"])
+                                 "delays", "search", "waveforms", "pads", "hbt"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -456,7 +456,9 @@ def main(argv=None):
                              "characterized with that driver waveform")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.kind == "pads":
+    if args.kind == "hbt":
+        Path(args.out).write_text(hbt_report(args.command))
+    elif args.kind == "pads":
         Path(args.out).write_text(pads_report(args.command))
     elif args.kind == "waveforms":
         runs = {}
@@ -720,6 +722,66 @@ def pads_report(command, root=Path("build/pads")):
     return "\n".join(lines) + "\n"
 
 
+def hbt_report(command, root=Path("build/hbt")):
+    from .qcrit import hbt, pads
+    tables = {}
+    for name in hbt.HBT_CORNERS:
+        try:
+            tables[name] = {
+                "op": pads.read_rows(root / name / "op.csv", hbt.OP_FIELDS),
+                "qcrit": pads.read_rows(root / name / "qcrit.csv", hbt.RESULT_FIELDS),
+                "replay": pads.read_rows(root / name / "replay.csv", hbt.REPLAY_FIELDS)}
+        except pads.PadError as error:
+            raise SystemExit(f"error: {error}") from None
+    lines = [
+        "# Qcrit at the collectors of an npn13G2 CML chain", "",
+        f"Made by `{command}` at commit {commit()}. The chain is design/cml_chain.sp "
+        "(doc/cml_chain.rst): three CML buffer stages of npn13G2 with rppd loads and mirrored "
+        "tails, each stage also driving one more stage input and the last two. The first "
+        "stage is held with the struck collector high, and the strike current flows from that "
+        "collector to the substrate node. Qcrit is the least charge that changes the sign of the "
+        "last stage's differential output. Every deck reads back, before the strike, the VCE of "
+        "every npn13G2 (above 0.3 V, at most the model card's 1.6 V), the swing of every stage "
+        "(within 20% of 300 mV), the last stage's sign and the struck collector's level.", "",
+        "| Corner | Collector | Shape | Qcrit (fC) | Runs | Largest VCE (V) | "
+        "Replay below / above |", "|---|---|---|---|---|---|---|"]
+    for name, table in tables.items():
+        replays = {(row["collector"], row["shape"], row["side"]): row for row in table["replay"]}
+        for row in table["qcrit"]:
+            if row["result"] != "qcrit":
+                lines.append(f"| {name} | {row['collector']} | {row['shape']} | no upset | - | "
+                             f"{row['vce_max_v']} | - |")
+                continue
+            sides = [replays.get((row["collector"], row["shape"], side))
+                     for side in ("below", "above")]
+            if None in sides:
+                raise SystemExit(f"error: {name} {row['collector']} {row['shape']} has no replay")
+            replay = " / ".join(("flip" if side["flipped"] == "1" else "hold")
+                                + (" MISS" if side["miss"] == "1" else "") for side in sides)
+            lines.append(f"| {name} | {row['collector']} | {row['shape']} | {row['qcrit_fc']} | "
+                         f"{row['runs']} | {row['vce_max_v']} | {replay} |")
+    misses = sum(int(row["miss"]) for table in tables.values() for row in table["replay"])
+    lines += ["", f"Every Qcrit was replayed 0.2 fC below and above in fresh decks, with {misses} "
+              f"{'miss' if misses == 1 else 'misses'}.", "",
+              "## Operating point", "",
+              "Every npn13G2 at rest with q_inp's collector high (the other state mirrors each "
+              "pair), from an operating-point run at each corner.", "",
+              "| Transistor | " + " | ".join(f"{name} VCE (V) | {name} VBE (V) | {name} IC (mA)"
+                                             for name in tables) + " |",
+              "|---|" + "---|---|---|" * len(tables)]
+    by_device = {}
+    for name, table in tables.items():
+        for row in table["op"]:
+            by_device.setdefault(row["transistor"], {})[name] = row
+    for device, rows in by_device.items():
+        if set(rows) != set(tables):
+            raise SystemExit(f"error: {device} is missing at a corner")
+        lines.append(f"| {device} | " + " | ".join(
+            f"{rows[name]['vce_v']} | {rows[name]['vbe_v']} | {rows[name]['ic_ma']}"
+            for name in tables) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def folder_commit(folder):
     """The commit of a run's clone, and whether its sources were changed."""
     try:
@@ -806,12 +868,15 @@ def waveform_report(runs):
     lines = [
         "# Driver waveform: an inv_1 into four inv_1, or into four that each drive four", "",
         "Each library carries one gate-shaped edge as normalized_driver_waveform, and signoff's "
-        "arcs check and our delay decks drive the cells with it. Each waveform below was run in "
-        "a clean clone with `make library WAVEFORM=CONDITION JOBS=2` (its characterization, "
-        "unseen points, SDF round trip and one stage at three corners), then "
-        "`python -m tripscreen.timing.delays --corner CORNER` at each corner, which measures the whole "
-        "paths whatever the listed stages of signoff/pending say, and "
-        "`signoff run signoff/trip-screen-lib.toml --only arcs`. Written by "
+        "arcs check and our delay decks drive the cells with it. Each waveform's library was "
+        "characterized at the three corners with two workers in a clean clone: the default one "
+        "by a CI run (`make test`), the other by `make build/lib/CORNER/checked "
+        "WAVEFORM=fanout4x4` at each corner. The stage-delay proof "
+        "(`python -m tripscreen.timing.delays --corner CORNER`, `python -m tripscreen.delays` "
+        "before the layout move) then measured the whole paths of each, whatever the listed "
+        "stages of signoff/pending say, and signoff's arcs check judged each library (in the CI "
+        "run's whole `signoff run`, and with `--only arcs`). The characterization times ran "
+        "beside other jobs on the same machine and compare the two only roughly. Written by "
         f"`python -m tripscreen.report waveforms` at commit {commit()}.", "",
         "| Waveform | Clone at | Arcs check | Characterization at three corners |",
         "|---|---|---|---|"]

@@ -1,0 +1,137 @@
+CML buffer chain
+================
+
+design/cml_chain.sp is a chain of three current-mode logic buffers built from the kit's
+npn13G2 and rppd, for strikes on HBT collectors. Each stage is a differential pair with rppd
+loads and an npn13G2 tail, and every tail mirrors one reference transistor fed with 0.6 mA.
+Each stage drives the next stage and one more stage input, and the last stage drives two such
+inputs, so every output sees two pairs of bases. The extra stages are full stages whose outputs
+are left open.
+
+Sizing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Instance
+     - Value
+     - Why
+   * - Pair transistors
+     - xq_inp, xq_inn in each cml_stage
+     - npn13G2, Nx=1 (le 0.96 µm)
+     - 0.6 mA is a quarter of the card's ikf at Nx=1
+   * - Load resistors
+     - xr_outp, xr_outn in each cml_stage
+     - rppd, w 1 µm, l 1.67 µm
+     - about 500 Ω at res_typ, so 0.6 mA gives 300 mV of swing
+   * - Tail transistor
+     - xq_tail in each cml_stage
+     - npn13G2, Nx=1, base on bias
+     - mirrors the reference one to one
+   * - Reference transistor
+     - xq_ref in cml_chain
+     - npn13G2, Nx=1, diode-connected
+     - sets bias
+   * - Reference current
+     - iref in cml_chain
+     - 0.6 mA from vcc into bias
+     - the tail current
+   * - Stages
+     - xs1, xs2, xs3, and xd1 to xd4 as loads
+     - seven cml_stage instances
+     - fanout two at every output
+
+The supply is 2.0 V at typ, 1.8 V at slow and 2.2 V at fast. It is kept low because a tail
+collector sits one VBE below the high input, which is the supply: from 2.5 V the tail's VCE
+would pass the model card's vce_max of 1.6 V. The first stage's inputs are held at the supply
+and 300 mV below it, as a stage output would hold them.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - HBT
+     - Resistors
+     - Supply
+     - Temperature
+   * - typ
+     - mos_tt
+     - hbt_typ
+     - res_typ
+     - 2.0 V
+     - 25 °C
+   * - slow
+     - mos_ss
+     - hbt_wcs
+     - res_wcs
+     - 1.8 V
+     - 125 °C
+   * - fast
+     - mos_ff
+     - hbt_bcs
+     - res_bcs
+     - 2.2 V
+     - −40 °C
+
+The plan's HBT section pairs the MOS and HBT corners and names no resistor corner; the
+resistor corner follows the HBT one here.
+
+Operating point
+---------------
+
+From ``python -m tripscreen.qcrit.hbt op`` at each corner (``make hbt-report``; every one of the
+22 transistors is listed in reports/qcrit_hbt.md), with the first stage holding q_inp's
+collector high. Transistors of one role in the seven stages agree within a few millivolts, so
+the first stage and the reference stand for them here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor
+     - typ VCE / VBE / IC
+     - slow VCE / VBE / IC
+     - fast VCE / VBE / IC
+   * - xq_ref
+     - 0.854 V / 0.837 V / 0.593 mA
+     - 0.782 V / 0.763 V / 0.580 mA
+     - 0.895 V / 0.881 V / 0.598 mA
+   * - xs1.xq_inp (off, collector high)
+     - 0.856 V / 0.557 V / 0.000 mA
+     - 0.782 V / 0.485 V / 0.000 mA
+     - 0.899 V / 0.599 V / 0.000 mA
+   * - xs1.xq_inn (on)
+     - 0.550 V / 0.840 V / 0.615 mA
+     - 0.463 V / 0.765 V / 0.590 mA
+     - 0.606 V / 0.885 V / 0.643 mA
+   * - xs1.xq_tail
+     - 1.143 V / 0.836 V / 0.616 mA
+     - 1.015 V / 0.763 V / 0.593 mA
+     - 1.301 V / 0.881 V / 0.643 mA
+
+The largest VCE is a tail's: 1.30 V at fast, under the 1.6 V of the card. The transistor that is
+off has a VCE of 0.78 V to 0.90 V, and the one that is on 0.46 V to 0.61 V, so every transistor
+stays above 0.3 V. With one collector of each pair high, the chain at rest is in one of two
+mirrored states, and the other state gives the same figures with the pair's roles exchanged.
+
+Strike and checks
+-----------------
+
+The strike current flows from the struck collector to the substrate node, which the chain ties
+to ground through a 0 V sense source that also measures the charge. The struck collectors are
+the first stage's two, each with its collector high. Qcrit is the least charge that changes the
+sign of the last stage's differential output. Before every strike the deck reads back the VCE
+of every npn13G2 (above 0.3 V and at most 1.6 V), the swing of every stage (within 20% of
+300 mV), the sign of the last stage and the struck collector's level against its partner, and
+any miss fails the run.
+
+Current pushed into the struck collector instead, from the substrate, also upsets the chain:
+a search with tests/faults/strike_into_collector.patch applied, run here once as
+``python -m tripscreen.qcrit.hbt qcrit --corner typ --collector q_inp --shape double``, ended at
+265.8 fC against 49.1 fC the right way round. So the planted fault that reverses the strike is caught by the replay bench, whose
+charges 0.2 fC around the true Qcrit then no longer change the sign.

@@ -14,10 +14,10 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), the CML chain's operating point, Qcrit and replays at three corners (reports/qcrit_hbt.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the pad strike map with the double-exponential Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, with their replays. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the pad strike map with the double-exponential Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays. The pad and HBT samples hold two Qcrit values per corner, where the brief asked for one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit 558a168 (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
 
@@ -52,6 +52,9 @@ The whole of `.ci/run` took 36 min 21 s, while a characterization ran on two to 
 | `python -m tripscreen.qcrit.pads map --corner C` | every candidate node of tripscreen/qcrit/data/pad_nodes.csv at its state, struck with 4096 fC, with the extreme of the judged output, in build/pads/C/map.csv |
 | `python -m tripscreen.qcrit.pads qcrit --corner C [--node PAD/NODE/STATE] [--shape S]` | the Qcrit search of every node and state that upset in the map, and "no upset" with the map's extreme for the others, in build/pads/C/qcrit.csv |
 | `python -m tripscreen.qcrit.pads replay --corner C` | each pad Qcrit 0.2 fC below and above in fresh decks (`--signoff` for signoff's pad_replay bench) |
+| `python -m tripscreen.qcrit.hbt op --corner C` | VCE, VBE and IC of every npn13G2 of design/cml_chain.sp at rest, in build/hbt/C/op.csv |
+| `python -m tripscreen.qcrit.hbt qcrit --corner C [--collector q_inp\|q_inn] [--shape S]` | the Qcrit of each first-stage collector held high, struck into the substrate, judged by the sign of the last stage, in build/hbt/C/qcrit.csv |
+| `python -m tripscreen.qcrit.hbt replay --corner C` | each HBT Qcrit 0.2 fC below and above in fresh decks (`--signoff` for signoff's hbt_replay bench, which also prints vce_max_v) |
 | `make flows` | report_dcalc at fast with our Liberty from the flow without *RES and without held edges, and with each fault mended alone, for reports/delays.md |
 | `python -m tripscreen.timing.onestage --corner C` | inv_1 into four inv_1 that each drive four inv_1: report_dcalc with our Liberty against ngspice, delays held to the stage bound and slews reported |
 | `python -m tripscreen.deck --paths build/paths/C --second-level real --out F` | the screen paths with each load's own gates and wire in place of its lumped load |
@@ -80,7 +83,7 @@ A search starts cold at 1 fC, or warm from a guess with a bracket around it. The
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are three. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, and signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are four. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD, and signoff/trip-screen-hbt.toml judges the CML chain through the hbt_replay bench (Qcrit replays and the largest VCE at rest) with the fault that reverses the strike current. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
 In the CI run of cb4e9fa the worst whole paths of our Liberty were −3.4%, −2.8% and −5.9% at typ, slow and fast, and the worst stages −8.7%, −5.8% and −12.4%. Seventeen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
 
