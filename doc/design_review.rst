@@ -4,8 +4,8 @@ Design review
 This table holds the faults found in the review of the plan (R1 to R9), in a
 second review made by reading the plan alone, with nothing simulated (S1 to S3),
 in the review of the Liberty design (L1 to L5), in the review of realistic
-fanout and the sign-off layout (F1 to F4 and F8; F5 to F7 come with the pad and
-HBT nodes), in the review of the timing flow, the step count and the code layout
+fanout and the sign-off layout (F1 to F8, F5 to F7 with the pad and HBT
+nodes), in the review of the timing flow, the step count and the code layout
 (G1, G2 and H1 to H5), by three draws of one-token mutations of the code (M1 to
 M3), and in the screen results (N1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
@@ -578,6 +578,44 @@ that covers it, or the pending key under which that check is still to be built.
        to +0.44 fC before the wires had resistance), beyond one bracket of
        0.1 fC, so the lumped load is a listed miss (``brief:second_level:inv_chain/typ``),
        and ``tests/test_report.py`` holds the pairing and that row.
+   * - F5
+     - Most output-pad strikes cannot move the pad across half of IOVDD.
+     - With both drivers of sg13g2_IOPadOut4mA on the pad settles below half
+       of IOVDD, and the level-up latch recovers after every strike.
+     - high
+     - A strike map at 4096 fC before any Qcrit, at every corner; only the
+       nodes and states that upset are searched, and the others end as "no
+       upset" with their extreme.
+     - ``python -m tripscreen.qcrit.pads map`` in ``make test`` and
+       reports/qcrit_pads.md (``make pads-report`` at a25b8fb): every
+       sg13g2_IOPadIn node upsets, and neither output-pad node does (the pad
+       falls to 1.95 V at typ against 1.65 V with ngate pulled up);
+       ``tests/test_pads.py::test_node_and_state_that_cannot_upset_end_as_no_upset``.
+   * - F6
+     - The kit's pad netlists stall ngspice 45.
+     - The dantenna diode enters its breakdown branch at about 78 mV of
+       reverse bias in ngspice 45, and a junction crossing it stalls or
+       stops the run; with the kit's netlist most pad edges and every
+       output-pad strike time out or stop in the probe.
+     - high
+     - The run-time copy leaves out four dantenna instances (XDN of the
+       secondary protection, XDGATE of the NMOS clamp, both diodes of
+       sg13g2_DCNDiode), each with its reason beside it, and the probe runs
+       both versions.
+     - ``python -m tripscreen.qcrit.pads probe`` and doc/pads.rst; where the
+       kit runs, the input pad's strike reaches the same extreme with both
+       versions at every corner (reports/qcrit_pads.md).
+   * - F7
+     - A CML tail transistor passes the model card's vce_max from 2.5 V.
+     - The tail collector sits one VBE below the high input, which is the
+       supply.
+     - high
+     - The chain runs from 2.0 V (1.8 V at slow, 2.2 V at fast), and every
+       strike deck reads back every VCE and fails above 1.6 V.
+     - ``tripscreen.qcrit.hbt.check_operating_point`` before every strike,
+       ``tests/test_hbt.py::test_vce_just_inside_and_past_its_limits`` and
+       the hbt_vce row of signoff/trip-screen-hbt.toml; the largest VCE at
+       rest is 1.30 V, a tail at fast (doc/cml_chain.rst).
    * - F8
      - Slow edges into switching receivers miss the stage bound even with
        realistic fanout.

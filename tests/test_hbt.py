@@ -123,7 +123,7 @@ def test_unknown_collector_fails():
 
 
 def test_replay_of_nothing_fails():
-    with pytest.raises(hbt.HbtError, match="nothing was replayed"):
+    with pytest.raises(hbt.BenchError, match="nothing was replayed"):
         hbt.replay_summary([])
 
 

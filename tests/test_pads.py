@@ -173,7 +173,7 @@ def test_deck_holds_its_level_and_strikes_its_net(row, held, strike):
 
 def test_signoff_deck_without_its_header_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(pads.PadError, match="SIGNOFF_HEADER names no file"):
+    with pytest.raises(pads.BenchError, match="SIGNOFF_HEADER names no file"):
         pads.deck_text(node(IN_ROW), TYP, Pulse("double", 5e-15), "cells.sp", signoff=True)
 
 
@@ -244,7 +244,7 @@ def test_garbled_or_unknown_node_selection_fails(selection):
 
 
 def test_replay_of_nothing_fails_and_a_miss_is_counted():
-    with pytest.raises(pads.PadError, match="nothing was replayed"):
+    with pytest.raises(pads.BenchError, match="nothing was replayed"):
         pads.replay_summary([])
     sides = [{"pad": "p", "node": "n", "state": 0, "shape": "double", "miss": miss,
               "charge_error_pct": error} for miss, error in ((0, "0.02"), (1, "0.07"))]

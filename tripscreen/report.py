@@ -662,7 +662,7 @@ def pads_report(command, root=Path("build/pads")):
                 "map": pads.read_rows(root / name / "map.csv", pads.MAP_FIELDS),
                 "qcrit": pads.read_rows(root / name / "qcrit.csv", pads.RESULT_FIELDS),
                 "replay": pads.read_rows(root / name / "replay.csv", pads.REPLAY_FIELDS)}
-        except pads.PadError as error:
+        except pads.BenchError as error:
             raise SystemExit(f"error: {error}") from None
     lines = [
         "# Qcrit at sg13g2_io pad nodes", "",
@@ -731,7 +731,7 @@ def hbt_report(command, root=Path("build/hbt")):
                 "op": pads.read_rows(root / name / "op.csv", hbt.OP_FIELDS),
                 "qcrit": pads.read_rows(root / name / "qcrit.csv", hbt.RESULT_FIELDS),
                 "replay": pads.read_rows(root / name / "replay.csv", hbt.REPLAY_FIELDS)}
-        except pads.PadError as error:
+        except pads.BenchError as error:
             raise SystemExit(f"error: {error}") from None
     lines = [
         "# Qcrit at the collectors of an npn13G2 CML chain", "",

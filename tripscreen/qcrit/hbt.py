@@ -9,7 +9,10 @@ from pathlib import Path
 
 from .. import deck, kit, ngspice
 from . import qcrit
-from .pads import read_rows, run_tasks, write_rows
+from .benches import (BenchError, read_rows, replay_pair, require_signoff, run_tasks,
+                      signoff_header, write_rows)
+from .benches import replay_summary as bench_summary
+from .benches import search as bench_search
 from .strike import SHAPES, Pulse
 
 BUILD = Path("build")
@@ -24,11 +27,10 @@ VCE_MAX = 1.6
 CHARGE_TOLERANCE = 0.01
 STRIKE_START = 100e-12
 SETTLE = 1e-9
-MARGIN_FC = 0.2
 DEVICE = "npn13g2"
 
 
-class HbtError(Exception):
+class HbtError(BenchError):
     pass
 
 
@@ -188,10 +190,7 @@ def operating_point_lines(text, before):
 
 def header(corner, signoff=False):
     if signoff:
-        path = os.environ.get("SIGNOFF_HEADER")
-        if not path or not Path(path).is_file():
-            raise HbtError(f"SIGNOFF_HEADER names no file ({path!r})")
-        return f'.include "{path}"'
+        return signoff_header()
     return "\n".join([f".lib cornerMOSlv.lib {corner.mos}", f".lib cornerHBT.lib {corner.hbt}",
                       f".lib cornerRES.lib {corner.resistor}", f".temp {corner.temp:.6g}",
                       f".param vdd={corner.vdd:.6g}"])
@@ -290,15 +289,9 @@ def strike(collector, corner, pulse, netlist, folder, signoff=False, check_charg
 
 
 def find_qcrit(collector, corner, shape, netlist, folder, signoff=False):
-    runs = []
-
-    def flip(charge_fc):
-        flipped, _ = strike(collector, corner, Pulse(shape, charge_fc * 1e-15), netlist, folder,
-                            signoff)
-        runs.append(charge_fc)
-        return flipped
-
-    return qcrit.search(flip), len(runs)
+    return bench_search(lambda charge_fc: strike(collector, corner,
+                                                 Pulse(shape, charge_fc * 1e-15), netlist,
+                                                 folder, signoff)[0])
 
 
 # operating point table
@@ -367,27 +360,22 @@ def qcrit_task(task, folder):
 
 def replay_task(task, folder):
     row, corner, netlist, signoff = task
-    qcrit_fc = float(row["qcrit_fc"])
-    sides = []
-    for side, charge in (("below", qcrit_fc - MARGIN_FC), ("above", qcrit_fc + MARGIN_FC)):
-        flipped, values = strike(row["collector"], corner, Pulse(row["shape"], charge * 1e-15),
-                                 netlist, Path(folder) / side, signoff, check_charge=False)
-        sides.append({
-            "collector": row["collector"], "corner": corner.name, "shape": row["shape"],
-            "qcrit_fc": f"{qcrit_fc:.4f}", "side": side, "charge_fc": f"{charge:.4f}",
-            "flipped": int(flipped), "injected_fc": f"{values['charge'] * 1e15:.4f}",
-            "charge_error_pct": f"{100 * values['charge_error']:.4f}",
-            "vce_max_v": f"{vce_max(values):.4f}",
-            "miss": int(flipped if side == "below" else not flipped)})
+
+    def strike_at(side, charge):
+        return strike(row["collector"], corner, Pulse(row["shape"], charge * 1e-15), netlist,
+                      Path(folder) / side, signoff, check_charge=False)
+
+    sides = replay_pair(float(row["qcrit_fc"]), strike_at)
+    for side in sides:
+        values = side.pop("values")
+        side.update(collector=row["collector"], corner=corner.name, shape=row["shape"],
+                    vce_max_v=f"{vce_max(values):.4f}")
     return sides
 
 
 def replay_summary(sides):
-    if not sides:
-        raise HbtError("nothing was replayed")
-    misses = sum(int(side["miss"]) for side in sides)
-    points = len({(side["collector"], side["shape"]) for side in sides})
-    error = max(float(side["charge_error_pct"]) for side in sides)
+    misses, points, error = bench_summary(sides, lambda side: (side["collector"],
+                                                               side["shape"]))
     return misses, points, error, max(float(side["vce_max_v"]) for side in sides)
 
 
@@ -429,7 +417,7 @@ def main(argv=None):
                      else "no upset") + f", largest VCE {row['vce_max_v']} V")
         print(f"{path}: {len(rows)} searches in {time.perf_counter() - began:.1f} s on "
               f"{args.jobs} workers")
-    except (HbtError, ngspice.SimulationError, deck.DeckError, kit.KitError,
+    except (BenchError, ngspice.SimulationError, deck.DeckError, kit.KitError,
             qcrit.QcritError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -440,9 +428,7 @@ def command_replay(args):
     """Qcrit - 0.2 fC must keep the sign of the last stage and Qcrit + 0.2 fC must change it,
     each in a fresh deck; under signoff with its header and the chain netlist it names."""
     if args.signoff:
-        for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise HbtError(f"--signoff needs {name}")
+        require_signoff()
         corner = signoff_hbt_corner()
         netlist = os.environ["SIGNOFF_NETLIST"]
     else:

@@ -9,8 +9,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import deck, kit, ngspice, pool
+from .. import deck, kit, ngspice
 from . import qcrit
+from .benches import (BenchError, read_rows, replay_pair, require_signoff, run_tasks,
+                      signoff_header, write_rows)
+from .benches import replay_summary as bench_summary
+from .benches import search as bench_search
 from .strike import SHAPES, Pulse
 
 BUILD = Path("build")
@@ -27,12 +31,11 @@ THRESHOLD_SLACK_V = 1e-6
 STRIKE_START = 100e-12
 # the search's ceiling: 1 fC doubled twelve times
 MAP_CHARGE_FC = 4096.0
-MARGIN_FC = 0.2
 PROBE_SECONDS = 120
 PAD_EDGE_NS = 0.12
 
 
-class PadError(Exception):
+class PadError(BenchError):
     pass
 
 
@@ -273,10 +276,7 @@ def write_cells(out, changes=RUNTIME_CHANGES):
 
 def header(corner, signoff=False):
     if signoff:
-        path = os.environ.get("SIGNOFF_HEADER")
-        if not path or not Path(path).is_file():
-            raise PadError(f"SIGNOFF_HEADER names no file ({path!r})")
-        return f'.include "{path}"'
+        return signoff_header()
     return "\n".join([f".lib cornerMOSlv.lib {corner.mos}", f".lib cornerMOShv.lib {corner.mos}",
                       f".lib cornerDIO.lib {corner.diode}", f".lib cornerRES.lib {corner.resistor}",
                       f".temp {corner.temp:.6g}",
@@ -382,15 +382,8 @@ def strike(node, corner, pulse, netlist, folder, signoff=False, check_charge=Tru
 
 def find_qcrit(node, corner, shape, netlist, folder, signoff=False):
     """The same search as the logic paths, from 1 fC, each run in a fresh process."""
-    runs = []
-
-    def flip(charge_fc):
-        flipped, values = strike(node, corner, Pulse(shape, charge_fc * 1e-15), netlist, folder,
-                                 signoff)
-        runs.append(values["out_extreme"])
-        return flipped
-
-    return qcrit.search(flip), len(runs)
+    return bench_search(lambda charge_fc: strike(node, corner, Pulse(shape, charge_fc * 1e-15),
+                                                 netlist, folder, signoff)[0])
 
 
 # map, search and replay, one task per node
@@ -439,18 +432,16 @@ def qcrit_task(task, folder):
 
 def replay_task(task, folder):
     row, node, corner, netlist, signoff = task
-    qcrit_fc = float(row["qcrit_fc"])
-    sides = []
-    for side, charge in (("below", qcrit_fc - MARGIN_FC), ("above", qcrit_fc + MARGIN_FC)):
-        flipped, values = strike(node, corner, Pulse(row["shape"], charge * 1e-15), netlist,
-                                 Path(folder) / side, signoff, check_charge=False)
-        sides.append({
-            "pad": node.pad, "node": node.node, "state": node.state, "corner": corner.name,
-            "shape": row["shape"], "qcrit_fc": f"{qcrit_fc:.4f}", "side": side,
-            "charge_fc": f"{charge:.4f}", "flipped": int(flipped),
-            "injected_fc": f"{values['charge'] * 1e15:.4f}",
-            "charge_error_pct": f"{100 * values['charge_error']:.4f}",
-            "miss": int(flipped if side == "below" else not flipped)})
+
+    def strike_at(side, charge):
+        return strike(node, corner, Pulse(row["shape"], charge * 1e-15), netlist,
+                      Path(folder) / side, signoff, check_charge=False)
+
+    sides = replay_pair(float(row["qcrit_fc"]), strike_at)
+    for side in sides:
+        del side["values"]
+        side.update(pad=node.pad, node=node.node, state=node.state, corner=corner.name,
+                    shape=row["shape"])
     return sides
 
 
@@ -496,32 +487,6 @@ def probe_task(task, folder):
                    extreme_v=f"{values.get('out_extreme', float('nan')):.4f}")
     row["seconds"] = f"{time.perf_counter() - began:.2f}"
     return row
-
-
-def run_tasks(function, tasks, jobs, label):
-    results = pool.run(function, tasks, jobs, label)
-    failed = pool.errors(results)
-    if failed:
-        raise PadError("; ".join(failed))
-    return results
-
-
-def write_rows(path, rows, fields):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    kit.write_rows(path, rows, fields)
-    return path
-
-
-def read_rows(path, fields):
-    path = Path(path)
-    if not path.is_file():
-        raise PadError(f"no {path}")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != fields:
-            raise PadError(f"{path}: header must be {','.join(fields)}")
-        return list(reader)
 
 
 def mapped_upsets(map_rows):
@@ -571,12 +536,8 @@ def chosen(nodes, selections):
 
 
 def replay_summary(sides):
-    if not sides:
-        raise PadError("nothing was replayed")
-    misses = sum(side["miss"] for side in sides)
-    points = len({(side["pad"], side["node"], side["state"], side["shape"]) for side in sides})
-    error = max(float(side["charge_error_pct"]) for side in sides)
-    return misses, points, error
+    return bench_summary(sides, lambda side: (side["pad"], side["node"], side["state"],
+                                              side["shape"]))
 
 
 def main(argv=None):
@@ -651,7 +612,7 @@ def main(argv=None):
                      else f"no upset, extreme {row['extreme_v']} V"))
         print(f"{path}: {len(rows)} searches in {time.perf_counter() - began:.1f} s on "
               f"{args.jobs} workers")
-    except (PadError, ngspice.SimulationError, deck.DeckError, kit.KitError,
+    except (BenchError, ngspice.SimulationError, deck.DeckError, kit.KitError,
             qcrit.QcritError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -662,9 +623,7 @@ def command_replay(args, nodes, cells):
     """Qcrit - 0.2 fC must hold the judged output and Qcrit + 0.2 fC must flip it, each in a
     fresh deck; under signoff with its header and the pad cell netlist it names."""
     if args.signoff:
-        for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise PadError(f"--signoff needs {name}")
+        require_signoff()
         corner = signoff_pad_corner()
         netlist = os.environ["SIGNOFF_NETLIST"]
         root = Path(os.environ["SIGNOFF_DIR"]) / "pad_replay"
