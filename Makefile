@@ -125,8 +125,8 @@ build/pads/selection-$(PAD_SELECTION):
 build/pads/%/probe.csv: build/pads/pad_cells.sp
 	$(PYTHON) -m tripscreen.qcrit.pads probe --corner $* --jobs $(JOBS)
 
-build/pads/%/map.csv: build/pads/pad_cells.sp
-	$(PYTHON) -m tripscreen.qcrit.pads map --corner $* --jobs $(JOBS)
+build/pads/%/map.csv: build/pads/pad_cells.sp build/pads/selection-$(PAD_SELECTION)
+	$(PYTHON) -m tripscreen.qcrit.pads map --corner $* --jobs $(JOBS) $(PAD_ARGS_$(PAD_SELECTION))
 
 build/pads/%/qcrit.csv: build/pads/%/map.csv build/pads/selection-$(PAD_SELECTION)
 	$(PYTHON) -m tripscreen.qcrit.pads qcrit --corner $* --jobs $(JOBS) $(PAD_ARGS_$(PAD_SELECTION))

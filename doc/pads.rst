@@ -96,7 +96,54 @@ Probe and the run-time netlist
 Before any search, ``python -m tripscreen.qcrit.pads probe`` runs one edge with no strike and
 one strike at 4096 fC per pad and corner, with the kit's netlist and with our run-time copy,
 each with a time-out of 120 s. With the kit's netlist most edges and every output-pad strike
-stall or stop.
+stall or stop. The times below come from the probe of ``make pads-report`` at a25b8fb, four
+workers sharing the machine with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad
+     - Edge, run-time copy
+     - Edge, kit
+     - Strike, run-time copy
+     - Strike, kit
+   * - typ
+     - sg13g2_IOPadIn
+     - 2.46 s
+     - timed out
+     - 1.82 s
+     - 1.49 s
+   * - typ
+     - sg13g2_IOPadOut4mA
+     - 5.35 s
+     - stopped at 4.24 s
+     - 4.17 s
+     - timed out
+   * - slow
+     - sg13g2_IOPadIn
+     - 3.41 s
+     - timed out
+     - 2.40 s
+     - 2.08 s
+   * - slow
+     - sg13g2_IOPadOut4mA
+     - 5.47 s
+     - timed out
+     - 6.24 s
+     - timed out
+   * - fast
+     - sg13g2_IOPadIn
+     - 1.79 s
+     - 2.82 s
+     - 1.44 s
+     - 1.35 s
+   * - fast
+     - sg13g2_IOPadOut4mA
+     - 5.13 s
+     - stopped at 4.58 s
+     - 5.31 s
+     - stopped at 3.99 s
 
 The cause was found with hand decks of each pad and of one diode alone, run on this machine
 and not kept in the repository. It is the kit's dantenna diode. From its fit values (bv=11.64, ibv=3.458e-7, nbv=48.9)
@@ -133,7 +180,7 @@ the kit runs, but it would put a model card of our own into the benches, so we l
 instances out instead.
 
 Where both versions run, they agree on the strikes. The input pad's strike at 4096 fC on
-padres_n reaches the same p2c extreme with both netlists at every corner
+padres_n reaches the same p2c extreme with both netlists, within 0.1 mV at every corner
 (reports/qcrit_pads.md, Probe). Edges move more, because the pad loses the DCN diodes'
 capacitance: in the hand decks, the input pad's falling edge at typ crossed 20.8 ps
 earlier and the output pad's rising edge at typ 17.7 ps earlier. The strikes
@@ -148,7 +195,56 @@ searched; the others end as "no upset" with the extreme their judged output reac
 input-pad node upsets. No output-pad node does: with ngate pulled up the NMOS driver fights the
 PMOS driver that is still on, and the pad falls only to about 1.95 V at typ against the
 1.65 V threshold, because the strike is over before the pad, with its 1 pF, can follow the
-driver. reports/qcrit_pads.md gives the map at every corner.
+driver. The map at typ, from the same run, with the double-exponential and square-root
+pulses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - Node
+     - State
+     - Extreme (double / sqrt)
+     - Threshold
+     - Upset
+   * - sg13g2_IOPadIn
+     - padres_n
+     - 0
+     - 1.256 V / 1.283 V
+     - 0.60 V
+     - yes
+   * - sg13g2_IOPadIn
+     - padres_n
+     - 1
+     - −0.067 V / −0.084 V
+     - 0.60 V
+     - yes
+   * - sg13g2_IOPadIn
+     - p2c
+     - 0
+     - 2.957 V / 3.057 V
+     - 0.60 V
+     - yes
+   * - sg13g2_IOPadIn
+     - p2c
+     - 1
+     - −1.801 V / −1.908 V
+     - 0.60 V
+     - yes
+   * - sg13g2_IOPadOut4mA
+     - ngate
+     - 1
+     - 1.952 V / 2.130 V
+     - 1.65 V
+     - no
+   * - sg13g2_IOPadOut4mA
+     - lvld_n
+     - 1
+     - 2.003 V / 2.057 V
+     - 1.65 V
+     - no
+
+reports/qcrit_pads.md gives the map at every corner.
 
 A strike toward the rail that a node already rests at can still upset at a large charge. With
 the pad at 0, padres_n pulled up past VDD moved p2c to half of VDD at 2148 fC at typ, through

@@ -137,3 +137,21 @@ def test_strike_flips_above_and_holds_below_the_typ_qcrit(tmp_path):
     held, _ = hbt.strike("q_inp", TYP, Pulse("double", 30e-15), str(hbt.CHAIN),
                          tmp_path / "below")
     assert not held
+
+
+@pytest.mark.ngspice
+def test_operating_point_current_times_load_gives_the_stage_swing(tmp_path):
+    """A second simulation of one load resistor: the on transistor's IC times the rppd load
+    must give the first stage's swing, VCE of the off transistor less VCE of the on one."""
+    from tripscreen import ngspice
+    rows = {row["transistor"]: row
+            for row in hbt.operating_point(TYP, str(hbt.CHAIN), tmp_path / "op")}
+    swing = float(rows["xs1.xq_inp"]["vce_v"]) - float(rows["xs1.xq_inn"]["vce_v"])
+    current = float(rows["xs1.xq_inn"]["ic_ma"]) * 1e-3
+    deck = "\n".join(["* one rppd load", hbt.header(TYP), "vtest top 0 0.3",
+                      "xr top 0 0 rppd w=1u l=1.67u", ".control", "op",
+                      "let ohms = 0.3 / -i(vtest)", "print ohms", ".endc", ".end"])
+    ohms = ngspice.run(deck, tmp_path / "rppd", "rppd")["ohms"]
+    assert 450 < ohms < 550
+    assert swing == pytest.approx(current * ohms, rel=0.02)
+    assert swing == pytest.approx(hbt.SWING, rel=hbt.SWING_SHARE)

@@ -2,12 +2,10 @@
 
 import argparse
 import re
-from pathlib import Path
 
 import pandas as pd
 
 from ..records import (_HEADER, _NUMBER, HEADER_FORMAT, StagesError, _header,  # noqa: F401
-
                        _number, _read_lines, path_arrival_ps)
 
 COLUMNS = [

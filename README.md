@@ -17,7 +17,7 @@ On a fresh machine, from the repository root:
 | `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), the CML chain's operating point, Qcrit and replays at three corners (reports/qcrit_hbt.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the pad strike map with the double-exponential Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays. The pad and HBT samples hold two Qcrit values per corner, where the brief asked for one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the double-exponential strike map and Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays. The pad and HBT samples hold two Qcrit values per corner, where the brief asked for one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit 558a168 (a clean clone, 2 cores by taskset, CI=true and an empty HOME) the parts took:
 
@@ -77,7 +77,7 @@ A search starts cold at 1 fC, or warm from a guess with a bracket around it. The
 | ngspice 45 with the kit's OSDI models | every strike, operating point and replay |
 | Yosys (with ABC) | mapping design/screen_top.v with the kit Liberty, and again with ours, and the equivalence check |
 | OpenSTA 3.1.0 (`sta`) | path search, `report_dcalc` and `write_path_spice`, and timing with our Liberty |
-| `signoff` | the project's sign-off; signoff/trip-screen.toml judges the screen paths and signoff/trip-screen-lib.toml our Liberty |
+| `signoff` | the project's sign-off; signoff/trip-screen.toml judges the screen paths, signoff/trip-screen-lib.toml our Liberty, signoff/trip-screen-io.toml the pad nodes and signoff/trip-screen-hbt.toml the CML chain |
 | the IHP SG13G2 kit under `$PDK_ROOT` | cells, Liberty, LEF and device models |
 | Python 3.11 with numpy, scipy, pandas, matplotlib and pytest | the package `tripscreen`, pinned in pyproject.toml |
 
@@ -85,19 +85,21 @@ pyproject.toml pins each Python package to a release series (`~=`), so that a ne
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are four. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD, and signoff/trip-screen-hbt.toml judges the CML chain through the hbt_replay bench (Qcrit replays and the largest VCE at rest) with the fault that reverses the strike current. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of 4f3d454 the two last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
-In the CI run of cb4e9fa the worst whole paths of our Liberty were −3.4%, −2.8% and −5.9% at typ, slow and fast, and the worst stages −8.7%, −5.8% and −12.4%. Seventeen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
+In the `make study` run of 3971e6d, with the stepping that follows the output edge, the worst whole paths of our Liberty were −3.5%, −2.8% and −6.0% at typ, slow and fast, and the worst stages −8.8%, −5.8% and −12.7%. Nineteen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | design/screen_top.v | the timed paths, one-gate modules kept apart for mapping |
+| design/cml_chain.sp | the npn13G2 CML buffer chain of the HBT nodes (doc/cml_chain.rst) |
 | flow/ | Yosys script, SDC, the OpenSTA path script with its held-edge procedure, and the table of screen paths |
-| tripscreen/ | SPEF writer, deck parser and builder, strike shapes, factor levels, Qcrit search, design matrix, screen, effects, paper comparison, replay, characterizer, stage delays, reports |
-| tripscreen/data/ | the paper's Table 1 as CSV, generated by tools/extract_paper_table.py |
+| tripscreen/ | the base, the qcrit, charlib and timing wings, and the reports (see Code layout) |
+| tripscreen/qcrit/data/ | the paper's Table 1 as CSV, generated by tools/extract_paper_table.py, and the table of struck pad nodes |
 | tools/ | the Table 1 extraction script, and the script that strips tables from a Liberty for the SDF test case |
 | doc/sample_inv_1_typ.lib | inv_1 from our typ Liberty, generated by `make liberty-report` |
-| templates/ | SPICE deck templates for the operating point, the strike, the vth measurement, the table points of our Liberty and the delay decks |
+| doc/pads.rst, doc/cml_chain.rst | the pad benches with their probe and run-time netlist, and the CML chain's sizing and operating point |
+| templates/ | SPICE deck templates for the operating point, the strike, the vth measurement, the table points of our Liberty, the delay decks, the two pad benches and the CML chain |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | unit and ngspice tests, committed fixtures, test inputs and the planted faults |
 | reports/ | short committed reports, each naming the command and commit that made it |
