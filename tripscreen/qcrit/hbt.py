@@ -14,6 +14,7 @@ from .benches import (BenchError, read_rows, replay_pair, require_signoff, run_t
 from .benches import replay_summary as bench_summary
 from .benches import search as bench_search
 from .strike import SHAPES, Pulse
+from .study import CHARGE_TOLERANCE
 
 BUILD = Path("build")
 CHAIN = kit.ROOT / "design" / "cml_chain.sp"
@@ -24,7 +25,6 @@ SWING_SHARE = 0.20
 VCE_MIN = 0.3
 # the model card's vce_max
 VCE_MAX = 1.6
-CHARGE_TOLERANCE = 0.01
 STRIKE_START = 100e-12
 SETTLE = 1e-9
 DEVICE = "npn13g2"
@@ -73,13 +73,9 @@ def hbt_corner(name):
 
 
 def signoff_hbt_corner():
-    ours = hbt_corner(kit.signoff_corner().name)
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise HbtError(f"signoff environment incomplete: {error}") from None
-    return HbtCorner(ours.name, ours.mos, ours.hbt, ours.resistor, vdd, temp)
+    theirs = kit.signoff_corner()
+    ours = hbt_corner(theirs.name)
+    return HbtCorner(ours.name, ours.mos, ours.hbt, ours.resistor, theirs.vdd, theirs.temp)
 
 
 # the chain's transistors and nets, flattened as ngspice names them

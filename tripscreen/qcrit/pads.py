@@ -16,6 +16,7 @@ from .benches import (BenchError, read_rows, replay_pair, require_signoff, run_t
 from .benches import replay_summary as bench_summary
 from .benches import search as bench_search
 from .strike import SHAPES, Pulse
+from .study import CHARGE_TOLERANCE
 
 BUILD = Path("build")
 NODE_TABLE = Path(__file__).resolve().parent / "data" / "pad_nodes.csv"
@@ -26,7 +27,6 @@ PULLS = ("up", "down")
 
 # a rest level may sit this share of its rail off the rail
 REST_SHARE = 0.05
-CHARGE_TOLERANCE = 0.01
 THRESHOLD_SLACK_V = 1e-6
 STRIKE_START = 100e-12
 # the search's ceiling: 1 fC doubled twelve times
@@ -122,14 +122,14 @@ def pad_corner(name):
 
 def signoff_pad_corner():
     """signoff's corner, with IOVDD from its vddio parameter."""
-    ours = pad_corner(kit.signoff_corner().name)
+    theirs = kit.signoff_corner()
+    ours = pad_corner(theirs.name)
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
         vddio = float(os.environ["SIGNOFF_VDDIO"])
     except (KeyError, ValueError) as error:
         raise PadError(f"signoff environment incomplete: {error}") from None
-    return PadCorner(ours.name, ours.mos, ours.diode, ours.resistor, vdd, vddio, temp)
+    return PadCorner(ours.name, ours.mos, ours.diode, ours.resistor, theirs.vdd, vddio,
+                     theirs.temp)
 
 
 def read_nodes(path=NODE_TABLE):

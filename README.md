@@ -17,7 +17,7 @@ On a fresh machine, from the repository root:
 | `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), the CML chain's operating point, Qcrit and replays at three corners (reports/qcrit_hbt.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the double-exponential strike map and Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays. The pad and HBT samples hold two Qcrit values per corner, where the brief asked for one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the double-exponential strike map and Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays. The pad and HBT samples hold two Qcrit values per corner rather than one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit bc06b9c (a clean clone, 2 cores by taskset, CI=true and an empty HOME, with the machine otherwise idle) the parts took:
 
