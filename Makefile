@@ -22,7 +22,8 @@ SIGNOFF_CONFIGS = signoff/trip-screen.toml signoff/trip-screen-lib.toml signoff/
 	signoff/trip-screen-hbt.toml
 
 .PHONY: study test unit sample library signoff synth paths qcrit replay corners matrix screen \
-	pads pads-sample pads-report hbt hbt-sample hbt-report \
+	pads pads-sample pads-report hbt hbt-sample hbt-report node-screens node-screens-sample \
+	node-screens-report \
 	screen-cold liberty-report delays-report search-report report pending clean flows
 
 study: report
@@ -165,6 +166,26 @@ hbt: $(CORNERS:%=build/hbt/%/replay.csv)
 hbt-sample:
 	$(MAKE) --no-print-directory hbt HBT_SELECTION=sample
 
+# screens of the pad node and the HBT node at typ: one fixed trial of each with its replay in
+# CI, all 32 trials with their effects and outlier probe in make study
+
+NODESCREEN_SOURCES = tripscreen/qcrit/nodescreen.py tripscreen/qcrit/data/screen_columns_*.csv \
+	$(PAD_SOURCES) $(HBT_SOURCES) templates/vth_hv.sp templates/rppd_r.sp
+NODES = pad hbt
+
+build/nodescreen/%/probe_done.json: $(NODESCREEN_SOURCES) signoff/pending | $(PYTHON)
+	$(PYTHON) -m tripscreen.qcrit.nodescreen run --node $* --jobs $(JOBS)
+	$(PYTHON) -m tripscreen.qcrit.nodescreen probe --node $*
+
+build/nodescreen-sample/%/summary.json: $(NODESCREEN_SOURCES) | $(PYTHON)
+	$(PYTHON) -m tripscreen.qcrit.nodescreen run --node $* --trial t01 --jobs $(JOBS)
+
+node-screens: $(NODES:%=build/nodescreen/%/probe_done.json)
+node-screens-sample: $(NODES:%=build/nodescreen-sample/%/summary.json)
+
+node-screens-report: node-screens
+	$(PYTHON) -m tripscreen.report nodes --command "$(MADE_BY)" --out reports/screen_pads_hbt.md
+
 # design matrix and screens
 
 matrix: | $(PYTHON)
@@ -288,6 +309,7 @@ delays-report: library flows
 	$(PYTHON) -m tripscreen.report delays --command "$(MADE_BY)" --out reports/delays.md
 
 report: corners screen screen-cold liberty-report delays-report search-report pads-report hbt-report \
+		node-screens-report \
 		build/qcrit/$(CORNER)_real.csv
 	for path in $(SCREENS); do \
 	  $(PYTHON) -m tripscreen.qcrit.probe --path $$path --corner $(CORNER) --outliers || exit 1; \
@@ -305,9 +327,10 @@ unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not library" tests
 
 # fixed sample: nominal Qcrit of every path at every corner, the inv_chain screen at typ, and
-# the pad sample (padres_n at both pad levels and the output pad's ngate, double-exponential)
-# and the CML chain's q_inp collector with both shapes
-sample: corners matrix build/screen/typ/inv_chain/summary.json pads-sample hbt-sample
+# the pad sample (padres_n at both pad levels and the output pad's ngate, double-exponential),
+# the CML chain's q_inp collector with both shapes, and trial t01 of the pad and HBT screens
+sample: corners matrix build/screen/typ/inv_chain/summary.json pads-sample hbt-sample \
+	node-screens-sample
 
 # one configuration judges the screen paths, one our Liberty, one the pad nodes and one the
 # CML chain; each runs whole

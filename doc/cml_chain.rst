@@ -42,6 +42,10 @@ Sizing
      - xs1, xs2, xs3, and xd1 to xd4 as loads
      - seven cml_stage instances
      - fanout two at every output
+   * - End load
+     - cendp, cendn in the strike deck (templates/hbt_strike.sp)
+     - 10 fF on each output of the last stage
+     - as the logic paths' end load; column H of the screen scales it
 
 The supply is 2.0 V at typ, 1.8 V at slow and 2.2 V at fast. It is kept low because a tail
 collector sits one VBE below the high input, which is the supply: from 2.5 V the tail's VCE
@@ -135,3 +139,12 @@ a search with tests/faults/strike_into_collector.patch applied, run here once as
 ``python -m tripscreen.qcrit.hbt qcrit --corner typ --collector q_inp --shape double``, ended at
 265.8 fC against 49.1 fC the right way round. So the planted fault that reverses the strike is caught by the replay bench, whose
 charges 0.2 fC around the true Qcrit then no longer change the sign.
+
+Screen
+------
+
+``python -m tripscreen.qcrit.nodescreen run --node hbt`` runs the folded Plackett-Burman screen
+of q_inp's collector at typ; tripscreen/qcrit/data/screen_columns_hbt.csv maps the columns onto
+the chain (emitter count, load resistor length, supply, tail current and end load) and names
+the empty ones with their reasons. reports/screen_pads_hbt.md gives the map, its two supporting
+runs (le and the load resistance) and the effects.

@@ -260,3 +260,15 @@ signoff/trip-screen-io.toml runs the same replays as its pad_replay bench with s
 header, whose thick-oxide, diode and resistor corners and vddio parameter match the table
 above. CI runs padres_n at both pad levels and the output pad's ngate with the
 double-exponential pulse at each corner; ``make study`` runs every node and both shapes.
+
+Screen
+------
+
+``python -m tripscreen.qcrit.nodescreen run --node pad`` runs the folded Plackett-Burman screen
+of padres_n at typ. tripscreen/qcrit/data/screen_columns_pad.csv maps the columns onto the
+thick-oxide pair that drives padres_n (length, width, Wp/Wn, diffusion and threshold shift),
+both supplies with the pad's held level, temperature, the four inv_1 on p2c, the strike, and
+the struck transistor, which sets the pad's level (NMOS with the pad at 0, PMOS with the pad
+at 1). Each trial runs a copy of the pad netlist above with sg13g2_inv_1 written in, so that
+the trial can scale the loads. Columns G, H and O stay empty. reports/screen_pads_hbt.md
+gives the map and the effects. The output pad is not screened, as the plan gives.

@@ -10,6 +10,10 @@ vinp inp 0 ${inp}
 vinn inn 0 ${inn}
 xchain vcc 0 sub inp inn outp outn cml_chain
 
+* end load on each output of the last stage
+cendp outp 0 ${end_load}
+cendn outn 0 ${end_load}
+
 * strike current from the collector to the substrate node, measured by the sense source
 ${strike}
 
@@ -27,5 +31,6 @@ ${operating_point}
 meas tran charge integ i(vsense) from=0 to=${stop}
 meas tran strike_peak max i(vsense) from=${start} to=${stop}
 meas tran temperature find v(temperature) at=${start}
+${readbacks}
 .endc
 .end

@@ -23,6 +23,7 @@ ${strike}
 btemperature temperature 0 v=temper
 
 .control
+${alters}
 tran ${step} ${stop} 0 ${max_step}
 meas tran out_extreme ${extreme} v(${judged}) from=${start} to=${stop}
 meas tran out_rest find v(${judged}) at=${before}
@@ -32,5 +33,6 @@ meas tran rail_vddio find v(iovdd) at=${before}
 meas tran charge integ i(vsense) from=0 to=${stop}
 meas tran strike_peak max i(vsense) from=${start} to=${stop}
 meas tran temperature find v(temperature) at=${start}
+${readbacks}
 .endc
 .end

@@ -445,7 +445,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tripscreen.report")
     parser.add_argument("kind", nargs="?", default="qcrit",
                         choices=["qcrit", "corners", "screen", "liberty", "liberty-corners",
-                                 "delays", "search", "waveforms", "pads", "hbt"])
+                                 "delays", "search", "waveforms", "pads", "hbt", "nodes"])
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--path", action="append")
     parser.add_argument("--command", default="make study")
@@ -456,7 +456,9 @@ def main(argv=None):
                              "characterized with that driver waveform")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.kind == "hbt":
+    if args.kind == "nodes":
+        node_screens_report(args.command, args.out)
+    elif args.kind == "hbt":
         Path(args.out).write_text(hbt_report(args.command))
     elif args.kind == "pads":
         Path(args.out).write_text(pads_report(args.command))
@@ -737,7 +739,8 @@ def hbt_report(command, root=Path("build/hbt")):
         "# Qcrit at the collectors of an npn13G2 CML chain", "",
         f"Made by `{command}` at commit {commit()}. The chain is design/cml_chain.sp "
         "(doc/cml_chain.rst): three CML buffer stages of npn13G2 with rppd loads and mirrored "
-        "tails, each stage also driving one more stage input and the last two. The first "
+        "tails, each stage also driving one more stage input and the last two, and each output "
+        f"of the last stage carrying an end load of {hbt.END_LOAD * 1e15:g} fF. The first "
         "stage is held with the struck collector high, and the strike current flows from that "
         "collector to the substrate node. Qcrit is the least charge that changes the sign of the "
         "last stage's differential output. Every deck reads back, before the strike, the VCE of "
@@ -780,6 +783,140 @@ def hbt_report(command, root=Path("build/hbt")):
             f"{rows[name]['vce_v']} | {rows[name]['vbe_v']} | {rows[name]['ic_ma']}"
             for name in tables) + " |")
     return "\n".join(lines) + "\n"
+
+
+NODE_TITLES = {"pad": "sg13g2_IOPadIn padres_n", "hbt": "CML chain, first-stage collector q_inp"}
+
+
+def node_probe_lines(folder, found):
+    """What each outlier's probe runs show for the struck node and the judged output."""
+    lines = []
+    for item in found:
+        table = folder / "probe" / f"{item['trial']}.csv"
+        if not table.is_file():
+            raise SystemExit(f"error: no {table}; run python -m tripscreen.qcrit.nodescreen probe")
+        rows = read(table)
+        charges = list(dict.fromkeys(row["charge_fc"] for row in rows))
+        vectors = list(dict.fromkeys(row["vector"] for row in rows))
+        at = {(row["charge_fc"], row["vector"]): row for row in rows}
+        lines += ["", f"{item['trial']} run again at the median and 0.2 fC below and above its "
+                  "Qcrit: extreme after the strike and time past the threshold.", "",
+                  "| Vector | Rest (V) | " + " | ".join(f"{charge} fC" for charge in charges)
+                  + " |", "|---|---|" + "---|" * len(charges)]
+        for vector in vectors:
+            cells = [f"{float(at[(charge, vector)]['extreme_v']):.3f} V, "
+                     f"{float(at[(charge, vector)]['past_half_ps']):.0f} ps"
+                     for charge in charges]
+            lines.append(f"| {vector} | {float(at[(charges[0], vector)]['rest_v']):.3f} | "
+                         + " | ".join(cells) + " |")
+    return lines
+
+
+def node_section(node, folder, out):
+    """One node: its column map, evidence, trials, effects or their refusal, and runs."""
+    from .qcrit import nodescreen
+    columns = nodescreen.read_map(nodescreen.DATA / f"screen_columns_{node}.csv")
+    found = summary(folder)
+    rows = read(folder / "trials.csv")
+    lines = [f"## {NODE_TITLES[node]}", "",
+             f"Column map (tripscreen/qcrit/data/screen_columns_{node}.csv), checked against "
+             "the bench's circuit before every trial. A target SUBCKT/NAME acts on every "
+             "placement of that element in the bench.", "",
+             "| Column | Paper's parameter | Here | Acts on | Sets | Note |",
+             "|---|---|---|---|---|---|"]
+    for letter in factors.COLUMNS:
+        row = columns[letter]
+        if row.empty:
+            lines.append(f"| {letter} | {factors.PARAMETERS[letter]} | empty | - | - | "
+                         f"{row.reason} |")
+        else:
+            lines.append(f"| {letter} | {factors.PARAMETERS[letter]} | {row.parameter} | "
+                         f"{' '.join(row.targets)} | {' '.join(row.setting)} | {row.reason} |")
+    empty = [letter for letter in factors.COLUMNS if columns[letter].empty]
+    lines += ["", f"Empty columns: {', '.join(empty)}. Their estimates are reported like "
+              "column O's on the logic paths: they carry no factor of their own, only the "
+              "search's bracket of 0.1 fC and the interactions aliased into them. Lenth's PSE "
+              f"is taken over all fifteen main effects, so with {len(empty)} empty columns it "
+              "mostly measures theirs."]
+    if node == "pad":
+        lines += ["", f"Column F shifts by 10% of the vth that PSP reports for a 1 µm by 0.45 µm "
+                  f"thick-oxide device at typ ({found['vth']['nmos']:.4f} V NMOS, "
+                  f"{found['vth']['pmos']:.4f} V PMOS, templates/vth_hv.sp)."]
+    else:
+        low, base, high = found["load_resistance_ohm"]
+        lines += ["", "Two runs of this screen stand behind rows of the map. The chain's "
+                  "operating point with le at 0.9 and 1.1 times 0.96 µm on every pair "
+                  f"transistor gives collector currents that differ by at most "
+                  f"{found['le_ic_difference_ma']:.4f} mA (the last digit of the operating-"
+                  "point table), so column A stays empty. An rppd of "
+                  f"the chain's load at 0.9, 1 and 1.1 times its drawn length, with 0.3 V across "
+                  f"it, reads {low:.2f} Ω, {base:.2f} Ω and {high:.2f} Ω (r_dc of the kit's "
+                  f"r3_cmc model), so column C moves the load resistance by "
+                  f"{100 * (low / base - 1):+.1f}% and {100 * (high / base - 1):+.1f}%: the two "
+                  "heads of the resistor do not scale with its length."]
+    silent = [row for row in rows if row["result"] != "qcrit"]
+    values = {row["trial"]: float(row["qcrit_fc"]) for row in rows if row["result"] == "qcrit"}
+    lines += ["", f"{found['trials']} trials searched from 1 fC ({found['runs']} runs, "
+              f"{found['search_seconds']:.0f} s on {found['jobs']} workers), {found['replay_runs']} "
+              f"replays in fresh folders ({found['replay_seconds']:.0f} s) with "
+              f"{found['replay_misses']} misses, largest charge error "
+              f"{found['charge_error_pct']:.3f}% of the requested charge."]
+    if silent:
+        refused = (folder / "refused.txt").read_text().strip()
+        return lines + ["", "No effects are computed for this node:", "", "```", refused, "```",
+                        "", f"The screen stands on signoff/pending as "
+                        f"{nodescreen.PENDING_ROWS[node]}."]
+    least, most = min(values, key=values.get), max(values, key=values.get)
+    lines += ["", f"Trial Qcrit ranges from {values[least]:.4f} fC ({least}) to "
+              f"{values[most]:.4f} fC ({most}), with a median of "
+              f"{statistics.median(values.values()):.4f} fC.", "",
+              *outlier_lines(folder / "trials.csv", values)]
+    _, outliers = effects.outliers(values)
+    lines += node_probe_lines(folder, outliers)
+    estimates = read(folder / "effects.csv")
+    mains = [row for row in estimates if row["kind"] == "main"]
+    lines += ["", "| Column | Here | Effect (fC) | ln(Qcrit) effect | Rank |",
+              "|---|---|---|---|---|"]
+    for row in mains:
+        here = columns[row["label"]].parameter or "empty"
+        lines.append(f"| {row['label']} | {here} | "
+                     f"{marked(float(row['effect_fc']), 3, row['stands_out'])} | "
+                     f"{marked(float(row['ln_effect']), 4, row['ln_stands_out'])} | "
+                     f"{row['rank']} |")
+    lines += ["", *margin_lines(folder / "lenth.csv", mains)]
+    lines += ["", "Two-factor alias chains and the fold contrast:", "",
+              "| Chain | Effect (fC) | Pairs |", "|---|---|---|"]
+    for row in estimates:
+        if row["kind"] != "main":
+            label = "fold (three-factor)" if row["kind"] == "three-factor" else row["label"]
+            lines.append(f"| {label} | {float(row['effect_fc']):+.3f} | {row['pairs']} |")
+    plot = out.parent / f"{out.stem}_{node}_normal.png"
+    shutil.copy(folder / "normal.png", plot)
+    lines += ["", f"![normal probability plot of the {node} node]({plot.name})"]
+    return lines
+
+
+def node_screens_report(command, out, root=Path("build/nodescreen")):
+    out = Path(out)
+    lines = [
+        "# Screens of a pad node and an HBT node at typ", "",
+        f"Made by `{command}` at commit {commit()}. Each node ran the 32 trials of the folded "
+        "Plackett-Burman design of the logic paths, every numeric column at 0.9 and 1.1 times "
+        "its base, in a copy of its netlist written for the trial. Every run read back from "
+        "ngspice each level that the columns set (device geometry, threshold shift, supplies, "
+        "currents, capacitances, temperature and the strike's peak) and failed where one "
+        "differed. Each search started at 1 fC, each Qcrit was replayed 0.2 fC below (must "
+        "hold) and above (must flip) in a fresh folder, and the effects, ln(Qcrit) effects, "
+        "Lenth's margins, the outlier rule and the normal probability plot are those of the "
+        "logic paths' screen (reports/screen_typ.md describes them). A trial that cannot be "
+        "upset up to 4096 fC ends as \"no upset\", gets no Qcrit, and stops the effects of its "
+        "node.", "",
+        "Table 1 of \"Guiding Circuit Level Fault-Tolerance Design with Statistical Methods\" "
+        "has no pad or HBT row, so no ranking is compared with the paper.", ""]
+    for node in ("pad", "hbt"):
+        lines += node_section(node, root / node, out) + [""]
+    out.write_text("\n".join(lines))
+    return out
 
 
 def folder_commit(folder):

@@ -282,3 +282,18 @@ def write_margins(margins, log_margins, out_csv):
             writer.writerow([name, *(f"{value:.6f}" for value in
                                      (item.s0, item.pse, item.me, item.sme)), f"{item.freedom:g}"])
     return out_csv
+
+
+def write_all(matrix, response, out, title):
+    """Effects and ln(Qcrit) effects of a whole screen with their ranks and Lenth margins,
+    written to out as effects.csv, lenth.csv and normal.png; returns the estimates, the ln
+    estimates, the ranks and both margins."""
+    out = Path(out)
+    estimates = estimate(matrix, response)
+    log_estimates = estimate_log(matrix, response)
+    ranks = rank(estimates)
+    margins, log_margins = lenth(estimates), lenth(log_estimates)
+    write(estimates, ranks, out / "effects.csv", log_estimates)
+    write_margins(margins, log_margins, out / "lenth.csv")
+    normal_plot(estimates, out / "normal.png", title, margins)
+    return estimates, log_estimates, ranks, margins, log_margins

@@ -27,6 +27,8 @@ VCE_MIN = 0.3
 VCE_MAX = 1.6
 STRIKE_START = 100e-12
 SETTLE = 1e-9
+# on each output of the last stage, as on the logic paths' outputs
+END_LOAD = 10e-15
 DEVICE = "npn13g2"
 
 
@@ -197,7 +199,7 @@ def strike_lines(collector, expression):
     return f"bstrike {collector} sense i={expression}\nvsense sense sub 0"
 
 
-def deck_text(collector, corner, pulse, netlist, signoff=False):
+def deck_text(collector, corner, pulse, netlist, signoff=False, end_load=END_LOAD, readbacks=()):
     if collector not in COLLECTORS:
         raise HbtError(f"no struck collector '{collector}' (one of {', '.join(COLLECTORS)})")
     _, struck, other, (low_p, low_n) = COLLECTORS[collector]
@@ -213,7 +215,8 @@ def deck_text(collector, corner, pulse, netlist, signoff=False):
         step=f"{step:.4e}", stop=f"{stop:.4e}", max_step=f"{step:.4e}",
         extreme="min" if rest_positive(collector) else "max",
         struck=f"xchain.{struck}", other=f"xchain.{other}", start=f"{STRIKE_START:.4e}",
-        before=f"{before:.4e}", operating_point="\n".join(operating_point_lines(text, before)))
+        before=f"{before:.4e}", operating_point="\n".join(operating_point_lines(text, before)),
+        end_load=f"{end_load:.6e}", readbacks="\n".join(readbacks))
 
 
 def rest_positive(collector):
@@ -225,9 +228,10 @@ def rest_positive(collector):
 
 # operating point
 
-def check_operating_point(collector, corner, values, text):
+def check_operating_point(collector, corner, values, text, swing=SWING):
     """Problems of the chain at rest: forward-active transistors, VCE within the model card,
-    every stage's swing, the last stage's sign and the struck collector high."""
+    every stage's swing (a screen trial expects its own), the last stage's sign and the
+    struck collector high."""
     problems = []
     names = [f"vce_{measure_name(device.name)}" for device in transistors(text)]
     swings = [f"swing_{measure_name(stage)}" for stage, _, _ in stage_outputs(text)]
@@ -250,10 +254,10 @@ def check_operating_point(collector, corner, values, text):
             problems.append(f"{name[4:]} VCE {vce:.4f} V is above the model card's vce_max of "
                             f"{VCE_MAX} V")
     for name in swings:
-        swing = abs(values[name])
-        if abs(swing - SWING) > SWING_SHARE * SWING:
-            problems.append(f"{name[6:]} swings {1000 * swing:.1f} mV, more than "
-                            f"{100 * SWING_SHARE:g}% off {1000 * SWING:.0f} mV")
+        seen = abs(values[name])
+        if abs(seen - swing) > SWING_SHARE * swing:
+            problems.append(f"{name[6:]} swings {1000 * seen:.1f} mV, more than "
+                            f"{100 * SWING_SHARE:g}% off {1000 * swing:.0f} mV")
     if (values["out_rest"] > 0) != rest_positive(collector):
         problems.append(f"last stage rests at {values['out_rest']:+.4f} V, not at the sign that "
                         f"the {collector} state gives")
@@ -267,11 +271,20 @@ def vce_max(values):
     return max(value for name, value in values.items() if name.startswith("vce_"))
 
 
-def strike(collector, corner, pulse, netlist, folder, signoff=False, check_charge=True):
-    """One fresh strike run: True when the last stage's differential output changed sign."""
-    text = deck_text(collector, corner, pulse, netlist, signoff)
+def strike(collector, corner, pulse, netlist, folder, signoff=False, check_charge=True,
+           trial=None):
+    """One fresh strike run: True when the last stage's differential output changed sign.
+
+    trial holds a screen trial's end load, read-back lines, the check of its printed values
+    and the stage swing it expects (tripscreen.qcrit.nodescreen); a nominal run has none.
+    """
+    end_load, lines, compare, swing = trial or (END_LOAD, (), None, SWING)
+    text = deck_text(collector, corner, pulse, netlist, signoff, end_load=end_load,
+                     readbacks=lines)
     values = ngspice.run(text, folder, "strike")
-    problems = check_operating_point(collector, corner, values, netlist_text(netlist))
+    problems = check_operating_point(collector, corner, values, netlist_text(netlist), swing)
+    if compare is not None:
+        problems += compare(values)
     error = abs(values["charge"] - pulse.charge) / pulse.charge if "charge" in values else 1.0
     values["charge_error"] = error
     if check_charge and error > CHARGE_TOLERANCE:

@@ -297,9 +297,10 @@ def window(node, pulse):
     return stop, pulse.tau_rise / 5
 
 
-def deck_text(node, corner, pulse, netlist, signoff=False, source=None, strike=None):
+def deck_text(node, corner, pulse, netlist, signoff=False, source=None, strike=None, alters=(),
+              readbacks=()):
     """One strike deck; source replaces the held pad or core level and strike the strike
-    current (the probe's edge)."""
+    current (the probe's edge). A screen trial adds its alter lines and read-back lines."""
     stop, step = window(node, pulse)
     rails = corner.rails()
     if node.pad == "sg13g2_IOPadIn":
@@ -314,7 +315,8 @@ def deck_text(node, corner, pulse, netlist, signoff=False, source=None, strike=N
         strike=strike or strike_lines(node.pull, node.net, pulse.expression(STRIKE_START)),
         step=f"{step:.4e}", stop=f"{stop:.4e}", max_step=f"{step:.4e}",
         extreme="min" if node.state else "max", judged=node.judged, struck=node.net,
-        start=f"{STRIKE_START:.4e}", before=f"{STRIKE_START / 2:.4e}")
+        start=f"{STRIKE_START:.4e}", before=f"{STRIKE_START / 2:.4e}",
+        alters="\n".join(alters), readbacks="\n".join(readbacks))
 
 
 # read-back
@@ -360,13 +362,20 @@ def read_back(node, corner, values, judging):
 
 
 def strike(node, corner, pulse, netlist, folder, signoff=False, check_charge=True,
-           seconds=ngspice.HUNG_SECONDS):
-    """One fresh strike run: True when the judged output crossed its threshold."""
-    values = ngspice.run(deck_text(node, corner, pulse, netlist, signoff), folder, "strike",
-                         seconds=seconds)
+           seconds=ngspice.HUNG_SECONDS, trial=None):
+    """One fresh strike run: True when the judged output crossed its threshold.
+
+    trial holds a screen trial's alter lines, read-back lines and the checks that its
+    printed values must pass (tripscreen.qcrit.nodescreen); a nominal run has none.
+    """
+    alters, lines, compare = trial or ((), (), None)
+    values = ngspice.run(deck_text(node, corner, pulse, netlist, signoff, alters=alters,
+                                   readbacks=lines), folder, "strike", seconds=seconds)
     judging = threshold(node, {"vdd": values.get("rail_vdd", float("nan")),
                                "vddio": values.get("rail_vddio", float("nan"))})
     problems = read_back(node, corner, values, judging)
+    if compare is not None:
+        problems += compare(values)
     error = abs(values["charge"] - pulse.charge) / pulse.charge if "charge" in values else 1.0
     values["charge_error"] = error
     if check_charge and error > CHARGE_TOLERANCE:

@@ -261,14 +261,8 @@ def analyse(path, corner_name, out):
 
     # effects and the paper
     response = [by_trial[name] for name, _ in named]
-    estimates = effects.estimate(matrix, response)
-    log_estimates = effects.estimate_log(matrix, response)
-    ranks = effects.rank(estimates)
-    margins, log_margins = effects.lenth(estimates), effects.lenth(log_estimates)
-    effects.write(estimates, ranks, out / "effects.csv", log_estimates)
-    effects.write_margins(margins, log_margins, out / "lenth.csv")
-    effects.normal_plot(estimates, out / "normal.png",
-                        f"{path} at {corner_name}: normal probability plot of effects", margins)
+    estimates, log_estimates, ranks, margins, log_margins = effects.write_all(
+        matrix, response, out, f"{path} at {corner_name}: normal probability plot of effects")
     comparisons = []
     for cell in PAPER_CELLS[path]:
         table = paper.compare(ranks.to_dict(), cell)

@@ -6,7 +6,7 @@ We also characterize the cells of the paths (and buf_1, which Yosys needs for ma
 
 Every net of the mapped design carries a 10 µm Metal1 route from the technology LEF, written into the SPEF as a star: 0.69 fF at the driver and an 8.44 Ω branch to each load pin, so that OpenSTA counts every net as fully annotated (the flow stops on any driver that is not). Both timing passes hold the side inputs at the levels the decks tie them to and disable the timing edges that those levels switch off, because OpenSTA 3.1.0 ignores case analysis in delay calculation. The stage-delay proof then runs each path in ngspice with the real second level of fanout and our driver waveform at the input, and holds every whole path within 10% of report_dcalc with our Liberty at each corner. A single stage beyond 5% or 2 ps stands on signoff/pending with its figure and cause.
 
-The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. Effects of ln(Qcrit) are given beside them, because the soft-error rate follows Qcrit through an exponential. Lenth's pseudo standard error over the fifteen main effects, the empty column included, gives the margins that an effect must pass to stand out. A trial more than five times above or below its path's median is named with its levels, and its waveforms at the median and beside its Qcrit are probed stage by stage. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6.
+The screen varies fifteen columns (fourteen parameters and one empty column) by ±10% in the 32 trials of a folded-over Plackett-Burman design. Every level is read back from ngspice in every run, and a run whose read-back differs fails. The effect of a column is the mean Qcrit of its high trials minus that of its low trials, and the ranking is compared with Table 1 of the paper. Effects of ln(Qcrit) are given beside them, because the soft-error rate follows Qcrit through an exponential. Lenth's pseudo standard error over the fifteen main effects, the empty column included, gives the margins that an effect must pass to stand out. A trial more than five times above or below its path's median is named with its levels, and its waveforms at the median and beside its Qcrit are probed stage by stage. The method follows "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), Sections 3 to 6. The same screen runs on two nodes outside the logic paths, sg13g2_IOPadIn's padres_n and the first collector of an npn13G2 CML chain of our own, each with a column map that names the devices each column acts on and why a column stays empty; the paper has no row for them, so their ranks are not compared.
 
 ## Running it
 
@@ -14,10 +14,10 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), the CML chain's operating point, Qcrit and replays at three corners (reports/qcrit_hbt.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
+| `make study` | the main job: map, parasitics, timing and export at typ, slow and fast, nominal Qcrit of the three paths and their replays at each corner, the screen of every path at typ with warm brackets and again from a cold start, the inv_chain searches three ways side by side (reports/search.md), a probe of every screen trial more than five times from its path's median, the nominal inv_chain searches at typ again with real second-level gates, our Liberty at the three corners with its checks and the stage-delay proof, the time step of table points against 4000 uniform steps, the timing flows at fast set beside it, the pad probe, strike map, Qcrit and replays at three corners (reports/qcrit_pads.md), the CML chain's operating point, Qcrit and replays at three corners (reports/qcrit_hbt.md), the screens of sg13g2_IOPadIn's padres_n and of the CML chain's first collector at typ with their effects (reports/screen_pads_hbt.md), and reports/qcrit_typ.md, reports/qcrit_corners.md, reports/screen_typ.md, reports/search.md, reports/liberty_typ.md, reports/liberty_corners.md and reports/delays.md |
 | `make test` | every unit test, the fixed sample of the study, and `signoff run` on signoff/trip-screen.toml and on signoff/trip-screen-lib.toml |
 
-Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the double-exponential strike map and Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays. The pad and HBT samples hold two Qcrit values per corner rather than one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
+Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the double-exponential strike map and Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays, and trial t01 of the pad screen and of the HBT screen with its replay (no effects, which need all 32 trials). The pad and HBT samples hold two Qcrit values per corner rather than one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
 `make test` prints the wall time of each part. In the CI run of commit bc06b9c (a clean clone, 2 cores by taskset, CI=true and an empty HOME, with the machine otherwise idle) the parts took:
 
@@ -54,6 +54,9 @@ The whole of `.ci/run` took 47 min 41 s, over the 45-minute target and under the
 | `python -m tripscreen.qcrit.pads map --corner C` | every candidate node of tripscreen/qcrit/data/pad_nodes.csv at its state, struck with 4096 fC, with the extreme of the judged output, in build/pads/C/map.csv |
 | `python -m tripscreen.qcrit.pads qcrit --corner C [--node PAD/NODE/STATE] [--shape S]` | the Qcrit search of every node and state that upset in the map, and "no upset" with the map's extreme for the others, in build/pads/C/qcrit.csv |
 | `python -m tripscreen.qcrit.pads replay --corner C` | each pad Qcrit 0.2 fC below and above in fresh decks (`--signoff` for signoff's pad_replay bench) |
+| `python -m tripscreen.qcrit.nodescreen check --node pad\|hbt` | the node's column map (tripscreen/qcrit/data/screen_columns_NODE.csv) checked against its bench at the levels of all 32 trials, without ngspice |
+| `python -m tripscreen.qcrit.nodescreen run --node pad\|hbt --jobs N [--trial t01]` | the screen of padres_n or of q_inp's collector at typ: 32 trials (or the one named, into build/nodescreen-sample) from 1 fC with read-back of every level, their replays, then effects, Lenth's margins and normal plot in build/nodescreen/NODE; a trial with no upset stops the effects, which then need the node's row on signoff/pending |
+| `python -m tripscreen.qcrit.nodescreen probe --node pad\|hbt` | every trial of a finished node screen more than five times from its median, at the median and 0.2 fC below and above its Qcrit |
 | `python -m tripscreen.qcrit.hbt op --corner C` | VCE, VBE and IC of every npn13G2 of design/cml_chain.sp at rest, in build/hbt/C/op.csv |
 | `python -m tripscreen.qcrit.hbt qcrit --corner C [--collector q_inp\|q_inn] [--shape S]` | the Qcrit of each first-stage collector held high, struck into the substrate, judged by the sign of the last stage, in build/hbt/C/qcrit.csv |
 | `python -m tripscreen.qcrit.hbt replay --corner C` | each HBT Qcrit 0.2 fC below and above in fresh decks (`--signoff` for signoff's hbt_replay bench, which also prints vce_max_v) |
@@ -97,11 +100,11 @@ In the `make study` run of 3971e6d, with the stepping that follows the output ed
 | design/cml_chain.sp | the npn13G2 CML buffer chain of the HBT nodes (doc/cml_chain.rst) |
 | flow/ | Yosys script, SDC, the OpenSTA path script with its held-edge procedure, and the table of screen paths |
 | tripscreen/ | the base, the qcrit, charlib and timing wings, and the reports (see Code layout) |
-| tripscreen/qcrit/data/ | the paper's Table 1 as CSV, generated by tools/extract_paper_table.py, and the table of struck pad nodes |
+| tripscreen/qcrit/data/ | the paper's Table 1 as CSV, generated by tools/extract_paper_table.py, the table of struck pad nodes, and the column maps of the pad and HBT screens |
 | tools/ | the Table 1 extraction script, and the script that strips tables from a Liberty for the SDF test case |
 | doc/sample_inv_1_typ.lib | inv_1 from our typ Liberty, generated by `make liberty-report` |
 | doc/pads.rst, doc/cml_chain.rst | the pad benches with their probe and run-time netlist, and the CML chain's sizing and operating point |
-| templates/ | SPICE deck templates for the operating point, the strike, the vth measurement, the table points of our Liberty, the delay decks, the two pad benches and the CML chain |
+| templates/ | SPICE deck templates for the operating point, the strike, the vth measurements (thin and thick oxide), the table points of our Liberty, the delay decks, the two pad benches, the CML chain and its load resistor |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | unit and ngspice tests, committed fixtures, test inputs and the planted faults |
 | reports/ | short committed reports, each naming the command and commit that made it |
