@@ -1,14 +1,4 @@
-"""The folded Plackett-Burman screen of a pad node and of an HBT node.
-
-Each node has a column map (tripscreen/qcrit/data/screen_columns_NODE.csv) that names, for
-each of the fifteen columns, the elements it acts on and what it sets on them, or why the
-column stays empty. The map is checked against the bench's circuit before any trial runs.
-Every trial writes its own copy of the netlist, and every run reads back from ngspice each
-level that the columns set; a run whose read-back differs fails. The 32 trials are searched
-from 1 fC, replayed 0.2 fC below and above, and only then are the effects computed. A trial
-that cannot be upset up to the search's ceiling ends as "no upset", is never given a Qcrit,
-and stops the effects of its node.
-"""
+"""The folded Plackett-Burman screen of a pad node and an HBT node, each with its column map."""
 
 import argparse
 import csv
