@@ -137,7 +137,7 @@ any miss fails the run.
 Current pushed into the struck collector instead, from the substrate, also upsets the chain:
 a search with tests/faults/strike_into_collector.patch applied, run here once as
 ``python -m tripscreen.qcrit.hbt qcrit --corner typ --collector q_inp --shape double``, ended at
-265.8 fC against 49.1 fC the right way round. So the planted fault that reverses the strike is caught by the replay bench, whose
+272.6 fC against 50.0 fC the right way round (at 8cef235, with the end load). So the planted fault that reverses the strike is caught by the replay bench, whose
 charges 0.2 fC around the true Qcrit then no longer change the sign.
 
 Screen

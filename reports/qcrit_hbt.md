@@ -1,21 +1,21 @@
 # Qcrit at the collectors of an npn13G2 CML chain
 
-Made by `make hbt-report` at commit 315c427. The chain is design/cml_chain.sp (doc/cml_chain.rst): three CML buffer stages of npn13G2 with rppd loads and mirrored tails, each stage also driving one more stage input and the last two. The first stage is held with the struck collector high, and the strike current flows from that collector to the substrate node. Qcrit is the least charge that changes the sign of the last stage's differential output. Every deck reads back, before the strike, the VCE of every npn13G2 (above 0.3 V, at most the model card's 1.6 V), the swing of every stage (within 20% of 300 mV), the last stage's sign and the struck collector's level.
+Made by `make node-screens-report hbt-report` at commit 8cef235. The chain is design/cml_chain.sp (doc/cml_chain.rst): three CML buffer stages of npn13G2 with rppd loads and mirrored tails, each stage also driving one more stage input and the last two, and each output of the last stage carrying an end load of 10 fF. The first stage is held with the struck collector high, and the strike current flows from that collector to the substrate node. Qcrit is the least charge that changes the sign of the last stage's differential output. Every deck reads back, before the strike, the VCE of every npn13G2 (above 0.3 V, at most the model card's 1.6 V), the swing of every stage (within 20% of 300 mV), the last stage's sign and the struck collector's level.
 
 | Corner | Collector | Shape | Qcrit (fC) | Runs | Largest VCE (V) | Replay below / above |
 |---|---|---|---|---|---|---|
-| typ | q_inp | double | 49.1250 | 16 | 1.1429 | hold / flip |
-| typ | q_inp | sqrt | 42.5000 | 16 | 1.1429 | hold / flip |
-| typ | q_inn | double | 49.1250 | 16 | 1.1429 | hold / flip |
-| typ | q_inn | sqrt | 42.5000 | 16 | 1.1429 | hold / flip |
-| slow | q_inp | double | 51.0625 | 16 | 1.0153 | hold / flip |
-| slow | q_inp | sqrt | 44.0625 | 16 | 1.0153 | hold / flip |
-| slow | q_inn | double | 51.0625 | 16 | 1.0153 | hold / flip |
-| slow | q_inn | sqrt | 44.0625 | 16 | 1.0153 | hold / flip |
-| fast | q_inp | double | 48.5000 | 16 | 1.3006 | hold / flip |
-| fast | q_inp | sqrt | 42.1875 | 16 | 1.3006 | hold / flip |
-| fast | q_inn | double | 48.5000 | 16 | 1.3006 | hold / flip |
-| fast | q_inn | sqrt | 42.1875 | 16 | 1.3006 | hold / flip |
+| typ | q_inp | double | 50.0000 | 16 | 1.1429 | hold / flip |
+| typ | q_inp | sqrt | 43.2500 | 16 | 1.1429 | hold / flip |
+| typ | q_inn | double | 50.0000 | 16 | 1.1429 | hold / flip |
+| typ | q_inn | sqrt | 43.2500 | 16 | 1.1429 | hold / flip |
+| slow | q_inp | double | 52.1250 | 16 | 1.0153 | hold / flip |
+| slow | q_inp | sqrt | 45.0000 | 16 | 1.0153 | hold / flip |
+| slow | q_inn | double | 52.1250 | 16 | 1.0153 | hold / flip |
+| slow | q_inn | sqrt | 45.0000 | 16 | 1.0153 | hold / flip |
+| fast | q_inp | double | 49.2500 | 16 | 1.3006 | hold / flip |
+| fast | q_inp | sqrt | 42.8125 | 16 | 1.3006 | hold / flip |
+| fast | q_inn | double | 49.2500 | 16 | 1.3006 | hold / flip |
+| fast | q_inn | sqrt | 42.8125 | 16 | 1.3006 | hold / flip |
 
 Every Qcrit was replayed 0.2 fC below and above in fresh decks, with 0 misses.
 
