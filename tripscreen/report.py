@@ -841,7 +841,9 @@ def node_section(node, folder, out):
     if node == "pad":
         lines += ["", f"Column F shifts by 10% of the vth that PSP reports for a 1 µm by 0.45 µm "
                   f"thick-oxide device at typ ({found['vth']['nmos']:.4f} V NMOS, "
-                  f"{found['vth']['pmos']:.4f} V PMOS, templates/vth_hv.sp)."]
+                  f"{found['vth']['pmos']:.4f} V PMOS, templates/vth_hv.sp). Column A's low "
+                  "level puts the pair's length at 0.405 µm, below the 0.45 µm lower end of the "
+                  "length range that the thick-oxide model card states (sg13g2_moshv_parm.lib)."]
     else:
         low, base, high = found["load_resistance_ohm"]
         lines += ["", "Two runs of this screen stand behind rows of the map. The chain's "
@@ -860,7 +862,9 @@ def node_section(node, folder, out):
               f"{found['search_seconds']:.0f} s on {found['jobs']} workers), {found['replay_runs']} "
               f"replays in fresh folders ({found['replay_seconds']:.0f} s) with "
               f"{found['replay_misses']} misses, largest charge error "
-              f"{found['charge_error_pct']:.3f}% of the requested charge."]
+              f"{found['charge_error_pct']:.3f}% of the requested charge. "
+              f"{found['replay_logs_with_warning']} of the {found['replay_runs']} replay logs "
+              f"{'holds' if found['replay_logs_with_warning'] == 1 else 'hold'} a warning."]
     if silent:
         refused = (folder / "refused.txt").read_text().strip()
         return lines + ["", "No effects are computed for this node:", "", "```", refused, "```",

@@ -871,7 +871,11 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
                "runs": sum(int(row["runs"]) for row in upset),
                "search_seconds": round(search_seconds, 1), "replay_runs": len(sides),
                "replay_seconds": round(replay_seconds, 1), "replay_misses": len(misses),
-               "charge_error_pct": charge_error, "vth": vth, **evidence}
+               "charge_error_pct": charge_error,
+               "replay_logs_with_warning": sum(
+                   "warning" in log.read_text().lower()
+                   for log in (out / "replay_runs").glob("*/*/strike.log")),
+               "vth": vth, **evidence}
     problems = []
     if misses:
         problems.append(f"replay missed for {', '.join(misses)}, so no effects are reported")
