@@ -148,3 +148,8 @@ of q_inp's collector at typ; tripscreen/qcrit/data/screen_columns_hbt.csv maps t
 the chain (emitter count, load resistor length, supply, tail current and end load) and names
 the empty ones with their reasons. reports/screen_pads_hbt.md gives the map, its two supporting
 runs (le and the load resistance) and the effects.
+
+At the fast corner's 2.2 V, and in screen trials with the supply or the temperature column
+high, the kit's rppd model (r3_cmc) prints "WARNING: V(i2,c) voltage is greater than specified
+by vmax" for some load resistors, whose substrate terminal is at ground. The runs finish and
+their values are kept. reports/screen_pads_hbt.md counts the replay logs that hold a warning.

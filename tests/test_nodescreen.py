@@ -397,7 +397,7 @@ def test_report_names_an_outlier_and_its_probe(tmp_path):
     (folder / "summary.json").write_text(json.dumps(
         {"trials": 32, "runs": 448, "search_seconds": 100.0, "jobs": 4, "replay_runs": 64,
          "replay_seconds": 20.0, "replay_misses": 0, "charge_error_pct": 0.05,
-         "replay_logs_with_warning": 0, "vth": {"nmos": 0.64, "pmos": 0.63}}))
+         "replay_logs_with_warning": 0, "replay_warnings": [], "vth": {"nmos": 0.64, "pmos": 0.63}}))
     with pytest.raises(SystemExit, match="no .*t05.csv"):
         report.node_section("pad", folder, tmp_path / "report.md")
     (folder / "probe").mkdir()
@@ -426,10 +426,20 @@ def test_report_of_a_refused_node_names_its_row(tmp_path):
     (folder / "summary.json").write_text(json.dumps(
         {"trials": 32, "runs": 448, "search_seconds": 100.0, "jobs": 4, "replay_runs": 62,
          "replay_seconds": 20.0, "replay_misses": 0, "charge_error_pct": 0.05, "vth": {},
-         "replay_logs_with_warning": 1,
+         "replay_logs_with_warning": 1, "replay_warnings": ["WARNING: over vmax"],
          "le_ic_difference_ma": 0.0, "load_resistance_ohm": [456.0, 499.0, 542.0]}))
     text = "\n".join(report.node_section("hbt", folder, tmp_path / "report.md"))
     assert "No effects are computed for this node" in text
     assert "stands on signoff/pending as brief:later:hbt:screen" in text
     assert "-8.6% and +8.6%" in text
-    assert "1 of the 62 replay logs holds a warning" in text
+    assert "1 of the 62 replay logs holds a warning (\"WARNING: over vmax\")." in text
+
+
+def test_warnings_are_counted_by_log_and_told_apart_without_instances(tmp_path):
+    texts = ["OSDI(debug) n.x1.nr1: WARNING: V(i2,c) is over vmax\nOSDI(debug) n.x2.nr1: WARNING: "
+             "V(i2,c) is over vmax\n", "no news\n", "Warning: other\n"]
+    for index, text in enumerate(texts):
+        (tmp_path / f"{index}.log").write_text(text)
+    found = nodescreen.warnings(sorted(tmp_path.glob("*.log")))
+    assert found == {"replay_logs_with_warning": 2,
+                     "replay_warnings": ["WARNING: V(i2,c) is over vmax", "Warning: other"]}

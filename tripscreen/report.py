@@ -864,7 +864,9 @@ def node_section(node, folder, out):
               f"{found['replay_misses']} misses, largest charge error "
               f"{found['charge_error_pct']:.3f}% of the requested charge. "
               f"{found['replay_logs_with_warning']} of the {found['replay_runs']} replay logs "
-              f"{'holds' if found['replay_logs_with_warning'] == 1 else 'hold'} a warning."]
+              f"{'holds' if found['replay_logs_with_warning'] == 1 else 'hold'} a warning"
+              + ("." if not found["replay_warnings"] else
+                 " (" + ", ".join(f"\"{text}\"" for text in found["replay_warnings"]) + ").")]
     if silent:
         refused = (folder / "refused.txt").read_text().strip()
         return lines + ["", "No effects are computed for this node:", "", "```", refused, "```",

@@ -801,6 +801,16 @@ def replay_task(task, folder):
     return {"replays": sides}
 
 
+def warnings(logs):
+    """How many logs hold a warning, and the distinct warnings without their instances."""
+    count, texts = 0, set()
+    for log in logs:
+        found = [line for line in Path(log).read_text().splitlines() if "warning" in line.lower()]
+        count += bool(found)
+        texts.update(re.sub(r"^.*?(warning)", r"\1", line, flags=re.I).strip() for line in found)
+    return {"replay_logs_with_warning": count, "replay_warnings": sorted(texts)}
+
+
 def worst_charge_error(sides):
     """The largest charge error (%) of a set of replays."""
     if not sides:
@@ -872,9 +882,7 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
                "search_seconds": round(search_seconds, 1), "replay_runs": len(sides),
                "replay_seconds": round(replay_seconds, 1), "replay_misses": len(misses),
                "charge_error_pct": charge_error,
-               "replay_logs_with_warning": sum(
-                   "warning" in log.read_text().lower()
-                   for log in (out / "replay_runs").glob("*/*/strike.log")),
+               **warnings((out / "replay_runs").glob("*/*/strike.log")),
                "vth": vth, **evidence}
     problems = []
     if misses:
