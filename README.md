@@ -30,7 +30,7 @@ Both create a Python venv in `.venv` on first use. The fixed sample that `make t
 
 The whole of `.ci/run` took 47 min 41 s, over the 45-minute target and under the 60-minute limit, so the time stands on signoff/pending (`brief:ci:time`). The same parts vary by up to a fifth between runs of this machine: the run of 3c71e1c took 45 min 30 s (unit 219 s, sample 1067 s, library 1039 s, signoff 359 s) and that of 833e513, before the pad and HBT nodes, 41 min 39 s (211 s, 988 s, 893 s, 343 s), each beside other jobs on the other cores. The new stepping adds about a fifth to the characterization (998 s against 821 s for the three corners, timed side by side on two cores each), and the pad and HBT samples and configurations add about three minutes.
 
-`make study` from a fresh clone of 3971e6d took 52 min 37 s with six cores by taskset (`JOBS` 6 from nproc), after the venv was made, while other runs used two of those cores at times. The pad and HBT parts came later: `make pads-report` took 445 s at a25b8fb in a fresh clone with four cores, and `make node-screens-report hbt-report` 393 s at 8cef235 in a fresh clone with six cores (the two node screens 79 s and 137 s of it, searches and replays).
+`make study` from a fresh clone of 3971e6d took 52 min 37 s with six cores by taskset (`JOBS` 6 from nproc), after the venv was made, while other runs used two of those cores at times. The pad and HBT parts came later: `make pads-report` took 445 s at a25b8fb in a fresh clone with four cores, and `make node-screens-report hbt-report` 523 s at a747b8f in a fresh clone with four cores (the two node screens 133 s and 219 s of it, searches and replays).
 
 | Command | What it does |
 |---|---|
