@@ -323,8 +323,24 @@ report: corners screen screen-cold liberty-report delays-report search-report pa
 
 # tests
 
+# pytest runs on one core, so the unit tests run as two halves side by side; the first half
+# took about as long as the rest in a run of c577aca (79 s against 78 s on one core)
+UNIT_FIRST = tests/test_session.py tests/test_pads.py tests/test_report.py tests/test_nodescreen.py
+UNIT_REST = $(filter-out $(UNIT_FIRST),$(sort $(wildcard tests/test_*.py)))
+UNIT_PYTEST = $(PYTHON) -m pytest -q -m "not library" -p no:cacheprovider
+
+# Each half has its own pytest folder outside the checkout, because git apply, which the
+# mutant tests run in their copies, skips a patch inside another repository's tree.
 unit: | $(PYTHON)
-	$(PYTHON) -m pytest -q -m "not library" tests
+	mkdir -p build/unit
+	base=$$(mktemp -d); \
+	$(UNIT_PYTEST) --basetemp=$$base/first $(UNIT_FIRST) > build/unit/first.out 2>&1 & \
+	first=$$!; \
+	$(UNIT_PYTEST) --basetemp=$$base/rest $(UNIT_REST); rest=$$?; \
+	wait $$first; status=$$?; \
+	echo "first half:"; cat build/unit/first.out; \
+	rm -rf $$base; \
+	[ $$rest -eq 0 ] && [ $$status -eq 0 ]
 
 # fixed sample: nominal Qcrit of every path at every corner, the inv_chain screen at typ, and
 # the pad sample (padres_n at both pad levels and the output pad's ngate, double-exponential),
