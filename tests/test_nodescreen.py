@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from tripscreen import ngspice
-from tripscreen.qcrit import design_matrix, factors, hbt, nodescreen, pads, screen
+from tripscreen.qcrit import design_matrix, factors, hbt, nodescreen, screen
 
 NAMED = screen.trials(design_matrix.design())
 LEVELS = dict(NAMED)
@@ -319,7 +319,7 @@ def test_garbled_trials_table_fails(tmp_path, edit, message):
     with pytest.raises(nodescreen.NodeScreenError, match=message):
         nodescreen.analyse("pad", folder, pending=tmp_path / "none")
     shutil.rmtree(folder)
-    with pytest.raises(nodescreen.NodeScreenError, match="no trials table"):
+    with pytest.raises(nodescreen.BenchError, match="no .*trials.csv"):
         nodescreen.analyse("pad", folder, pending=tmp_path / "none")
 
 

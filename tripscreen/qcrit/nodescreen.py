@@ -9,14 +9,12 @@ import re
 import shutil
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 from .. import deck, kit, ngspice, pool
 from . import design_matrix, effects, factors, hbt, pads, probe, qcrit, screen, study
-from .benches import BenchError, replay_pair, write_rows
+from .benches import BenchError, read_rows, replay_pair, write_rows
 from .benches import search as bench_search
 
 DATA = Path(__file__).resolve().parent / "data"
@@ -505,16 +503,18 @@ class Trial:
         return dict(self.levels)
 
 
+class MappedBench:
+    def map_path(self):
+        return DATA / f"screen_columns_{self.kind}.csv"
+
+
 @dataclass(frozen=True)
-class PadBench:
+class PadBench(MappedBench):
     """sg13g2_IOPadIn's padres_n: N picks the struck transistor and with it the pad's level."""
     corner_name: str = "typ"
     kind: str = "pad"
     node_name: str = "padres_n"
     pad: str = "sg13g2_IOPadIn"
-
-    def map_path(self):
-        return DATA / f"screen_columns_{self.kind}.csv"
 
     def corner(self):
         return pads.pad_corner(self.corner_name)
@@ -592,14 +592,11 @@ class PadBench:
 
 
 @dataclass(frozen=True)
-class HbtBench:
+class HbtBench(MappedBench):
     """The CML chain's first collector (q_inp), struck into the substrate."""
     corner_name: str = "typ"
     kind: str = "hbt"
     node_name: str = "q_inp"
-
-    def map_path(self):
-        return DATA / f"screen_columns_{self.kind}.csv"
 
     def corner(self):
         return hbt.hbt_corner(self.corner_name)
@@ -903,14 +900,7 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
 
 def read_screen(table, named):
     """Trial rows of a finished screen in design order, with their levels checked."""
-    table = Path(table)
-    if not table.is_file():
-        raise NodeScreenError(f"no trials table {table}")
-    with open(table, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != TRIAL_FIELDS:
-            raise NodeScreenError(f"{table}: header must be {','.join(TRIAL_FIELDS)}")
-        rows = list(reader)
+    rows = read_rows(table, TRIAL_FIELDS)
     names = [name for name, _ in named]
     if [row["trial"] for row in rows] != names:
         raise NodeScreenError(f"{table}: needs trials {names[0]} to {names[-1]} in order")
