@@ -19,16 +19,16 @@ On a fresh machine, from the repository root:
 
 Both create a Python venv in `.venv` on first use. The fixed sample that `make test` runs is the export of the three paths at the three corners, the nominal Qcrit of every path, pulse shape and struck transistor at each corner with its replay, the design matrix check, the inv_chain screen at typ (32 trials with warm brackets, and 64 replays), and at each corner the double-exponential strike map and Qcrit of sg13g2_IOPadIn's padres_n at both pad levels and of sg13g2_IOPadOut4mA's ngate with the pad at 1, and the Qcrit of the CML chain's q_inp collector with both pulse shapes, each with its replays, and trial t01 of the pad screen and of the HBT screen with its replay (no effects, which need all 32 trials). The pad and HBT samples hold two Qcrit values per corner rather than one node or collector with one shape, because the locked pad_replay_points and hbt_replay_points rows need at least two replayed values at each corner. After the sample, `make test` characterizes the five cells at typ, slow and fast and checks each library (accuracy gate, second timing pass, SDF round trip, one-stage measurement, and the stage-delay proof with its open-output decks), and at typ also the second calculation and the mapping. The nand_nor and xor_path screens and the cold-start screens run in `make study` only, to keep CI inside 45 minutes on 2 cores. `make CORNER=slow qcrit` runs the nominal Qcrit at one corner.
 
-`make test` prints the wall time of each part. In the CI run of commit bc06b9c (a clean clone, 2 cores by taskset, CI=true and an empty HOME, with the machine otherwise idle) the parts took:
+`make test` prints the wall time of each part. In the CI run of commit cadbc6c (a clean clone, 2 cores by taskset, CI=true and an empty HOME, with another CI run on two other cores) the parts took:
 
 | Part | What it runs | Time |
 |---|---|---|
-| unit | every unit, OpenSTA and ngspice test but those that need our library, the planted mutants included | 215 s |
-| sample | map, export and both kit timing passes at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen with warm brackets in sessions, and the pad and HBT samples at three corners | 953 s |
-| library | characterization of the five cells at typ, slow and fast (2 workers) with the stepping that follows the output edge, accuracy gate, second timing pass, SDF round trip, one-stage measurement and the stage-delay proof at each corner, second calculation and mapping at typ, library tests | 1133 s |
-| signoff | `signoff run` on the four configurations, faults included | 515 s |
+| unit | every unit, OpenSTA and ngspice test but those that need our library, the planted mutants included, as two pytest runs side by side | 92 s |
+| sample | map, export and both kit timing passes at three corners, nominal Qcrit and replay at three corners, design matrix, inv_chain screen with warm brackets in sessions, the pad and HBT samples at three corners, and trial t01 of the pad and HBT screens | 960 s |
+| library | characterization of the five cells at typ, slow and fast (2 workers) with the stepping that follows the output edge, accuracy gate, second timing pass, SDF round trip, one-stage measurement and the stage-delay proof at each corner, second calculation and mapping at typ, library tests | 752 s |
+| signoff | `signoff run` on the four configurations, faults included | 312 s |
 
-The whole of `.ci/run` took 47 min 41 s, over the 45-minute target and under the 60-minute limit, so the time stands on signoff/pending (`brief:ci:time`). The same parts vary by up to a fifth between runs of this machine: the run of 3c71e1c took 45 min 30 s (unit 219 s, sample 1067 s, library 1039 s, signoff 359 s) and that of 833e513, before the pad and HBT nodes, 41 min 39 s (211 s, 988 s, 893 s, 343 s), each beside other jobs on the other cores. The new stepping adds about a fifth to the characterization (998 s against 821 s for the three corners, timed side by side on two cores each), and the pad and HBT samples and configurations add about three minutes.
+The whole of `.ci/run` took 35 min 55 s. The same parts vary between runs of this machine: the run of 6346c2b took 38 min 57 s (unit 113 s, sample 982 s, library 864 s, signoff 327 s), that of c3e5c92, before the unit tests ran as two halves, 41 min 0 s (212 s, 917 s, 910 s, 366 s), and that of bc06b9c 47 min 41 s (215 s, 953 s, 1133 s, 515 s). Each ended with the four `SIGNOFF PASS` lines below. Splitting the unit tests saves about 100 s, because pytest alone kept one of the two cores busy (206 s of wall time at 100% CPU, against 182% for the sample and 191% for the library, each timed with /usr/bin/time on two cores at 06eb9f0).
 
 `make study` from a fresh clone of 3971e6d took 52 min 37 s with six cores by taskset (`JOBS` 6 from nproc), after the venv was made, while other runs used two of those cores at times. The pad and HBT parts came later: `make pads-report` took 445 s at a25b8fb in a fresh clone with four cores, and `make node-screens-report hbt-report` 523 s at a747b8f in a fresh clone with four cores (the two node screens 133 s and 219 s of it, searches and replays).
 
@@ -88,7 +88,7 @@ A search starts cold at 1 fC, or warm from a guess with a bracket around it. The
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are four. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD, and signoff/trip-screen-hbt.toml judges the CML chain through the hbt_replay bench (Qcrit replays and the largest VCE at rest) with the fault that reverses the strike current. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI run of bc06b9c the four last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`, `SIGNOFF PASS trip-screen-io: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-hbt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are four. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD, and signoff/trip-screen-hbt.toml judges the CML chain through the hbt_replay bench (Qcrit replays and the largest VCE at rest) with the fault that reverses the strike current. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI runs of bc06b9c, c3e5c92, 6346c2b and cadbc6c the four last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`, `SIGNOFF PASS trip-screen-io: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-hbt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
 In the `make study` run of 3971e6d, with the stepping that follows the output edge, the worst whole paths of our Liberty were −3.5%, −2.8% and −6.0% at typ, slow and fast, and the worst stages −8.8%, −5.8% and −12.7%. Nineteen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
 
