@@ -30,7 +30,7 @@ Both create a Python venv in `.venv` on first use. The fixed sample that `make t
 
 The whole of `.ci/run` took 35 min 55 s. The same parts vary between runs of this machine: the run of 6346c2b took 38 min 57 s (unit 113 s, sample 982 s, library 864 s, signoff 327 s), that of c3e5c92, before the unit tests ran as two halves, 41 min 0 s (212 s, 917 s, 910 s, 366 s), and that of bc06b9c 47 min 41 s (215 s, 953 s, 1133 s, 515 s). Each ended with the four `SIGNOFF PASS` lines below. Splitting the unit tests saves about 100 s, because pytest alone kept one of the two cores busy (206 s of wall time at 100% CPU, against 182% for the sample and 191% for the library, each timed with /usr/bin/time on two cores at 06eb9f0).
 
-`make study` from a fresh clone of 3971e6d took 52 min 37 s with six cores by taskset (`JOBS` 6 from nproc), after the venv was made, while other runs used two of those cores at times. The pad and HBT parts came later: `make pads-report` took 445 s at a25b8fb in a fresh clone with four cores, and `make node-screens-report hbt-report` 523 s at a747b8f in a fresh clone with four cores (the two node screens 133 s and 219 s of it, searches and replays).
+`make study` from a fresh clone of 6f02a94 took 46 min 22 s with six cores by taskset (`JOBS` 6), the venv included, while a CI run used the machine's two other cores. Every Qcrit, effect and table value it wrote equals that of the reports it replaced, and only times, commits and two module names in the text changed. The pad and HBT parts came later: `make pads-report` took 445 s at a25b8fb in a fresh clone with four cores, and `make node-screens-report hbt-report` 523 s at a747b8f in a fresh clone with four cores (the two node screens 133 s and 219 s of it, searches and replays).
 
 | Command | What it does |
 |---|---|

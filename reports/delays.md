@@ -1,6 +1,6 @@
 # Stage delays against report_dcalc
 
-Made by `make study` at commit 3971e6d. Each delay deck is the path that write_path_spice exported, with its 8.44 Ω wire branches, each load gate's own four inv_1 and wire (the real second level), the 10 fF end load, side inputs tied as the strike decks tie them, and our library's normalized_driver_waveform at the SDC's 96.6 ps on the path input, rising and falling. ngspice measures each stage from its own input (50% to 50%) and the whole path. report_dcalc comes from the timing pass with the side inputs held and their edges disabled, and each stage takes the arc whose sense the held levels enable.
+Made by `make study` at commit 6f02a94. Each delay deck is the path that write_path_spice exported, with its 8.44 Ω wire branches, each load gate's own four inv_1 and wire (the real second level), the 10 fF end load, side inputs tied as the strike decks tie them, and our library's normalized_driver_waveform at the SDC's 96.6 ps on the path input, rising and falling. ngspice measures each stage from its own input (50% to 50%) and the whole path. report_dcalc comes from the timing pass with the side inputs held and their edges disabled, and each stage takes the arc whose sense the held levels enable.
 
 Every whole path of our Liberty must lie within 10% (an accuracy gate). A stage beyond 5% or 2 ps, whichever is larger, is listed on signoff/pending with its figure and cause. The kit's Liberty and the open-output decks are reported and not judged.
 

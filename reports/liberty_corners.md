@@ -4,7 +4,7 @@ The same characterizer, refinement and unseen-point gate as at typ (reports/libe
 
 ## Our Liberty at slow
 
-Made by `make study` at commit 3971e6d, with mos_ss models, 1.08 V and 125 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform, the output of an inv_1 into four inv_1. The characterization ran 92 ngspice processes in 142 s on 6 workers.
+Made by `make study` at commit 6f02a94, with mos_ss models, 1.08 V and 125 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform, the output of an inv_1 into four inv_1. The characterization ran 92 ngspice processes in 83 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 
@@ -98,7 +98,7 @@ signoff's reference check puts the median error of our delay and slew tables aga
 
 ## Our Liberty at fast
 
-Made by `make study` at commit 3971e6d, with mos_ff models, 1.32 V and -40 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform, the output of an inv_1 into four inv_1. The characterization ran 110 ngspice processes in 163 s on 6 workers.
+Made by `make study` at commit 6f02a94, with mos_ff models, 1.32 V and -40 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform, the output of an inv_1 into four inv_1. The characterization ran 110 ngspice processes in 93 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 

@@ -1,6 +1,6 @@
 # Our Liberty at typ
 
-Made by `make study` at commit 3971e6d, with mos_tt models, 1.20 V and 25 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform, the output of an inv_1 into four inv_1. The characterization ran 136 ngspice processes in 169 s on 6 workers.
+Made by `make study` at commit 6f02a94, with mos_tt models, 1.20 V and 25 °C. Every value comes from ngspice runs of the kit's cell netlists with our own decks, driven by the gate-shaped edge that the library carries as normalized_driver_waveform, the output of an inv_1 into four inv_1. The characterization ran 136 ngspice processes in 121 s on 6 workers.
 
 Cells written: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_xor2_1. Cells left out: none.
 

@@ -1,6 +1,6 @@
 # Nominal Qcrit at the three corners
 
-Made by `make study` at commit 3971e6d. Each value is in fC, the upper end of a bracket of at most 0.1 fC, and was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder. A value whose replay missed is marked MISSED.
+Made by `make study` at commit 6f02a94. Each value is in fC, the upper end of a bracket of at most 0.1 fC, and was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder. A value whose replay missed is marked MISSED.
 
 | Path | Pulse | Struck transistor | typ (mos_tt, 1.20 V, 25 °C) | slow (mos_ss, 1.08 V, 125 °C) | fast (mos_ff, 1.32 V, -40 °C) |
 |---|---|---|---|---|---|

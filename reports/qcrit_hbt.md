@@ -1,6 +1,6 @@
 # Qcrit at the collectors of an npn13G2 CML chain
 
-Made by `make node-screens-report hbt-report` at commit a747b8f. The chain is design/cml_chain.sp (doc/cml_chain.rst): three CML buffer stages of npn13G2 with rppd loads and mirrored tails, each stage also driving one more stage input and the last two, and each output of the last stage carrying an end load of 10 fF. The first stage is held with the struck collector high, and the strike current flows from that collector to the substrate node. Qcrit is the least charge that changes the sign of the last stage's differential output. Every deck reads back, before the strike, the VCE of every npn13G2 (above 0.3 V, at most the model card's 1.6 V), the swing of every stage (within 20% of 300 mV), the last stage's sign and the struck collector's level.
+Made by `make study` at commit 6f02a94. The chain is design/cml_chain.sp (doc/cml_chain.rst): three CML buffer stages of npn13G2 with rppd loads and mirrored tails, each stage also driving one more stage input and the last two, and each output of the last stage carrying an end load of 10 fF. The first stage is held with the struck collector high, and the strike current flows from that collector to the substrate node. Qcrit is the least charge that changes the sign of the last stage's differential output. Every deck reads back, before the strike, the VCE of every npn13G2 (above 0.3 V, at most the model card's 1.6 V), the swing of every stage (within 20% of 300 mV), the last stage's sign and the struck collector's level.
 
 | Corner | Collector | Shape | Qcrit (fC) | Runs | Largest VCE (V) | Replay below / above |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Qcrit at sg13g2_io pad nodes
 
-Made by `make pads-report` at commit a25b8fb. Each run is a fresh ngspice deck of sg13g2_IOPadIn (pad held through 50 Ω, p2c into four inv_1) or sg13g2_IOPadOut4mA (c2p from an inv_1, pad into 1 pF) with the kit's thick-oxide, diode and resistor models at the corner. The decks run a copy of the kit's pad netlist in which four dantenna diodes are left out (doc/pads.rst). A node is judged at half of its judged output's own rail, and each deck reads back both supplies, the temperature and the rest levels of the judged output and the struck node before the strike.
+Made by `make study` at commit 6f02a94. Each run is a fresh ngspice deck of sg13g2_IOPadIn (pad held through 50 Ω, p2c into four inv_1) or sg13g2_IOPadOut4mA (c2p from an inv_1, pad into 1 pF) with the kit's thick-oxide, diode and resistor models at the corner. The decks run a copy of the kit's pad netlist in which four dantenna diodes are left out (doc/pads.rst). A node is judged at half of its judged output's own rail, and each deck reads back both supplies, the temperature and the rest levels of the judged output and the struck node before the strike.
 
 ## Probe
 
@@ -8,30 +8,30 @@ One edge with no strike and one strike at the map charge per pad, with the run-t
 
 | Corner | Pad | Run | Netlist | Outcome | Time (s) | Time points | Extreme (V) |
 |---|---|---|---|---|---|---|---|
-| typ | sg13g2_IOPadIn | edge | run-time copy | finished | 2.46 | 3014 | 1.2000 |
-| typ | sg13g2_IOPadIn | edge | kit | timed out | 120.02 | - | - |
-| typ | sg13g2_IOPadIn | strike | run-time copy | finished | 1.82 | 1608 | 1.2563 |
-| typ | sg13g2_IOPadIn | strike | kit | finished | 1.49 | 1608 | 1.2563 |
-| typ | sg13g2_IOPadOut4mA | edge | run-time copy | finished | 5.35 | 3014 | 3.1351 |
-| typ | sg13g2_IOPadOut4mA | edge | kit | stopped | 4.24 | - | - |
-| typ | sg13g2_IOPadOut4mA | strike | run-time copy | finished | 4.17 | 3608 | 1.9522 |
+| typ | sg13g2_IOPadIn | edge | run-time copy | finished | 0.97 | 3014 | 1.2000 |
+| typ | sg13g2_IOPadIn | edge | kit | timed out | 120.01 | - | - |
+| typ | sg13g2_IOPadIn | strike | run-time copy | finished | 1.21 | 1608 | 1.2563 |
+| typ | sg13g2_IOPadIn | strike | kit | finished | 1.08 | 1608 | 1.2563 |
+| typ | sg13g2_IOPadOut4mA | edge | run-time copy | finished | 3.01 | 3014 | 3.1351 |
+| typ | sg13g2_IOPadOut4mA | edge | kit | stopped | 2.73 | - | - |
+| typ | sg13g2_IOPadOut4mA | strike | run-time copy | finished | 2.79 | 3608 | 1.9522 |
 | typ | sg13g2_IOPadOut4mA | strike | kit | timed out | 120.01 | - | - |
-| slow | sg13g2_IOPadIn | edge | run-time copy | finished | 3.41 | 3014 | 1.0800 |
-| slow | sg13g2_IOPadIn | edge | kit | timed out | 120.03 | - | - |
-| slow | sg13g2_IOPadIn | strike | run-time copy | finished | 2.40 | 1608 | 1.1464 |
-| slow | sg13g2_IOPadIn | strike | kit | finished | 2.08 | 1608 | 1.1463 |
-| slow | sg13g2_IOPadOut4mA | edge | run-time copy | finished | 5.47 | 3014 | 0.8207 |
+| slow | sg13g2_IOPadIn | edge | run-time copy | finished | 1.39 | 3014 | 1.0800 |
+| slow | sg13g2_IOPadIn | edge | kit | timed out | 120.01 | - | - |
+| slow | sg13g2_IOPadIn | strike | run-time copy | finished | 1.04 | 1608 | 1.1464 |
+| slow | sg13g2_IOPadIn | strike | kit | finished | 1.06 | 1608 | 1.1463 |
+| slow | sg13g2_IOPadOut4mA | edge | run-time copy | finished | 2.85 | 3014 | 0.8207 |
 | slow | sg13g2_IOPadOut4mA | edge | kit | timed out | 120.02 | - | - |
-| slow | sg13g2_IOPadOut4mA | strike | run-time copy | finished | 6.24 | 3608 | 1.7771 |
+| slow | sg13g2_IOPadOut4mA | strike | run-time copy | finished | 2.90 | 3608 | 1.7771 |
 | slow | sg13g2_IOPadOut4mA | strike | kit | timed out | 120.01 | - | - |
-| fast | sg13g2_IOPadIn | edge | run-time copy | finished | 1.79 | 3014 | 1.3200 |
-| fast | sg13g2_IOPadIn | edge | kit | finished | 2.82 | 3014 | 1.3200 |
-| fast | sg13g2_IOPadIn | strike | run-time copy | finished | 1.44 | 1608 | 1.3648 |
-| fast | sg13g2_IOPadIn | strike | kit | finished | 1.35 | 1608 | 1.3648 |
-| fast | sg13g2_IOPadOut4mA | edge | run-time copy | finished | 5.13 | 3014 | 3.5948 |
-| fast | sg13g2_IOPadOut4mA | edge | kit | stopped | 4.58 | - | - |
-| fast | sg13g2_IOPadOut4mA | strike | run-time copy | finished | 5.31 | 3608 | 2.1617 |
-| fast | sg13g2_IOPadOut4mA | strike | kit | stopped | 3.99 | - | - |
+| fast | sg13g2_IOPadIn | edge | run-time copy | finished | 1.32 | 3014 | 1.3200 |
+| fast | sg13g2_IOPadIn | edge | kit | finished | 1.51 | 3014 | 1.3200 |
+| fast | sg13g2_IOPadIn | strike | run-time copy | finished | 1.13 | 1608 | 1.3648 |
+| fast | sg13g2_IOPadIn | strike | kit | finished | 1.28 | 1608 | 1.3648 |
+| fast | sg13g2_IOPadOut4mA | edge | run-time copy | finished | 2.66 | 3014 | 3.5948 |
+| fast | sg13g2_IOPadOut4mA | edge | kit | stopped | 1.51 | - | - |
+| fast | sg13g2_IOPadOut4mA | strike | run-time copy | finished | 2.96 | 3608 | 2.1617 |
+| fast | sg13g2_IOPadOut4mA | strike | kit | stopped | 2.13 | - | - |
 
 ## Strike map
 

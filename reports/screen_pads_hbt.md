@@ -1,6 +1,6 @@
 # Screens of a pad node and an HBT node at typ
 
-Made by `make node-screens-report` at commit 13cd417. Each node ran the 32 trials of the folded Plackett-Burman design of the logic paths, every numeric column at 0.9 and 1.1 times its base, in a copy of its netlist written for the trial. Every run read back from ngspice each level that the columns set (device geometry, threshold shift, supplies, currents, capacitances and temperature, and in the searches the strike's peak) and failed where one differed. Each search started at 1 fC, each Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh folder, and the effects, ln(Qcrit) effects, Lenth's margins, the outlier rule and the normal probability plot are those of the logic paths' screen (reports/screen_typ.md describes them). A trial that cannot be upset up to 4096 fC ends as "no upset", gets no Qcrit, and stops the effects of its node.
+Made by `make study` at commit 6f02a94. Each node ran the 32 trials of the folded Plackett-Burman design of the logic paths, every numeric column at 0.9 and 1.1 times its base, in a copy of its netlist written for the trial. Every run read back from ngspice each level that the columns set (device geometry, threshold shift, supplies, currents, capacitances and temperature, and in the searches the strike's peak) and failed where one differed. Each search started at 1 fC, each Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh folder, and the effects, ln(Qcrit) effects, Lenth's margins, the outlier rule and the normal probability plot are those of the logic paths' screen (reports/screen_typ.md describes them). A trial that cannot be upset up to 4096 fC ends as "no upset", gets no Qcrit, and stops the effects of its node.
 
 Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" has no pad or HBT row, so no ranking is compared with the paper.
 
@@ -30,7 +30,7 @@ Empty columns: G, H, O. Their estimates are reported like column O's on the logi
 
 Column F shifts by 10% of the vth that PSP reports for a 1 µm by 0.45 µm thick-oxide device at typ (0.6416 V NMOS, 0.6300 V PMOS, templates/vth_hv.sp). Column A's low level puts the pair's length at 0.405 µm, below the 0.45 µm lower end of the length range that the thick-oxide model card states (sg13g2_moshv_parm.lib).
 
-32 trials searched from 1 fC (512 runs, 84 s on 6 workers), 64 replays in fresh folders (12 s) with 0 misses, largest charge error 0.066% of the requested charge. 0 of the 64 replay logs hold a warning.
+32 trials searched from 1 fC (512 runs, 79 s on 6 workers), 64 replays in fresh folders (10 s) with 0 misses, largest charge error 0.066% of the requested charge. 0 of the 64 replay logs hold a warning.
 
 Trial Qcrit ranges from 14.8750 fC (t28) to 145.0625 fC (t12), with a median of 48.4062 fC.
 
@@ -110,7 +110,7 @@ Empty columns: A, D, G, I, N, O. Their estimates are reported like column O's on
 
 Two runs of this screen stand behind rows of the map. The chain's operating point with le at 0.9 and 1.1 times 0.96 µm on every pair transistor gives collector currents that differ by at most 0.0000 mA (the last digit of the operating-point table), so column A stays empty. An rppd of the chain's load at 0.9, 1 and 1.1 times its drawn length, with 0.3 V across it, reads 456.16 Ω, 499.05 Ω and 541.94 Ω (r_dc of the kit's r3_cmc model), so column C moves the load resistance by -8.6% and +8.6%: the two heads of the resistor do not scale with its length.
 
-32 trials searched from 1 fC (512 runs, 124 s on 6 workers), 64 replays in fresh folders (17 s) with 0 misses, largest charge error 0.066% of the requested charge. 14 of the 64 replay logs hold a warning ("WARNING: V(i1,c) voltage is greater than specified by vmax", "WARNING: V(i2,c) voltage is greater than specified by vmax", "Warning: Dynamic gmin stepping failed").
+32 trials searched from 1 fC (512 runs, 125 s on 6 workers), 64 replays in fresh folders (17 s) with 0 misses, largest charge error 0.066% of the requested charge. 14 of the 64 replay logs hold a warning ("WARNING: V(i1,c) voltage is greater than specified by vmax", "WARNING: V(i2,c) voltage is greater than specified by vmax", "Warning: Dynamic gmin stepping failed").
 
 Trial Qcrit ranges from 35.1250 fC (t07) to 60.8125 fC (t23), with a median of 46.4688 fC.
 

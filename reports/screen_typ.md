@@ -1,6 +1,6 @@
 # Screen at typ
 
-Made by `make study` at commit 3971e6d, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
+Made by `make study` at commit 6f02a94, with mos_tt models, 1.20 V and 25 °C. Each path ran the 32 trials of the folded Plackett-Burman design, every numeric column at 0.9 and 1.1 times its base. Every trial's Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh run folder, and every level was read back from ngspice in every run. Effects are the mean Qcrit of the high trials minus that of the low trials, and rank 1 is the largest magnitude.
 
 The same estimates are also given for ln(Qcrit). The soft-error rate depends on Qcrit through an exponential, so it responds to relative changes of Qcrit. An ln effect of +0.10 means that the geometric mean Qcrit of the high trials is exp(0.10) = 1.105 times that of the low trials.
 
@@ -123,8 +123,8 @@ The first 16 searches started from the low end of the nominal bracket of their p
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| warm brackets | 6 | 9.5 | 303 | 88 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 16.1 | 514 | 178 | 64 | 0 | 0.066% |
+| warm brackets | 6 | 9.5 | 303 | 61 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 16.1 | 514 | 102 | 64 | 0 | 0.066% |
 
 The two starts give Qcrit values at most 0.0526 fC apart, within one bracket of 0.1 fC.
 
@@ -138,7 +138,7 @@ One trial is more than 5 times above or below the median of 63.4131 fC:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | t28 | 1372.9928 | 21.7 | + | − | + | − | − | + | + | − | + | + | + | − | − | − | − |
 
-t28 was run again at the path median (63.4131 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
+t28 was run again at the path median (63.4131 fC) and 0.2 fC below and above its Qcrit by `python -m tripscreen.qcrit.probe --path nand_nor --corner typ --outliers`, which keeps the waveforms of each run. For each stage output the table gives its extreme after the strike and the time it spent past half the trial's supply.
 
 | Node | Rest (V) | 63.4131 fC | 1372.79 fC | 1373.19 fC |
 |---|---|---|---|---|
@@ -240,8 +240,8 @@ The first 16 searches started from the low end of the nominal bracket of their p
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| warm brackets | 6 | 11.6 | 370 | 241 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 17.4 | 558 | 323 | 64 | 0 | 0.066% |
+| warm brackets | 6 | 11.6 | 370 | 135 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 17.4 | 558 | 190 | 64 | 0 | 0.066% |
 
 The two starts give Qcrit values at most 0.0541 fC apart, within one bracket of 0.1 fC.
 
@@ -332,7 +332,7 @@ The first 16 searches started from the low end of the nominal bracket of their p
 
 | Start | Workers | Runs per Qcrit | Runs | Search wall time (s) | Replays | Replay misses | Largest charge error |
 |---|---|---|---|---|---|---|---|
-| warm brackets | 6 | 10.1 | 323 | 226 | 64 | 0 | 0.066% |
-| cold (1 fC) | 6 | 15.8 | 504 | 287 | 64 | 0 | 0.066% |
+| warm brackets | 6 | 10.1 | 323 | 121 | 64 | 0 | 0.066% |
+| cold (1 fC) | 6 | 15.8 | 504 | 206 | 64 | 0 | 0.066% |
 
 The two starts give Qcrit values at most 0.0665 fC apart, within one bracket of 0.1 fC.

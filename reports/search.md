@@ -1,6 +1,6 @@
 # Qcrit search with warm brackets
 
-Made by `python -m tripscreen bench-search --path inv_chain --corner typ --jobs 6` at commit 3971e6d, with mos_tt models, 1.20 V and 25 °C. The bench searches the 32 trials of the inv_chain screen three times in one run, on the same trial netlists and 6 workers, and replays none of them. The three searches of each trial are queued side by side, the first half before the fold-over half, so that a change in the machine's load falls on all three alike.
+Made by `python -m tripscreen bench-search --path inv_chain --corner typ --jobs 6` at commit 6f02a94, with mos_tt models, 1.20 V and 25 °C. The bench searches the 32 trials of the inv_chain screen three times in one run, on the same trial netlists and 6 workers, and replays none of them. The three searches of each trial are queued side by side, the first half before the fold-over half, so that a change in the machine's load falls on all three alike.
 
 A cold search doubles from 1 fC until the output flips and then bisects. A search from the nominal bracket doubles from the low end of the nominal Qcrit of its pulse shape and struck transistor, as the screen has done so far. A warm search places its first bracket at a guess plus and minus a half-width, proves it with one run below that must hold and one above that must flip, and doubles the distance from the guess until both do. Every search ends with a bracket of at most 0.1 fC and reports its upper end.
 
@@ -8,9 +8,9 @@ In the warm screen the first 16 trials start from the nominal bracket, and each 
 
 | Start | Runner | Runs per Qcrit | Seconds per run (median) | Wall time per Qcrit (s) | Largest difference from the other starts (fC) |
 |---|---|---|---|---|---|
-| from 1 fC | fresh | 16.06 | 2.34 | 36.75 | 0.0540 |
-| from the nominal bracket | fresh | 10.44 | 2.37 | 24.96 | 0.0579 |
-| warm brackets | session | 9.47 | 2.00 | 19.66 | 0.0579 |
+| from 1 fC | fresh | 16.06 | 1.52 | 24.37 | 0.0540 |
+| from the nominal bracket | fresh | 10.44 | 1.56 | 16.05 | 0.0579 |
+| warm brackets | session | 9.47 | 1.30 | 12.80 | 0.0579 |
 
 The wall time per Qcrit is the time each search took on its worker, from its first run to its last and a session's start included, averaged over the 32 trials. The time per run is the median over the trials of each search's mean.
 
