@@ -329,8 +329,9 @@ UNIT_FIRST = tests/test_session.py tests/test_pads.py tests/test_report.py tests
 UNIT_REST = $(filter-out $(UNIT_FIRST),$(sort $(wildcard tests/test_*.py)))
 UNIT_PYTEST = $(PYTHON) -m pytest -q -m "not library" -p no:cacheprovider
 
-# Each half has its own pytest folder outside the checkout, because git apply, which the
-# mutant tests run in their copies, skips a patch inside another repository's tree.
+# Each half has its own pytest folder outside the checkout. Run inside this checkout's work
+# tree, git apply leaves a mutant copy's files unchanged and still exits 0, so its mutant
+# test would see no mutant.
 unit: | $(PYTHON)
 	mkdir -p build/unit
 	base=$$(mktemp -d); \

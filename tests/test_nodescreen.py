@@ -108,11 +108,17 @@ def test_garbled_map_fails(tmp_path, rows, message):
         nodescreen.read_map(write_map(tmp_path / "map.csv", rows))
 
 
+def test_diffusion_lengths_are_set_together(tmp_path):
+    columns = nodescreen.read_map(write_map(tmp_path / "map.csv", changed(3, setting="z1")))
+    with pytest.raises(nodescreen.NodeScreenError, match="z1 and z2 are set together"):
+        nodescreen.make_trial(nodescreen.PadBench(), columns, "t01", T01, VTH, tmp_path / "t01")
+
+
 def test_map_with_a_wrong_header_or_missing_file_fails(tmp_path):
-    with pytest.raises(nodescreen.NodeScreenError, match="header must be"):
+    with pytest.raises(nodescreen.BenchError, match="header must be"):
         nodescreen.read_map(write_map(tmp_path / "map.csv", map_rows(),
                                       ["column", "parameter", "targets", "setting"]))
-    with pytest.raises(nodescreen.NodeScreenError, match="no column map"):
+    with pytest.raises(nodescreen.BenchError, match="no .*missing.csv"):
         nodescreen.read_map(tmp_path / "missing.csv")
 
 
@@ -130,7 +136,7 @@ def test_garbled_spice_number_fails(text):
         nodescreen.spice_number(text)
 
 
-# trial netlists and read-back, by hand
+# trial netlists and read-back against values worked out from the netlist and the levels
 
 def line(netlist, name):
     text = open(netlist).read()
@@ -259,7 +265,7 @@ def test_a_full_screen_gives_effects(tmp_path):
     found = nodescreen.analyse("pad", folder, pending=tmp_path / "none")
     with open(folder / "effects.csv", newline="") as handle:
         effects = {row["label"]: float(row["effect_fc"]) for row in csv.DictReader(handle)}
-    # the mean of the high trials less the mean of the low ones, summed here by hand
+    # the mean of the high trials less the mean of the low ones, summed in the test
     for letter in "BEO":
         values = [(levels[letter], response(index, levels))
                   for index, (_, levels) in enumerate(NAMED)]
@@ -279,24 +285,34 @@ def test_one_trial_with_no_upset_refuses_the_effects(tmp_path):
     with pytest.raises(nodescreen.NodeScreenError) as error:
         nodescreen.analyse("pad", folder, pending=pending)
     assert "1 of 32 trials end with no upset, so no effects are computed" in str(error.value)
+    assert "missed by no upset in t07, but brief:later:io:screen is not in" in str(error.value)
     signs = " ".join(f"{letter}{'+' if LEVELS['t07'][letter] > 0 else '-'}"
                      for letter in factors.COLUMNS)
     assert f"t07 (padres_n/0, {signs})" in str(error.value)
     assert "no upset up to 4096 fC" in str(error.value)
-    assert "signoff/pending needs the row brief:later:io:screen" in str(error.value)
     assert not (folder / "effects.csv").exists()
 
-    pending.write_text("brief:later:io:screen  the screen of padres_n: t07 ends with no upset\n")
+    pending.write_text("brief:later:io:screen  the screen of padres_n: no upset in t07\n")
     found = nodescreen.analyse("pad", folder, pending=pending)
     assert "t07" in found["refused"] and not (folder / "effects.csv").exists()
     assert "no effects are computed" in (folder / "refused.txt").read_text()
 
 
 def test_a_pending_row_without_the_reason_is_not_enough(tmp_path):
-    folder = trials_table(tmp_path / "screen", silent=("t32",))
+    folder = trials_table(tmp_path / "screen", silent=("t05", "t32"))
     pending = tmp_path / "pending"
-    pending.write_text("brief:later:io:screen  not built yet\n")
-    with pytest.raises(nodescreen.NodeScreenError, match="needs the row brief:later:io:screen"):
+    for reason in ("not built yet", "no upset in t05"):
+        pending.write_text(f"brief:later:io:screen  {reason}\n")
+        with pytest.raises(nodescreen.NodeScreenError,
+                           match="must carry the measured figure, no upset in t05, t32"):
+            nodescreen.analyse("pad", folder, pending=pending)
+
+
+def test_a_pending_row_left_after_a_whole_screen_fails(tmp_path):
+    folder = trials_table(tmp_path / "screen")
+    pending = tmp_path / "pending"
+    pending.write_text("brief:later:io:screen  no upset in t07\n")
+    with pytest.raises(nodescreen.NodeScreenError, match="is pending but its figure is met"):
         nodescreen.analyse("pad", folder, pending=pending)
 
 
@@ -408,6 +424,9 @@ def test_report_names_an_outlier_and_its_probe(tmp_path):
                                                          ("499.8", "0.6100", "0.0", 0),
                                                          ("500.2", "0.5900", "12.0", 1))
                   for vector in ("v(p2c)", "v(xpad.xleveldown.padres_n)")]
+    nodescreen.write_rows(folder / "probe" / "t05.csv", probe_rows[:-1], nodescreen.PROBE_FIELDS)
+    with pytest.raises(SystemExit, match="three charges with every vector once"):
+        report.node_section("pad", folder, tmp_path / "report.md")
     nodescreen.write_rows(folder / "probe" / "t05.csv", probe_rows, nodescreen.PROBE_FIELDS)
     text = "\n".join(report.node_section("pad", folder, tmp_path / "report.md"))
     assert "One trial is more than 5 times above or below the median" in text
@@ -421,7 +440,7 @@ def test_report_of_a_refused_node_names_its_row(tmp_path):
     from tripscreen import report
     folder = trials_table(tmp_path / "hbt", silent=("t02",))
     pending = tmp_path / "pending"
-    pending.write_text("brief:later:hbt:screen  t02 ends with no upset\n")
+    pending.write_text("brief:later:hbt:screen  no upset in t02\n")
     nodescreen.analyse("hbt", folder, pending=pending)
     (folder / "summary.json").write_text(json.dumps(
         {"trials": 32, "runs": 448, "search_seconds": 100.0, "jobs": 4, "replay_runs": 62,
@@ -440,6 +459,6 @@ def test_warnings_are_counted_by_log_and_told_apart_without_instances(tmp_path):
              "V(i2,c) is over vmax\n", "no news\n", "Warning: other\n"]
     for index, text in enumerate(texts):
         (tmp_path / f"{index}.log").write_text(text)
-    found = nodescreen.warnings(sorted(tmp_path.glob("*.log")))
+    found = nodescreen.log_warnings(sorted(tmp_path.glob("*.log")))
     assert found == {"replay_logs_with_warning": 2,
                      "replay_warnings": ["WARNING: V(i2,c) is over vmax", "Warning: other"]}

@@ -799,6 +799,8 @@ def node_probe_lines(folder, found):
         charges = list(dict.fromkeys(row["charge_fc"] for row in rows))
         vectors = list(dict.fromkeys(row["vector"] for row in rows))
         at = {(row["charge_fc"], row["vector"]): row for row in rows}
+        if len(charges) != 3 or len(rows) != len(at) or len(at) != len(charges) * len(vectors):
+            raise SystemExit(f"error: {table} needs three charges with every vector once")
         lines += ["", f"{item['trial']} run again at the median and 0.2 fC below and above its "
                   "Qcrit: extreme after the strike and time past the threshold.", "",
                   "| Vector | Rest (V) | " + " | ".join(f"{charge} fC" for charge in charges)

@@ -84,13 +84,7 @@ class MapRow:
 def read_map(path):
     """The fifteen rows of a column map, by column letter, checked for form only."""
     path = Path(path)
-    if not path.is_file():
-        raise NodeScreenError(f"no column map {path}")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != MAP_FIELDS:
-            raise NodeScreenError(f"{path}: header must be {','.join(MAP_FIELDS)}")
-        rows = list(reader)
+    rows = read_rows(path, MAP_FIELDS)
     found = {}
     for number, row in enumerate(rows, start=2):
         where = f"{path}:{number}"
@@ -269,6 +263,9 @@ def check_map(columns, circuit, struck_net=None, bench_sets=()):
                     raise NodeScreenError(f"column {letter}: neither diffusion of {target} "
                                           f"({item.nodes[0]}, {item.nodes[2]}) is the struck "
                                           f"net {struck_net}")
+            if len({"z1", "z2"} & set(row.setting)) == 1:
+                raise NodeScreenError(f"column {letter}: z1 and z2 are set together, as the "
+                                      "diffusion length")
             found.append((letter, target, kind, item, placed, row.setting))
     return found
 
@@ -403,16 +400,15 @@ def _set_params(line, changes):
     return " ".join(tokens)
 
 
-def readbacks(columns, levels, circuit, vth, top_values, struck_net=None):
+def readbacks(found, columns, levels, vth, top_values):
     """What every column set, as ngspice vectors with the value each must hold; the values
-    come from the unchanged netlist and the levels."""
+    come from the unchanged netlist and the levels. found is what check_map returned."""
     checks = []
 
     def add(vector, expected, what):
         checks.append(factors.Readback(f"rb{len(checks) + 1}", vector, expected, what))
 
-    for letter, target, kind, item, placed, setting in check_map(columns, circuit, struck_net,
-                                                                 top_values):
+    for letter, target, kind, item, placed, setting in found:
         for flat in placed:
             if kind == "mos":
                 vector = f"@n.{flat}.{inner_name(item)}"
@@ -587,6 +583,9 @@ class PadBench(MappedBench):
         node = self.node(levels)
         return {"v(p2c)": self.threshold, f"v({node.net})": self.threshold}
 
+    def extra(self, found, levels, values):
+        return ()
+
     def evidence(self, folder):
         return {}
 
@@ -653,6 +652,10 @@ class HbtBench(MappedBench):
     def probe_vectors(self, levels):
         return {"output": self.threshold, "struck": self.threshold}
 
+    def extra(self, found, levels, values):
+        """The end load and the stage swing that the trial's runs expect."""
+        return values["cendp"], hbt.SWING * swing_share(found, levels)
+
     def evidence(self, folder):
         """npn13G2 takes le, but no element of its card reads it: the chain's operating point
         at 0.9 and 1.1 times le on the pair transistors, as the largest difference in IC."""
@@ -672,9 +675,8 @@ class HbtBench(MappedBench):
             currents.append({row["transistor"]: float(row["ic_ma"]) for row in rows})
         largest = max(abs(currents[0][name] - currents[1][name]) for name in currents[0])
         # what column C's drawn length does to the resistance, with 0.3 V across the resistor
-        loads = {base_value(item, "l") for (cell, _), item in
-                 ((key, Circuit("", text).subckts[key[0]]["elements"][key[1]])
-                  for key in (("cml_stage", "xr_outp"), ("cml_stage", "xr_outn")))}
+        stage = Circuit("", text).subckts["cml_stage"]["elements"]
+        loads = {base_value(stage[name], "l") for name in ("xr_outp", "xr_outn")}
         if len(loads) != 1:
             raise NodeScreenError("the two load resistors of cml_stage differ in length")
         base_l = loads.pop()
@@ -715,11 +717,11 @@ def circuit_of(bench, columns, levels, source_path):
                    Path(source_path).read_text())
 
 
-def swing_share(columns, levels, circuit, top):
+def swing_share(found, levels):
     """How a trial scales the CML stage swing, tail current times load resistance: the
     product over the columns that set a current source or a load resistor's length."""
     share, seen = 1.0, set()
-    for letter, _, kind, _, _, setting in check_map(columns, circuit, None, top):
+    for letter, _, kind, _, _, setting in found:
         if letter not in seen and (kind == "isource" or kind == "rppd" and "l" in setting):
             seen.add(letter)
             share *= factors.scale(levels, letter)
@@ -734,17 +736,13 @@ def make_trial(bench, columns, name, levels, vth, folder):
     source.write_text(bench.source_text())
     circuit = circuit_of(bench, columns, levels, source)
     values = bench.top_values(columns, levels)
-    struck = bench.struck_net(levels)
-    check_map(columns, circuit, struck, values)
+    found = check_map(columns, circuit, bench.struck_net(levels), values)
     netlist = folder / "trial_netlist.sp"
     netlist.write_text(trial_netlist(source.read_text(), columns, levels, circuit))
-    checks = readbacks(columns, levels, circuit, vth, values, struck)
-    extra = ()
-    if isinstance(bench, HbtBench):
-        extra = (values["cendp"], hbt.SWING * swing_share(columns, levels, circuit, values))
     return Trial(name, tuple(sorted(levels.items())), bench.trial_corner(columns, levels),
                  str(netlist.resolve()), tuple(alter_lines(columns, levels, circuit, vth)),
-                 tuple(checks), extra)
+                 tuple(readbacks(found, columns, levels, vth, values)),
+                 bench.extra(found, levels, values))
 
 
 def check_node_map(bench, folder):
@@ -798,7 +796,7 @@ def replay_task(task, folder):
     return {"replays": sides}
 
 
-def warnings(logs):
+def log_warnings(logs):
     """How many logs hold a warning, and the distinct warnings without their instances."""
     count, texts = 0, set()
     for log in logs:
@@ -879,7 +877,7 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
                "search_seconds": round(search_seconds, 1), "replay_runs": len(sides),
                "replay_seconds": round(replay_seconds, 1), "replay_misses": len(misses),
                "charge_error_pct": charge_error,
-               **warnings((out / "replay_runs").glob("*/*/strike.log")),
+               **log_warnings((out / "replay_runs").glob("*/*/strike.log")),
                "vth": vth, **evidence}
     problems = []
     if misses:
@@ -923,18 +921,6 @@ def read_screen(table, named):
     return rows
 
 
-def pending_rows(path=PENDING):
-    path = Path(path)
-    if not path.is_file():
-        raise NodeScreenError(f"no {path}")
-    rows = {}
-    for line in path.read_text().splitlines():
-        if line.strip():
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
-
-
 def refusal(node, rows):
     """Why a node's effects are not computed: its trials with no upset, their levels and the
     charge each reached."""
@@ -950,7 +936,8 @@ def refusal(node, rows):
 
 def analyse(node, out, pending=PENDING):
     """Effects, ln(Qcrit) effects, Lenth margins, normal plot and outliers from trials.csv;
-    refused when any trial ended with no upset, which must then stand on signoff/pending."""
+    refused when any trial ended with no upset, whose node's row on signoff/pending must then
+    name those trials, and that row must be gone once every trial has a Qcrit."""
     matrix = design_matrix.require(design_matrix.design())
     named = screen.trials(matrix)
     out = Path(out)
@@ -958,14 +945,14 @@ def analyse(node, out, pending=PENDING):
     for stale in ANALYSIS:
         (out / stale).unlink(missing_ok=True)
     silent = [row for row in rows if row["result"] == "no upset"]
+    figure = "no upset in " + ", ".join(row["trial"] for row in silent)
+    problem = kit.listing_problem(PENDING_ROWS[node], bool(silent), figure,
+                                  kit.pending_rows(pending), pending)
+    message = refusal(node, silent) if silent else ""
+    if problem:
+        raise NodeScreenError(f"{message}\n{problem}".strip())
     if silent:
-        message = refusal(node, silent)
         (out / "refused.txt").write_text(message + "\n")
-        key = PENDING_ROWS[node]
-        reason = pending_rows(pending).get(key)
-        if reason is None or "no upset" not in reason:
-            raise NodeScreenError(f"{message}\nsignoff/pending needs the row {key} with that "
-                                  "reason")
         return {"refused": message}
     response = [float(row["qcrit_fc"]) for row in rows]
     effects.write_all(matrix, response, out, f"{node} node: normal probability plot of effects")
