@@ -226,6 +226,14 @@ def test_strike_peak_just_past_its_bound_fails():
     assert nodescreen.compare_values([], pulse, False)({}) == []
 
 
+def test_replay_problems_just_past_the_charge_limit_and_on_a_miss():
+    assert nodescreen.replay_problems([], 1.0) == []
+    assert nodescreen.replay_problems([], 1.001) == [
+        "a replay injected 1.001% off its requested charge"]
+    assert nodescreen.replay_problems(["t03"], 0.1) == [
+        "replay missed for t03, so no effects are reported"]
+
+
 def test_worst_charge_error_in_both_orders():
     sides = [{"charge_error_pct": "0.0300"}, {"charge_error_pct": "0.0700"}]
     assert nodescreen.worst_charge_error(sides) == 0.07

@@ -813,6 +813,16 @@ def worst_charge_error(sides):
     return max(float(side["charge_error_pct"]) for side in sides)
 
 
+def replay_problems(misses, charge_error_pct):
+    """Replays that missed, and a charge error beyond the specification's 1%."""
+    problems = []
+    if misses:
+        problems.append(f"replay missed for {', '.join(misses)}, so no effects are reported")
+    if charge_error_pct > 100 * study.CHARGE_TOLERANCE:
+        problems.append(f"a replay injected {charge_error_pct:.3f}% off its requested charge")
+    return problems
+
+
 def screen_folder(node, sample=False):
     return BUILD / ("nodescreen-sample" if sample else "nodescreen") / node
 
@@ -879,11 +889,7 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
                "charge_error_pct": charge_error,
                **log_warnings((out / "replay_runs").glob("*/*/strike.log")),
                "vth": vth, **evidence}
-    problems = []
-    if misses:
-        problems.append(f"replay missed for {', '.join(misses)}, so no effects are reported")
-    if charge_error > 100 * study.CHARGE_TOLERANCE:
-        problems.append(f"a replay injected {charge_error:.3f}% off its requested charge")
+    problems = replay_problems(misses, charge_error)
     if problems:
         (out / "errors.txt").write_text("\n".join(problems) + "\n")
         raise NodeScreenError("; ".join(problems))
