@@ -28,7 +28,7 @@ Both create a Python venv in `.venv` on first use. The fixed sample that `make t
 | library | characterization of the five cells at typ, slow and fast (2 workers) with the stepping that follows the output edge, accuracy gate, second timing pass, SDF round trip, one-stage measurement and the stage-delay proof at each corner, second calculation and mapping at typ, library tests | 752 s |
 | signoff | `signoff run` on the four configurations, faults included | 312 s |
 
-The whole of `.ci/run` took 35 min 55 s. The same parts vary between runs of this machine: the run of 6346c2b took 38 min 57 s (unit 113 s, sample 982 s, library 864 s, signoff 327 s), that of c3e5c92, before the unit tests ran as two halves, 41 min 0 s (212 s, 917 s, 910 s, 366 s), and that of bc06b9c 47 min 41 s (215 s, 953 s, 1133 s, 515 s). Each ended with the four `SIGNOFF PASS` lines below. Splitting the unit tests saves about 100 s, because pytest alone kept one of the two cores busy (206 s of wall time at 100% CPU, against 182% for the sample and 191% for the library, each timed with /usr/bin/time on two cores at 06eb9f0).
+The whole of `.ci/run` took 35 min 55 s. The same parts vary between runs of this machine: the run of aaa4517, with nothing else running, took 44 min 54 s (unit 114 s, sample 1047 s, library 1043 s, signoff 432 s), 6 s inside the 45-minute target, the run of 6346c2b took 38 min 57 s (unit 113 s, sample 982 s, library 864 s, signoff 327 s), that of c3e5c92, before the unit tests ran as two halves, 41 min 0 s (212 s, 917 s, 910 s, 366 s), and that of bc06b9c 47 min 41 s (215 s, 953 s, 1133 s, 515 s). Each ended with the four `SIGNOFF PASS` lines below. Splitting the unit tests saves about 100 s, because pytest alone kept one of the two cores busy (206 s of wall time at 100% CPU, against 182% for the sample and 191% for the library, each timed with /usr/bin/time on two cores at 06eb9f0).
 
 `make study` from a fresh clone of 6f02a94 took 46 min 22 s with six cores by taskset (`JOBS` 6), the venv included, while a CI run used the machine's two other cores. Every Qcrit, effect and table value it wrote equals that of the reports it replaced, and only times, commits and two module names in the text changed. The pad and HBT parts came later: `make pads-report` took 445 s at a25b8fb in a fresh clone with four cores, and `make node-screens-report hbt-report` 523 s at a747b8f in a fresh clone with four cores (the two node screens 133 s and 219 s of it, searches and replays).
 
@@ -88,7 +88,7 @@ A search starts cold at 1 fC, or warm from a guess with a bracket around it. The
 
 pyproject.toml pins each Python package to a release series (`~=`), so that a new major or minor release cannot change a clean CI run. The clean CI run of 9f4fbd5 installed numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2 and pytest 9.2.0, and each pin is that release's series.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are four. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD, and signoff/trip-screen-hbt.toml judges the CML chain through the hbt_replay bench (Qcrit replays and the largest VCE at rest) with the fault that reverses the strike current. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI runs of bc06b9c, c3e5c92, 6346c2b and cadbc6c the four last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`, `SIGNOFF PASS trip-screen-io: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-hbt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, and anything else is a failure. signoff takes one configuration for each design or library, so there are four. signoff/trip-screen.toml judges the screen paths through the replay bench at the three corners, with the faults of the Qcrit method, signoff/trip-screen-lib.toml judges our Liberty at the three corners (logic, reading, arcs on and between grid points, the kit median) with the Liberty faults, signoff/trip-screen-io.toml judges the pad nodes through the pad_replay bench, whose decks take signoff's header (thick-oxide and diode models, and IOVDD as the corner's vddio parameter) and the pad cell netlist, with the fault that judges the output pad against half of VDD, and signoff/trip-screen-hbt.toml judges the CML chain through the hbt_replay bench (Qcrit replays and the largest VCE at rest) with the fault that reverses the strike current. A cell left out of our Liberty is listed under trip-screen-lib, because signoff applies a pending row only under the name of the configuration that judges it. In the CI runs of bc06b9c, c3e5c92, 6346c2b, cadbc6c and aaa4517 the four last lines were `SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, `SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals`, `SIGNOFF PASS trip-screen-io: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS trip-screen-hbt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. signoff/pending lists every part of the work that is not built yet or whose figure is not met, and CI prints it after the tests.
 
 In the `make study` run of 3971e6d, with the stepping that follows the output edge, the worst whole paths of our Liberty were −3.5%, −2.8% and −6.0% at typ, slow and fast, and the worst stages −8.8%, −5.8% and −12.7%. Nineteen stages lie beyond their bound, most of them late in a path, because a driver's edge into receivers that switch is longer than into their pin capacitance and report_dcalc passes the shorter edge on (reports/delays.md). The kit's Liberty on the same decks is reported and not judged, and so are the decks with each load gate's output left open as write_path_spice exports it.
 
