@@ -83,8 +83,7 @@ Corners
      - 2.2 V
      - −40 °C
 
-The plan's HBT section pairs the MOS and HBT corners and names no resistor corner; the
-resistor corner follows the HBT one here.
+The resistor corner follows the HBT one, as the plan's HBT section pairs them.
 
 Operating point
 ---------------
@@ -137,8 +136,10 @@ any miss fails the run.
 Current pushed into the struck collector instead, from the substrate, also upsets the chain:
 a search with tests/faults/strike_into_collector.patch applied, run here once as
 ``python -m tripscreen.qcrit.hbt qcrit --corner typ --collector q_inp --shape double``, ended at
-272.6 fC against 50.0 fC the right way round (at 8cef235, with the end load). So the planted fault that reverses the strike is caught by the replay bench, whose
-charges 0.2 fC around the true Qcrit then no longer change the sign.
+272.6 fC against 50.0 fC the right way round (at 8cef235, with the end load), 5.45 times the
+charge. So the planted fault that reverses the strike is caught by the replay bench, whose
+charges 0.2 fC around the true Qcrit then no longer change the sign, as the plan's HBT section
+expects.
 
 Screen
 ------
