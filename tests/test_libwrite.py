@@ -135,6 +135,45 @@ def test_round_trip(case, written):
                 for power in pin["powers"]]
 
 
+def output_tables(cell):
+    for pin in cell["pins"]:
+        for group in pin.get("arcs", []) + pin.get("powers", []):
+            yield from (entry for entry in group.values() if isinstance(entry, dict))
+
+
+@pytest.mark.parametrize("shorter", [0.04, 0.06])
+def test_max_capacitance_is_the_least_last_load_of_the_pin(case, tmp_path, shorter):
+    # the inverter's tables end at 0.05 pF; one of them ends elsewhere
+    inverter = case["cells"][0]
+    inverter["pins"][1]["arcs"][0]["fall_transition"]["index_2"][-1] = shorter
+    written = libwrite.write_liberty(library_from_case(case), tmp_path / "limits.lib")
+    read = libfile.read_liberty_values(written)
+    assert read["cells"]["case_inv_1"]["pins"]["Y"]["max_capacitance"] == min(shorter, 0.05)
+    assert read["cells"]["case_inv_1"]["pins"]["A"]["max_capacitance"] is None
+    last = min(table["index_2"][-1] for table in output_tables(case["cells"][1]))
+    assert read["cells"]["case_xor2_1"]["pins"]["X"]["max_capacitance"] == last
+
+
+@pytest.mark.parametrize("cell, other", [(0, 1), (1, 0)])
+def test_default_max_transition_is_the_least_last_slew_of_the_library(case, tmp_path, cell,
+                                                                      other):
+    for table in output_tables(case["cells"][cell]):
+        table["index_1"][-1] = 0.2
+    for table in output_tables(case["cells"][other]):
+        table["index_1"][-1] = 0.3
+    written = libwrite.write_liberty(library_from_case(case), tmp_path / "limits.lib")
+    assert libfile.read_liberty_values(written)["default_max_transition"] == 0.2
+
+
+def test_library_without_tables_has_no_slew_limit(case):
+    for cell in case["cells"]:
+        for pin in cell["pins"]:
+            if pin["direction"] == "output":
+                pin["arcs"], pin["powers"] = [], []
+    with pytest.raises(LibertyError, match="no tables to take a slew limit from"):
+        libwrite.liberty_text(library_from_case(case))
+
+
 def test_numbers_keep_six_digits(case, tmp_path):
     """Long values land within 2 ps once written."""
     arc = case["cells"][1]["pins"][2]["arcs"][0]

@@ -1,3 +1,4 @@
+import re
 from collections import Counter
 
 import pytest
@@ -6,6 +7,7 @@ from tripscreen import kit
 from tripscreen.timing import mapping
 from tripscreen.timing.mapping import MappingError
 
+CASES = kit.ROOT / "tests" / "cases"
 OUR_LIBRARY = kit.ROOT / "build" / "lib" / "typ" / "trip_screen_typ.lib"
 CELLS = {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xor2_1"}
 
@@ -86,6 +88,19 @@ Path Type: max
             -0.2875   data arrival time
 -------------------------------------------------------------
              1.7125   slack (MET)
+
+time_own: limits
+max slew
+
+Pin                                      Limit      Slew     Slack
+------------------------------------------------------------------
+_05_/Y                                  2.5070    0.0581    2.4489 (MET)
+
+max capacitance
+
+Pin                                      Limit       Cap     Slack
+------------------------------------------------------------------
+_05_/Y                                  0.3000    0.0115    0.2885 (MET)
 
 time_own: finished
 """
@@ -201,6 +216,25 @@ def test_sta_warning_fails(tmp_path):
                               [("inv_in", "inv_out")])
 
 
+def test_worst_pin_past_its_limit_fails(tmp_path):
+    over = STA_PATH.replace("0.3000    0.0115    0.2885 (MET)", "0.3000    0.3001   -0.0001 (VIOLATED)")
+    with pytest.raises(MappingError, match="beyond the tables") as error:
+        mapping.check_sta_log(write(tmp_path, "sta.log", over), [("inv_in", "inv_out")])
+    assert error.value.lines == ["max capacitance: _05_/Y at 0.3001 against a limit of 0.3000"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("time_own: limits\n", ""), "no report_check_types section"),
+    (lambda text: text.replace("max slew\n", ""), "unread line"),
+    (lambda text: text.replace("_05_/Y                                  2.5070    0.0581    2.4489 (MET)\n", ""),
+     "no worst pin for max slew"),
+    (lambda text: text.replace("0.2885 (MET)", "0.2885 MET"), "unread line"),
+])
+def test_limits_section_missing_or_garbled_fails(tmp_path, edit, message):
+    with pytest.raises(MappingError, match=message):
+        mapping.check_sta_log(write(tmp_path, "sta.log", edit(STA_PATH)), [("inv_in", "inv_out")])
+
+
 def test_sta_log_without_the_path_fails(tmp_path):
     with pytest.raises(MappingError, match="from nn_in to nn_out"):
         mapping.check_sta_log(write(tmp_path, "sta.log", STA_PATH),
@@ -208,6 +242,54 @@ def test_sta_log_without_the_path_fails(tmp_path):
     cut = STA_PATH.replace("             1.7125   slack (MET)\n", "")
     with pytest.raises(MappingError, match="no complete report_checks path"):
         mapping.check_sta_log(write(tmp_path, "sta.log", cut), [("inv_in", "inv_out")])
+
+
+# OpenSTA on a library from our writer: u_inv/Y of tests/cases/libwrite_xor_inv.v drives the
+# port y, whose load each SDC sets just below or just past the last load index (0.05 pF)
+
+def small_library(tmp_path, last_slew=None):
+    """The writer's small case, with the last slew index of every table moved to last_slew."""
+    import json
+    from test_libwrite import SMALL, library_from_case
+    from tripscreen.charlib import libwrite
+    data = json.loads(SMALL.read_text())
+    if last_slew is not None:
+        for cell in data["cells"]:
+            for pin in cell["pins"]:
+                for group in pin.get("arcs", []) + pin.get("powers", []):
+                    for entry in group.values():
+                        if isinstance(entry, dict):
+                            entry["index_1"][-1] = last_slew
+    return libwrite.write_liberty(library_from_case(data), tmp_path / "small.lib")
+
+
+def timed_xor_inv(tmp_path, sdc, last_slew=None):
+    netlist = tmp_path / "xor_inv.v"
+    netlist.write_text((CASES / "libwrite_xor_inv.v").read_text())
+    design = mapping.Design("xor_inv", netlist, False)
+    mapped = mapping.Mapped(design, netlist, Counter())
+    return mapping.time_paths(mapped, small_library(tmp_path, last_slew),
+                              CASES / "limits" / sdc, pairs=[("a", "y")])
+
+
+def test_load_past_max_capacitance_is_reported(tmp_path):
+    with pytest.raises(MappingError, match="beyond the tables") as error:
+        timed_xor_inv(tmp_path, "over.sdc", last_slew=1.0)
+    assert error.value.lines == ["max capacitance: u_inv/Y at 0.0501 against a limit of 0.0500"]
+
+
+def test_load_below_max_capacitance_passes(tmp_path):
+    mapped = timed_xor_inv(tmp_path, "under.sdc", last_slew=1.0)
+    assert [(path.start, path.end) for path in mapped.paths] == [("a", "y")]
+
+
+def test_output_slew_past_default_max_transition_is_reported(tmp_path):
+    # the case's tables end at 0.25 ns, and case_inv_1 into 0.0499 pF gives about 0.47 ns
+    with pytest.raises(MappingError, match="beyond the tables") as error:
+        timed_xor_inv(tmp_path, "under.sdc")
+    assert len(error.value.lines) == 1
+    assert re.fullmatch(r"max slew: u_inv/Y at 0\.4\d{3} against a limit of 0\.2500",
+                        error.value.lines[0])
 
 
 # real run, after the library is characterized (make library)
@@ -221,3 +303,23 @@ def test_mix_top_maps_onto_our_library_and_is_proven(tmp_path):
     mapped = mapping.prove(mapping.map_design(design, OUR_LIBRARY, tmp_path), OUR_LIBRARY)
     assert set(mapped.cells) <= mapping.library_cells(OUR_LIBRARY)
     assert mapped.equiv_cells == 2
+
+
+@pytest.mark.library
+def test_our_library_limits_are_its_last_index_values():
+    from tripscreen import libfile
+    if not OUR_LIBRARY.is_file():
+        pytest.fail(f"{OUR_LIBRARY} not found: the library was not characterized")
+    values = libfile.read_liberty_values(OUR_LIBRARY)
+    slews = []
+    for name, cell in values["cells"].items():
+        for pin_name, pin in cell["pins"].items():
+            if pin["direction"] != "output":
+                assert pin["max_capacitance"] is None, f"{name}/{pin_name}"
+                continue
+            tables = [group[kind] for group in pin["timing"] + pin["internal_power"]
+                      for kind in group if isinstance(group[kind], dict)]
+            assert tables, f"{name}/{pin_name}"
+            assert pin["max_capacitance"] == min(table["index_2"][-1] for table in tables)
+            slews += [table["index_1"][-1] for table in tables]
+    assert values["default_max_transition"] == min(slews)

@@ -167,10 +167,10 @@ def read_liberty_values(path):
     """Library, cell and pin values of a Liberty file, in the file's own units.
 
     Returns a dict with the library name, nom_voltage, nom_temperature, the
-    normalized_driver_waveform (None if absent) and cells. Every cell holds
-    area, cell_leakage_power, leakage_power as (when, value) and pins; every
-    pin holds direction, the three capacitances, function, timing and
-    internal_power. Tables are dicts of index_1, index_2 and values rows.
+    default_max_transition, normalized_driver_waveform (None if absent) and
+    cells. Every cell holds area, cell_leakage_power, leakage_power as (when,
+    value) and pins; every pin holds direction, the three capacitances,
+    max_capacitance, function, timing and internal_power. Tables are dicts of index_1, index_2 and values rows.
     """
     path = Path(path)
     top = _parse(_liberty_tokens(_read(path), path), path)
@@ -205,7 +205,8 @@ def read_liberty_values(path):
             entry = {"direction": pin.attributes.get("direction"),
                      "function": pin.attributes.get("function"),
                      "timing": [], "internal_power": []}
-            for field in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for field in ("capacitance", "rise_capacitance", "fall_capacitance",
+                          "max_capacitance"):
                 entry[field] = _float_or_none(pin.attributes.get(field), f"{pin_where} {field}")
             for group in pin.groups:
                 if group.kind == "timing":
@@ -236,6 +237,8 @@ def read_liberty_values(path):
             "nom_voltage": _float_or_none(library.attributes.get("nom_voltage"), "nom_voltage"),
             "nom_temperature": _float_or_none(library.attributes.get("nom_temperature"),
                                               "nom_temperature"),
+            "default_max_transition": _float_or_none(
+                library.attributes.get("default_max_transition"), "default_max_transition"),
             "normalized_driver_waveform": waveform,
             "cells": cells}
 

@@ -498,6 +498,30 @@ def _shape(table):
     return len(table.index_1), len(table.index_2)
 
 
+def _output_tables(pin):
+    for arc in pin.arcs:
+        for table in DELAY_TABLES:
+            yield getattr(arc, table)
+    for entry in pin.powers:
+        for table in POWER_TABLES:
+            yield getattr(entry, table)
+
+
+def max_capacitance(pin):
+    """The largest load (pF) that every table of an output pin reaches, or None without tables."""
+    loads = [_table(table, f"pin {pin.name}")[1][-1] for table in _output_tables(pin)]
+    return min(loads) if loads else None
+
+
+def default_max_transition(library):
+    """The largest input slew (ns) that every table of the library reaches."""
+    slews = [_table(table, f"cell {cell.name}")[0][-1] for cell in library.cells
+             for pin in cell.pins if isinstance(pin, OutputPin) for table in _output_tables(pin)]
+    if not slews:
+        raise LibertyError(f"library {library.name} has no tables to take a slew limit from")
+    return min(slews)
+
+
 def _write_header(out, library):
     vdd = float(library.vdd)
     temperature = float(library.temperature_c)
@@ -517,6 +541,8 @@ def _write_header(out, library):
         out.attribute(f"slew_lower_threshold_pct_{edge}", "20")
         out.attribute(f"slew_upper_threshold_pct_{edge}", "80")
     out.attribute("slew_derate_from_library", "1")
+    # beyond the last index a table is extrapolated, so OpenSTA is told where ours end
+    out.attribute("default_max_transition", _number(default_max_transition(library)))
 
     out.open(f"operating_conditions ({library.process_corner_name})")
     out.attribute("process", "1")
@@ -581,6 +607,9 @@ def _write_cell(out, cell):
 
         out.attribute("direction", "output")
         out.quoted("function", pin.function)
+        limit = max_capacitance(pin)
+        if limit is not None:
+            out.attribute("max_capacitance", _number(limit))
         for arc in pin.arcs:
             out.open("timing ()")
             out.quoted("related_pin", arc.related_pin)

@@ -243,7 +243,42 @@ def check_sta_log(log, pairs):
         paths.append(TimedPath(start, end, report["arrival"], report["slack"], report["met"]))
     if len(reports) != len(pairs):
         raise MappingError(f"{log}: {len(reports)} path reports, expected {len(pairs)}")
+    check_limits(lines[lines.index("time_own: limits") + 1:lines.index("time_own: finished")]
+                 if "time_own: limits" in lines else None, log)
     return paths
+
+
+# the worst pin of each limit that report_check_types prints
+LIMITS = ("max slew", "max capacitance")
+_LIMIT_ROW = re.compile(r"^(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+"
+                        r"\((MET|VIOLATED)\)$")
+
+
+def check_limits(lines, log):
+    """Each limit's worst pin, which must meet it; a missing section or an unread line fails."""
+    if lines is None:
+        raise MappingError(f"{log}: no report_check_types section")
+    rows, section = {}, None
+    for line in lines:
+        text = line.strip()
+        if not text or set(text) == {"-"} or text.startswith("Pin "):
+            continue
+        if text in LIMITS:
+            section = text
+            rows[section] = []
+        elif section and (match := _LIMIT_ROW.match(text)):
+            rows[section].append(match)
+        else:
+            raise MappingError(f"{log}: unread line in the limits report", [line])
+    for name in LIMITS:
+        if len(rows.get(name, ())) != 1:
+            raise MappingError(f"{log}: no worst pin for {name}; every output of our Liberty "
+                               f"carries a limit")
+    violated = [f"{name}: {match.group(1)} at {match.group(3)} against a limit of "
+                f"{match.group(2)}" for name in LIMITS for match in rows[name]
+                if match.group(5) == "VIOLATED"]
+    if violated:
+        raise MappingError(f"{log}: a load or slew beyond the tables of our Liberty", violated)
 
 
 # tool runs
@@ -310,12 +345,14 @@ def prove(mapped, liberty):
     return mapped
 
 
-def time_paths(mapped, liberty, sdc=FLOW / "screen_top.sdc"):
-    """report_checks of every screen path in OpenSTA, with LIBERTY as the only library."""
+def time_paths(mapped, liberty, sdc=FLOW / "screen_top.sdc", pairs=None):
+    """report_checks of every screen path (or of the port pairs given) in OpenSTA, with
+    LIBERTY as the only library, and the limits of its output pins."""
     library_cells(liberty)
     if not Path(sdc).is_file():
         raise MappingError(f"{sdc}: SDC not found")
-    pairs = [(path.input, path.output) for path in kit.screen_paths().values()]
+    if pairs is None:
+        pairs = [(path.input, path.output) for path in kit.screen_paths().values()]
     folder = _fresh(mapped.netlist.parent, "sta.log")
     log = folder / "sta.log"
     env = {"LIBERTY": str(Path(liberty).resolve()), "NETLIST": str(mapped.netlist.resolve()),
