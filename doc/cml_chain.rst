@@ -146,9 +146,45 @@ Screen
 
 ``python -m tripscreen.qcrit.nodescreen run --node hbt`` runs the folded Plackett-Burman screen
 of q_inp's collector at typ; tripscreen/qcrit/data/screen_columns_hbt.csv maps the columns onto
-the chain (emitter count, load resistor length, supply, tail current and end load) and names
-the empty ones with their reasons. reports/screen_pads_hbt.md gives the map, its two supporting
-runs (le and the load resistance) and the effects.
+the chain (emitter count, load resistance, supply, tail current and end load) and names
+the empty ones with their reasons. reports/screen_pads_hbt.md gives the map, the runs behind
+it (le and the load lengths) and the effects.
+
+Column C moves the load resistance by 10%, which a 10% change of drawn length does not do,
+because the two heads of an rppd (rzspec / w, 35 Ω each at 1 µm) do not scale with its length.
+Every screen run therefore starts by solving for the lengths. An rppd of the load's width, with
+0.3 V across it at the screen's corner, is run at 0.9, 1 and 1.1 times 1.67 µm, and the line
+through the outer two points gives the lengths for 0.9 and 1.1 times the resistance at 1.67 µm.
+A second run at those lengths must read within 0.05% of its target, or the screen stops. The
+figures at typ below come from ``make node-screens-report`` at d6f5ab9 with uncommitted
+changes, the run of reports/screen_pads_hbt.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn length
+     - r_dc at 0.3 V
+     - Against 1.67 µm
+   * - 1.5030 µm (0.9 times)
+     - 456.16 Ω
+     - −8.6%
+   * - 1.6700 µm
+     - 499.05 Ω
+     -
+   * - 1.8370 µm (1.1 times)
+     - 541.94 Ω
+     - +8.6%
+   * - 1.4757 µm (column C low)
+     - 449.15 Ω
+     - −10.000%
+   * - 1.8643 µm (column C high)
+     - 548.96 Ω
+     - +10.000%
+
+Every trial run reads back each load's length and its zero-bias body resistance (r0 of the
+kit's r3_cmc model), and a value that differs fails the run. We do not read back r_dc there,
+because after a transient it holds the load's own last bias and the trial's temperature rather
+than the 0.3 V figure above.
 
 At the fast corner's 2.2 V, and in screen trials with the supply or the temperature column
 high, the kit's rppd model (r3_cmc) prints "WARNING: V(i2,c) voltage is greater than specified

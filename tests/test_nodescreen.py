@@ -17,11 +17,12 @@ T01 = LEVELS["t01"]
 VTH = {"nmos": 0.5, "pmos": 0.4}
 
 
-def trial_t01(node, folder):
+def trial_t01(node, folder, loads=None):
     """The bench of a node, its committed map and trial t01 written into folder."""
     bench = nodescreen.bench_of(node)
     columns = nodescreen.read_map(bench.map_path())
-    return bench, columns, nodescreen.make_trial(bench, columns, "t01", T01, VTH, folder / "t01")
+    return bench, columns, nodescreen.make_trial(bench, columns, "t01", T01, VTH, folder / "t01",
+                                                 loads)
 
 
 @pytest.fixture(scope="module")
@@ -30,8 +31,16 @@ def pad_trial(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def hbt_trial(tmp_path_factory):
-    return trial_t01("hbt", tmp_path_factory.mktemp("hbt"))
+def hbt_loads(tmp_path_factory):
+    """The chain's load lengths solved from two short ngspice runs."""
+    bench = nodescreen.HbtBench()
+    return nodescreen.solve_loads(bench, nodescreen.read_map(bench.map_path()),
+                                  tmp_path_factory.mktemp("loads"))
+
+
+@pytest.fixture(scope="module")
+def hbt_trial(tmp_path_factory, hbt_loads):
+    return trial_t01("hbt", tmp_path_factory.mktemp("hbt"), hbt_loads)
 
 
 def test_t01_is_the_generator_row():
@@ -179,14 +188,19 @@ def test_pad_struck_transistor_follows_column_n():
     assert bench.node({**T01, "N": 1}).key == "sg13g2_IOPadIn/padres_n/1"
 
 
-def test_hbt_trial_read_back_values_by_hand(hbt_trial):
+def test_hbt_trial_read_back_values_by_hand(hbt_trial, hbt_loads):
     _, _, trial = hbt_trial
     expected = {check.vector: check.expected for check in trial.checks}
     # B+: Nx 1.1 on every pair transistor, read back as Rsub = 300 + 100 Nx
     assert expected["@r.xchain.xd4.xq_inn.rsub[resistance]"] == pytest.approx(410.0)
     assert len([key for key in expected if key.endswith("rsub[resistance]")]) == 14
-    # C+: the loads' drawn length; F+: the reference current; H+: the end loads; E-: supply
-    assert expected["@n.xchain.xs1.xr_outn.nr1[l]"] == pytest.approx(1.837e-6)
+    # C+: the length solved for 1.1 times the loads' resistance, and its body resistance
+    length, _, body = hbt_loads.point(1.1)
+    assert expected["@n.xchain.xs1.xr_outn.nr1[l]"] == length
+    assert expected["@n.xchain.xs1.xr_outn.nr1[r0]"] == body
+    assert len([key for key in expected if key.endswith("nr1[r0]")]) == 14
+    assert f"l={factors.spice(length)}" in line(trial.netlist, "xr_outn")
+    # F+: the reference current; H+: the end loads; E-: supply
     assert expected["@i.xchain.iref[dc]"] == pytest.approx(0.66e-3)
     assert expected["@cendp[capacitance]"] == pytest.approx(11e-15)
     assert expected["@vcc[dc]"] == pytest.approx(1.8)
@@ -390,16 +404,123 @@ def test_probe_of_a_pad_trial_on_either_side_of_an_upset(tmp_path):
     assert float(by[("1", "v(p2c)")]["rest_v"]) < 0.1
 
 
-def test_le_leaves_the_chain_unchanged_and_the_load_length_scales_its_resistance(tmp_path):
-    """Second simulations behind two rows of the HBT map: le changes no collector current, and
-    the drawn length moves the load resistance by 10% of its body, which by the kit's rppd
-    formula is all but the two heads of rzspec / w = 35 ohm each."""
-    found = nodescreen.HbtBench().evidence(tmp_path)
-    assert found["le_ic_difference_ma"] == 0.0
-    low, base, high = found["load_resistance_ohm"]
+def test_le_leaves_the_chain_unchanged(tmp_path):
+    assert nodescreen.HbtBench().evidence(tmp_path) == {"le_ic_difference_ma": 0.0}
+
+
+def test_solved_load_lengths_move_the_resistance_by_ten_percent(hbt_loads):
+    """10% of the drawn length moves the resistance by 10% of its body only, which by the
+    kit's rppd formula is all but the two heads of rzspec / w = 35 ohm each; the solved
+    lengths move it by 10% of the whole."""
+    (_, low, _), (drawn, base, _), (_, high, _) = hbt_loads.fit
     body = 1 - 2 * 35.0 / base
     assert high / base == pytest.approx(1 + 0.1 * body, abs=0.003)
     assert low / base == pytest.approx(1 - 0.1 * body, abs=0.003)
+    lengths = [point[0] for point in hbt_loads.solved]
+    assert lengths[1] == drawn == 1.67e-6
+    assert 1.47e-6 < lengths[0] < 1.48e-6 and 1.86e-6 < lengths[2] < 1.87e-6
+    for share, (_, resistance, _) in zip(nodescreen.LOAD_SHARES, hbt_loads.solved):
+        assert resistance == pytest.approx(share * base, rel=nodescreen.LOAD_TOLERANCE)
+
+
+# the load lengths, from logs of a made-up rppd
+
+FIT_LENGTHS = [1.503e-6, 1.67e-6, 1.837e-6]
+# r_dc = 70 ohm + 256 ohm/um times l: 0.9 times 497.52 ohm at (447.768 - 70) / 256 um and
+# 1.1 times at (547.272 - 70) / 256 um
+SOLVED_LENGTHS = [1.475656e-6, 1.67e-6, 1.864344e-6]
+
+
+class LoggedBench:
+    """A bench whose two rppd runs are case logs, the fit and then the solved lengths."""
+
+    def __init__(self, cases, solved_log):
+        self.logs = [cases / "nodescreen" / "rppd_fit.txt", cases / "nodescreen" / solved_log]
+        self.asked = []
+
+    def source_text(self):
+        return nodescreen.HbtBench().source_text()
+
+    def rppd_points(self, lengths, width, folder):
+        self.asked.append(list(lengths))
+        return nodescreen.read_rppd(lengths, self.logs[len(self.asked) - 1])
+
+
+def test_load_length_solve_against_a_hand_calculation(cases):
+    fit = nodescreen.read_rppd(FIT_LENGTHS, cases / "nodescreen" / "rppd_fit.txt")
+    assert fit[1] == (1.67e-6, 497.52, 427.52)
+    assert nodescreen.solve_lengths(fit) == SOLVED_LENGTHS
+    assert nodescreen.affine_length(((1e-6, 326.0), (2e-6, 582.0)), 454.0) \
+        == pytest.approx(1.5e-6)
+
+
+def test_load_solve_runs_again_at_the_solved_lengths(cases, tmp_path):
+    bench = LoggedBench(cases, "rppd_solved_within.txt")
+    columns = nodescreen.read_map(nodescreen.HbtBench().map_path())
+    loads = nodescreen.solve_loads(bench, columns, tmp_path)
+    assert bench.asked == [FIT_LENGTHS, SOLVED_LENGTHS]
+    assert loads.length(0.9) == 1.475656e-6 and loads.body(1.1) == 477.272
+    assert loads.summary()["load_solved"]["r_dc_ohm"] == [447.9874, 497.52, 547.272]
+    with pytest.raises(nodescreen.NodeScreenError, match="no rppd length is solved for 1.21"):
+        loads.length(1.21)
+
+
+def test_solved_resistance_just_past_its_tolerance_fails(cases, tmp_path):
+    columns = nodescreen.read_map(nodescreen.HbtBench().map_path())
+    with pytest.raises(nodescreen.NodeScreenError,
+                       match=r"reads 447.5396 ohm, -0.0510% off 0.9 times 497.5200 ohm "
+                             r"\(at most 0.05%\)"):
+        nodescreen.solve_loads(LoggedBench(cases, "rppd_solved_past.txt"), columns, tmp_path)
+
+
+def test_a_line_that_falls_with_length_solves_nothing():
+    with pytest.raises(nodescreen.NodeScreenError, match="no length can be solved"):
+        nodescreen.affine_length(((1e-6, 500.0), (2e-6, 400.0)), 450.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rppd_missing.txt", "r_high is printed 0 times, not once"),
+    ("rppd_garbled.txt", "r_high = '-nan' is not a resistance"),
+    ("rppd_none.txt", "no log"),
+])
+def test_missing_or_garbled_resistance_print_fails(cases, case, message):
+    with pytest.raises(nodescreen.NodeScreenError, match=message):
+        nodescreen.read_rppd(FIT_LENGTHS, cases / "nodescreen" / case)
+
+
+def test_load_resistance_read_back_not_printed_or_not_measured_fails(hbt_trial, tmp_path):
+    bench, columns, trial = hbt_trial
+    checks = [check for check in trial.checks if check.vector.endswith("nr1[r0]")]
+    values = {check.name: check.expected for check in checks}
+    compare = nodescreen.compare_values(checks, None, False)
+    assert compare(values) == []
+    del values[checks[0].name]
+    assert compare(values) == [f"read-back differs: {checks[0].what}: not printed"]
+    # the map check's lengths carry no resistance, so no run can pass with them
+    stand_in = nodescreen.LoadLengths.stand_in(1.67e-6, 1e-6)
+    unmeasured = nodescreen.make_trial(bench, columns, "t01", T01, VTH, tmp_path / "t01",
+                                       stand_in)
+    checks = [check for check in unmeasured.checks if check.vector.endswith("nr1[r0]")]
+    assert all("nothing measured" in problem for problem in
+               nodescreen.compare_values(checks, None, False)({check.name: 1.0
+                                                               for check in checks}))
+    with pytest.raises(nodescreen.NodeScreenError, match="needs the solved load lengths"):
+        nodescreen.make_trial(bench, columns, "t01", T01, VTH, tmp_path / "none")
+
+
+def test_hbt_load_that_holds_another_resistance_fails(hbt_trial, tmp_path):
+    """The loads keep their solved length but are 1.1 um wide, so their body resistance is
+    not the one solved for."""
+    bench, _, trial = hbt_trial
+    netlist = tmp_path / "tampered.sp"
+    load = line(trial.netlist, "xr_outp")
+    netlist.write_text(open(trial.netlist).read().replace(load, load.replace("w=1u", "w=1.1u")))
+    tampered = nodescreen.Trial(trial.name, trial.levels, trial.corner, str(netlist),
+                                trial.alters, trial.checks, trial.extra)
+    with pytest.raises(ngspice.SimulationError,
+                       match=r"read-back differs: xchain\.xs1\.xr_outp r0 \(C\)") as error:
+        bench.strike(tampered, factors.pulse(T01, 1e-15), tmp_path / "run")
+    assert "xr_outp l (C)" not in str(error.value)
 
 
 # the report of a node
@@ -454,11 +575,16 @@ def test_report_of_a_refused_node_names_its_row(tmp_path):
         {"trials": 32, "runs": 448, "search_seconds": 100.0, "jobs": 4, "replay_runs": 62,
          "replay_seconds": 20.0, "replay_misses": 0, "charge_error_pct": 0.05, "vth": {},
          "replay_logs_with_warning": 1, "replay_warnings": ["WARNING: over vmax"],
-         "le_ic_difference_ma": 0.0, "load_resistance_ohm": [456.0, 499.0, 542.0]}))
+         "le_ic_difference_ma": 0.0, "load_width_um": 1.0, "load_tolerance_pct": 0.05,
+         "load_fit": {"length_um": [1.503, 1.67, 1.837], "r_dc_ohm": [456.0, 499.0, 542.0]},
+         "load_solved": {"length_um": [1.4757, 1.67, 1.8643],
+                         "r_dc_ohm": [449.1, 499.0, 548.9]}}))
     text = "\n".join(report.node_section("hbt", folder, tmp_path / "report.md"))
     assert "No effects are computed for this node" in text
     assert "stands on signoff/pending as brief:later:hbt:screen" in text
-    assert "-8.6% and +8.6%" in text
+    assert "which is -8.6% and +8.6% of resistance" in text
+    assert "gives 1.4757 µm and 1.8643 µm for 0.9 and 1.1 times the resistance" in text
+    assert "moves the load resistance by -10.000% and +10.000%" in text
     assert "1 of the 62 replay logs holds a warning (\"WARNING: over vmax\")." in text
 
 

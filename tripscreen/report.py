@@ -847,17 +847,28 @@ def node_section(node, folder, out):
                   "level puts the pair's length at 0.405 µm, below the 0.45 µm lower end of the "
                   "length range that the thick-oxide model card states (sg13g2_moshv_parm.lib)."]
     else:
-        low, base, high = found["load_resistance_ohm"]
-        lines += ["", "Two runs of this screen stand behind rows of the map. The chain's "
+        fit, solved = found["load_fit"], found["load_solved"]
+        (fit_low, base_l, fit_high), (low, base, high) = fit["length_um"], fit["r_dc_ohm"]
+        (solved_low, _, solved_high), (hit_low, hit_base, hit_high) = (solved["length_um"],
+                                                                       solved["r_dc_ohm"])
+        lines += ["", "Runs of this screen stand behind rows of the map. The chain's "
                   "operating point with le at 0.9 and 1.1 times 0.96 µm on every pair "
                   f"transistor gives collector currents that differ by at most "
                   f"{found['le_ic_difference_ma']:.4f} mA (the last digit of the operating-"
                   "point table), so column A stays empty. An rppd of "
-                  f"the chain's load at 0.9, 1 and 1.1 times its drawn length, with 0.3 V across "
-                  f"it, reads {low:.2f} Ω, {base:.2f} Ω and {high:.2f} Ω (r_dc of the kit's "
-                  f"r3_cmc model), so column C moves the load resistance by "
-                  f"{100 * (low / base - 1):+.1f}% and {100 * (high / base - 1):+.1f}%: the two "
-                  "heads of the resistor do not scale with its length."]
+                  f"the chain's load ({found['load_width_um']:g} µm wide, 0.3 V across it) reads "
+                  f"{low:.2f} Ω, {base:.2f} Ω and {high:.2f} Ω (r_dc of the kit's r3_cmc model) "
+                  f"at {fit_low:.4f} µm, {base_l:.4f} µm and {fit_high:.4f} µm, 0.9, 1 and 1.1 "
+                  f"times its drawn length, which is {100 * (low / base - 1):+.1f}% and "
+                  f"{100 * (high / base - 1):+.1f}% of resistance, because the two heads of the "
+                  "resistor do not scale with its length. The line through the outer two gives "
+                  f"{solved_low:.4f} µm and {solved_high:.4f} µm for 0.9 and 1.1 times the "
+                  f"resistance, and a second run reads {hit_low:.2f} Ω, {hit_base:.2f} Ω and "
+                  f"{hit_high:.2f} Ω there, so column C moves the load resistance by "
+                  f"{100 * (hit_low / hit_base - 1):+.3f}% and "
+                  f"{100 * (hit_high / hit_base - 1):+.3f}% (a solved length more than "
+                  f"{found['load_tolerance_pct']:g}% off its target stops the screen). Every run "
+                  "reads back each load's length and its zero-bias body resistance (r0)."]
     silent = [row for row in rows if row["result"] != "qcrit"]
     values = {row["trial"]: float(row["qcrit_fc"]) for row in rows if row["result"] == "qcrit"}
     lines += ["", f"{found['trials']} trials searched from 1 fC ({found['runs']} runs, "
@@ -911,7 +922,8 @@ def node_screens_report(command, out, root=Path("build/nodescreen")):
         f"Made by `{command}` at commit {commit()}. Each node ran the 32 trials of the folded "
         "Plackett-Burman design of the logic paths, every numeric column at 0.9 and 1.1 times "
         "its base, in a copy of its netlist written for the trial. Every run read back from "
-        "ngspice each level that the columns set (device geometry, threshold shift, supplies, "
+        "ngspice each level that the columns set (device geometry, load resistance, threshold "
+        "shift, supplies, "
         "currents, capacitances and temperature, and in the searches the strike's peak) and "
         "failed where one differed. Each search started at 1 fC, each Qcrit was replayed 0.2 fC below (must "
         "hold) and above (must flip) in a fresh folder, and the effects, ln(Qcrit) effects, "

@@ -51,6 +51,11 @@ BASE_Z = {"z1": factors.BASE_Z1, "z2": factors.BASE_Z2}
 # the substrate resistor of the kit's npn13G2 subcircuit, Rsub = 300 + 100 Nx ohm
 # (sg13g2_hbt_mod.lib), read back as the one instance value that follows Nx
 RSUB_OHM = (300.0, 100.0)
+# a solved rppd length must read within this share of its target resistance
+LOAD_TOLERANCE = 5e-4
+# the resistance shares that a column's two levels ask of a load, with the base between them
+LOAD_SHARES = (1 - factors.STEP, 1.0, 1 + factors.STEP)
+LOAD_POINTS = ("low", "base", "high")
 
 TRIAL_FIELDS = ["trial", *factors.COLUMNS, "node", "shape", "result", "qcrit_fc", "low_fc",
                 "high_fc", "runs", "charge_reached_fc", "extreme_v", "below_flipped",
@@ -326,8 +331,9 @@ def inner_name(item):
     return f"n{item.model}"
 
 
-def trial_netlist(text, columns, levels, circuit):
-    """The netlist with every subcircuit element that a column scales rewritten."""
+def trial_netlist(text, columns, levels, circuit, loads=None):
+    """The netlist with every subcircuit element that a column scales rewritten; an rppd
+    length comes from the solved load lengths."""
     edits = {}
     for letter in factors.COLUMNS:
         row = columns[letter]
@@ -370,8 +376,8 @@ def trial_netlist(text, columns, levels, circuit):
         elif item.kind == "npn":
             changes["Nx"] = f"{base_value(item, 'nx', 1.0) * multiplier(columns, levels, spelled, 'nx'):.6g}"
         elif item.kind == "rppd":
-            changes["l"] = factors.spice(base_value(item, "l")
-                                         * multiplier(columns, levels, spelled, "l"))
+            changes["l"] = factors.spice(solved(loads).length(
+                multiplier(columns, levels, spelled, "l")))
         elif item.kind == "isource":
             tokens = line.split()
             value = spice_number(tokens[3]) * multiplier(columns, levels, spelled, "dc")
@@ -400,9 +406,10 @@ def _set_params(line, changes):
     return " ".join(tokens)
 
 
-def readbacks(found, columns, levels, vth, top_values):
+def readbacks(found, columns, levels, vth, top_values, loads=None):
     """What every column set, as ngspice vectors with the value each must hold; the values
-    come from the unchanged netlist and the levels. found is what check_map returned."""
+    come from the unchanged netlist, the levels and the solved load lengths. found is what
+    check_map returned."""
     checks = []
 
     def add(vector, expected, what):
@@ -433,8 +440,13 @@ def readbacks(found, columns, levels, vth, top_values):
                 add(f"@r.{flat}.rsub[resistance]", RSUB_OHM[0] + RSUB_OHM[1] * nx,
                     f"{flat} Nx through Rsub ({letter})")
             elif kind == "rppd":
-                add(f"@n.{flat}.nr1[l]", base_value(item, "l")
-                    * multiplier(columns, levels, target, "l"), f"{flat} l ({letter})")
+                share = multiplier(columns, levels, target, "l")
+                add(f"@n.{flat}.nr1[l]", solved(loads).length(share), f"{flat} l ({letter})")
+                # r_dc after a transient holds the load's own last bias and the trial's
+                # temperature, so we read back r0, the zero-bias body resistance that the
+                # instance derives from l, w and the sheet resistance alone, against the
+                # solve's own run at the same length
+                add(f"@n.{flat}.nr1[r0]", solved(loads).body(share), f"{flat} r0 ({letter})")
             elif kind == "isource" and "/" in target:
                 add(f"@i.{flat}[dc]", spice_number(item.tokens[3])
                     * multiplier(columns, levels, target, "dc"), f"{flat} dc ({letter})")
@@ -472,7 +484,10 @@ def compare_values(checks, pulse, check_peak):
     """The check that a trial's strike run hands back to the bench: every read-back, and the
     strike's peak against the pulse's own (columns J, L and M)."""
     def compare(values):
-        wrong = factors.compare(checks, values)
+        # a NaN expected value would pass every comparison
+        wrong = [f"{check.what}: nothing measured to compare with" for check in checks
+                 if not math.isfinite(check.expected)]
+        wrong += factors.compare(checks, values)
         if check_peak:
             peak = float(pulse.current(pulse.peak_time))
             seen = values.get("strike_peak")
@@ -480,6 +495,160 @@ def compare_values(checks, pulse, check_peak):
                 wrong.append(f"strike peak (J, L, M): {seen}, expected {peak:.4e} A")
         return [f"read-back differs: {item}" for item in wrong]
     return compare
+
+
+# the load lengths
+
+@dataclass(frozen=True)
+class LoadLengths:
+    """The rppd length for each share of the load's resistance in LOAD_SHARES, with what the
+    kit's model reads there, as (length, r_dc, r0) at the fitted and at the solved lengths."""
+    width: float
+    fit: tuple
+    solved: tuple
+
+    def point(self, share):
+        for value, point in zip(LOAD_SHARES, self.solved):
+            if math.isclose(share, value, rel_tol=1e-9):
+                return point
+        raise NodeScreenError(f"no rppd length is solved for {share:g} times the load's "
+                              "resistance")
+
+    def length(self, share):
+        return self.point(share)[0]
+
+    def body(self, share):
+        return self.point(share)[2]
+
+    @classmethod
+    def stand_in(cls, base_l, width):
+        """Lengths in proportion and no resistance, for the map check, which runs no ngspice.
+        A run with them fails its read-back."""
+        return cls(width, (), tuple((share * base_l, math.nan, math.nan)
+                                    for share in LOAD_SHARES))
+
+    def summary(self):
+        def table(points):
+            return {"length_um": [point[0] * 1e6 for point in points],
+                    "r_dc_ohm": [point[1] for point in points],
+                    "r0_ohm": [point[2] for point in points]}
+
+        return {"load_width_um": self.width * 1e6, "load_tolerance_pct": 100 * LOAD_TOLERANCE,
+                "load_fit": table(self.fit), "load_solved": table(self.solved)}
+
+
+def solved(loads):
+    if loads is None:
+        raise NodeScreenError("a column sets an rppd length, which needs the solved load "
+                              "lengths")
+    return loads
+
+
+def load_elements(columns, circuit):
+    """The rppd elements of the netlist whose length a column sets, with the column."""
+    found = []
+    for letter in factors.COLUMNS:
+        row = columns[letter]
+        if row.empty or "l" not in row.setting:
+            continue
+        for target in row.targets:
+            subckt, _, name = target.lower().rpartition("/")
+            item = circuit.subckts.get(subckt, {"elements": {}})["elements"].get(name)
+            if item is not None and item.kind == "rppd":
+                found.append((letter, item))
+    return found
+
+
+def load_geometry(found):
+    """The one drawn length and width of the loads."""
+    letters = sorted({letter for letter, _ in found})
+    if len(letters) > 1:
+        raise NodeScreenError(f"columns {' and '.join(letters)} both set rppd lengths, and the "
+                              "load solve covers the two levels of one column")
+    sizes = {(base_value(item, "l"), base_value(item, "w")) for _, item in found}
+    if len(sizes) != 1:
+        raise NodeScreenError(f"the rppd loads of column {letters[0]} differ in length or "
+                              "width")
+    return sizes.pop()
+
+
+def printed(log, names):
+    """Values that a log prints as NAME = NUMBER, each once, finite and above zero."""
+    log = Path(log)
+    if not log.is_file():
+        raise NodeScreenError(f"{log}: no log")
+    lines = log.read_text().splitlines()
+    values = {}
+    for name in names:
+        found = [line.split("=", 1)[1].strip() for line in lines
+                 if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+        if len(found) != 1:
+            raise NodeScreenError(f"{log}: {name} is printed {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise NodeScreenError(f"{log}: {name} = {found[0]!r} is not a resistance")
+        values[name] = value
+    return values
+
+
+def read_rppd(lengths, log):
+    """(length, r_dc, r0) at the three lengths of an rppd_r.sp run."""
+    values = printed(log, [f"{prefix}_{point}" for prefix in ("r", "r0")
+                           for point in LOAD_POINTS])
+    return tuple((length, values[f"r_{point}"], values[f"r0_{point}"])
+                 for length, point in zip(lengths, LOAD_POINTS))
+
+
+def affine_length(points, target):
+    """The length at which the line through two (length, resistance) points reaches target."""
+    (first_l, first_r), (second_l, second_r) = points
+    if second_l == first_l or (second_r - first_r) / (second_l - first_l) <= 0:
+        raise NodeScreenError(f"the rppd reads {first_r:.6g} ohm at {first_l:.6g} m and "
+                              f"{second_r:.6g} ohm at {second_l:.6g} m, so no length can be "
+                              "solved from them")
+    return first_l + (target - first_r) * (second_l - first_l) / (second_r - first_r)
+
+
+def solve_lengths(fit):
+    """Lengths for the shares of the base resistance, from the line through the fit's outer
+    two points, in the netlist's own number format."""
+    low, base, high = fit
+    line = ((low[0], low[1]), (high[0], high[1]))
+    lengths = [base[0] if share == 1.0 else affine_length(line, share * base[1])
+               for share in LOAD_SHARES]
+    return [spice_number(factors.spice(length)) for length in lengths]
+
+
+def check_solved(points, where):
+    """Every solved length must read its share of the base resistance within LOAD_TOLERANCE."""
+    base = points[LOAD_SHARES.index(1.0)][1]
+    for share, (length, resistance, _) in zip(LOAD_SHARES, points):
+        error = resistance / (share * base) - 1
+        if abs(error) > LOAD_TOLERANCE:
+            raise NodeScreenError(f"{where}: the rppd at {length * 1e6:.6g} um reads "
+                                  f"{resistance:.4f} ohm, {100 * error:+.4f}% off {share:g} "
+                                  f"times {base:.4f} ohm (at most "
+                                  f"{100 * LOAD_TOLERANCE:g}%)")
+
+
+def solve_loads(bench, columns, folder):
+    """The rppd length that gives each share of the load's resistance, with 0.3 V across it at
+    the bench's corner: r_dc at 0.9, 1 and 1.1 times the drawn length, the line through the
+    outer two solved for each share, and a second run at the solved lengths that must hit its
+    targets. None when no column sets an rppd length."""
+    found = load_elements(columns, Circuit("", bench.source_text()))
+    if not found:
+        return None
+    base_l, width = load_geometry(found)
+    folder = Path(folder)
+    lengths = [spice_number(factors.spice(share * base_l)) for share in LOAD_SHARES]
+    fit = bench.rppd_points(lengths, width, folder / "fit")
+    points = bench.rppd_points(solve_lengths(fit), width, folder / "solved")
+    check_solved(points, folder / "solved")
+    return LoadLengths(width, fit, points)
 
 
 # the two benches
@@ -502,6 +671,9 @@ class Trial:
 class MappedBench:
     def map_path(self):
         return DATA / f"screen_columns_{self.kind}.csv"
+
+    def rppd_points(self, lengths, width, folder):
+        raise NodeScreenError(f"the {self.kind} bench has no rppd to measure")
 
 
 @dataclass(frozen=True)
@@ -674,21 +846,16 @@ class HbtBench(MappedBench):
                                        Path(folder) / f"le_{share:g}")
             currents.append({row["transistor"]: float(row["ic_ma"]) for row in rows})
         largest = max(abs(currents[0][name] - currents[1][name]) for name in currents[0])
-        # what column C's drawn length does to the resistance, with 0.3 V across the resistor
-        stage = Circuit("", text).subckts["cml_stage"]["elements"]
-        loads = {base_value(stage[name], "l") for name in ("xr_outp", "xr_outn")}
-        if len(loads) != 1:
-            raise NodeScreenError("the two load resistors of cml_stage differ in length")
-        base_l = loads.pop()
-        values = ngspice.run(deck.render(
-            "rppd_r.sp", corner=self.corner_name, header=hbt.header(self.corner()),
-            l_low=f"{0.9 * base_l:.6e}", l_base=f"{base_l:.6e}", l_high=f"{1.1 * base_l:.6e}"),
-            Path(folder) / "rppd", "rppd")
-        missing = [name for name in ("r_low", "r_base", "r_high") if name not in values]
-        if missing:
-            raise NodeScreenError(f"{folder}: {', '.join(missing)} not printed")
-        return {"le_ic_difference_ma": largest,
-                "load_resistance_ohm": [values["r_low"], values["r_base"], values["r_high"]]}
+        return {"le_ic_difference_ma": largest}
+
+    def rppd_points(self, lengths, width, folder):
+        """(length, r_dc, r0) of an rppd at three lengths, 0.3 V across each, at the bench's
+        corner."""
+        low, base, high = (factors.spice(length) for length in lengths)
+        ngspice.run(deck.render("rppd_r.sp", corner=self.corner_name,
+                                header=hbt.header(self.corner()), width=factors.spice(width),
+                                l_low=low, l_base=base, l_high=high), folder, "rppd")
+        return read_rppd(lengths, Path(folder) / "rppd.log")
 
 
 BENCHES = {"pad": PadBench, "hbt": HbtBench}
@@ -728,7 +895,7 @@ def swing_share(found, levels):
     return share
 
 
-def make_trial(bench, columns, name, levels, vth, folder):
+def make_trial(bench, columns, name, levels, vth, folder, loads=None):
     """The trial's own netlist and read-back, written into its folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -738,27 +905,30 @@ def make_trial(bench, columns, name, levels, vth, folder):
     values = bench.top_values(columns, levels)
     found = check_map(columns, circuit, bench.struck_net(levels), values)
     netlist = folder / "trial_netlist.sp"
-    netlist.write_text(trial_netlist(source.read_text(), columns, levels, circuit))
+    netlist.write_text(trial_netlist(source.read_text(), columns, levels, circuit, loads))
     return Trial(name, tuple(sorted(levels.items())), bench.trial_corner(columns, levels),
                  str(netlist.resolve()), tuple(alter_lines(columns, levels, circuit, vth)),
-                 tuple(readbacks(found, columns, levels, vth, values)),
+                 tuple(readbacks(found, columns, levels, vth, values, loads)),
                  bench.extra(found, levels, values))
 
 
 def check_node_map(bench, folder):
     """The map of a node checked against its circuit at the levels of every trial."""
     columns = read_map(bench.map_path())
+    found = load_elements(columns, Circuit("", bench.source_text()))
+    loads = LoadLengths.stand_in(*load_geometry(found)) if found else None
     for name, levels in screen.trials(design_matrix.require(design_matrix.design())):
-        make_trial(bench, columns, name, levels, {"nmos": 0.5, "pmos": 0.5}, Path(folder) / name)
+        make_trial(bench, columns, name, levels, {"nmos": 0.5, "pmos": 0.5}, Path(folder) / name,
+                   loads)
     return columns
 
 
 # the searches and replays
 
 def search_task(task, folder):
-    bench, columns, name, levels, vth, root = task
+    bench, columns, name, levels, vth, loads, root = task
     began = time.perf_counter()
-    trial = make_trial(bench, columns, name, levels, vth, Path(root) / name)
+    trial = make_trial(bench, columns, name, levels, vth, Path(root) / name, loads)
     row = {"trial": name, **{letter: levels[letter] for letter in factors.COLUMNS},
            "node": bench.node_label(levels), "shape": factors.shape(levels)}
 
@@ -781,9 +951,9 @@ def search_task(task, folder):
 
 def replay_task(task, folder):
     """Replays run in fresh folders of their own."""
-    bench, columns, row, levels, vth, root = task
+    bench, columns, row, levels, vth, loads, root = task
     trial_folder = Path(root) / row["trial"]
-    trial = make_trial(bench, columns, row["trial"], levels, vth, trial_folder)
+    trial = make_trial(bench, columns, row["trial"], levels, vth, trial_folder, loads)
 
     def strike_at(side, charge_fc):
         return bench.strike(trial, factors.pulse(levels, charge_fc * 1e-15), trial_folder / side,
@@ -843,11 +1013,12 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
     columns = read_map(bench.map_path())
     setup = BUILD / "runs" / f"{os.getpid()}-nodescreen"
     vth = bench.measure_vth(setup / "vth")
+    loads = solve_loads(bench, columns, setup / "loads")
     evidence = bench.evidence(setup / "evidence") if only is None else {}
 
     began = time.perf_counter()
-    results = pool.run(search_task, [(bench, columns, name, levels, vth, str(out / "trials"))
-                                     for name, levels in named], jobs,
+    results = pool.run(search_task, [(bench, columns, name, levels, vth, loads,
+                                      str(out / "trials")) for name, levels in named], jobs,
                        label=lambda task: f"{node} {task[2]}")
     search_seconds = time.perf_counter() - began
     failed = pool.errors(results)
@@ -858,7 +1029,7 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
     levels_of = dict(named)
     upset = [row for row in results if row["result"] == "qcrit"]
     began = time.perf_counter()
-    replayed = pool.run(replay_task, [(bench, columns, row, levels_of[row["trial"]], vth,
+    replayed = pool.run(replay_task, [(bench, columns, row, levels_of[row["trial"]], vth, loads,
                                        str(out / "replay_runs")) for row in upset], jobs,
                         label=lambda task: f"{node} replay {task[2]['trial']}")
     replay_seconds = time.perf_counter() - began
@@ -888,7 +1059,7 @@ def run(node, jobs, only=None, out=None, corner_name="typ"):
                "replay_seconds": round(replay_seconds, 1), "replay_misses": len(misses),
                "charge_error_pct": charge_error,
                **log_warnings((out / "replay_runs").glob("*/*/strike.log")),
-               "vth": vth, **evidence}
+               "vth": vth, **evidence, **(loads.summary() if loads else {})}
     problems = replay_problems(misses, charge_error)
     if problems:
         (out / "errors.txt").write_text("\n".join(problems) + "\n")
@@ -968,7 +1139,7 @@ def analyse(node, out, pending=PENDING):
 
 # the outlier probe
 
-def probe_trial(node, name, charges, out, vth=None):
+def probe_trial(node, name, charges, out, vth=None, loads=None):
     """Waveforms of one trial at a few charges: how far and how long the struck node and the
     judged output move past their thresholds."""
     bench = bench_of(node)
@@ -982,7 +1153,9 @@ def probe_trial(node, name, charges, out, vth=None):
     out = Path(out)
     if vth is None:
         vth = bench.measure_vth(out / "vth")
-    trial = make_trial(bench, columns, name, levels, vth, out / name)
+    if loads is None:
+        loads = solve_loads(bench, columns, out / "loads")
+    trial = make_trial(bench, columns, name, levels, vth, out / name, loads)
     vectors = bench.probe_vectors(levels)
     rows = []
     for charge in charges:
