@@ -156,8 +156,8 @@ Every screen run therefore starts by solving for the lengths. An rppd of the loa
 0.3 V across it at the screen's corner, is run at 0.9, 1 and 1.1 times 1.67 µm, and the line
 through the outer two points gives the lengths for 0.9 and 1.1 times the resistance at 1.67 µm.
 A second run at those lengths must read within 0.05% of its target, or the screen stops. The
-figures at typ below come from ``make node-screens-report`` at d6f5ab9 with uncommitted
-changes, the run of reports/screen_pads_hbt.md.
+figures at typ below come from ``make node-screens-report`` at e999a69, the run of
+reports/screen_pads_hbt.md.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Screens of a pad node and an HBT node at typ
 
-Made by `make study` at commit 6f02a94. Each node ran the 32 trials of the folded Plackett-Burman design of the logic paths, every numeric column at 0.9 and 1.1 times its base, in a copy of its netlist written for the trial. Every run read back from ngspice each level that the columns set (device geometry, threshold shift, supplies, currents, capacitances and temperature, and in the searches the strike's peak) and failed where one differed. Each search started at 1 fC, each Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh folder, and the effects, ln(Qcrit) effects, Lenth's margins, the outlier rule and the normal probability plot are those of the logic paths' screen (reports/screen_typ.md describes them). A trial that cannot be upset up to 4096 fC ends as "no upset", gets no Qcrit, and stops the effects of its node.
+Made by `make node-screens-report` at commit e999a69. Each node ran the 32 trials of the folded Plackett-Burman design of the logic paths, every numeric column at 0.9 and 1.1 times its base, in a copy of its netlist written for the trial. Every run read back from ngspice each level that the columns set (device geometry, load resistance, threshold shift, supplies, currents, capacitances and temperature, and in the searches the strike's peak) and failed where one differed. Each search started at 1 fC, each Qcrit was replayed 0.2 fC below (must hold) and above (must flip) in a fresh folder, and the effects, ln(Qcrit) effects, Lenth's margins, the outlier rule and the normal probability plot are those of the logic paths' screen (reports/screen_typ.md describes them). A trial that cannot be upset up to 4096 fC ends as "no upset", gets no Qcrit, and stops the effects of its node.
 
 Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" has no pad or HBT row, so no ranking is compared with the paper.
 
@@ -30,7 +30,7 @@ Empty columns: G, H, O. Their estimates are reported like column O's on the logi
 
 Column F shifts by 10% of the vth that PSP reports for a 1 µm by 0.45 µm thick-oxide device at typ (0.6416 V NMOS, 0.6300 V PMOS, templates/vth_hv.sp). Column A's low level puts the pair's length at 0.405 µm, below the 0.45 µm lower end of the length range that the thick-oxide model card states (sg13g2_moshv_parm.lib).
 
-32 trials searched from 1 fC (512 runs, 79 s on 6 workers), 64 replays in fresh folders (10 s) with 0 misses, largest charge error 0.066% of the requested charge. 0 of the 64 replay logs hold a warning.
+32 trials searched from 1 fC (512 runs, 48 s on 4 workers), 64 replays in fresh folders (6 s) with 0 misses, largest charge error 0.066% of the requested charge. 0 of the 64 replay logs hold a warning.
 
 Trial Qcrit ranges from 14.8750 fC (t28) to 145.0625 fC (t12), with a median of 48.4062 fC.
 
@@ -92,7 +92,7 @@ Column map (tripscreen/qcrit/data/screen_columns_hbt.csv), checked against the b
 |---|---|---|---|---|---|
 | A | channel length | empty | - | - | npn13G2 takes le, but no element of its VBIC card reads it (El = le*1e6 is set and never used), so the column has nothing to act on. The screen's le run gives the collector currents at 0.9 and 1.1 times le. |
 | B | channel width | emitter count | cml_stage/xq_inp cml_stage/xq_inn | nx | Nx of both pair transistors of every stage. The card scales its currents, capacitances and resistances with Nx as a real number, so 0.9 and 1.1 stand for 10% less and more emitter. |
-| C | Wp/Wn | load resistance | cml_stage/xr_outp cml_stage/xr_outn | l | the drawn length of both rppd loads of every stage, in place of Wp/Wn (the pull-up against the pair) |
+| C | Wp/Wn | load resistance | cml_stage/xr_outp cml_stage/xr_outn | l | the drawn length of both rppd loads of every stage, solved from our own rppd runs for 0.9 and 1.1 times their resistance, in place of Wp/Wn (the pull-up against the pair) |
 | D | diffusion length | empty | - | - | the bipolar pair has no source or drain diffusion |
 | E | supply | supply | vcc vinp vinn | dc | the held inputs follow the supply, at it and 300 mV below it |
 | F | threshold voltage | tail current | cml_chain/iref | dc | the reference current that every tail mirrors, in place of the threshold voltage, which a bipolar pair does not have |
@@ -108,58 +108,58 @@ Column map (tripscreen/qcrit/data/screen_columns_hbt.csv), checked against the b
 
 Empty columns: A, D, G, I, N, O. Their estimates are reported like column O's on the logic paths: they carry no factor of their own, only the search's bracket of 0.1 fC and the interactions aliased into them. Lenth's PSE is taken over all fifteen main effects, so with 6 empty columns it mostly measures theirs.
 
-Two runs of this screen stand behind rows of the map. The chain's operating point with le at 0.9 and 1.1 times 0.96 µm on every pair transistor gives collector currents that differ by at most 0.0000 mA (the last digit of the operating-point table), so column A stays empty. An rppd of the chain's load at 0.9, 1 and 1.1 times its drawn length, with 0.3 V across it, reads 456.16 Ω, 499.05 Ω and 541.94 Ω (r_dc of the kit's r3_cmc model), so column C moves the load resistance by -8.6% and +8.6%: the two heads of the resistor do not scale with its length.
+Runs of this screen stand behind rows of the map. The chain's operating point with le at 0.9 and 1.1 times 0.96 µm on every pair transistor gives collector currents that differ by at most 0.0000 mA (the last digit of the operating-point table), so column A stays empty. An rppd of the chain's load (1 µm wide, 0.3 V across it) reads 456.16 Ω, 499.05 Ω and 541.94 Ω (r_dc of the kit's r3_cmc model) at 1.5030 µm, 1.6700 µm and 1.8370 µm, 0.9, 1 and 1.1 times its drawn length, which is -8.6% and +8.6% of resistance, because the two heads of the resistor do not scale with its length. The line through the outer two gives 1.4757 µm and 1.8643 µm for 0.9 and 1.1 times the resistance, and a second run reads 449.15 Ω, 499.05 Ω and 548.96 Ω there, so column C moves the load resistance by -10.000% and +10.000% (a solved length more than 0.05% off its target stops the screen). Every run reads back each load's length and its zero-bias body resistance (r0).
 
-32 trials searched from 1 fC (512 runs, 125 s on 6 workers), 64 replays in fresh folders (17 s) with 0 misses, largest charge error 0.066% of the requested charge. 14 of the 64 replay logs hold a warning ("WARNING: V(i1,c) voltage is greater than specified by vmax", "WARNING: V(i2,c) voltage is greater than specified by vmax", "Warning: Dynamic gmin stepping failed").
+32 trials searched from 1 fC (512 runs, 73 s on 4 workers), 64 replays in fresh folders (10 s) with 0 misses, largest charge error 0.066% of the requested charge. 12 of the 64 replay logs hold a warning ("WARNING: V(i1,c) voltage is greater than specified by vmax", "WARNING: V(i2,c) voltage is greater than specified by vmax", "Warning: Dynamic gmin stepping failed").
 
-Trial Qcrit ranges from 35.1250 fC (t07) to 60.8125 fC (t23), with a median of 46.4688 fC.
+Trial Qcrit ranges from 35.1875 fC (t07) to 60.6875 fC (t23), with a median of 46.4062 fC.
 
 No trial is more than 5 times above or below the median.
 
 | Column | Here | Effect (fC) | ln(Qcrit) effect | Rank |
 |---|---|---|---|---|
-| A | empty | +0.008 | -0.0001 | 14 |
-| B | emitter count | +2.117 (SME) | +0.0457 (SME) | 5 |
-| C | load resistance | +0.852 (SME) | +0.0188 (SME) | 7 |
-| D | empty | -0.016 | -0.0001 | 12.5 |
-| E | supply | +2.438 (SME) | +0.0520 (SME) | 4 |
-| F | tail current | +8.828 (SME) | +0.1902 (SME) | 1 |
-| G | empty | -0.016 | +0.0001 | 12.5 |
-| H | load capacitance | +0.133 (ME) | +0.0034 (SME) | 9 |
-| I | empty | +0.000 | +0.0001 | 15 |
-| J | pulse shape | -6.727 (SME) | -0.1440 (SME) | 2 |
-| K | temperature | +0.938 (SME) | +0.0204 (SME) | 6 |
-| L | track establishment time | +0.297 (SME) | +0.0075 (SME) | 8 |
-| M | collection time | +5.914 (SME) | +0.1271 (SME) | 3 |
-| N | empty | +0.023 | +0.0003 | 11 |
-| O | empty | -0.031 | -0.0001 | 10 |
+| A | empty | -0.004 | -0.0004 | 13.5 |
+| B | emitter count | +2.098 (SME) | +0.0452 (SME) | 5 |
+| C | load resistance | +1.004 (SME) | +0.0220 (SME) | 6 |
+| D | empty | -0.004 | +0.0002 | 13.5 |
+| E | supply | +2.449 (SME) | +0.0523 (SME) | 4 |
+| F | tail current | +8.816 (SME) | +0.1900 (SME) | 1 |
+| G | empty | -0.004 | +0.0003 | 13.5 |
+| H | load capacitance | +0.152 (SME) | +0.0039 (SME) | 9 |
+| I | empty | -0.004 | +0.0000 | 13.5 |
+| J | pulse shape | -6.715 (SME) | -0.1438 (SME) | 2 |
+| K | temperature | +0.941 (SME) | +0.0206 (SME) | 7 |
+| L | track establishment time | +0.285 (SME) | +0.0072 (SME) | 8 |
+| M | collection time | +5.926 (SME) | +0.1274 (SME) | 3 |
+| N | empty | +0.012 | +0.0000 | 10.5 |
+| O | empty | -0.012 | +0.0003 | 10.5 |
 
 Lenth's margins of the main effects:
 
 | Response | PSE | ME | SME | Beyond ME | Beyond SME |
 |---|---|---|---|---|---|
-| Qcrit (fC) | 0.041 | 0.105 | 0.214 | B C E F H J K L M | B C E F J K L M |
-| ln(Qcrit) | 0.0003 | 0.0009 | 0.0018 | B C E F H J K L M | B C E F H J K L M |
+| Qcrit (fC) | 0.018 | 0.045 | 0.092 | B C E F H J K L M | B C E F H J K L M |
+| ln(Qcrit) | 0.0005 | 0.0014 | 0.0028 | B C E F H J K L M | B C E F H J K L M |
 
 Two-factor alias chains and the fold contrast:
 
 | Chain | Effect (fC) | Pairs |
 |---|---|---|
-| 2fi:A | -0.016 | -BM -CJ -DE -FK -GI -HN -LO |
-| 2fi:B | -0.344 | -AM -CN -DK -EF -GL -HJ -IO |
-| 2fi:C | -0.016 | -AJ -BN -DO -EL -FG -HM -IK |
-| 2fi:D | -0.289 | -AE -BK -CO -FM -GH -IN -JL |
-| 2fi:E | -0.195 | -AD -BF -CL -GN -HI -JO -KM |
-| 2fi:F | -0.039 | -AK -BE -CG -DM -HO -IJ -LN |
-| 2fi:G | +0.039 | -AI -BL -CF -DH -EN -JK -MO |
-| 2fi:H | +0.203 | -AN -BJ -CM -DG -EI -FO -KL |
-| 2fi:I | +0.570 | -AG -BO -CK -DN -EH -FJ -LM |
-| 2fi:J | +0.016 | -AC -BH -DL -EO -FI -GK -MN |
-| 2fi:K | -0.164 | -AF -BD -CI -EM -GJ -HL -NO |
-| 2fi:L | -0.039 | -AO -BG -CE -DJ -FN -HK -IM |
-| 2fi:M | +0.094 | -AB -CH -DF -EK -GO -IL -JN |
-| 2fi:N | +0.703 | -AH -BC -DI -EG -FL -JM -KO |
-| 2fi:O | +0.180 | -AL -BI -CD -EJ -FH -GM -KN |
-| fold (three-factor) | +0.008 |  |
+| 2fi:A | -0.012 | -BM -CJ -DE -FK -GI -HN -LO |
+| 2fi:B | -0.348 | -AM -CN -DK -EF -GL -HJ -IO |
+| 2fi:C | -0.004 | -AJ -BN -DO -EL -FG -HM -IK |
+| 2fi:D | -0.277 | -AE -BK -CO -FM -GH -IN -JL |
+| 2fi:E | -0.184 | -AD -BF -CL -GN -HI -JO -KM |
+| 2fi:F | -0.051 | -AK -BE -CG -DM -HO -IJ -LN |
+| 2fi:G | +0.019 | -AI -BL -CF -DH -EN -JK -MO |
+| 2fi:H | +0.207 | -AN -BJ -CM -DG -EI -FO -KL |
+| 2fi:I | +0.566 | -AG -BO -CK -DN -EH -FJ -LM |
+| 2fi:J | +0.012 | -AC -BH -DL -EO -FI -GK -MN |
+| 2fi:K | -0.160 | -AF -BD -CI -EM -GJ -HL -NO |
+| 2fi:L | -0.051 | -AO -BG -CE -DJ -FN -HK -IM |
+| 2fi:M | +0.090 | -AB -CH -DF -EK -GO -IL -JN |
+| 2fi:N | +0.676 | -AH -BC -DI -EG -FL -JM -KO |
+| 2fi:O | +0.168 | -AL -BI -CD -EJ -FH -GM -KN |
+| fold (three-factor) | +0.004 |  |
 
 ![normal probability plot of the hbt node](screen_pads_hbt_hbt_normal.png)
