@@ -323,9 +323,10 @@ report: corners screen screen-cold liberty-report delays-report search-report pa
 
 # tests
 
-# pytest runs on one core, so the unit tests run as two halves side by side; the first half
-# took about as long as the rest in a run of c577aca (79 s against 78 s on one core)
-UNIT_FIRST = tests/test_session.py tests/test_pads.py tests/test_report.py tests/test_nodescreen.py
+# pytest runs on one core, so the unit tests run as two halves side by side; the planted
+# mutants alone took about as long as every other unit test (82 s against 85 s in one make unit
+# on a machine of eight cores)
+UNIT_FIRST = tests/test_mutants.py
 UNIT_REST = $(filter-out $(UNIT_FIRST),$(sort $(wildcard tests/test_*.py)))
 UNIT_PYTEST = $(PYTHON) -m pytest -q -m "not library" -p no:cacheprovider
 

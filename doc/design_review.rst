@@ -6,8 +6,8 @@ second review made by reading the plan alone, with nothing simulated (S1 to S3),
 in the review of the Liberty design (L1 to L5), in the review of realistic
 fanout and the sign-off layout (F1 to F8, F5 to F7 with the pad and HBT
 nodes), in the review of the timing flow, the step count and the code layout
-(G1, G2 and H1 to H5), by three draws of one-token mutations of the code (M1 to
-M3), and in the screen results (N1).
+(G1, G2 and H1 to H5), by four draws of one-token mutations of the code (M1 to
+M4), and in the screen results (N1).
 Each row gives the case that fails, the fix now in the plan, and the test or run
 that covers it, or the pending key under which that check is still to be built.
 
@@ -495,7 +495,7 @@ that covers it, or the pending key under which that check is still to be built.
        within 0.5% at both rows, the end of a four-point edge against a hand
        extrapolation, the ``effects`` subcommand without ``--path`` exits with
        argparse's message, the side levels of a NAND and a NOR output function
-       against a hand-written table, and a strike deck with the supply alone
+       against a table written for the test, and a strike deck with the supply alone
        and one with the temperature alone carry the new value, while under
        signoff's header each is refused. The other two need no unit test:
 
@@ -514,6 +514,116 @@ that covers it, or the pending key under which that check is still to be built.
        ``tests/test_mutants.py`` applies each of the five mutants, kept as
        patches in ``tests/faults/``, to a copy of the project and checks that
        its test fails there.
+   * - M4
+     - Six lines had no unit test that fails when they change, and three more
+       mutants failed only in the library part of ``make test``.
+     - A draw of 24 one-token mutations of ``tripscreen/*.py`` (seed
+       26122101), run under ``make unit`` alone, reported with the request
+       for these repairs and not run again here, killed 9 of 24. That report
+       names six as equivalent, which no test can see:
+
+       * two dataclasses made unfrozen: an instance behaves the same unless
+         it is assigned to or hashed.
+       * the Liberty writer's count of significant digits: the tests compare
+         written values with tolerances that a digit more or fewer does not
+         cross.
+       * another non-zero exit code of a failing command: make and CI treat
+         every non-zero code alike.
+       * the offset of a label in a plot: only the drawing changes, and the
+         tests check that a PNG is written, not what it shows.
+       * the real pin's delay of the pin-capacitance sweep read from its
+         second row: every row holds the same real pin, and only the lumped
+         capacitor beside it changes.
+
+       Three crash in the library part, where no unit test reached them: the
+       second calculation's default ``--lib`` built with ``and`` in place of
+       ``or`` (a Path of None), the characterizer's task label reading
+       ``task[3]``, which a logic task does not have, and the delay proof's
+       default results folder built with ``*`` in place of ``/``. Six change
+       behaviour: ``liberty.reference_points`` reporting the output's 50%
+       crossing as the transition, and dividing the delay by 1e9 where it
+       should scale it to ns, the xor2_1 default arc taking the second side
+       state's fall tables for its rise, the Liberty report joined with
+       ``-`` in place of newlines, the path of the pad report's replay tables
+       built with ``*``, and an ``==`` turned into ``!=``. The request named
+       the place of the last one "the one-stage bound filter" of
+       ``report.py``, which has no function of that name. Every ``==`` there
+       that filters rows by pin direction, stage, bound or verdict is
+       therefore a candidate:
+
+       * the output pin of the table of cells and arcs in
+         ``report.liberty_report``.
+       * the ratio rows of the SER-ratio table of the Qcrit bounds in the
+         screen report, beside the ``!=`` that keeps the two bounds.
+       * the listed stages beyond the stage bound that
+         ``report.waveform_figures`` counts.
+       * the whole path that ``report.delays_corner_lines`` calls
+         "no, failed" where a stage is "no, listed".
+       * the whole-path rows from which the table of timing flows in
+         ``report.delays_report`` takes each flow's worst path.
+       * the sweep points that ``report.step_lines`` counts.
+       * the items of signoff's arcs check that ``report.arcs_check``
+         counts as passed.
+       * the waveforms whose arcs check passed, among which
+         ``report.waveform_report`` picks the library's waveform.
+
+       The ``==`` that pick rows by a replay miss or a search result
+       already failed a unit test when turned into ``!=`` in a copy of the
+       project, and so did the one that leaves the arc column of a whole
+       path empty in the delays report.
+     - medium
+     - A test for each of the nine and for each candidate place of the
+       ``==``, none of which runs ngspice:
+
+       * a scripted table process whose 41.5 ps delay and 23 ps transition
+         come back from the reference run as 0.0415 ns and 0.023 ns.
+       * made-up xor2_1 tables in which every fall is slower than either
+         rise, with the default arc checked point by point against a hand
+         calculation of the slower side state.
+       * the Liberty report and the pad report on small runs written for
+         these tests (``tests/cases/report/``), down to a charge-to-delay
+         ratio of 1.39 and three replay misses over three corners.
+       * a bounds table whose bounds are 10 fC apart, so that its SER ratios
+         are exp(10 fC / Qs), and each row must land in its own table.
+       * a two-stage delays table in which stage 1 is within, stage 2 is
+         15 ps off against its 3 ps bound and the path fails. The delays
+         report reads it, with the same rows given to each timing flow, and
+         so does the waveform comparison at each corner, which counts one
+         stage beyond the bound.
+       * two waveform runs with every delay within, in which the arcs check
+         passes for the fanout4x4 run and passes two items of three for the
+         other, so the report keeps fanout4x4.
+       * the second calculation at slow without ``--lib``, which reads the
+         library under build/lib/slow and misses 52.6 ps but not 52.4 ps
+         against 50 ps.
+       * the labels of a unit, a pin and a logic task.
+       * ``--check`` of the delay proof without ``--out``, which judges the
+         results under the build folder with a stage listed at −5.4%.
+
+       The two bounds tables of the screen report moved from
+       ``report.screen_section`` into ``report.bound_lines``, with the same
+       output, so that they can be tested without a whole screen folder. The
+       test of the time-step section now also checks its count of sweep
+       points, because no test read the ``==`` that counts them in
+       ``report.step_lines`` either.
+     - ``tests/test_liberty.py::test_reference_points_in_ns_from_one_uniform_run``,
+       ``::test_default_xor_arc_takes_each_edge_from_its_own_tables``,
+       ``::test_task_labels_name_the_cell_pin_and_edge``,
+       ``tests/test_report.py::test_liberty_report_of_a_small_characterized_folder``,
+       ``::test_pads_report_counts_the_replay_misses_of_every_corner``,
+       ``::test_bound_lines_keep_the_qcrit_bounds_apart_from_the_ser_ratios``,
+       ``::test_delays_corner_marks_a_listed_stage_and_a_failed_path``,
+       ``::test_flow_table_takes_the_worst_path_from_the_path_rows``,
+       ``::test_waveform_figures_count_the_stages_beyond_the_bound``,
+       ``::test_arcs_check_counts_the_items_that_pass``,
+       ``::test_waveform_report_keeps_the_waveform_that_passes_the_arcs_check``,
+       ``tests/test_liberty.py::test_step_section_of_the_report``,
+       ``tests/test_secondcalc.py::test_command_reads_the_library_of_its_corner_by_default``
+       and ``tests/test_delays.py::test_check_without_folders_judges_the_results_under_build``.
+       ``tests/test_mutants.py`` applies 17 patches kept in ``tests/faults/``
+       (eight mutants of the draw, the eight candidate places of the ``==``
+       and the ``!=`` beside the ratio filter), each to a copy of the
+       project, and checks that its test fails there.
    * - N1
      - One trial carried the whole nand_nor screen.
      - Trial t28 (an NMOS strike with the square-root pulse, at 1.08 V, with

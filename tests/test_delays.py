@@ -314,6 +314,18 @@ def test_written_results_are_judged_again(tmp_path):
     assert failures == [] and problems == []
 
 
+def test_check_without_folders_judges_the_results_under_build(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(delays, "BUILD", tmp_path)
+    (tmp_path / "delays").mkdir()
+    written(tmp_path / "delays", compared(set_delay(measured(), "fall", 2, 35.0 + 2.01)))
+    # 35.0 ps against 37.01 ps is -5.43%, a listed miss
+    listed = pending(tmp_path, f"{key('fall', 2)} -5.4%")
+    assert delays.main(["--corner", "typ", "--check", "--pending", str(listed)]) == 0
+    listed = pending(tmp_path, f"{key('fall', 2)} -5.0%")
+    assert delays.main(["--corner", "typ", "--check", "--pending", str(listed)]) == 1
+    assert "must carry the measured figure, -5.4%" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("listed", [False, True])
 def test_results_damaged_by_twenty_percent_on_one_stage_fail(tmp_path, listed):
     path = written(tmp_path, compared())

@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import json
 
 import pytest
@@ -111,6 +112,44 @@ def test_default_arc_needs_one_index():
     other = (nldm.Table((0.01, 0.2), (0.001, 0.01), [[0.1, 0.3], [0.2, 0.5]]), first[1])
     with pytest.raises(liberty.CharacterizationError, match="share their index"):
         liberty.slower(first, other)
+
+
+def xor_results(delays):
+    """Unit results of xor2_1 A and B with delays per (side level, output rising), each
+    transition half its delay."""
+    index = ((0.01, 0.1), (0.001, 0.01))
+    flat = nldm.Table(*index, [[0.01, 0.01], [0.01, 0.01]])
+    results = []
+    for pin, other in (("A", "B"), ("B", "A")):
+        states = ((((other, 0),), "positive_unate"), (((other, 1),), "negative_unate"))
+        for rising in (True, False):
+            tables, energy = {}, {}
+            for level in (0, 1):
+                key, rows = f"{other}={level}", delays[(level, rising)]
+                tables[f"{key}|delay"] = nldm.Table(*index, rows)
+                tables[f"{key}|transition"] = nldm.Table(
+                    *index, [[value / 2 for value in row] for row in rows])
+                energy[(key, "supplied")] = energy[(key, "leakage")] = flat
+            results.append({"unit": liberty.Unit("sg13g2_xor2_1", pin, rising, states),
+                            "tables": tables, "energy": energy})
+    return results
+
+
+def test_default_xor_arc_takes_each_edge_from_its_own_tables():
+    # every fall is slower than either rise, so a fall table taken for a rise shows
+    delays = {(0, True): [[0.10, 0.30], [0.20, 0.50]], (1, True): [[0.12, 0.25], [0.18, 0.55]],
+              (0, False): [[0.40, 0.60], [0.45, 0.70]], (1, False): [[0.42, 0.58], [0.47, 0.69]]}
+    cell = liberty.CellNetlist("sg13g2_xor2_1", ("A", "B", "X", "VDD", "VSS"), ("A", "B"), "X")
+    logic = {"table": {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0},
+             "leakage": {vector: 1e-9 for vector in itertools.product((0, 1), repeat=2)}}
+    pins = {pin: {"rise": 2.6e-15, "fall": 2.8e-15} for pin in ("A", "B")}
+    model = liberty.cell_model(cell, logic, pins, xor_results(delays), 8.0, 1.2)
+    output = model.pins[-1]
+    default = [arc for arc in output.arcs if arc.timing_sense == "non_unate"]
+    assert [arc.related_pin for arc in default] == ["A", "B"]
+    assert default[0].cell_rise.values == ((0.12, 0.30), (0.20, 0.55))
+    assert default[0].cell_fall.values == ((0.42, 0.60), (0.47, 0.70))
+    assert default[0].rise_transition.values == ((0.06, 0.15), (0.10, 0.275))
 
 
 # measures of a table process
@@ -306,6 +345,22 @@ def test_point_past_the_step_cap_fails(monkeypatch, steps, passes):
             run_points([(2.5, 0.001)], [(2.0e-9, 2.1e-9)])
 
 
+def test_reference_points_in_ns_from_one_uniform_run(monkeypatch):
+    calls = []
+
+    def process(cell, pin, state, input_rising, output_rising, points, regions, corner,
+                waveform, folder, steps=None):
+        calls.append((output_rising, regions, steps))
+        # delay, transition, middle, charge, stop, first, second, steps
+        return [[41.5e-12, 23.0e-12, 1.2e-9, -1e-15, 5e-9, 1.1e-9, 1.13e-9, 4000]], "table"
+
+    monkeypatch.setattr(liberty, "table_process", process)
+    found = liberty.reference_points(INV, "A", (), True, "negative_unate", [(0.1, 0.001)], TYP,
+                                     None, "unused")
+    assert found == [pytest.approx((0.0415, 0.023), rel=1e-12)]
+    assert calls == [(False, [None], liberty.REFERENCE_STEPS)]
+
+
 # expected edges from the last grid
 
 def test_expected_edge_from_a_full_grid():
@@ -433,6 +488,7 @@ def test_step_section_of_the_report(tmp_path):
     lines = report.step_lines(tmp_path / "steps.csv")
     assert sum(line.startswith("| steps row |") for line in lines) == 2
     assert sum(line.startswith("| largest slew |") for line in lines) == 3
+    assert any("the worst 3 of 3 points at the largest" in line for line in lines)
     assert any("Every one of them is within." in line for line in lines)
     sweep[0]["slew_error_pct"] = 0.6
     liberty.write_rows(tmp_path / "steps.csv", step_rows(sweep), list(liberty.STEP_FIELDS))
@@ -503,6 +559,16 @@ def test_cell_whose_inputs_never_move_the_output_fails():
     cell = liberty.CellNetlist("tie", ("Y", "A", "VDD", "VSS"), ("A",), "Y")
     with pytest.raises(liberty.CharacterizationError, match="no input moves"):
         liberty.arcs(cell, {(0,): 1, (1,): 1})
+
+
+# batch labels
+
+def test_task_labels_name_the_cell_pin_and_edge():
+    unit = liberty.Unit("sg13g2_xor2_1", "B", False, ())
+    assert liberty.task_label(("unit", unit, "typ", None, {})) == "sg13g2_xor2_1 B fall"
+    assert liberty.task_label(("pin", "sg13g2_nand2_1", "A", (("B", 1),), "typ", None)) == \
+        "pin sg13g2_nand2_1 A"
+    assert liberty.task_label(("logic", "sg13g2_inv_1", "typ")) == "logic sg13g2_inv_1"
 
 
 # accuracy gate

@@ -5,7 +5,8 @@ import shutil
 
 import pytest
 
-from tripscreen import report
+from tripscreen import kit, report
+from tripscreen.timing import delays
 from tripscreen.qcrit import study
 from tripscreen.__main__ import main
 from tripscreen.qcrit.replay import QCRIT_FIELDS as CSV_FIELDS, read_qcrit
@@ -366,3 +367,131 @@ def test_arcs_check_of_a_report_without_the_check_fails(tmp_path):
 def test_waveform_report_needs_a_run_of_each_waveform(tmp_path):
     with pytest.raises(SystemExit, match="one run of each"):
         report.waveform_report({"fanout4": tmp_path})
+
+
+# Liberty and pad reports from small committed runs
+
+def test_liberty_report_of_a_small_characterized_folder(cases):
+    folder = cases / "report" / "liberty_typ"
+    lines = report.liberty_report("typ", "make library", folder,
+                                  folder / "report.json").splitlines()
+    assert lines[0] == "# Our Liberty at typ"
+    assert "| sg13g2_inv_1 | !A | 5.4432 | A negative_unate |" in lines
+    # the worst of delay and slew in each pass, by magnitude
+    assert "| sg13g2_inv_1 | A | rise | 2 | 3 | 3 | 7.25, 2.25 |" in lines
+    # 3.75 fF of charge against (2.6 + 2.8) / 2 fF by delay
+    assert "| sg13g2_inv_1 | A | 2.600 | 2.800 | 3.750 | 1.39 |" in lines
+    assert "| delay_rise | 89.07 | 88.12 | -0.95 | -1.1 | yes |" in lines
+    assert "| slew_rise | 85.02 | 74.96 | -10.06 | -11.8 | reported |" in lines
+    assert lines[-1].endswith("tables against the kit's typ tables at 3.25% (at most 25%).")
+
+
+def test_pads_report_counts_the_replay_misses_of_every_corner(tmp_path, cases):
+    from tripscreen.qcrit import pads
+    for name in pads.PAD_CORNERS:
+        shutil.copytree(cases / "report" / "pads", tmp_path / name)
+    lines = report.pads_report("make pads-report", tmp_path).splitlines()
+    assert "| slow | sg13g2_IOPadIn | padres_n | 0 | double | 21.6875 | 14 | hold / hold MISS |" \
+        in lines
+    assert "| fast | sg13g2_IOPadOut4mA | ngate | 1 | double | no upset (extreme 1.9522 V " \
+        "against 1.6500 V) | - | - |" in lines
+    # one miss at each of the three corners
+    assert lines[-1].endswith("with 3 misses.")
+
+
+# bounds, delays and waveform sections from small committed tables
+
+def test_bound_lines_keep_the_qcrit_bounds_apart_from_the_ser_ratios(cases):
+    lines = report.bound_lines(report.read(cases / "report" / "bounds" / "bounds.csv"))
+    bounds = lines.index("| Bound | Qcrit (fC) |")
+    ratios = lines.index("| Qs (fC) | SER ratio |")
+    assert lines[bounds + 2:ratios] == ["| all_high (t32) | 48.5 |", "| all_low (t16) | 38.5 |",
+                                        ""]
+    # exp(10 fC / Qs) for Qs of 2, 5, 10, 20 and 50 fC
+    assert lines[ratios + 2:] == ["| 2 | 148.4 |", "| 5 | 7.389 |", "| 10 | 2.718 |",
+                                  "| 20 | 1.649 |", "| 50 | 1.221 |"]
+
+
+def test_delays_corner_marks_a_listed_stage_and_a_failed_path(cases):
+    rows = delays.read_results(cases / "report" / "delays" / "typ.csv")
+    lines = report.delays_corner_lines("typ", rows)
+    assert "Worst stage: +25.0%" in lines and "Worst path: +11.8%" in lines
+
+    # stage 2 is 15 ps off against its 3 ps bound, the path 16.6 ps against 14.04 ps
+    assert "| inv_chain | rise | 1 | sg13g2_inv_1 | rise to fall, negative_unate | 80.00 | " \
+        "82.00 | +2.5 | yes | 78.00 | -2.5 | +17.1 |" in lines
+    assert "| inv_chain | rise | 2 | sg13g2_inv_1 | fall to rise, negative_unate | 60.00 | " \
+        "75.00 | +25.0 | no, listed | 61.20 | +2.0 | +36.4 |" in lines
+    assert "| inv_chain | rise | path |  |  | 140.40 | 157.00 | +11.8 | no, failed | 139.20 | " \
+        "-0.9 | +25.2 |" in lines
+    assert lines[-1] == "| inv_chain rise stage 2 | +25.0% | 56.0 | 54.0 | 11.60 | 60.00 | " \
+        "62.00 | 68.0 | 61.0 | 66.0 |"
+
+
+def run_folder(folder, cases, condition="fanout4", results="typ.csv", arcs="arcs_pass.json"):
+    """A clone's build folder after a waveform run, with the committed results at each corner."""
+    with open(cases / "report" / "delays" / results, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    summary = json.loads((cases / "report" / "liberty_typ" / "summary.json").read_text())
+    for name in kit.CORNERS:
+        write_table([dict(row, corner=name) for row in rows], list(rows[0]),
+                    folder / "build" / "delays" / f"{name}.csv")
+        lib = folder / "build" / "lib" / name
+        lib.mkdir(parents=True)
+        (lib / "summary.json").write_text(json.dumps(dict(summary, corner=name,
+                                                          waveform=condition)))
+    signoff = folder / "build" / "signoff" / "trip-screen-lib"
+    signoff.mkdir(parents=True)
+    shutil.copy(cases / "report" / "signoff" / arcs, signoff / "report.json")
+    return folder
+
+
+def test_flow_table_takes_the_worst_path_from_the_path_rows(tmp_path, cases, monkeypatch):
+    out = run_folder(tmp_path, cases) / "build" / "delays"
+    results = delays.read_results(out / "fast.csv")
+    ours = delays.select(results, "own", "real") + delays.select(results, "own", "real", whole=True)
+
+    # every flow gets our real rows, as compare_flow would label them
+    monkeypatch.setattr(delays, "compare_flow", lambda corner, folder, record, label, where:
+                        [dict(row, library=label) for row in ours])
+    lines = report.delays_report("make delays", out).splitlines()
+    assert "| as on main | *CAP only | no | ours | +25.0% (inv_chain rise stage 2) | " \
+        "+11.8% (inv_chain rise) |" in lines
+    assert "| gate flow, kit | star with *RES | yes | kit | -2.5% (inv_chain rise stage 1) | " \
+        "-0.9% (inv_chain rise) |" in lines
+
+
+def test_waveform_figures_count_the_stages_beyond_the_bound(tmp_path, cases):
+    figures = report.waveform_figures(run_folder(tmp_path, cases))
+    assert list(figures) == list(kit.CORNERS)
+    for name, found in figures.items():
+        assert found["listed"] == 1
+        assert (found["stage"]["stage"], found["path"]["stage"]) == (2, "path")
+        assert found["failures"] == [f"inv_chain/{name}/rise: path +11.8% (157.00 ps against "
+                                     "140.40 ps), beyond 10%"]
+        assert (found["seconds"], found["jobs"], found["condition"]) == (41.6, 2, "fanout4")
+
+
+def test_arcs_check_counts_the_items_that_pass(tmp_path, cases):
+    passed = run_folder(tmp_path / "passed", cases)
+    failed = run_folder(tmp_path / "failed", cases, arcs="arcs_fail.json")
+    assert report.arcs_check(passed) == ("pass", 3, 3)
+    assert report.arcs_check(failed) == ("fail", 2, 3)
+
+
+def test_waveform_report_keeps_the_waveform_that_passes_the_arcs_check(tmp_path, cases,
+                                                                        monkeypatch):
+    runs = {"fanout4": run_folder(tmp_path / "fanout4", cases, "fanout4", "typ_within.csv",
+                                  "arcs_fail.json"),
+            "fanout4x4": run_folder(tmp_path / "fanout4x4", cases, "fanout4x4",
+                                    "typ_within.csv")}
+    monkeypatch.setattr(report, "folder_commit", lambda folder: folder.name)
+    lines = report.waveform_report(runs).splitlines()
+
+    # three corners of 41.6 s each
+    assert "| an inv_1 into four inv_1 | fanout4 | fail, 2 of 3 items | 125 s on 2 workers |" \
+        in lines
+    assert "| an inv_1 into four inv_1 | typ | +2.9 | inv_chain rise | +4.2 | inv_chain rise " \
+        "stage 2 | 0 |" in lines
+    assert lines[-1] == "Only an inv_1 into four inv_1 that each drive four inv_1 passes the " \
+        "arcs check and the gate."

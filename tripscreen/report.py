@@ -279,6 +279,20 @@ def margin_lines(lenth_csv, mains):
     return lines
 
 
+def bound_lines(bounds):
+    """Both Qcrit bounds and the SER ratio between them at each Qs, from bounds.csv."""
+    qcrit = {row["bound"]: row["qcrit_fc"] for row in bounds if row["bound"] != "ratio"}
+    lines = ["Qcrit bounds (every column high, every column low) and the SER ratio of "
+             "equation 4 between them, SER(low bound) / SER(high bound) = "
+             "exp((Qhigh − Qlow) / Qs):", "",
+             "| Bound | Qcrit (fC) |", "|---|---|"]
+    lines += [f"| {name} | {value} |" for name, value in qcrit.items()]
+    lines += ["", "| Qs (fC) | SER ratio |", "|---|---|"]
+    lines += [f"| {row['collection_fc']} | {row['ser_ratio']} |" for row in bounds
+              if row["bound"] == "ratio"]
+    return lines
+
+
 def screen_section(corner, path, folder, cold_folder, plot):
     """Outliers, effects with their Lenth margins, chains, paper, bounds and run counts."""
     estimates = read(folder / "effects.csv")
@@ -343,15 +357,7 @@ def screen_section(corner, path, folder, cold_folder, plot):
             if row["cell"] == cell:
                 lines.append(f"| {row['row']} | {float(row['spearman']):.3f} | "
                              f"{row['within_3']} of 15 | {row['columns_off'] or 'none'} |")
-    qcrit = {row["bound"]: row["qcrit_fc"] for row in bounds if row["bound"] != "ratio"}
-    lines += ["", "Qcrit bounds (every column high, every column low) and the SER ratio of "
-              "equation 4 between them, SER(low bound) / SER(high bound) = "
-              "exp((Qhigh − Qlow) / Qs):", "",
-              "| Bound | Qcrit (fC) |", "|---|---|"]
-    lines += [f"| {name} | {value} |" for name, value in qcrit.items()]
-    lines += ["", "| Qs (fC) | SER ratio |", "|---|---|"]
-    lines += [f"| {row['collection_fc']} | {row['ser_ratio']} |" for row in bounds
-              if row["bound"] == "ratio"]
+    lines += ["", *bound_lines(bounds)]
     difference = max(abs(warm_trials[name] - cold_trials[name]) for name in warm_trials)
     lines += [
         "", "The first 16 searches started from the low end of the nominal bracket of their "
