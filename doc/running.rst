@@ -86,6 +86,13 @@ empty HOME.
      - signoff
      - whole run
      - Other load on the machine
+   * - c07b360
+     - 92 s
+     - 681 s
+     - 491 s
+     - 183 s
+     - 24 min 37 s
+     - none
    * - cadbc6c
      - 92 s
      - 960 s
@@ -125,7 +132,8 @@ empty HOME.
 The run of c3e5c92 came before the unit tests ran as two halves. Splitting them saves about
 100 s, because pytest alone kept one of the two cores busy (206 s of wall time at 100% CPU,
 against 182% for the sample and 191% for the library, each timed with /usr/bin/time on two
-cores at 06eb9f0). Every run in the table ended with these four last lines of ``signoff run``::
+cores at 06eb9f0). From c07b360 on, the planted mutants run as one half and every other unit
+test as the other. Every run in the table ended with these four last lines of ``signoff run``::
 
    SIGNOFF PASS trip-screen: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS trip-screen-lib: 6 passed; not applicable: spec, rebuilt, goals
