@@ -1,6 +1,6 @@
 # trip-screen
 
-trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds three paths (inv_chain, nand_nor and xor_path) and exports each as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Qcrit is the least charge that drives the path output across half the supply. The pulse is either a double exponential with τr = 5 ps and τf = 50 ps, or the square-root form √(t/τ)·e^(−t/τ) with τ = 27.95 ps, which gives both the same full width at half maximum (50.18 ps, computed by tripscreen/qcrit/strike.py from these base values). Each pulse starts at 100 ps and carries the stated charge. Every net of a path drives the next stage and three inv_1 loads, and every load drives four inv_1 of its own, as a gate in a real netlist would. The strike decks give each load gate one capacitor of its total load (wire and four inv_1 pins, as OpenSTA reports it) in place of its four inv_1. Every strike deck and every table of our Liberty uses the kit's schematic cell netlists (sg13g2_stdcell.spice, whose devices take the models' pre-layout default), and a strike deck holds the path input with a voltage source, as write_path_spice exports it. The reported Qcrit values and our Liberty hold for these decks and not for the laid-out paths. No deck of the project uses cells extracted from the kit's layouts. A check on such cells, made outside the project and not committed, found most of the reported Qcrit values upsetting below their replay charge and our Liberty outside its unseen-point bound.
+trip-screen measures the soft-error critical charge (Qcrit) of short timed paths in the IHP SG13G2 kit and screens which circuit parameters drive it. Yosys maps a small design onto sg13g2_stdcell, OpenSTA finds three paths (inv_chain, nand_nor and xor_path) and exports each as a SPICE deck, and ngspice strikes a drain node on the path with a current pulse. Qcrit is the least charge that drives the path output across half the supply. The pulse is either a double exponential with τr = 5 ps and τf = 50 ps, or the square-root form √(t/τ)·e^(−t/τ) with τ = 27.95 ps, which gives both the same full width at half maximum (50.18 ps, from tau_equal_width in tripscreen/qcrit/strike.py). Each pulse starts at 100 ps and carries the stated charge. Every net of a path drives the next stage and three inv_1 loads, and every load drives four inv_1 of its own, as a gate in a real netlist would. The strike decks give each load gate one capacitor of its total load (wire and four inv_1 pins, as OpenSTA reports it) in place of its four inv_1. Every strike deck of a path and every table of our Liberty uses the kit's schematic cell netlists (sg13g2_stdcell.spice, whose devices take the models' pre-layout default), and a path's strike deck holds its input with a voltage source, as write_path_spice exports it. The paths' Qcrit values and our Liberty hold for these decks and not for the laid-out paths. A check on cells extracted from the kit's layouts, made outside the project and not committed, found most of the paths' Qcrit values upsetting below their replay charge and our Liberty outside its unseen-point bound.
 
 A folded-over Plackett-Burman design varies fifteen columns (fourteen parameters and one empty column) by ±10% over 32 trials per path. Every level is read back from ngspice in every run. The effects rank the parameters, and the ranking is compared with Table 1 of "Guiding Circuit Level Fault-Tolerance Design with Statistical Methods" (Ness and Lilja), whose method (Sections 3 to 6) we follow. The same screen runs on two nodes outside the logic paths: sg13g2_IOPadIn's padres_n and the first collector of an npn13G2 CML chain of our own.
 
